@@ -1,0 +1,3 @@
+"""Pitch-matched slice generator for IHP SG13G2."""
+
+__version__ = "0.1.0"
