@@ -1,0 +1,205 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+# SPICE suffixes in micrometres
+SCALE = {
+    "t": 1e18, "g": 1e15, "meg": 1e12, "k": 1e9, "m": 1e3,
+    "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9, "a": 1e-12,
+}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+LENGTH_RANGE = (0.01, 1000.0)
+IGNORED_CARDS = {".pininfo", ".global", ".end"}
+
+
+class NetlistError(Exception):
+    def __init__(self, path, line, what):
+        super().__init__(f"{path}:{line}: {what}")
+        self.path = path
+        self.line = line
+        self.what = what
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    ng: int = 1
+    m: int = 1
+
+    @property
+    def finger_w(self):
+        return round(self.w / self.ng, 6)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    path: Path | None = None
+
+    def nets(self):
+        names = dict.fromkeys(self.ports)
+        for device in self.devices:
+            names.update(dict.fromkeys((device.drain, device.gate, device.source, device.bulk)))
+        return list(names)
+
+    def by_model(self, model):
+        return [device for device in self.devices if device.model == model.lower()]
+
+
+# LOGICAL LINES
+
+def logical_lines(path, text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("*"):
+            continue
+
+        # Strip "$" comments only at a token start, since KLayout names devices M$1.
+        line = re.sub(r"(^|\s)\$.*", "", line).strip()
+        if not line:
+            continue
+
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(path, number, "continuation line with nothing to continue")
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number, line])
+    return lines
+
+
+# VALUES
+
+def length(path, number, key, value):
+    match = NUMBER.fullmatch(value)
+    if not match:
+        raise NetlistError(path, number, f"cannot parse {key}={value}")
+    scale = SCALE[match[2].lower()] if match[2] else 1e6
+    micrometres = round(float(match[1]) * scale, 6)
+    low, high = LENGTH_RANGE
+    if not low <= micrometres <= high:
+        raise NetlistError(path, number, f"{key}={value} is outside {low:g} um .. {high:g} um")
+    return micrometres
+
+
+def count(path, number, key, value):
+    if not value.isdigit() or int(value) < 1:
+        raise NetlistError(path, number, f"{key}={value} is not a positive integer")
+    return int(value)
+
+
+# CARDS
+
+def parse_device(path, number, tokens):
+    name = tokens[0]
+    positional = []
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            key = key.lower()
+            if not key or not value:
+                raise NetlistError(path, number, f"device {name}: garbled parameter {token}")
+            if key in params:
+                raise NetlistError(path, number, f"device {name}: parameter {key} given twice")
+            params[key] = value
+        elif params:
+            raise NetlistError(path, number, f"device {name}: parameter without '=': {token}")
+        elif token != "/":
+            positional.append(token)
+
+    if len(positional) < 5:
+        raise NetlistError(path, number, f"device {name} has too few terminals")
+    if len(positional) > 5:
+        raise NetlistError(path, number, f"device {name} has too many terminals")
+    drain, gate, source, bulk, model = positional
+    if model.lower() not in MODELS:
+        raise NetlistError(path, number, f"device {name}: unknown device model {model}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(path, number, f"device {name} has no {key}")
+
+    return Device(
+        name=name,
+        model=model.lower(),
+        drain=drain,
+        gate=gate,
+        source=source,
+        bulk=bulk,
+        w=length(path, number, "w", params["w"]),
+        l=length(path, number, "l", params["l"]),
+        ng=count(path, number, "ng", params.get("ng", "1")),
+        m=count(path, number, "m", params.get("m", "1")),
+    )
+
+
+def parse_subckt(path, number, tokens):
+    if len(tokens) < 2:
+        raise NetlistError(path, number, ".subckt without a name")
+    ports = []
+    for port in tokens[2:]:
+        if "=" in port:
+            raise NetlistError(path, number, f"parameter {port} on a .subckt line is not supported")
+        if port in ports:
+            raise NetlistError(path, number, f"duplicate port {port}")
+        ports.append(port)
+    return Subckt(name=tokens[1], ports=ports, path=path)
+
+
+# READER
+
+def read_cdl(path):
+    path = Path(path)
+    text = path.read_text()
+    subckt = None
+    start = None
+    ended = False
+
+    for number, line in logical_lines(path, text):
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        card = tokens[0].lower()
+
+        if card == ".subckt":
+            if subckt is not None:
+                raise NetlistError(path, number, f"second .subckt in file (first is {subckt.name})")
+            subckt = parse_subckt(path, number, tokens)
+            start = number
+        elif card == ".ends":
+            if subckt is None or ended:
+                raise NetlistError(path, number, ".ends without an open .subckt")
+            if len(tokens) > 1 and tokens[1].lower() != subckt.name.lower():
+                raise NetlistError(path, number, f".ends {tokens[1]} does not match .subckt {subckt.name}")
+            ended = True
+        elif card in IGNORED_CARDS:
+            continue
+        elif card.startswith("."):
+            raise NetlistError(path, number, f"unsupported card {tokens[0]}")
+        elif card[0] in "mx":
+            if subckt is None:
+                raise NetlistError(path, number, f"device {tokens[0]} before .subckt")
+            if ended:
+                raise NetlistError(path, number, f"device {tokens[0]} after .ends")
+            device = parse_device(path, number, tokens)
+            if any(other.name == device.name for other in subckt.devices):
+                raise NetlistError(path, number, f"duplicate device {device.name}")
+            subckt.devices.append(device)
+        else:
+            raise NetlistError(path, number, f"unsupported element {tokens[0]}")
+
+    if subckt is None:
+        raise NetlistError(path, max(1, len(text.splitlines())), "no .subckt in file")
+    if not ended:
+        raise NetlistError(path, start, f"missing .ends for .subckt {subckt.name}")
+    return subckt
