@@ -7,7 +7,7 @@ from pathlib import Path
 GENERATOR_RULES = (
     "grid",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
-    "Act_a", "Act_b",
+    "Act_a", "Act_b", "Act_c",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d",
     "V1_a", "V1_b", "V1_c", "V1_c1",
@@ -16,8 +16,8 @@ GENERATOR_RULES = (
     "Vn_a", "Vn_b", "Vn_c", "Vn_c1",
     "TV1_a", "TV1_b", "TV1_c", "TV1_d",
     "TM1_a", "TM1_b", "TM1_c",
-    "NW_a", "NW_b", "NW_c", "NW_d", "NW_e",
-    "pSD_a", "pSD_b", "pSD_c", "pSD_d",
+    "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
+    "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "LU_a", "LU_b",
 )
 

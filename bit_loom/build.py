@@ -1,0 +1,55 @@
+import time
+from pathlib import Path
+
+from .frame import draw_frame
+from .geometry import Cell
+from .lef import write_lef, write_site_lef
+from .magic import run_magic, write_tcl
+from .netlist import read_cdl
+from .place import place
+from .route import draw_devices, route
+from .verilog import read_ports
+
+BUILD = Path("build")
+SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND", "VDDA": "POWER", "VBIAS": "ANALOG"}
+
+
+def layout_cell(subckt, template):
+    cell = Cell(subckt.name)
+    draw_frame(cell, template, tap_fill=subckt.name in template.guard_cells)
+    if subckt.devices:
+        columns = place(subckt, template)
+        draw_devices(cell, columns, template)
+        route(cell, columns, subckt, template)
+    return cell
+
+
+def build_cell(cdl_path, template, build=BUILD, verilog_dir=Path("verilog")):
+    """CDL to Magic Tcl, GDS and LEF under build/. Returns the paths and the time taken."""
+    start = time.monotonic()
+    cdl_path = Path(cdl_path)
+    subckt = read_cdl(cdl_path)
+    cell = layout_cell(subckt, template)
+
+    tcl = build / "layout" / f"{subckt.name}.tcl"
+    tcl.parent.mkdir(parents=True, exist_ok=True)
+    tcl.write_text(write_tcl(cell, subckt.ports, cdl_path.as_posix()))
+
+    gds = run_magic(tcl, build / "magic" / subckt.name, build / "gds" / f"{subckt.name}.gds")
+
+    directions = {port: "INOUT" for port in SUPPLY_USES}
+    verilog = verilog_dir / f"{subckt.name}.v"
+    if verilog.is_file():
+        directions.update(read_ports(verilog, subckt.name))
+    lef = build / "lef" / f"{subckt.name}.lef"
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    write_lef(gds, lef, width=template.width, height=template.height, site=template.site,
+              directions=directions, uses=SUPPLY_USES, cell=subckt.name, source=gds.as_posix())
+    return {"tcl": tcl, "gds": gds, "lef": lef, "seconds": time.monotonic() - start}
+
+
+def build_site(template, build=BUILD):
+    path = build / "lef" / f"{template.site}.lef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_site_lef(path, template.site, template.width, template.height, template.symmetry)
+    return path

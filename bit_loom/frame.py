@@ -1,0 +1,130 @@
+from .geometry import snap
+
+STACK_LAYERS = (("metal1", "via1"), ("metal2", "via2"), ("metal3", "via3"))
+
+
+def draw_frame(cell, template, tap_fill=False):
+    """Rails, taps, well, straps with their stacks, and the analog crossings."""
+    rules = template.rules
+    width, height = template.width, template.height
+    half_rail = template.rail_width / 2
+    half_tap = template.tap_height / 2
+
+    # NWELL
+    cell.add("nwell", -template.nwell_side_overhang, template.nwell_bottom,
+             width + template.nwell_side_overhang, height + template.nwell_top_overhang)
+
+    # RAILS
+    cell.add("metal1", 0, -half_rail, width, half_rail, net="VSS")
+    cell.add("metal1", 0, height - half_rail, width, height + half_rail, net="VDD")
+
+    # TAP STRIPS
+    cell.add("psd", 0, -half_tap, width, half_tap, net="VSS")
+    cell.add("nsd", 0, height - half_tap, width, height + half_tap, net="VDD")
+    contact = rules["Cnt_a"]
+    for x in tap_contacts(template):
+        cell.add("psc", x - contact / 2, -contact / 2, x + contact / 2, contact / 2, net="VSS")
+        cell.add("nsc", x - contact / 2, height - contact / 2, x + contact / 2,
+                 height + contact / 2, net="VDD")
+
+    if tap_fill:
+        _fill_taps(cell, template)
+
+    # STRAPS AND STACKS
+    for strap in template.straps:
+        cell.add(strap.layer, strap.x - strap.width / 2, 0, strap.x + strap.width / 2, height,
+                 net=strap.net)
+        _stack(cell, template, strap)
+
+    # ANALOG CROSSINGS
+    for crossing in template.crossings:
+        cell.add(crossing.layer, crossing.x - crossing.width / 2, 0,
+                 crossing.x + crossing.width / 2, height, net=crossing.net)
+
+    # LABELS
+    cell.label("VSS", "metal1", width / 2, 0)
+    cell.label("VDD", "metal1", width / 2, height)
+    for strap in template.straps:
+        cell.label(strap.net, strap.layer, strap.x, height / 2)
+    for crossing in template.crossings:
+        cell.label(crossing.net, crossing.layer, crossing.x, height / 2)
+
+
+def tap_contacts(template):
+    """Contact centres along a tap strip, symmetric about the slice centre."""
+    rules = template.rules
+    pitch = template.tap_pitch
+    centre = template.width / 2
+    # keep half of Cnt_b to the slice edge so that the neighbour's contacts keep Cnt_b
+    limit = centre - rules["Cnt_a"] / 2 - rules["Cnt_b"] / 2
+    count = int(limit / pitch + 1e-9)
+    return [snap(centre + k * pitch) for k in range(-count, count + 1)]
+
+
+def _stack(cell, template, strap):
+    """Rail-to-strap via stack inside the slice, against the rail's edge."""
+    height = template.height
+    pad_half = strap.width / 2
+    region_half = template.stack_region_width / 2
+    clearance = template.stack["edge_clearance"]
+    region = template.stack_region_height
+    if strap.net == "VSS":
+        pad = (0, template.stack_height)
+        cut = (clearance, clearance + region)
+    else:
+        pad = (height - template.stack_height, height)
+        cut = (height - clearance - region, height - clearance)
+    for metal, via in STACK_LAYERS:
+        cell.add(metal, strap.x - pad_half, pad[0], strap.x + pad_half, pad[1], net=strap.net)
+        cell.add(via, strap.x - region_half, cut[0], strap.x + region_half, cut[1], net=strap.net)
+
+
+def _fill_taps(cell, template):
+    """The guard slice: ptap below the well and ntap inside it, contacted on a grid."""
+    rules = template.rules
+    height = template.height
+    contact = rules["Cnt_a"]
+    enclosure = rules["Cnt_c"]
+    pitch = template.tap_pitch
+    ptap_top = template.nwell_bottom - rules["NW_f"]
+    ntap_bottom = template.nwell_bottom + rules["NW_e"]
+
+    cell.add("psd", 0, 0, template.width, ptap_top, net="VSS")
+    cell.add("nsd", 0, ntap_bottom, template.width, height, net="VDD")
+
+    columns = tap_contacts(template)
+
+    # contact rows from each rail inward, joined to the rail by Metal1 columns
+    ptap_rows = _rows(pitch, ptap_top - enclosure - contact, upward=True, template=template)
+    ntap_rows = _rows(pitch, ntap_bottom + enclosure, upward=False, template=template)
+    for x in columns:
+        left, right = x - contact / 2, x + contact / 2
+        for net, rows, low, high in (
+            ("VSS", ptap_rows, 0, ptap_rows[-1] + contact + rules["M1_c1"] if ptap_rows else None),
+            ("VDD", ntap_rows, ntap_rows[-1] - rules["M1_c1"] if ntap_rows else None, height),
+        ):
+            if not rows:
+                continue
+            kind = "psc" if net == "VSS" else "nsc"
+            for y in rows:
+                cell.add(kind, left, y, right, y + contact, net=net)
+            cell.add("metal1", left, low, right, high, net=net)
+
+
+def _rows(pitch, limit, upward, template):
+    """Bottom edges of contact rows stepping away from a rail up to limit."""
+    rules = template.rules
+    contact = rules["Cnt_a"]
+    first = template.rail_width / 2 + rules["Cnt_b"]
+    rows = []
+    if upward:
+        y = first
+        while y <= limit + 1e-9:
+            rows.append(snap(y))
+            y += pitch
+    else:
+        y = template.height - first - contact
+        while y >= limit - 1e-9:
+            rows.append(snap(y))
+            y -= pitch
+    return rows

@@ -1,0 +1,89 @@
+from dataclasses import dataclass, field
+
+GRID = 0.005
+
+# Magic paint order: wells first, then diffusions, contacts and upward through the metals,
+# because painting a well over a diffusion changes its type.
+PAINT_ORDER = (
+    "nwell",
+    "ndiff", "pdiff", "psd", "nsd",
+    "ndc", "pdc", "psc", "nsc",
+    "poly", "pc",
+    "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+    "via5", "metal6",
+)
+
+
+class GeometryError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @staticmethod
+    def make(layer, x1, y1, x2, y2):
+        if layer not in PAINT_ORDER:
+            raise GeometryError(f"unknown Magic type {layer}")
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+        if x2 <= x1 or y2 <= y1:
+            raise GeometryError(f"empty {layer} rectangle ({x1}, {y1}, {x2}, {y2})")
+        return Rect(layer, x1, y1, x2, y2)
+
+    @property
+    def width(self):
+        return round(self.x2 - self.x1, 3)
+
+    @property
+    def height(self):
+        return round(self.y2 - self.y1, 3)
+
+    def spacing(self, other):
+        dx = max(other.x1 - self.x2, self.x1 - other.x2, 0.0)
+        dy = max(other.y1 - self.y2, self.y1 - other.y2, 0.0)
+        return (dx * dx + dy * dy) ** 0.5
+
+    def overlaps(self, other):
+        return (self.x1 < other.x2 and other.x1 < self.x2
+                and self.y1 < other.y2 and other.y1 < self.y2)
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    x: float
+    y: float
+
+
+@dataclass
+class Cell:
+    name: str
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)      # id(rect) -> net, for the router's own check
+
+    def add(self, layer, x1, y1, x2, y2, net=None):
+        rect = Rect.make(layer, x1, y1, x2, y2)
+        self.rects.append(rect)
+        if net is not None:
+            self.nets[len(self.rects) - 1] = net
+        return rect
+
+    def label(self, text, layer, x, y):
+        self.labels.append(Label(text, layer, snap(x), snap(y)))
+
+    def on(self, layer):
+        return [r for r in self.rects if r.layer == layer]
+
+    def net_of(self, index):
+        return self.nets.get(index)

@@ -1,0 +1,139 @@
+from .geometry import snap
+
+SUPPLIES = ("VDD", "VSS", "VDDA", "VBIAS")
+
+# shapes that carry each routing layer, for the router's own spacing check
+CONDUCTORS = {
+    "poly": ("poly", "pc"),
+    "metal1": ("metal1", "ndc", "pdc", "psc", "nsc", "pc", "via1"),
+    "metal2": ("metal2", "via1", "via2"),
+}
+SPACING_RULE = {"poly": "Gat_b", "metal1": "M1_b", "metal2": "Mn_b"}
+
+
+class RouteError(Exception):
+    pass
+
+
+def draw_devices(cell, columns, template):
+    """Diffusion, gates and contacts of every column."""
+    rules = template.rules
+    contact, enclosure = rules["Cnt_a"], rules["Cnt_c"]
+    for column in columns:
+        left = column.source_x - enclosure
+        right = column.drain_x + contact + enclosure
+        for side, diffusion, kind in ((column.nmos, "ndiff", "ndc"), (column.pmos, "pdiff", "pdc")):
+            if side.y1 - side.y0 - 2 * enclosure + 1e-9 < contact:
+                raise RouteError(f"{side.device.name}: too narrow for a contact")
+            cell.add(diffusion, left, side.y0, right, side.y1)
+            cell.add(kind, column.source_x, side.y0 + enclosure, column.source_x + contact,
+                     side.y1 - enclosure, net=side.rail_net)
+            cell.add(kind, column.drain_x, side.y0 + enclosure, column.drain_x + contact,
+                     side.y1 - enclosure, net=side.out_net)
+        cell.add("poly", column.gate_x, column.nmos.y0 - rules["Gat_c"],
+                 column.gate_x + column.length, column.pmos.y1 + rules["Gat_c"],
+                 net=column.gate_net)
+
+
+def route(cell, columns, subckt, template):
+    rules = template.rules
+    contact, enclosure, endcap = rules["Cnt_a"], rules["Cnt_c"], rules["M1_c1"]
+    ports = set(subckt.ports)
+    pins = {}
+
+    for column in columns:
+        n, p = column.nmos, column.pmos
+        n_top = n.y1 - enclosure + endcap
+        p_bottom = p.y0 + enclosure - endcap
+
+        # rail-side contacts straight onto the rails
+        cell.add("metal1", column.source_x, 0, column.source_x + contact, n_top, net=n.rail_net)
+        cell.add("metal1", column.source_x, p_bottom, column.source_x + contact, template.height,
+                 net=p.rail_net)
+
+        # output strip from NMOS to PMOS drain
+        cell.add("metal1", column.drain_x, n.y0 + enclosure - endcap, column.drain_x + contact,
+                 p.y1 - enclosure + endcap, net=n.out_net)
+
+        # gate contact between the rows, on the first free track
+        lowest = n_top + rules["M1_b"] + contact / 2 + endcap
+        highest = p_bottom - rules["M1_b"] - contact / 2 - endcap
+        track = _first_track(template, lowest, highest, column.gate_net)
+        pc_right = column.drain_x - rules["M1_b"]
+        pc_left = pc_right - contact
+        poly_enclosure = rules["Cnt_d"]
+        cell.add("poly", pc_left - poly_enclosure, track - contact / 2 - poly_enclosure,
+                 max(pc_right + poly_enclosure, column.gate_x + column.length),
+                 track + contact / 2 + poly_enclosure, net=column.gate_net)
+        cell.add("pc", pc_left, track - contact / 2, pc_right, track + contact / 2,
+                 net=column.gate_net)
+        cell.add("metal1", pc_left, track - contact / 2 - endcap, pc_right,
+                 track + contact / 2 + endcap, net=column.gate_net)
+
+        # input: along Metal1 to a Via1 under its pin
+        _need_port(column.gate_net, ports)
+        cell.add("metal1", column.input_pin_x, track - contact / 2, pc_right,
+                 track + contact / 2, net=column.gate_net)
+        _pin(cell, template, column.gate_net, column.input_pin_x, track, pins)
+
+        # output: a Via1 on the strip two tracks higher
+        _need_port(n.out_net, ports)
+        output_track = snap(track + 2 * template.grid["track_pitch"])
+        if output_track > p.y1 - enclosure + 1e-9:
+            raise RouteError(f"net {n.out_net}: no track for its pin on the output strip")
+        _pin(cell, template, n.out_net, column.output_pin_x, output_track, pins)
+
+    missing = [port for port in subckt.ports if port not in SUPPLIES and port not in pins]
+    if missing:
+        raise RouteError(f"{subckt.name}: ports with no pin: {', '.join(missing)}")
+    check_spacing(cell, rules)
+    return pins
+
+
+def _need_port(net, ports):
+    if net not in ports:
+        raise RouteError(f"net {net}: internal nets are not routed by the column router yet")
+
+
+def _first_track(template, lowest, highest, net):
+    index = 0
+    while template.track_y(index) < lowest - 1e-9:
+        index += 1
+    track = template.track_y(index)
+    if track > highest + 1e-9:
+        raise RouteError(f"net {net}: no free track between the rows for its gate contact")
+    return snap(track)
+
+
+def _pin(cell, template, net, x, track, pins):
+    """Via1 at (x, track) and a vertical Metal2 pin spanning pin_tracks tracks."""
+    rules = template.rules
+    if net in pins:
+        raise RouteError(f"net {net}: a second pin is not supported")
+    half_cut = rules["V1_a"] / 2 + rules["grid"]
+    metal1 = (half_cut + rules["V1_c"], half_cut + rules["V1_c1"])
+    metal2 = half_cut + rules["Mn_c"]
+    top = snap(track + (template.grid["pin_tracks"] - 1) * template.grid["track_pitch"])
+    end = half_cut + rules["M2_c1"]
+    cell.add("metal1", x - metal1[0], track - metal1[1], x + metal1[0], track + metal1[1], net=net)
+    cell.add("via1", x - half_cut, track - half_cut, x + half_cut, track + half_cut, net=net)
+    cell.add("metal2", x - metal2, track - end, x + metal2, top + end, net=net)
+    cell.label(net, "metal2", x, (track + top) / 2)
+    pins[net] = (x, track, top)
+
+
+def check_spacing(cell, rules):
+    """Different nets on one routing layer keep the layer's spacing rule."""
+    for layer, kinds in CONDUCTORS.items():
+        limit = rules[SPACING_RULE[layer]]
+        shapes = [(rect, cell.nets.get(index)) for index, rect in enumerate(cell.rects)
+                  if rect.layer in kinds]
+        for i, (first, first_net) in enumerate(shapes):
+            for second, second_net in shapes[i + 1:]:
+                if first_net is None or second_net is None or first_net == second_net:
+                    continue
+                gap = first.spacing(second)
+                if gap + 1e-9 < limit:
+                    raise RouteError(
+                        f"{layer}: nets {first_net} and {second_net} are {gap:.3f} um apart, "
+                        f"under {SPACING_RULE[layer]} ({limit})")
