@@ -11,19 +11,21 @@ def draw_frame(cell, template, tap_fill=False):
     half_tap = template.tap_height / 2
 
     # NWELL
-    cell.add("nwell", -template.nwell_side_overhang, template.nwell_bottom,
-             width + template.nwell_side_overhang, height + template.nwell_top_overhang)
+    cell.add("nwell", 0, template.nwell_bottom, width, height + template.nwell_top_overhang)
 
     # RAILS
     cell.add("metal1", 0, -half_rail, width, half_rail, net="VSS")
     cell.add("metal1", 0, height - half_rail, width, height + half_rail, net="VDD")
 
     # TAP STRIPS
-    cell.add("psd", 0, -half_tap, width, half_tap, net="VSS")
-    cell.add("nsd", 0, height - half_tap, width, height + half_tap, net="VDD")
+    ptap, ntap = template.ptap_inset, template.ntap_inset
+    cell.add("psd", ptap, -half_tap, width - ptap, half_tap, net="VSS")
+    cell.add("nsd", ntap, height - half_tap, width - ntap, height + half_tap, net="VDD")
+    cell.hint("PSD", 0, -half_tap - rules["pSD_c1"], width, half_tap + rules["pSD_c1"])
     contact = rules["Cnt_a"]
-    for x in tap_contacts(template):
+    for x in tap_contacts(template, ptap):
         cell.add("psc", x - contact / 2, -contact / 2, x + contact / 2, contact / 2, net="VSS")
+    for x in tap_contacts(template, ntap):
         cell.add("nsc", x - contact / 2, height - contact / 2, x + contact / 2,
                  height + contact / 2, net="VDD")
 
@@ -50,13 +52,12 @@ def draw_frame(cell, template, tap_fill=False):
         cell.label(crossing.net, crossing.layer, crossing.x, height / 2)
 
 
-def tap_contacts(template):
+def tap_contacts(template, inset):
     """Contact centres along a tap strip, symmetric about the slice centre."""
     rules = template.rules
     pitch = template.tap_pitch
     centre = template.width / 2
-    # keep half of Cnt_b to the slice edge so that the neighbour's contacts keep Cnt_b
-    limit = centre - rules["Cnt_a"] / 2 - rules["Cnt_b"] / 2
+    limit = centre - inset - rules["Cnt_c"] - rules["Cnt_a"] / 2
     count = int(limit / pitch + 1e-9)
     return [snap(centre + k * pitch) for k in range(-count, count + 1)]
 
@@ -89,10 +90,12 @@ def _fill_taps(cell, template):
     ptap_top = template.nwell_bottom - rules["NW_f"]
     ntap_bottom = template.nwell_bottom + rules["NW_e"]
 
-    cell.add("psd", 0, 0, template.width, ptap_top, net="VSS")
-    cell.add("nsd", 0, ntap_bottom, template.width, height, net="VDD")
+    cell.add("psd", template.ptap_inset, 0, template.width - template.ptap_inset, ptap_top, net="VSS")
+    cell.add("nsd", template.ntap_inset, ntap_bottom, template.width - template.ntap_inset, height,
+             net="VDD")
+    cell.hint("PSD", 0, 0, template.width, ptap_top + rules["pSD_c1"])
 
-    columns = tap_contacts(template)
+    columns = tap_contacts(template, max(template.ptap_inset, template.ntap_inset))
 
     # contact rows from each rail inward, joined to the rail by Metal1 columns
     ptap_rows = _rows(pitch, ptap_top - enclosure - contact, upward=True, template=template)

@@ -70,7 +70,8 @@ class Cell:
     name: str
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
-    nets: dict = field(default_factory=dict)      # id(rect) -> net, for the router's own check
+    nets: dict = field(default_factory=dict)      # rect index -> net, for the router's own check
+    hints: dict = field(default_factory=dict)     # Magic mask-hint layer -> rectangles
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         rect = Rect.make(layer, x1, y1, x2, y2)
@@ -78,6 +79,10 @@ class Cell:
         if net is not None:
             self.nets[len(self.rects) - 1] = net
         return rect
+
+    def hint(self, layer, x1, y1, x2, y2):
+        box = tuple(snap(v) for v in (x1, y1, x2, y2))
+        self.hints.setdefault(layer, []).append(box)
 
     def label(self, text, layer, x, y):
         self.labels.append(Label(text, layer, snap(x), snap(y)))

@@ -38,6 +38,11 @@ def write_tcl(cell, ports, source):
         for rect in shapes:
             lines.append(f"r {layer} {_um(rect.x1)} {_um(rect.y1)} {_um(rect.x2)} {_um(rect.y2)}")
 
+    # MASK HINTS
+    for layer, boxes in sorted(cell.hints.items()):
+        values = " ".join(f"{_um(v)}um" for box in boxes for v in box)
+        lines += ["", f"# {layer} drawn as given", f"property dimension MASKHINTS_{layer} {values}"]
+
     # PORTS
     lines.append("")
     lines.append("# ports")

@@ -8,8 +8,8 @@ REQUIRED = {
     "slice": ("site", "width", "height", "symmetry"),
     "grid": ("pin_pitch", "pin_offset", "track_pitch", "track_offset", "pin_tracks"),
     "rails": ("layer", "width"),
-    "taps": ("contact_pitch", "guard_cells"),
-    "nwell": ("bottom", "top_overhang", "side_overhang"),
+    "taps": ("contact_pitch", "guard_cells", "ptap_inset", "ntap_inset"),
+    "nwell": ("bottom", "top_overhang"),
     "devices": ("nmos_max_width", "pmos_max_width", "first_x"),
     "stack": ("columns", "rows", "edge_clearance"),
     "crossings": ("keepout",),
@@ -65,9 +65,10 @@ class Template:
         self.rail_width = float(data["rails"]["width"])
         self.tap_pitch = float(data["taps"]["contact_pitch"])
         self.guard_cells = list(data["taps"]["guard_cells"])
+        self.ptap_inset = float(data["taps"]["ptap_inset"])
+        self.ntap_inset = float(data["taps"]["ntap_inset"])
         self.nwell_bottom = float(data["nwell"]["bottom"])
         self.nwell_top_overhang = float(data["nwell"]["top_overhang"])
-        self.nwell_side_overhang = float(data["nwell"]["side_overhang"])
         self.devices = data["devices"]
         self.stack = data["stack"]
         self.budget = data["rail_budget"]
@@ -89,7 +90,8 @@ class Template:
         rules = self.rules
         self.tap_height = rules["Cnt_a"] + 2 * rules["Cnt_c"]
         self.nwell_top_overhang_min = self.tap_height / 2 + rules["NW_e"]
-        self.nwell_side_overhang_min = rules["NW_e"]
+        self.ntap_inset_min = rules["NW_e"]
+        self.ptap_inset_min = rules["Act_b"] / 2
 
         # NMOS gates keep pSD_j from the ptap's pSD, which Magic grows by pSD_c1
         self.nmos_bottom = self.tap_height / 2 + rules["pSD_c1"] + rules["pSD_j"]
@@ -125,10 +127,13 @@ class Template:
             problems.append(
                 f"NWell top overhang {self.nwell_top_overhang:.3f} is under half the tap "
                 f"plus NW_e ({self.nwell_top_overhang_min:.3f})")
-        if self.nwell_side_overhang + EPSILON < self.nwell_side_overhang_min:
+        if self.ntap_inset + EPSILON < self.ntap_inset_min:
             problems.append(
-                f"NWell side overhang {self.nwell_side_overhang:.3f} is under NW_e "
-                f"({self.nwell_side_overhang_min:.3f})")
+                f"ntap inset {self.ntap_inset:.3f} leaves the NWell side under NW_e "
+                f"(inset at least {self.ntap_inset_min:.3f})")
+        if self.ptap_inset + EPSILON < self.ptap_inset_min:
+            problems.append(
+                f"ptap inset {self.ptap_inset:.3f} is under half of Act_b ({self.ptap_inset_min:.3f})")
 
         tracks = (self.width - 2 * self.grid["pin_offset"]) / self.grid["pin_pitch"] + 1
         if abs(tracks - round(tracks)) > EPSILON:

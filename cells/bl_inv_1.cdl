@@ -1,5 +1,5 @@
 * bl_inv_1: inverter slice, Y = !A
 .subckt bl_inv_1 A Y VDD VSS VDDA VBIAS
 MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
 .ends bl_inv_1

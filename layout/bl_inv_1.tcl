@@ -8,21 +8,21 @@ proc r {type x1 y1 x2 y2} {
 }
 
 # nwell
-r nwell -0.24 2.6 55.24 5.43
+r nwell 0 2.6 55 5.43
 # ndiff
 r ndiff 1.59 0.48 2.4 1.22
 # pdiff
-r pdiff 1.59 3.44 2.4 4.56
+r pdiff 1.59 3.11 2.4 4.56
 # psd
-r psd 0 -0.15 55 0.15
+r psd 0.105 -0.15 54.895 0.15
 # nsd
-r nsd 0 4.89 55 5.19
+r nsd 0.24 4.89 54.76 5.19
 # ndc
 r ndc 1.66 0.55 1.82 1.15
 r ndc 2.17 0.55 2.33 1.15
 # pdc
-r pdc 1.66 3.51 1.82 4.49
-r pdc 2.17 3.51 2.33 4.49
+r pdc 1.66 3.18 1.82 4.49
+r pdc 2.17 3.18 2.33 4.49
 # psc
 r psc 0.54 -0.08 0.7 0.08
 r psc 1.02 -0.08 1.18 0.08
@@ -264,7 +264,7 @@ r metal1 41.5 2.62 42.5 5.04
 r metal1 14 0 15 2.42
 r metal1 40 0 41 2.42
 r metal1 1.66 0 1.82 1.2
-r metal1 1.66 3.46 1.82 5.04
+r metal1 1.66 3.13 1.82 5.04
 r metal1 2.17 0.5 2.33 4.54
 r metal1 1.83 1.76 1.99 2.02
 r metal1 1.25 1.81 1.99 1.97
@@ -307,6 +307,9 @@ r metal4 40 0 41 5.04
 # metal6
 r metal6 47.3 0 49.3 5.04
 r metal6 51.3 0 53.3 5.04
+
+# PSD drawn as given
+property dimension MASKHINTS_PSD 0um -0.18um 55um 0.18um
 
 # ports
 box values 27.5um 0um 27.5um 0um

@@ -8,13 +8,13 @@ proc r {type x1 y1 x2 y2} {
 }
 
 # nwell
-r nwell -0.24 2.6 55.24 5.43
+r nwell 0 2.6 55 5.43
 # psd
-r psd 0 -0.15 55 0.15
-r psd 0 0 55 2.36
+r psd 0.105 -0.15 54.895 0.15
+r psd 0.105 0 54.895 2.36
 # nsd
-r nsd 0 4.89 55 5.19
-r nsd 0 2.84 55 5.04
+r nsd 0.24 4.89 54.76 5.19
+r nsd 0.24 2.84 54.76 5.04
 # psc
 r psc 0.54 -0.08 0.7 0.08
 r psc 1.02 -0.08 1.18 0.08
@@ -1413,6 +1413,9 @@ r metal4 40 0 41 5.04
 # metal6
 r metal6 47.3 0 49.3 5.04
 r metal6 51.3 0 53.3 5.04
+
+# PSD drawn as given
+property dimension MASKHINTS_PSD 0um -0.18um 55um 0.18um 0um 0um 55um 2.39um
 
 # ports
 box values 27.5um 0um 27.5um 0um
