@@ -43,8 +43,11 @@ def build_cell(cdl_path, template, build=BUILD, verilog_dir=Path("verilog")):
         directions.update(read_ports(verilog, subckt.name))
     lef = build / "lef" / f"{subckt.name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
+    left, right = template.crossing_blockage()
+    band = [(left, 0.0, right, template.height)]
     write_lef(gds, lef, width=template.width, height=template.height, site=template.site,
-              directions=directions, uses=SUPPLY_USES, cell=subckt.name, source=gds.as_posix())
+              directions=directions, uses=SUPPLY_USES, cell=subckt.name, source=gds.as_posix(),
+              blockages={"Metal4": band, "Metal5": band})
     return {"tcl": tcl, "gds": gds, "lef": lef, "seconds": time.monotonic() - start}
 
 

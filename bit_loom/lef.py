@@ -141,7 +141,8 @@ def _layer_lines(net, dbu, indent):
     return lines
 
 
-def write_lef(gds_path, out_path, *, width, height, site, directions, uses=None, cell=None, source=None):
+def write_lef(gds_path, out_path, *, width, height, site, directions, uses=None, cell=None, source=None,
+              blockages=None):
     uses = uses or {}
     layout, top = _open(gds_path, cell)
     dbu = layout.dbu
@@ -149,6 +150,15 @@ def write_lef(gds_path, out_path, *, width, height, site, directions, uses=None,
     vias = [_region(layout, top, gds_layer, name, gds_path) for name, gds_layer in VIAS]
     labels = [_labels(layout, top, gds_layer) for _, gds_layer in METALS]
     pins, obstructions = _extract(metals, vias, labels, dbu, gds_path)
+
+    # Blockages with no drawn metal, in um per LEF layer
+    names = [name for name, _ in METALS]
+    for layer, boxes in sorted((blockages or {}).items()):
+        if layer not in names:
+            raise LefError(f"blockage on unknown layer {layer}")
+        for box in boxes:
+            corners = [round(value / dbu) for value in box]
+            obstructions[names.index(layer)] += db.Region(db.Box(*corners))
 
     # Pin attributes
     for pin in sorted(pins):

@@ -223,6 +223,12 @@ class Template:
         current = self.budget["peak_current_ma"] * self.budget["slices"]
         return self.rail_ohm() * current
 
+    def crossing_blockage(self):
+        """The band kept free of Metal4 and Metal5 under and beside the crossings."""
+        left = min(c.x - c.width / 2 for c in self.crossings) - self.keepout
+        right = max(c.x + c.width / 2 for c in self.crossings) + self.keepout
+        return max(left, 0.0), min(right, self.width)
+
     # GRID
 
     def pin_x(self, index):

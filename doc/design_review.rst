@@ -1,0 +1,99 @@
+Design review
+=============
+
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - R1
+     - The plan put the 2.00 um VDDA and VBIAS crossings at x = 49.0 and 52.6 um. That leaves 1.60 um of TopMetal1 between them, under TM1.b (1.64 um), and every slice, abutment and block fails drc.
+     - high
+     - Crossings moved to 48.30 and 52.30 um, 2.00 um apart. The template loader compares each strap and crossing spacing, including the one across the side abutment, with the rule table.
+     - The crossing spacing case of ``tests/test_template.py``, and drc and abutment of every slice in ``signoff run signoff/bitloom.toml``.
+   * - R2
+     - A contacted ntap is 0.30 um tall and centred on the VDD edge. With the plan's NWell ending 0.31 um past that edge, the ntap is enclosed by 0.16 um against NW.e (0.24 um), and a slice checked alone fails.
+     - high
+     - The NWell reaches at least half the tap height plus NW.e (0.39 um) past the edge, derived from the rule table.
+     - The NWell overhang case of ``tests/test_template.py``, and drc of each slice alone.
+   * - R3
+     - The generator needs the Metal2 to Metal4 endcap rules (M2.c1 and its kin), which exist only in the rule text of the maximal deck, so a look-up in the JSON alone stops each build. The deck also prefers the kit's tech_mod JSON to its default JSON. Magic draws cuts and pSD by its own rules, and a fault that lowers a cut or implant rule changes nothing that drc sees.
+     - high
+     - The extractor reads the JSON file that the deck loads and the deck's rule descriptions. The rule fault lowers a rule that the generator draws itself (Gat.b).
+     - ``tests/test_rules.py`` (value below the deck, missing entry, garbled table, missing kit file), the fault ``rule_below_deck`` (must fail drc) and the fault ``missing_rule`` (the own test ``bit-loom rules --check``).
+   * - R4
+     - If a generator writes its committed view in place, a ``[[rebuilt]]`` entry compares the file with itself and passes a stale view, or points at a build twin that never exists and always fails.
+     - high
+     - Generators write only under ``build/``, ``make views`` copies the views into their committed folders, and each ``[[rebuilt]]`` entry pairs a committed file with its build twin.
+     - The rebuilt items of signoff for layout Tcl, LEF and the rule table. Liberty and Verilog are open, issue 3.
+   * - R5
+     - With one strap per net, a rail point can lie 41.25 um from its strap (12.7 ohm), and a stack of two cuts per level adds 13.5 to 20 ohm. At 1 mA that is 26 to 33 mV against a 5 mV budget.
+     - medium
+     - Two straps per net, symmetric about the slice centre, larger via stacks and a 0.5 mA peak current limit. The stacks were changed again (see R12 and S2).
+     - The changed stacks and the template's rail budget check. The measured rail drop is open (supply-noise bench, not built).
+   * - R6
+     - A transient point of the kit's flip-flop takes about 0.5 s, not 0.1 s, and a 1 ps bisection needs about 9 runs. Characterisation then takes about 40 minutes on 2 cores and CI over 80 minutes, and the full adder vectors alone take about 14 minutes per corner. A smaller grid on a slow machine would make the rebuilt Liberty differ from the committed one.
+     - high
+     - One fixed grid on all machines, bisections seeded from the neighbouring point, a reduced adder vector set spread over the worker pool, stage times in the CI log, and a budget reset from the measured time of the extracted counter bit.
+     - Open, issue 3 (characteriser). The CI log prints the time of each stage.
+   * - R7
+     - The 50 fC charge limit is below the kit's ``sg13g2_dfrbp_1`` wired as a counter (43 fC for one bit on its own supply, 138 fC over the worst counter period), so a toggle flip-flop slice with its T logic would fail.
+     - high
+     - Charge per count edge of one slice on its own supply against 80 fC, with 45 fC as a stretch row. The whole counter's worst period is reported, the kit flip-flop runs through the same bench as the anchor, and the charge is checked against C times V from the extracted capacitances.
+     - Open (the counter and its noise bench are not built).
+   * - R8
+     - The layout is generated from the CDL, so swapping CLK and RESET_B (or G3 and G0) in the CDL moves layout and schematic together and LVS passes. A fault build that also re-characterised would fail on the broken circuit, and a failed build catches nothing.
+     - medium
+     - The builds of these faults regenerate layout and extraction only, and the fault must fail logic against the unchanged Verilog and Liberty function.
+     - Open (``bl_cla4_1`` and ``bl_tcnt_1`` are not built).
+   * - R9
+     - Inside ThickGateOx the well rules grow to 0.62 um and a 3.3 V well must keep NW.b1 (1.8 um) from a 1.2 V well. The template's merged wells and single VDD rail would tie a 3.3 V slice's well to 1.2 V, and signoff judges each cell of a configuration at all of its corners.
+     - medium
+     - A second template and SITE for 3.3 V slices with a 3.3 V rail and a keep-out at both sides, signed off in a configuration of their own with 3.3 V corners.
+     - Open (next release).
+   * - R10
+     - Eight one-bit counter slices with their prefix and tap slices stack to about 65.5 um at 5.04 um each, more than a 55 um pixel that must also hold its amplifier.
+     - medium
+     - Decided when the 8-bit counter is planned, either two counter bits side by side in one slice or a lower slice.
+     - Open (8-bit counter, next release).
+   * - S1
+     - The block router may run switching nets on Metal4 or Metal5 tracks under the VBIAS and VDDA TopMetal1 crossings. The coupling row sees extracted slices only and cannot see that coupling.
+     - high (the quiet-node limit could pass falsely)
+     - Every slice LEF blocks Metal4 and Metal5 from 46.80 to 53.80 um, the keep-out of both crossings and the gap between them. The routed block's extracted coupling is still to be added to the ``counter_noise`` bench.
+     - The OBS band is in every committed LEF, checked by the rebuilt and lef items of ``signoff run``. The bench part is open (the block and the noise bench are not built), listed in ``signoff/pending``.
+   * - S2
+     - The plan's own rail budget (4.4 ohm of rail and 7.5 ohm of stack, 11.9 ohm, 5.95 mV at 0.5 mA) was over 5 mV. A stack centred on the edge is also the flipped neighbour's stack, and two slices toggling together draw 1 mA through that one path.
+     - high (over budget by the plan's own figures)
+     - Each slice draws its own stack of 12 cuts per level inside the slice. The template checks the worst path with two slices at 0.5 mA each (3.47 ohm, 3.47 mV).
+     - The template's rail budget check and its test in ``tests/test_template.py``. The measurement with two neighbours toggling together on one shared rail goes into the noise bench (open, listed).
+   * - S3
+     - Setup and hold of T depend on the stored state. A search with one value of Q and one T edge can write an optimistic figure to the Liberty.
+     - high (optimistic timing)
+     - Search setup and hold for Q = 0 and Q = 1 and for both T edges, and write the worst value to the Liberty.
+     - Open (``bl_tcnt_1`` is not built), listed.
+   * - S4
+     - At the slow corner the dummy amplifier of the noise bench can settle at a rail with its gain collapsed, and then passes ``quiet_mv`` whatever the coupling.
+     - high (false pass)
+     - Planned: bias the amplifier by resistive feedback from its output, and fail the bench where either device leaves saturation or the gain is under a stated minimum.
+     - Open (the bench is not built), listed.
+   * - S5
+     - The 1.2 V to 3.3 V level shifter would be signed off with 3.3 V inputs and no 1.2 V supply, which never exercises the low input level.
+     - medium (next release)
+     - Planned: a 1.2 V supply and a separate well in the shifter slice, and a bench that drives its input at 1.08 V and 1.2 V with the output at 3.3 V at each corner.
+     - Open (next release), listed.
+   * - R11
+     - The locked pitch rows measure the bounding box of all drawn layers. A well or tap that reaches past the slice sides, as the plan's NWell did by 0.24 um on both sides, makes the slice 55.48 um wide and fails them.
+     - high (fails locked rows)
+     - Everything is drawn inside x = 0 to 55 um. The NWell ends on the sides and the taps are inset (the slice template note, section "Departures from the plan").
+     - The pitch rows of ``signoff run`` for ``bl_inv_1`` and ``bl_tap``.
+   * - R12
+     - Stacks centred on the edge coincide with the flipped neighbour's and add no cuts (S2). Magic places the cuts of each cell separately, so the two overlapping copies line up only if the cut array is symmetric about the edge, and otherwise merge into cuts that are not square.
+     - high (drc at abutment)
+     - Stacks drawn inside each slice against the edge, with each cut region kept ``edge_clearance`` (0.12 um) from the edge, which keeps Vn.b to the neighbour's cuts.
+     - Abutment in signoff.
