@@ -153,9 +153,10 @@ class Template:
             if strap.width + EPSILON < self.stack_region_width + 2 * self.stack_endcap:
                 problems.append(f"{strap.net} strap at {strap.x} is too narrow for its stack")
         problems += self._spacing(self.straps, rules["Mn_b"], "Mn_b", "strap")
-        mirrored = sorted((s.x for s in self.straps))
-        if any(abs(a + b - self.width) > EPSILON for a, b in zip(mirrored, reversed(mirrored))):
-            problems.append("straps are not symmetric about the slice centre")
+        for net in sorted({s.net for s in self.straps}):
+            xs = sorted(s.x for s in self.straps if s.net == net)
+            if any(abs(a + b - self.width) > EPSILON for a, b in zip(xs, reversed(xs))):
+                problems.append(f"{net} straps are not symmetric about the slice centre")
 
         # crossings
         for crossing in self.crossings:

@@ -1,0 +1,6 @@
+* gate_two_nmos: gate net A drives two NMOS and one PMOS
+.subckt gate_two_nmos A Y VDD VSS VDDA VBIAS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+.ends gate_two_nmos
