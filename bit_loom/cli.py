@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .build import build_cell, build_site
+from .geometry import GeometryError
 from .lef import LefError
 from .magic import MagicError
 from .netlist import NetlistError
@@ -12,7 +13,7 @@ from .rules import DEFAULT_TABLE, RuleError, RuleTable
 from .rules_cli import main_rules
 from .template import DEFAULT_TEMPLATE, TemplateError, load_template
 
-FAILURES = (LefError, MagicError, NetlistError, PlaceError, RouteError, RuleError, TemplateError)
+FAILURES = (GeometryError, LefError, MagicError, NetlistError, PlaceError, RouteError, RuleError, TemplateError)
 
 
 def main(argv=None):

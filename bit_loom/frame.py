@@ -1,4 +1,4 @@
-from .geometry import snap
+from .geometry import GeometryError, snap
 
 STACK_LAYERS = (("metal1", "via1"), ("metal2", "via2"), ("metal3", "via3"))
 
@@ -100,18 +100,18 @@ def _fill_taps(cell, template):
     # contact rows from each rail inward, joined to the rail by Metal1 columns
     ptap_rows = _rows(pitch, ptap_top - enclosure - contact, upward=True, template=template)
     ntap_rows = _rows(pitch, ntap_bottom + enclosure, upward=False, template=template)
+    if not ptap_rows or not ntap_rows:
+        raise GeometryError("guard slice has no room for a contact row")
+    ptap_column = (0, ptap_rows[-1] + contact + rules["M1_c1"])
+    ntap_column = (ntap_rows[-1] - rules["M1_c1"], height)
     for x in columns:
         left, right = x - contact / 2, x + contact / 2
-        for net, rows, low, high in (
-            ("VSS", ptap_rows, 0, ptap_rows[-1] + contact + rules["M1_c1"] if ptap_rows else None),
-            ("VDD", ntap_rows, ntap_rows[-1] - rules["M1_c1"] if ntap_rows else None, height),
-        ):
-            if not rows:
-                continue
-            kind = "psc" if net == "VSS" else "nsc"
-            for y in rows:
-                cell.add(kind, left, y, right, y + contact, net=net)
-            cell.add("metal1", left, low, right, high, net=net)
+        for y in ptap_rows:
+            cell.add("psc", left, y, right, y + contact, net="VSS")
+        for y in ntap_rows:
+            cell.add("nsc", left, y, right, y + contact, net="VDD")
+        cell.add("metal1", left, ptap_column[0], right, ptap_column[1], net="VSS")
+        cell.add("metal1", left, ntap_column[0], right, ntap_column[1], net="VDD")
 
 
 def _rows(pitch, limit, upward, template):

@@ -58,7 +58,7 @@ def _side(device, kind, template):
         out = device.source
     else:
         raise PlaceError(f"{device.name}: neither source nor drain is on {rail}")
-    limit = template.devices[f"{'n' if kind == 'n' else 'p'}mos_max_width"]
+    limit = template.devices[f"{kind}mos_max_width"]
     if device.w > limit + 1e-9:
         raise PlaceError(f"{device.name}: w={device.w} um is wider than the row ({limit} um)")
     if kind == "n":
