@@ -70,7 +70,7 @@ The loader derives the limits that the values above must meet:
 | NWell top | 5.04 + 0.39 | 5.43 |
 | contacts per tap strip | 113 at 0.48 pitch, kept Cnt_c inside the strip | centres from 0.62 to 54.38 |
 
-The NWell overhang is computed from the rules because a slice checked alone has no flipped neighbour to cover its ntap, and must enclose it by NW_e at the VDD edge by itself. Magic grows the pSD over the ptap by pSD_c1 (0.03 um). Where the template fixes a pSD edge, the generator adds Magic's PSD mask hints so that the GDS edge is the template's.
+The NWell overhang is computed from the rules because a slice checked alone has no flipped neighbour to cover its ntap, and must enclose it by NW_e at the VDD edge by itself. Magic grows the pSD over the ptap by pSD_c1 (0.03 um). Over the ptap strips the generator adds Magic's PSD mask hints, so the pSD runs from side to side. The pSD of the PMOS row is left to Magic.
 
 ### Guard slice
 
@@ -89,7 +89,7 @@ Each column of contacts is joined to its rail by a Metal1 strip. The pSD over th
 
 ## Device rows
 
-NMOS devices sit in one row above the ptap and PMOS devices in one row inside the NWell. Wider devices are folded into fingers along x.
+NMOS devices sit in one row above the ptap and PMOS devices in one row inside the NWell. A device wider than its row is to be folded into fingers along x, which the placer does not do yet. It refuses such a device, and fingers and multipliers in the netlist, with an error.
 
 | item | value | source | reason |
 |---|---|---|---|
