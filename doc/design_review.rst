@@ -23,9 +23,9 @@ Before design work began, the bit-loom architecture note went through a design r
      - The NWell reaches at least half the tap height plus NW.e (0.39 um) past the edge, derived from the rule table.
      - The NWell overhang case of ``tests/test_template.py``, and drc of each slice alone.
    * - R3
-     - The generator needs the Metal2 to Metal4 endcap rules (M2.c1 and its kin), which exist only in the rule text of the maximal deck, so a look-up in the JSON alone stops each build. The deck also prefers the kit's tech_mod JSON to its default JSON. Magic draws cuts and pSD by its own rules, and a fault that lowers a cut or implant rule changes nothing that drc sees.
+     - The generator needs the Metal2 to Metal4 endcap rules (M2.c1 and its kin), which exist only in the rule text of the maximal deck, so a look-up in the JSON alone stops each build. The deck reads both the PCell library's tech_mod JSON and its own default JSON, and the default's value wins where both hold a rule. Magic draws cuts and pSD by its own rules, and a fault that lowers a cut or implant rule changes nothing that drc sees.
      - high
-     - The extractor reads the JSON file that the deck loads and the deck's rule descriptions. The rule fault lowers a rule that the generator draws itself (Gat.b).
+     - The extractor reads the JSON file that the deck loads and the deck's rule descriptions. The rule fault lowers a rule that the generator draws at its minimum itself, the poly endcap Gat.c.
      - ``tests/test_rules.py`` (value below the deck, missing entry, garbled table, missing kit file), the fault ``rule_below_deck`` (must fail drc) and the fault ``missing_rule`` (the own test ``bit-loom rules --check``).
    * - R4
      - If a generator writes its committed view in place, a ``[[rebuilt]]`` entry compares the file with itself and passes a stale view, or points at a build twin that never exists and always fails.
