@@ -56,8 +56,12 @@ def route(cell, columns, subckt, template):
                  p.y1 - enclosure + endcap, net=n.out_net)
 
         # gate contact between the rows, on the first free track
-        lowest = n_top + rules["M1_b"] + contact / 2 + endcap
-        highest = p_bottom - rules["M1_b"] - contact / 2 - endcap
+        # clear of the rail-side metal, the Activ (Cnt_e) and, by its poly pad, the gate ends (Gat_d)
+        clearance = max((endcap - enclosure) + rules["M1_b"] + endcap + contact / 2,
+                        rules["Cnt_e"] + contact / 2,
+                        rules["Gat_d"] + contact / 2 + rules["Cnt_d"])
+        lowest = n.y1 + clearance
+        highest = p.y0 - clearance
         track = _first_track(template, lowest, highest, column.gate_net)
         pc_right = column.drain_x - rules["M1_b"]
         pc_left = pc_right - contact
