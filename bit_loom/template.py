@@ -107,7 +107,9 @@ class Template:
         self.pmos_bottom_limit = self.nwell_bottom + rules["NW_c"]
 
         # stack cut regions, sized so that Magic's cut array has exactly columns by rows
-        cut, space = rules["V1_a"], rules["V1_b"]
+        # at every via level
+        cut = max(rules["V1_a"], rules["Vn_a"])
+        space = max(rules["V1_b"], rules["Vn_b"])
         border = rules["grid"]
         self.cut_pitch = cut + space
         self.stack_region_width = self.stack["columns"] * self.cut_pitch - space + 2 * border
