@@ -5,7 +5,7 @@ CELLS = bl_inv_1 bl_tap
 
 LAYOUTS = $(CELLS:%=build/layout/%.tcl)
 
-.PHONY: all rules site cells views test pytest signoff clean
+.PHONY: all rules site cells views template test pytest signoff clean
 
 all: $(VENV)/installed rules site cells
 
@@ -19,8 +19,8 @@ $(VENV)/installed: pyproject.toml
 # RULE TABLE
 rules: build/rules/sg13g2.toml
 
-build/rules/sg13g2.toml: rules/extract.py bit_loom/rules.py
-	$(PYTHON) rules/extract.py --out $@
+build/rules/sg13g2.toml: bit_loom/rules.py bit_loom/cli.py
+	$(BITLOOM) rules --extract --out $@
 
 # SLICES
 site:
@@ -28,6 +28,9 @@ site:
 
 cells:
 	$(BITLOOM) build $(CELLS:%=cells/%.cdl)
+
+template:
+	$(BITLOOM) template
 
 # COMMITTED VIEWS
 views: all

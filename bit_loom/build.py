@@ -6,17 +6,16 @@ from .geometry import Cell
 from .lef import write_lef, write_site_lef
 from .magic import run_magic, write_tcl
 from .netlist import read_cdl
+from .paths import BUILD, VERILOG, shown
 from .place import place
 from .route import draw_devices, route
 from .verilog import read_ports
-
-BUILD = Path("build")
-SUPPLY_USES = {"VDD": "POWER", "VSS": "GROUND", "VDDA": "POWER", "VBIAS": "ANALOG"}
 
 
 def layout_cell(subckt, template):
     cell = Cell(subckt.name)
     draw_frame(cell, template, tap_fill=subckt.name in template.guard_cells)
+    cell.frame = len(cell.rects)
     if subckt.devices:
         columns = place(subckt, template)
         draw_devices(cell, columns, template)
@@ -24,35 +23,34 @@ def layout_cell(subckt, template):
     return cell
 
 
-def build_cell(cdl_path, template, build=BUILD, verilog_dir=Path("verilog")):
-    """CDL to Magic Tcl, GDS and LEF under build/. Returns the paths and the time taken."""
+def build_cell(cdl_path, template, kit, build=BUILD, verilog_dir=VERILOG):
+    """CDL to Magic Tcl, GDS and LEF under the build folder. Returns the paths and the time taken."""
     start = time.monotonic()
     cdl_path = Path(cdl_path)
+    build = Path(build)
     subckt = read_cdl(cdl_path)
+    directions = {net: "INOUT" for net in template.supplies}
+    verilog = Path(verilog_dir) / f"{subckt.name}.v"
+    if verilog.is_file():
+        directions.update(read_ports(verilog, subckt.name))
     cell = layout_cell(subckt, template)
 
     tcl = build / "layout" / f"{subckt.name}.tcl"
     tcl.parent.mkdir(parents=True, exist_ok=True)
-    tcl.write_text(write_tcl(cell, subckt.ports, cdl_path.as_posix()))
+    tcl.write_text(write_tcl(cell, subckt.ports, shown(cdl_path)))
 
-    gds = run_magic(tcl, build / "magic" / subckt.name, build / "gds" / f"{subckt.name}.gds")
+    gds = run_magic(tcl, build / "magic" / subckt.name, build / "gds" / f"{subckt.name}.gds", kit)
 
-    directions = {port: "INOUT" for port in SUPPLY_USES}
-    verilog = verilog_dir / f"{subckt.name}.v"
-    if verilog.is_file():
-        directions.update(read_ports(verilog, subckt.name))
     lef = build / "lef" / f"{subckt.name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
-    left, right = template.crossing_blockage()
-    band = [(left, 0.0, right, template.height)]
     write_lef(gds, lef, width=template.width, height=template.height, site=template.site,
-              directions=directions, uses=SUPPLY_USES, cell=subckt.name, source=gds.as_posix(),
-              blockages={"Metal4": band, "Metal5": band})
+              directions=directions, uses=template.supplies, cell=subckt.name, source=shown(gds),
+              blockages=template.lef_blockages(), symmetry=template.symmetry)
     return {"tcl": tcl, "gds": gds, "lef": lef, "seconds": time.monotonic() - start}
 
 
 def build_site(template, build=BUILD):
-    path = build / "lef" / f"{template.site}.lef"
+    path = Path(build) / "lef" / f"{template.site}.lef"
     path.parent.mkdir(parents=True, exist_ok=True)
     write_site_lef(path, template.site, template.width, template.height, template.symmetry)
     return path

@@ -1,6 +1,4 @@
-from .geometry import GeometryError, snap
-
-STACK_LAYERS = (("metal1", "via1"), ("metal2", "via2"), ("metal3", "via3"))
+from .geometry import TOLERANCE, GeometryError, snap
 
 
 def draw_frame(cell, template, tap_fill=False):
@@ -9,25 +7,27 @@ def draw_frame(cell, template, tap_fill=False):
     width, height = template.width, template.height
     half_rail = template.rail_width / 2
     half_tap = template.tap_height / 2
+    bottom, top = template.rail_nets["bottom"], template.rail_nets["top"]
+    rail = template.rail_layer
 
     # NWELL
     cell.add("nwell", 0, template.nwell_bottom, width, height + template.nwell_top_overhang)
 
     # RAILS
-    cell.add("metal1", 0, -half_rail, width, half_rail, net="VSS")
-    cell.add("metal1", 0, height - half_rail, width, height + half_rail, net="VDD")
+    cell.add(rail, 0, -half_rail, width, half_rail, net=bottom)
+    cell.add(rail, 0, height - half_rail, width, height + half_rail, net=top)
 
     # TAP STRIPS
     ptap, ntap = template.ptap_inset, template.ntap_inset
-    cell.add("psd", ptap, -half_tap, width - ptap, half_tap, net="VSS")
-    cell.add("nsd", ntap, height - half_tap, width - ntap, height + half_tap, net="VDD")
+    cell.add("psd", ptap, -half_tap, width - ptap, half_tap, net=bottom)
+    cell.add("nsd", ntap, height - half_tap, width - ntap, height + half_tap, net=top)
     cell.hint("PSD", 0, -half_tap - rules["pSD_c1"], width, half_tap + rules["pSD_c1"])
     contact = rules["Cnt_a"]
     for x in tap_contacts(template, ptap):
-        cell.add("psc", x - contact / 2, -contact / 2, x + contact / 2, contact / 2, net="VSS")
+        cell.add("psc", x - contact / 2, -contact / 2, x + contact / 2, contact / 2, net=bottom)
     for x in tap_contacts(template, ntap):
         cell.add("nsc", x - contact / 2, height - contact / 2, x + contact / 2,
-                 height + contact / 2, net="VDD")
+                 height + contact / 2, net=top)
 
     if tap_fill:
         _fill_taps(cell, template)
@@ -36,7 +36,11 @@ def draw_frame(cell, template, tap_fill=False):
     for strap in template.straps:
         cell.add(strap.layer, strap.x - strap.width / 2, 0, strap.x + strap.width / 2, height,
                  net=strap.net)
-        _stack(cell, template, strap)
+    for stack in template.stacks:
+        for metal, cut in stack.levels:
+            cell.add(metal, *stack.pad, net=stack.strap.net)
+            cell.add(cut, *stack.cuts, net=stack.strap.net)
+        cell.add(stack.strap.layer, *stack.pad, net=stack.strap.net)
 
     # ANALOG CROSSINGS
     for crossing in template.crossings:
@@ -44,8 +48,8 @@ def draw_frame(cell, template, tap_fill=False):
                  crossing.x + crossing.width / 2, height, net=crossing.net)
 
     # LABELS
-    cell.label("VSS", "metal1", width / 2, 0)
-    cell.label("VDD", "metal1", width / 2, height)
+    cell.label(bottom, rail, width / 2, 0)
+    cell.label(top, rail, width / 2, height)
     for strap in template.straps:
         cell.label(strap.net, strap.layer, strap.x, height / 2)
     for crossing in template.crossings:
@@ -58,26 +62,8 @@ def tap_contacts(template, inset):
     pitch = template.tap_pitch
     centre = template.width / 2
     limit = centre - inset - rules["Cnt_c"] - rules["Cnt_a"] / 2
-    count = int(limit / pitch + 1e-9)
+    count = int(limit / pitch + TOLERANCE)
     return [snap(centre + k * pitch) for k in range(-count, count + 1)]
-
-
-def _stack(cell, template, strap):
-    """Rail-to-strap via stack inside the slice, against the rail's edge."""
-    height = template.height
-    pad_half = strap.width / 2
-    region_half = template.stack_region_width / 2
-    clearance = template.stack["edge_clearance"]
-    region = template.stack_region_height
-    if strap.net == "VSS":
-        pad = (0, template.stack_height)
-        cut = (clearance, clearance + region)
-    else:
-        pad = (height - template.stack_height, height)
-        cut = (height - clearance - region, height - clearance)
-    for metal, via in STACK_LAYERS:
-        cell.add(metal, strap.x - pad_half, pad[0], strap.x + pad_half, pad[1], net=strap.net)
-        cell.add(via, strap.x - region_half, cut[0], strap.x + region_half, cut[1], net=strap.net)
 
 
 def _fill_taps(cell, template):
@@ -90,12 +76,16 @@ def _fill_taps(cell, template):
     ptap_top = template.nwell_bottom - rules["NW_f"]
     ntap_bottom = template.nwell_bottom + rules["NW_e"]
 
-    cell.add("psd", template.ptap_inset, 0, template.width - template.ptap_inset, ptap_top, net="VSS")
+    bottom, top = template.rail_nets["bottom"], template.rail_nets["top"]
+    cell.add("psd", template.ptap_inset, 0, template.width - template.ptap_inset, ptap_top, net=bottom)
     cell.add("nsd", template.ntap_inset, ntap_bottom, template.width - template.ntap_inset, height,
-             net="VDD")
+             net=top)
     cell.hint("PSD", 0, 0, template.width, ptap_top + rules["pSD_c1"])
 
-    columns = tap_contacts(template, max(template.ptap_inset, template.ntap_inset))
+    # columns clear of any stack pad that reaches out of its rail
+    barred = [k.box for k in template.keepouts_on(template.rail_layer) if k.net is None]
+    columns = [x for x in tap_contacts(template, max(template.ptap_inset, template.ntap_inset))
+               if not any(box[0] < x + contact / 2 and x - contact / 2 < box[2] for box in barred)]
 
     # contact rows from each rail inward, joined to the rail by Metal1 columns
     ptap_rows = _rows(pitch, ptap_top - enclosure - contact, upward=True, template=template)
@@ -107,11 +97,11 @@ def _fill_taps(cell, template):
     for x in columns:
         left, right = x - contact / 2, x + contact / 2
         for y in ptap_rows:
-            cell.add("psc", left, y, right, y + contact, net="VSS")
+            cell.add("psc", left, y, right, y + contact, net=bottom)
         for y in ntap_rows:
-            cell.add("nsc", left, y, right, y + contact, net="VDD")
-        cell.add("metal1", left, ptap_column[0], right, ptap_column[1], net="VSS")
-        cell.add("metal1", left, ntap_column[0], right, ntap_column[1], net="VDD")
+            cell.add("nsc", left, y, right, y + contact, net=top)
+        cell.add(template.rail_layer, left, ptap_column[0], right, ptap_column[1], net=bottom)
+        cell.add(template.rail_layer, left, ntap_column[0], right, ntap_column[1], net=top)
 
 
 def _rows(pitch, limit, upward, template):
@@ -122,12 +112,12 @@ def _rows(pitch, limit, upward, template):
     rows = []
     if upward:
         y = first
-        while y <= limit + 1e-9:
+        while y <= limit + TOLERANCE:
             rows.append(snap(y))
             y += pitch
     else:
         y = template.height - first - contact
-        while y >= limit - 1e-9:
+        while y >= limit - TOLERANCE:
             rows.append(snap(y))
             y -= pitch
     return rows

@@ -1,17 +1,9 @@
 from dataclasses import dataclass, field
 
-GRID = 0.005
+from .layers import BY_MAGIC
 
-# Magic paint order: wells first, then diffusions, contacts and upward through the metals,
-# because painting a well over a diffusion changes its type.
-PAINT_ORDER = (
-    "nwell",
-    "ndiff", "pdiff", "psd", "nsd",
-    "ndc", "pdc", "psc", "nsc",
-    "poly", "pc",
-    "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
-    "via5", "metal6",
-)
+GRID = 0.005
+TOLERANCE = 1e-6          # um, for every comparison of lengths and rule values
 
 
 class GeometryError(Exception):
@@ -20,6 +12,12 @@ class GeometryError(Exception):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def overlap(first, second):
+    """Two boxes (x1, y1, x2, y2) share area; touching edges do not count."""
+    return (first[0] < second[2] - TOLERANCE and second[0] < first[2] - TOLERANCE
+            and first[1] < second[3] - TOLERANCE and second[1] < first[3] - TOLERANCE)
 
 
 @dataclass(frozen=True)
@@ -32,7 +30,7 @@ class Rect:
 
     @staticmethod
     def make(layer, x1, y1, x2, y2):
-        if layer not in PAINT_ORDER:
+        if layer not in BY_MAGIC:
             raise GeometryError(f"unknown Magic type {layer}")
         x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
         if x2 <= x1 or y2 <= y1:
@@ -53,8 +51,11 @@ class Rect:
         return (dx * dx + dy * dy) ** 0.5
 
     def overlaps(self, other):
-        return (self.x1 < other.x2 and other.x1 < self.x2
-                and self.y1 < other.y2 and other.y1 < self.y2)
+        return overlap(self.box, other.box)
+
+    @property
+    def box(self):
+        return (self.x1, self.y1, self.x2, self.y2)
 
 
 @dataclass(frozen=True)
@@ -72,6 +73,7 @@ class Cell:
     labels: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)      # rect index -> net, for the router's own check
     hints: dict = field(default_factory=dict)     # Magic mask-hint layer -> rectangles
+    frame: int = 0                                 # rectangles drawn by the frame come first
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         rect = Rect.make(layer, x1, y1, x2, y2)

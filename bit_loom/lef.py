@@ -2,21 +2,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-# LAYER MAP
-# Kit names and GDS layer numbers, bottom up, metals and cuts alternating.
-STACK = [
-    ("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30),
-    ("Via3", 49), ("Metal4", 50), ("Via4", 66), ("Metal5", 67), ("TopVia1", 125),
-    ("TopMetal1", 126),
-]
-METALS = STACK[0::2]
-VIAS = STACK[1::2]
+from .layers import CUTS, GDS_DRAWING, GDS_PIN, GDS_TEXT
+from .layers import METALS as METAL_LAYERS
 
-# Datatypes as Magic writes them. Texts on both the text and the pin purpose are read as labels,
-# since a port label may carry its text on either.
-DRAWING = 0
-PIN = 2
-TEXT = 25
+METALS = [(layer.kit, layer.gds[0]) for layer in METAL_LAYERS]
+VIAS = [(layer.kit, layer.gds[0]) for layer in CUTS]
 
 DIRECTIONS = {"INPUT", "OUTPUT", "INOUT"}
 USES = {"SIGNAL", "POWER", "GROUND", "ANALOG"}
@@ -59,7 +49,7 @@ def _open(gds_path, cell):
 
 
 def _region(layout, top, gds_layer, name, gds_path):
-    index = layout.layer(gds_layer, DRAWING)
+    index = layout.layer(gds_layer, GDS_DRAWING)
     region = db.Region(top.begin_shapes_rec(index)).merged()
     for polygon in region.non_rectilinear().each():
         box = polygon.bbox().to_dtype(layout.dbu)
@@ -69,7 +59,7 @@ def _region(layout, top, gds_layer, name, gds_path):
 
 def _labels(layout, top, gds_layer):
     texts = db.Texts()
-    for purpose in (TEXT, PIN):
+    for purpose in (GDS_TEXT, GDS_PIN):
         texts += db.Texts(top.begin_shapes_rec(layout.layer(gds_layer, purpose)))
     return texts
 
@@ -142,7 +132,7 @@ def _layer_lines(net, dbu, indent):
 
 
 def write_lef(gds_path, out_path, *, width, height, site, directions, uses=None, cell=None, source=None,
-              blockages=None):
+              blockages=None, symmetry="X"):
     uses = uses or {}
     layout, top = _open(gds_path, cell)
     dbu = layout.dbu
@@ -178,7 +168,7 @@ def write_lef(gds_path, out_path, *, width, height, site, directions, uses=None,
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {_um(width)} BY {_um(height)} ;",
-        "  SYMMETRY X ;",
+        f"  SYMMETRY {symmetry} ;",
         f"  SITE {site} ;",
     ]
     for pin in sorted(pins):

@@ -1,11 +1,10 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
-from .geometry import PAINT_ORDER
+from .layers import PAINT_ORDER
 
-MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 TIMEOUT = 300
 
 
@@ -63,12 +62,9 @@ def write_tcl(cell, ports, source):
     return "\n".join(lines)
 
 
-def run_magic(tcl_path, work_dir, gds_out):
+def run_magic(tcl_path, work_dir, gds_out, kit):
     """Runs Magic in batch in a clean folder and moves the GDS to gds_out."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise MagicError("PDK_ROOT is not set")
-    magicrc = Path(pdk_root) / MAGICRC
+    magicrc = Path(kit) / MAGICRC
     if not magicrc.is_file():
         raise MagicError(f"kit magicrc not found: {magicrc}")
     if shutil.which("magic") is None:

@@ -16,7 +16,7 @@ IGNORED_CARDS = {".pininfo", ".global", ".end"}
 
 class NetlistError(Exception):
     def __init__(self, path, line, what):
-        super().__init__(f"{path}:{line}: {what}")
+        super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
         self.path = path
         self.line = line
         self.what = what
@@ -162,7 +162,12 @@ def parse_subckt(path, number, tokens):
 
 def read_cdl(path):
     path = Path(path)
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(path, 0, error.strerror) from None
+    except UnicodeDecodeError:
+        raise NetlistError(path, 0, "not a text file") from None
     subckt = None
     start = None
     ended = False

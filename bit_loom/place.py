@@ -1,8 +1,7 @@
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
-from .geometry import snap
-
-RAILS = {"n": "VSS", "p": "VDD"}
+from .geometry import TOLERANCE, snap
 
 
 class PlaceError(Exception):
@@ -49,7 +48,7 @@ def pair_devices(subckt):
 
 
 def _side(device, kind, template):
-    rail = RAILS[kind]
+    rail = template.row_rail[kind]
     if device.ng != 1 or device.m != 1:
         raise PlaceError(f"{device.name}: fingers and multipliers are not placed yet")
     if rail == device.source:
@@ -59,53 +58,59 @@ def _side(device, kind, template):
     else:
         raise PlaceError(f"{device.name}: neither source nor drain is on {rail}")
     limit = template.devices[f"{kind}mos_max_width"]
-    if device.w > limit + 1e-9:
+    if device.w > limit + TOLERANCE:
         raise PlaceError(f"{device.name}: w={device.w} um is wider than the row ({limit} um)")
     if kind == "n":
         return Side(device, rail, out, template.nmos_bottom, snap(template.nmos_bottom + device.w))
     return Side(device, rail, out, snap(template.pmos_top - device.w), template.pmos_top)
 
 
+def _column(gate, nmos, pmos, input_x, template):
+    """Input pin, then the output pin with the drain contact centred on it."""
+    rules = template.rules
+    if abs(nmos.l - pmos.l) > TOLERANCE:
+        raise PlaceError(f"{nmos.name} and {pmos.name} share a gate but differ in length")
+    if nmos.l + TOLERANCE < rules["Gat_a"]:
+        raise PlaceError(f"{nmos.name}: l={nmos.l} um is under Gat_a")
+    n_side, p_side = _side(nmos, "n", template), _side(pmos, "p", template)
+    if n_side.out_net != p_side.out_net:
+        raise PlaceError(f"{gate}: NMOS and PMOS outputs differ ({n_side.out_net}, {p_side.out_net})")
+    if rules["Cnt_f"] + rules["Cnt_a"] + rules["Cnt_c"] + TOLERANCE < rules["Act_c"]:
+        raise PlaceError("contacted diffusion is shorter than Act_c")
+
+    output_x = snap(input_x + template.columns["output_pin"] * template.grid["pin_pitch"])
+    drain_x = snap(output_x - rules["Cnt_a"] / 2)
+    gate_x = snap(drain_x - rules["Cnt_f"] - nmos.l)
+    source_x = snap(gate_x - rules["Cnt_f"] - rules["Cnt_a"])
+    return Column(gate, n_side, p_side, gate_x, nmos.l, source_x, drain_x, input_x, output_x)
+
+
+def footprint(columns, template):
+    """Leftmost and rightmost x that the columns' devices, contacts and pins reach."""
+    rules = template.rules
+    pad = max(template.pin_metal1[0], template.pin_metal2)
+    left = min(min(c.input_pin_x - pad, c.source_x - rules["Cnt_c"]) for c in columns)
+    right = max(max(c.output_pin_x + pad, c.drain_x + rules["Cnt_a"] + rules["Cnt_c"]) for c in columns)
+    return left, right
+
+
+def _shifted(column, dx):
+    return replace(column, gate_x=snap(column.gate_x + dx), source_x=snap(column.source_x + dx),
+                   drain_x=snap(column.drain_x + dx), input_pin_x=snap(column.input_pin_x + dx),
+                   output_pin_x=snap(column.output_pin_x + dx))
+
+
 def place(subckt, template):
-    rules = template.rules
+    """Gate columns at the pin pitch, moved into the first device window that holds them."""
+    step = template.columns["pitch"]
+    columns = [_column(gate, nmos, pmos, template.pin_x(index * step), template)
+               for index, (gate, nmos, pmos) in enumerate(pair_devices(subckt))]
+    left, right = footprint(columns, template)
+
     pitch = template.grid["pin_pitch"]
-    columns = []
-    pin_index = 0
-    while template.pin_x(pin_index) < template.devices["first_x"] - 1e-9:
-        pin_index += 1
-
-    for gate, nmos, pmos in pair_devices(subckt):
-        if abs(nmos.l - pmos.l) > 1e-9:
-            raise PlaceError(f"{nmos.name} and {pmos.name} share a gate but differ in length")
-        if nmos.l + 1e-9 < rules["Gat_a"]:
-            raise PlaceError(f"{nmos.name}: l={nmos.l} um is under Gat_a")
-        n_side, p_side = _side(nmos, "n", template), _side(pmos, "p", template)
-        if n_side.out_net != p_side.out_net:
-            raise PlaceError(f"{gate}: NMOS and PMOS outputs differ ({n_side.out_net}, {p_side.out_net})")
-
-        # input pin, then two pitches on the output pin with the drain contact centred on it
-        input_x = template.pin_x(pin_index)
-        output_x = snap(input_x + 2 * pitch)
-        drain_x = snap(output_x - rules["Cnt_a"] / 2)
-        gate_x = snap(drain_x - rules["Cnt_f"] - nmos.l)
-        source_x = snap(gate_x - rules["Cnt_f"] - rules["Cnt_a"])
-        extension = rules["Cnt_f"] + rules["Cnt_a"] + rules["Cnt_c"]
-        if extension + 1e-9 < rules["Act_c"]:
-            raise PlaceError("contacted diffusion is shorter than Act_c")
-        columns.append(Column(gate, n_side, p_side, gate_x, nmos.l, source_x, drain_x,
-                              input_x, output_x))
-        pin_index += 4
-
-    _check_clear_of_stacks(columns, template)
-    return columns
-
-
-def _check_clear_of_stacks(columns, template):
-    rules = template.rules
-    margin = max(rules["M1_b"], rules["Mn_b"])
-    for column in columns:
-        left = min(column.input_pin_x, column.source_x) - rules["Cnt_c"] - margin
-        right = column.output_pin_x + rules["Cnt_a"] + margin
-        for strap in template.straps:
-            if left < strap.x + strap.width / 2 and strap.x - strap.width / 2 < right:
-                raise PlaceError(f"column {column.gate_net} runs into the {strap.net} stack at {strap.x}")
+    for window_left, window_right in template.windows:
+        shift = max(0, math.ceil((window_left - left) / pitch - TOLERANCE)) * pitch
+        if right + shift <= window_right + TOLERANCE:
+            return [_shifted(column, shift) for column in columns]
+    raise PlaceError(f"{subckt.name}: its gate columns are {right - left:.3f} um wide, and the widest "
+                     f"device window is {template.widest_window():.3f} um")

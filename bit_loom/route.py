@@ -1,14 +1,8 @@
-from .geometry import snap
+from .geometry import TOLERANCE, overlap, snap
+from .layers import BY_MAGIC, carriers, spacing_rule
 
-SUPPLIES = ("VDD", "VSS", "VDDA", "VBIAS")
-
-# shapes that carry each routing layer, for the router's own spacing check
-CONDUCTORS = {
-    "poly": ("poly", "pc"),
-    "metal1": ("metal1", "ndc", "pdc", "psc", "nsc", "pc", "via1"),
-    "metal2": ("metal2", "via1", "via2"),
-}
-SPACING_RULE = {"poly": "Gat_b", "metal1": "M1_b", "metal2": "Mn_b"}
+# conductors the router draws on, for its own spacing check
+ROUTING = ("poly", "metal1", "metal2")
 
 
 class RouteError(Exception):
@@ -23,7 +17,7 @@ def draw_devices(cell, columns, template):
         left = column.source_x - enclosure
         right = column.drain_x + contact + enclosure
         for side, diffusion, kind in ((column.nmos, "ndiff", "ndc"), (column.pmos, "pdiff", "pdc")):
-            if side.y1 - side.y0 - 2 * enclosure + 1e-9 < contact:
+            if side.y1 - side.y0 - 2 * enclosure + TOLERANCE < contact:
                 raise RouteError(f"{side.device.name}: too narrow for a contact")
             cell.add(diffusion, left, side.y0, right, side.y1)
             cell.add(kind, column.source_x, side.y0 + enclosure, column.source_x + contact,
@@ -82,15 +76,15 @@ def route(cell, columns, subckt, template):
 
         # output: a Via1 on the strip two tracks higher
         _need_port(n.out_net, ports)
-        output_track = snap(track + 2 * template.grid["track_pitch"])
-        if output_track > p.y1 - enclosure + 1e-9:
+        output_track = snap(track + template.columns["output_track"] * template.grid["track_pitch"])
+        if output_track > p.y1 - enclosure + TOLERANCE:
             raise RouteError(f"net {n.out_net}: no track for its pin on the output strip")
         _pin(cell, template, n.out_net, column.output_pin_x, output_track, pins)
 
-    missing = [port for port in subckt.ports if port not in SUPPLIES and port not in pins]
+    missing = [port for port in subckt.ports if port not in template.supplies and port not in pins]
     if missing:
         raise RouteError(f"{subckt.name}: ports with no pin: {', '.join(missing)}")
-    check_spacing(cell, rules)
+    check_spacing(cell, template)
     return pins
 
 
@@ -101,24 +95,23 @@ def _need_port(net, ports):
 
 def _first_track(template, lowest, highest, net):
     index = 0
-    while template.track_y(index) < lowest - 1e-9:
+    while template.track_y(index) < lowest - TOLERANCE:
         index += 1
     track = template.track_y(index)
-    if track > highest + 1e-9:
+    if track > highest + TOLERANCE:
         raise RouteError(f"net {net}: no free track between the rows for its gate contact")
     return snap(track)
 
 
 def _pin(cell, template, net, x, track, pins):
     """Via1 at (x, track) and a vertical Metal2 pin spanning pin_tracks tracks."""
-    rules = template.rules
     if net in pins:
         raise RouteError(f"net {net}: a second pin is not supported")
-    half_cut = rules["V1_a"] / 2 + rules["grid"]
-    metal1 = (half_cut + rules["V1_c"], half_cut + rules["V1_c1"])
-    metal2 = half_cut + rules["Mn_c"]
+    half_cut = template.via_half
+    metal1 = template.pin_metal1
+    metal2 = template.pin_metal2
     top = snap(track + (template.grid["pin_tracks"] - 1) * template.grid["track_pitch"])
-    end = half_cut + rules["M2_c1"]
+    end = template.pin_endcap
     cell.add("metal1", x - metal1[0], track - metal1[1], x + metal1[0], track + metal1[1], net=net)
     cell.add("via1", x - half_cut, track - half_cut, x + half_cut, track + half_cut, net=net)
     cell.add("metal2", x - metal2, track - end, x + metal2, top + end, net=net)
@@ -126,10 +119,13 @@ def _pin(cell, template, net, x, track, pins):
     pins[net] = (x, track, top)
 
 
-def check_spacing(cell, rules):
-    """Different nets on one routing layer keep the layer's spacing rule."""
-    for layer, kinds in CONDUCTORS.items():
-        limit = rules[SPACING_RULE[layer]]
+def check_spacing(cell, template):
+    """Different nets keep their layer's spacing rule, and no shape enters a keep-out."""
+    rules = template.rules
+    for conductor in ROUTING:
+        rule = spacing_rule(conductor)
+        limit = rules[rule]
+        kinds = carriers(conductor)
         shapes = [(rect, cell.nets.get(index)) for index, rect in enumerate(cell.rects)
                   if rect.layer in kinds]
         for i, (first, first_net) in enumerate(shapes):
@@ -137,7 +133,19 @@ def check_spacing(cell, rules):
                 if first_net is None or second_net is None or first_net == second_net:
                     continue
                 gap = first.spacing(second)
-                if gap + 1e-9 < limit:
+                if gap + TOLERANCE < limit:
                     raise RouteError(
-                        f"{layer}: nets {first_net} and {second_net} are {gap:.3f} um apart, "
-                        f"under {SPACING_RULE[layer]} ({limit})")
+                        f"{conductor}: nets {first_net} and {second_net} are {gap:.3f} um apart, "
+                        f"under {rule} ({limit})")
+
+    for index, rect in enumerate(cell.rects[cell.frame:], cell.frame):
+        net = cell.nets.get(index)
+        for conductor in BY_MAGIC[rect.layer].carries:
+            for keepout in template.keepouts_on(conductor):
+                if net is None and keepout.net is not None:
+                    continue
+                if keepout.bars(net) and overlap(rect.box, keepout.box):
+                    owner = f"net {net}" if net else f"{rect.layer} shape"
+                    raise RouteError(
+                        f"{conductor}: {owner} at ({rect.x1:.3f}, {rect.y1:.3f}) to "
+                        f"({rect.x2:.3f}, {rect.y2:.3f}) enters the {keepout.name} keep-out")

@@ -13,29 +13,38 @@ MODULE = re.compile(
 DECLARATION = re.compile(r"\b(input|output|inout)\b([^;]*);")
 
 
+class VerilogError(Exception):
+    pass
+
+
 def _name(path, module, text):
     if "[" in text:
-        raise ValueError(f"{path}: module {module}: bus port '{text.strip()}' is not supported")
+        raise VerilogError(f"{path}: module {module}: bus port '{text.strip()}' is not supported")
     words = [word for word in text.split() if word not in NET_TYPES]
     if len(words) != 1:
-        raise ValueError(f"{path}: module {module}: cannot read port '{text.strip()}'")
+        raise VerilogError(f"{path}: module {module}: cannot read port '{text.strip()}'")
     return words[0]
 
 
 def read_ports(path, module=None):
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise VerilogError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise VerilogError(f"{path}: not a text file") from None
     text = LINE_COMMENT.sub("", BLOCK_COMMENT.sub(" ", text))
     modules = {match.group(1): match for match in MODULE.finditer(text)}
 
     # Module choice
     if not modules:
-        raise ValueError(f"{path}: no module")
+        raise VerilogError(f"{path}: no module")
     if module is None:
         if len(modules) > 1:
-            raise ValueError(f"{path}: several modules ({', '.join(modules)}), name one")
+            raise VerilogError(f"{path}: several modules ({', '.join(modules)}), name one")
         module = next(iter(modules))
     if module not in modules:
-        raise ValueError(f"{path}: no module {module}")
+        raise VerilogError(f"{path}: no module {module}")
     _, header, body = modules[module].groups()
     items = [item.strip() for item in (header or "").split(",") if item.strip()]
 
@@ -60,6 +69,6 @@ def read_ports(path, module=None):
     for item in items:
         name = _name(path, module, item)
         if name not in declared:
-            raise ValueError(f"{path}: module {module}: port {name} has no direction")
+            raise VerilogError(f"{path}: module {module}: port {name} has no direction")
         ports[name] = declared[name]
     return ports

@@ -257,12 +257,12 @@ r poly 1.76 1.74 2.06 2.04
 # pc
 r pc 1.83 1.81 1.99 1.97
 # metal1
-r metal1 0 -0.22 55 0.22
-r metal1 0 4.82 55 5.26
-r metal1 12.5 2.62 13.5 5.04
-r metal1 41.5 2.62 42.5 5.04
-r metal1 14 0 15 2.42
-r metal1 40 0 41 2.42
+r metal1 0 -0.31 55 0.31
+r metal1 0 4.73 55 5.35
+r metal1 9.6 4.73 14.4 5.04
+r metal1 40.6 4.73 45.4 5.04
+r metal1 13.1 0 17.9 0.31
+r metal1 37.1 0 41.9 0.31
 r metal1 1.66 0 1.82 1.2
 r metal1 1.66 3.13 1.82 5.04
 r metal1 2.17 0.5 2.33 4.54
@@ -271,39 +271,43 @@ r metal1 1.25 1.81 1.99 1.97
 r metal1 1.14 1.74 1.36 2.04
 r metal1 2.14 2.58 2.36 2.88
 # via1
-r via1 12.695 2.67 13.305 4.92
-r via1 41.695 2.67 42.305 4.92
-r via1 14.195 0.12 14.805 2.37
-r via1 40.195 0.12 40.805 2.37
+r via1 9.645 4.735 14.355 4.935
+r via1 40.645 4.735 45.355 4.935
+r via1 13.145 0.105 17.855 0.305
+r via1 37.145 0.105 41.855 0.305
 r via1 1.15 1.79 1.35 1.99
 r via1 2.15 2.63 2.35 2.83
 # metal2
-r metal2 12.5 2.62 13.5 5.04
-r metal2 41.5 2.62 42.5 5.04
-r metal2 14 0 15 2.42
-r metal2 40 0 41 2.42
+r metal2 9.6 4.73 14.4 5.04
+r metal2 40.6 4.73 45.4 5.04
+r metal2 13.1 0 17.9 0.31
+r metal2 37.1 0 41.9 0.31
 r metal2 1.145 1.74 1.355 2.46
 r metal2 2.145 2.58 2.355 3.3
 # via2
-r via2 12.695 2.67 13.305 4.92
-r via2 41.695 2.67 42.305 4.92
-r via2 14.195 0.12 14.805 2.37
-r via2 40.195 0.12 40.805 2.37
+r via2 9.645 4.735 14.355 4.935
+r via2 40.645 4.735 45.355 4.935
+r via2 13.145 0.105 17.855 0.305
+r via2 37.145 0.105 41.855 0.305
 # metal3
-r metal3 12.5 2.62 13.5 5.04
-r metal3 41.5 2.62 42.5 5.04
-r metal3 14 0 15 2.42
-r metal3 40 0 41 2.42
+r metal3 9.6 4.73 14.4 5.04
+r metal3 40.6 4.73 45.4 5.04
+r metal3 13.1 0 17.9 0.31
+r metal3 37.1 0 41.9 0.31
 # via3
-r via3 12.695 2.67 13.305 4.92
-r via3 41.695 2.67 42.305 4.92
-r via3 14.195 0.12 14.805 2.37
-r via3 40.195 0.12 40.805 2.37
+r via3 9.645 4.735 14.355 4.935
+r via3 40.645 4.735 45.355 4.935
+r via3 13.145 0.105 17.855 0.305
+r via3 37.145 0.105 41.855 0.305
 # metal4
-r metal4 12.5 0 13.5 5.04
-r metal4 41.5 0 42.5 5.04
-r metal4 14 0 15 5.04
-r metal4 40 0 41 5.04
+r metal4 11.5 0 12.5 5.04
+r metal4 42.5 0 43.5 5.04
+r metal4 15 0 16 5.04
+r metal4 39 0 40 5.04
+r metal4 9.6 4.73 14.4 5.04
+r metal4 40.6 4.73 45.4 5.04
+r metal4 13.1 0 17.9 0.31
+r metal4 37.1 0 41.9 0.31
 # metal6
 r metal6 47.3 0 49.3 5.04
 r metal6 51.3 0 53.3 5.04
@@ -318,16 +322,16 @@ port make 4
 box values 27.5um 5.04um 27.5um 5.04um
 label VDD c metal1
 port make 3
-box values 13um 2.52um 13um 2.52um
+box values 12um 2.52um 12um 2.52um
 label VDD c metal4
 port make 3
-box values 42um 2.52um 42um 2.52um
+box values 43um 2.52um 43um 2.52um
 label VDD c metal4
 port make 3
-box values 14.5um 2.52um 14.5um 2.52um
+box values 15.5um 2.52um 15.5um 2.52um
 label VSS c metal4
 port make 4
-box values 40.5um 2.52um 40.5um 2.52um
+box values 39.5um 2.52um 39.5um 2.52um
 label VSS c metal4
 port make 4
 box values 48.3um 2.52um 48.3um 2.52um

@@ -5,7 +5,8 @@ import pytest
 from bit_loom.build import layout_cell
 from bit_loom.geometry import Cell
 from bit_loom.netlist import NetlistError, read_cdl
-from bit_loom.place import PlaceError
+from bit_loom.paths import TEMPLATE
+from bit_loom.place import PlaceError, footprint, place
 from bit_loom.route import RouteError, check_spacing
 from bit_loom.template import load_template
 
@@ -20,6 +21,20 @@ def template():
 @pytest.fixture(scope="module")
 def inverter(template):
     return layout_cell(read_cdl("cells/bl_inv_1.cdl"), template)
+
+
+# Stacks 1.0 um from the edge reach into both rows and leave three windows:
+# 1.00 to 9.42, 18.08 to 36.92 and 45.58 to 46.80
+@pytest.fixture(scope="module")
+def deep_stacks(tmp_path_factory):
+    text = TEMPLATE.read_text()
+    for old, new in (("edge_clearance = 0.105", "edge_clearance = 1.0"),
+                     ("least_window = 33.00", "least_window = 15.00")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path_factory.mktemp("deep") / "slice.toml"
+    path.write_text(text)
+    return load_template(path)
 
 
 def shapes_of(cell, layer, net):
@@ -68,29 +83,90 @@ def test_tap_contacts_are_symmetric(template, cdl, kind):
     assert sorted(round(2 * template.width - x, 3) for x in doubled) == doubled
 
 
+# PLACEMENT IN WINDOWS
+
+def test_inverter_takes_the_first_window(template):
+    (column,) = place(read_cdl("cells/bl_inv_1.cdl"), template)
+    assert column.input_pin_x == 1.25
+
+
+@pytest.mark.parametrize("cdl", ["cells/bl_inv_1.cdl", "tests/cases/five_inverters.cdl"])
+def test_drawn_devices_stay_in_the_placed_footprint(template, cdl):
+    subckt = read_cdl(cdl)
+    left, right = footprint(place(subckt, template), template)
+    cell = layout_cell(subckt, template)
+    for rect in cell.rects[cell.frame:]:
+        assert left - 1e-6 <= rect.x1 and rect.x2 <= right + 1e-6, rect
+
+
+def test_cell_wider_than_the_first_window_takes_the_wide_one(deep_stacks):
+    subckt = read_cdl(CASES / "five_inverters.cdl")
+    columns = place(subckt, deep_stacks)
+    left, right = footprint(columns, deep_stacks)
+    first, wide = deep_stacks.windows[0], deep_stacks.windows[1]
+    assert right - left > first[1] - first[0]
+    assert wide[0] <= left and right <= wide[1]
+    layout_cell(subckt, deep_stacks)
+
+
+def test_cell_wider_than_every_window_names_both_widths(deep_stacks):
+    with pytest.raises(PlaceError) as caught:
+        place(read_cdl(CASES / "ten_inverters.cdl"), deep_stacks)
+    message = str(caught.value)
+    assert "19.260 um wide" in message and "widest device window is 18.840 um" in message
+
+
 # ROUTER SPACING CHECK
 
 def metal1_pair(gap, second_net):
     cell = Cell("spacing")
-    cell.add("metal1", 0, 0, 1, 0.2, net="left")
-    cell.add("metal1", 1 + gap, 0, 2 + gap, 0.2, net=second_net)
+    cell.add("metal1", 0, 1, 1, 1.2, net="left")
+    cell.add("metal1", 1 + gap, 1, 2 + gap, 1.2, net=second_net)
     return cell
 
 
 def test_spacing_under_m1_b_names_both_nets(template):
     gap = template.rules["M1_b"] - 0.005
     with pytest.raises(RouteError) as caught:
-        check_spacing(metal1_pair(gap, "right"), template.rules)
+        check_spacing(metal1_pair(gap, "right"), template)
     message = str(caught.value)
     assert "left" in message and "right" in message and "M1_b" in message
 
 
 def test_spacing_at_m1_b_passes(template):
-    check_spacing(metal1_pair(template.rules["M1_b"], "right"), template.rules)
+    check_spacing(metal1_pair(template.rules["M1_b"], "right"), template)
 
 
 def test_same_net_closer_passes(template):
-    check_spacing(metal1_pair(0.05, "left"), template.rules)
+    check_spacing(metal1_pair(0.05, "left"), template)
+
+
+# the VSS stack at 15.50 bars Metal2 up to 0.52, the VSS rail Metal1 of other nets up to 0.49,
+# and the crossing band every device from 46.80
+@pytest.mark.parametrize("layer, box, net, name", [
+    ("metal2", (15.0, 0.52, 15.2, 1.0), "A", "VSS stack at 15.50"),
+    ("metal1", (20.0, 0.49, 20.2, 1.0), "A", "VSS rail"),
+    ("ndiff", (46.0, 0.6, 46.8, 1.0), None, "crossing band"),
+])
+def test_wire_inside_a_keep_out_is_refused(template, layer, box, net, name):
+    x1, y1, x2, y2 = box
+    at_edge = Cell("edge")
+    at_edge.add(layer, x1, y1, x2, y2, net=net)
+    check_spacing(at_edge, template)
+
+    inside = Cell("inside")
+    if layer == "ndiff":
+        inside.add(layer, x1 + 0.005, y1, x2 + 0.005, y2, net=net)
+    else:
+        inside.add(layer, x1, y1 - 0.005, x2, y2, net=net)
+    with pytest.raises(RouteError, match=f"enters the {name} keep-out"):
+        check_spacing(inside, template)
+
+
+def test_own_net_may_join_its_rail(template):
+    cell = Cell("source")
+    cell.add("metal1", 20.0, 0.0, 20.16, 1.0, net="VSS")
+    check_spacing(cell, template)
 
 
 # NETLISTS THE GENERATOR REFUSES

@@ -10,6 +10,7 @@ import pytest
 from bit_loom.build import build_cell, layout_cell
 from bit_loom.magic import MAGICRC, MagicError, run_magic, write_tcl
 from bit_loom.netlist import read_cdl
+from bit_loom.paths import kit_root
 from bit_loom.template import load_template
 
 INVERTER = "cells/bl_inv_1.cdl"
@@ -66,8 +67,7 @@ def test_port_without_label_fails(template):
 
 def test_build_writes_gds_and_lef(template, tmp_path):
     assert shutil.which("magic"), "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    result = build_cell(INVERTER, template, build=tmp_path)
+    result = build_cell(INVERTER, template, kit_root(), build=tmp_path)
 
     layout = db.Layout()
     layout.read(str(result["gds"]))
@@ -81,13 +81,21 @@ def test_build_writes_gds_and_lef(template, tmp_path):
     pins = re.findall(r"^\s*PIN (\S+)", result["lef"].read_text(), re.MULTILINE)
     assert sorted(pins) == sorted(["A", "Y", "VDD", "VSS", "VDDA", "VBIAS"])
 
+    # Magic's cut array in every stack is the one the rail budget counts
+    for gds_layer in (19, 29, 49):
+        cuts = db.Region(top.begin_shapes_rec(layout.layer(gds_layer, 0)))
+        for stack in template.stacks:
+            box = db.DBox(*stack.cuts).to_itype(layout.dbu)
+            inside = cuts.interacting(db.Region(box))
+            assert inside.count() == template.stack["columns"] * template.stack["rows"]
+            assert all(c.bbox().width() == c.bbox().height() == 190 for c in inside.each())
 
-def test_missing_magicrc_is_named(tmp_path, monkeypatch):
-    kit = tmp_path / "pdk"
-    kit.mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(kit))
+
+def test_missing_magicrc_is_named(tmp_path):
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    kit.mkdir(parents=True)
     tcl = tmp_path / "bl_empty.tcl"
     tcl.write_text("quit -noprompt\n")
     with pytest.raises(MagicError) as caught:
-        run_magic(tcl, tmp_path / "work", tmp_path / "bl_empty.gds")
+        run_magic(tcl, tmp_path / "work", tmp_path / "bl_empty.gds", kit)
     assert str(kit / MAGICRC) in str(caught.value)

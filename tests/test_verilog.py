@@ -1,6 +1,6 @@
 import pytest
 
-from bit_loom.verilog import read_ports
+from bit_loom.verilog import VerilogError, read_ports
 
 
 def write(tmp_path, text):
@@ -10,7 +10,7 @@ def write(tmp_path, text):
 
 
 def error_of(tmp_path, text, module=None):
-    with pytest.raises(ValueError) as caught:
+    with pytest.raises(VerilogError) as caught:
         read_ports(write(tmp_path, text), module)
     return str(caught.value)
 
