@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 is from the review of the next steps, and T1 onwards from the design review of the template repair that answered it. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ Before design work began, the bit-loom architecture note went through a design r
    * - S2
      - The plan's own rail budget (4.4 ohm of rail and 7.5 ohm of stack, 11.9 ohm, 5.95 mV at 0.5 mA) was over 5 mV. A stack centred on the edge is also the flipped neighbour's stack, and two slices toggling together draw 1 mA through that one path.
      - high (over budget by the plan's own figures)
-     - Each slice draws its own stack of 12 cuts per level inside the slice. The template checks the worst path with two slices at 0.5 mA each (3.47 ohm, 3.47 mV).
+     - Each slice draws its own stack of 12 cuts per level inside the slice. The template checks the worst path with two slices at 0.5 mA each (3.47 ohm, 3.47 mV with the first stacks; 2.94 mV with the stacks of N1).
      - The template's rail budget check and its test in ``tests/test_template.py``. The measurement with two neighbours toggling together on one shared rail goes into the noise bench (open, listed).
    * - S3
      - Setup and hold of T depend on the stored state. A search with one value of Q and one T edge can write an optimistic figure to the Liberty.
@@ -97,3 +97,8 @@ Before design work began, the bit-loom architecture note went through a design r
      - high (drc at abutment)
      - Stacks drawn inside each slice against the edge, with each cut region kept ``edge_clearance`` (0.12 um) from the edge, which keeps Vn.b to the neighbour's cuts.
      - Abutment in signoff.
+   * - N1
+     - The first stacks had Metal1 to Metal3 pads 1.00 um wide reaching 2.42 um in from the rail (VDD pads at x 12.50 to 13.50 and 41.50 to 42.50, VSS pads at 14.00 to 15.00 and 40.00 to 41.00). They left a 0.20 um gap at mid-height, so no Metal1 track of the middle channel crossed them, no device fitted between x 12.32 and 15.18 or 39.82 and 42.68, the widest clear window was 24.6 um, and the placer had no right limit.
+     - high
+     - One row of 12 cuts per level along the rail, 0.31 um deep, with a Metal4 landing, inside a 0.62 um rail. Straps at 12.00 and 43.00 (VDD) and 15.50 and 39.50 (VSS). The template publishes keep-outs and device windows (one, 1.00 to 46.80 um), refuses a keep-out in the middle channel and a widest window under 33 um, the placer takes the first window that holds a cell, and the router refuses a shape in a keep-out.
+     - ``tests/test_template.py`` (channel limit at and 0.005 um past, deep stacks splitting the windows, rail budget with its hand calculation, five cuts holding and four refused), ``tests/test_layout.py`` (a cell wider than the first window, a cell wider than every window, a wire 0.005 um inside a keep-out), the cut count per stack in ``tests/test_magic.py``, and drc, abutment and lvs of ``signoff run signoff/bitloom.toml``.

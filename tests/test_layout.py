@@ -163,6 +163,19 @@ def test_wire_inside_a_keep_out_is_refused(template, layer, box, net, name):
         check_spacing(inside, template)
 
 
+# Known miss, listed in signoff/pending as plan:check:router_same_net_notch. The check skips
+# pairs of one net, so a notch between two pieces of one net (a tap column 0.06 beside the end
+# of a stack pad in the first build of bl_tap) is left to the drc check of signoff.
+@pytest.mark.xfail(strict=True, reason="same-net notches are not checked")
+def test_same_net_notch_is_refused(template):
+    cell = Cell("notch")
+    cell.add("metal1", 20.0, 1.0, 22.0, 1.3, net="VSS")
+    cell.add("metal1", 20.0, 1.0, 20.5, 2.0, net="VSS")
+    cell.add("metal1", 20.56, 1.0, 21.0, 2.0, net="VSS")
+    with pytest.raises(RouteError):
+        check_spacing(cell, template)
+
+
 def test_own_net_may_join_its_rail(template):
     cell = Cell("source")
     cell.add("metal1", 20.0, 0.0, 20.16, 1.0, net="VSS")

@@ -1,16 +1,14 @@
 # Slice template
 
-A bit-loom cell is a slice, a row cell one pixel column wide with its VSS rail on the lower edge and its VDD rail on the upper edge. Slices stack up the column in alternate N and FS orientation and share each rail with the flipped slice beyond it. The template file `template/slice.toml` holds the values in force. The loader in `bit_loom/template.py` reads them together with the rule table `rules/sg13g2.toml`, derives the values that follow from the design rules, and refuses a template that breaks a rule, leaves a device row too small or exceeds the rail budget. The frame of rails, taps, well, straps and crossings is drawn from these values by `bit_loom/frame.py`.
+A bit-loom cell is a slice, a row cell one pixel column wide with its VSS rail on the lower edge and its VDD rail on the upper edge. Slices stack up the column in alternate N and FS orientation and share each rail with the flipped slice beyond it. The template file `template/slice.toml` holds the values in force. The loader in `bit_loom/template.py` reads them together with the rule table `rules/sg13g2.toml`, derives the values that follow from the design rules, and refuses a template that breaks a rule, leaves a device row too small, lets a keep-out cross the middle channel or exceeds the rail budget. The frame of rails, taps, well, straps and crossings is drawn from these values by `bit_loom/frame.py`, and the placer and router work inside the device windows and around the keep-outs that the template publishes.
 
-Rule names below are those of the rule table, which are the deck's names with an underscore (NW_e for NW.e). The derived values were printed from the repository root by these commands:
+Rule names below are those of the rule table, which are the deck's names with an underscore (NW_e for NW.e). Every derived value, keep-out and window in this note is printed by
 
 ```
-python3 -c "from bit_loom.template import load_template; t=load_template(); print(vars(t))"
-python3 -c "from bit_loom.template import load_template; t=load_template(); print(t.stack_ohm(), t.rail_ohm(), t.rail_drop_mv(), len(t.pin_columns()), t.crossing_blockage())"
-python3 -c "from bit_loom.template import load_template; from bit_loom.frame import tap_contacts; t=load_template(); c=tap_contacts(t, t.ntap_inset); print(len(c), c[0], c[-1])"
+bit-loom template
 ```
 
-All lengths are in um.
+from any folder. All lengths are in um.
 
 ## Slice size and SITE
 
@@ -23,6 +21,19 @@ All lengths are in um.
 We chose 55.00 um because it is the pixel pitch of the Medipix and Timepix chips, whose 130 nm generations hold a counter beside a charge amplifier in every pixel. Sensors, bump patterns and test boards at this pitch are readily available. The first release needs one row of devices, and its largest cell (`bl_cla4_1`) is estimated at 20 to 30 um of that width.
 
 The SITE allows mirroring about x only, because the analog crossings are not symmetric about the slice centre. A slice is placed N or FS and never flipped left to right.
+
+## Supplies
+
+The supply nets are named once, in `[supplies]` of the template, with their LEF use. The rails name the net on each edge.
+
+| net | LEF use | carried by |
+|---|---|---|
+| VSS | GROUND | lower rail, ptap, VSS straps |
+| VDD | POWER | upper rail, ntap, VDD straps |
+| VDDA | POWER | TopMetal1 crossing, joined to nothing in the slice |
+| VBIAS | ANALOG | TopMetal1 crossing, joined to nothing in the slice |
+
+The NMOS row takes its rail net from the lower rail and the PMOS row from the upper rail. A port of a schematic that is not a supply must have a pin.
 
 ## Pin and track grid
 
@@ -42,7 +53,7 @@ The Metal2 and Metal4 pitch of the kit tech LEF is 0.48 um, which does not divid
 | item | value | source | reason |
 |---|---|---|---|
 | layer | Metal1 | `[rails] layer` | the contact layer of the devices, no via needed |
-| width | 0.44 | `[rails] width` | drawn whole by each slice and centred on its edge, where it coincides with the flipped neighbour's rail |
+| width | 0.62 | `[rails] width` | holds the Metal1 of the strap stacks (0.31 from the edge), drawn whole by each slice and centred on its edge, where it coincides with the flipped neighbour's rail |
 | VSS | centred on y = 0, x = 0 to 55.00 | `bit_loom/frame.py` | shared with the flipped slice below |
 | VDD | centred on y = 5.04, x = 0 to 55.00 | `bit_loom/frame.py` | shared with the flipped slice above |
 
@@ -95,21 +106,31 @@ NMOS devices sit in one row above the ptap and PMOS devices in one row inside th
 |---|---|---|---|
 | widest single-finger NMOS | 1.30 | `[devices] nmos_max_width` | fits the NMOS row |
 | widest single-finger PMOS | 1.50 | `[devices] pmos_max_width` | fits the PMOS row |
-| left edge of the device area | 1.00 | `[devices] first_x` | the placer's first input pin is the first vertical track at or right of it (1.25) |
+| device margin at each side | 1.00 | `[devices] margin` | keeps the devices of side-by-side slices apart |
+| least device window | 33.00 | `[devices] least_window` | the lookahead group cell is estimated at 20 to 30 um |
+| pin pitches per gate column | 4 | `[columns] pitch` | input pin, output pin and the gap to the next column |
+| output pin, in pin pitches right of the input pin | 2 | `[columns] output_pin` | the drain contact is centred on the output pin |
+| output pin, in tracks above the gate contact | 2 | `[columns] output_track` | keeps the output Via1 clear of the gate contact's Metal1 |
 
 | derived value | computation | result |
 |---|---|---|
-| NMOS row bottom | tap height / 2 + pSD_c1 + pSD_j = 0.15 + 0.03 + 0.30 | 0.48 |
+| NMOS row bottom, implant limit | tap height / 2 + pSD_c1 + pSD_j = 0.15 + 0.03 + 0.30 | 0.48 |
+| NMOS row bottom, drain metal limit | rail width / 2 + M1_b - Cnt_c + M1_c1 = 0.31 + 0.18 - 0.07 + 0.05 | 0.47 |
+| NMOS row bottom | larger of the two limits | 0.48 |
 | NMOS row top limit | NWell bottom - NW_d = 2.60 - 0.31 | 2.29 |
 | NMOS row height | 2.29 - 0.48 | 1.81, against 1.30 |
 | PMOS row bottom limit | NWell bottom + NW_c = 2.60 + 0.31 | 2.91 |
 | PMOS top, implant limit | 5.04 - tap height / 2 - pSD_d1 - pSD_i = 5.04 - 0.15 - 0.03 - 0.30 | 4.56 |
 | PMOS top, poly limit | 5.04 - tap height / 2 - Gat_d - Gat_c = 5.04 - 0.15 - 0.07 - 0.18 | 4.64 |
-| PMOS top, drain metal limit | 5.04 - rail width / 2 - M1_b + Cnt_c - M1_c1 = 5.04 - 0.22 - 0.18 + 0.07 - 0.05 | 4.66 |
+| PMOS top, drain metal limit | 5.04 - rail width / 2 - M1_b + Cnt_c - M1_c1 = 5.04 - 0.31 - 0.18 + 0.07 - 0.05 | 4.57 |
 | PMOS row top | least of the three limits | 4.56 |
 | PMOS row height | 4.56 - 2.91 | 1.65, against 1.50 |
 
-The NMOS gate must keep pSD_j from the ptap's pSD, which reaches pSD_c1 beyond the ptap. At the PMOS top the pSD that encloses the gate by pSD_i must stay pSD_d1 from the ntap, the poly endcap Gat_c must stay Gat_d from the ntap, and the drain's Metal1, which reaches M1_c1 beyond a contact set Cnt_c inside the Activ, must keep M1_b from the VDD rail. The implant limit is the tightest of the three.
+The NMOS gate must keep pSD_j from the ptap's pSD, which reaches pSD_c1 beyond the ptap, and its drain Metal1 must keep M1_b from the VSS rail. At the PMOS top the pSD that encloses the gate by pSD_i must stay pSD_d1 from the ntap, the poly endcap Gat_c must stay Gat_d from the ntap, and the drain's Metal1, which reaches M1_c1 beyond a contact set Cnt_c inside the Activ, must keep M1_b from the VDD rail. The implant limits are the tightest at both rows, so the 0.62 rail costs no device width.
+
+## Middle channel
+
+The two Metal1 tracks between the rows, at y = 2.31 and 2.73, are the middle channel. Their wires span 2.23 to 2.81 (track centres between the NMOS row top limit and the PMOS row bottom limit, widened by M1_a / 2). The loader refuses a template in which any keep-out on Metal1 or Metal2 reaches into this span, and names the keep-out. The channel then runs from x = 0 to 55.00 unbroken.
 
 ## Straps and their stacks
 
@@ -117,29 +138,32 @@ Metal4 straps run from the bottom edge to the top edge of each slice and join th
 
 | strap | layer | width | x centre | source |
 |---|---|---|---|---|
-| VDD | Metal4 | 1.00 | 13.00 and 42.00 | `[[strap]]` |
-| VSS | Metal4 | 1.00 | 14.50 and 40.50 | `[[strap]]` |
+| VDD | Metal4 | 1.00 | 12.00 and 43.00 | `[[strap]]` |
+| VSS | Metal4 | 1.00 | 15.50 and 39.50 | `[[strap]]` |
 
-The straps are symmetric about the slice centre (13.00 + 42.00 = 14.50 + 40.50 = 55.00). The VDD and VSS straps beside each other are 0.50 apart, against Mn_b of 0.21.
+The straps are symmetric about the slice centre (12.00 + 43.00 = 15.50 + 39.50 = 55.00). The VDD and VSS straps beside each other are 3.50 apart from centre to centre, so that each stack's Metal4 landing clears the other net's strap.
 
-Each strap is joined to the rail of its net by a stack of Via1, Via2 and Via3 on Metal1 to Metal3 pads as wide as the strap.
+Each strap is joined to the rail of its net by a stack that stays in the rail and tap region. It is one row of cuts along the rail, Via1 to Via3, on Metal1 to Metal3 pads, with a Metal4 landing that joins the strap. The row is centred on the strap and drawn inside the slice against the edge of the rail, so that a flipped neighbour adds its own row on the other side of the edge.
 
 | item | value | source | reason |
 |---|---|---|---|
-| cut columns per level | 2 | `[stack] columns` | across the strap |
-| cut rows per level | 6 | `[stack] rows` | along the strap, 12 cuts per level |
-| edge clearance | 0.12 | `[stack] edge_clearance` | slice edge to the cut region, keeps Vn_b to the flipped neighbour's cuts |
+| cuts per level, along the rail | 12 | `[stack] columns` | rail budget |
+| cut rows per level | 1 | `[stack] rows` | a second row does not fit under the device rows |
+| edge clearance | 0.105 | `[stack] edge_clearance` | slice edge to the cut region, keeps V1_b and Vn_b to the neighbour's cuts |
 
 | derived value | computation | result |
 |---|---|---|
 | cut pitch | V1_a + V1_b = 0.19 + 0.22 | 0.41 |
-| cut region width | 2 x 0.41 - 0.22 + 2 x grid = 0.60 + 0.01 | 0.61 |
-| cut region height | 6 x 0.41 - 0.22 + 2 x grid = 2.24 + 0.01 | 2.25 |
-| pad endcap | largest of V1_c1, M2_c1, Vn_c1, M3_c1, M4_c1 | 0.05 |
-| pad length from the edge | 0.12 + 2.25 + 0.05 | 2.42 |
-| least strap width | cut region width + 2 x endcap = 0.61 + 0.10 | 0.71, against 1.00 |
+| least edge clearance | larger of V1_b and Vn_b, halved, less one grid step = 0.11 - 0.005 | 0.105 |
+| cut region | 12 x 0.41 - 0.22 + 2 x grid by 0.19 + 2 x grid | 4.71 by 0.20 |
+| cuts from the edge | 0.105 + 0.005 to 0.105 + 0.005 + 0.19 | 0.110 to 0.300 |
+| pad endcap along the rail | largest of V1_c1, M2_c1, Vn_c1, M3_c1, M4_c1 | 0.05 |
+| pad side enclosure | larger of V1_c and Vn_c | 0.01 |
+| pads and landing, on Metal1 to Metal4 | 4.70 + 2 x 0.05 long, from the edge to 0.300 + 0.01 | 4.80 by 0.31 |
 
-Magic draws the cuts itself from its squares-grid rules, filling a via region with as many cuts as fit. The cut region is sized to hold exactly columns by rows cuts at the V1_a + V1_b pitch, with one grid step (0.005) of border on each side, and Magic's array is then the one the budget counts. The first cut then lies 0.125 from the slice edge, and the neighbour's mirrored cut lies 0.25 from it, which keeps V1_b and Vn_b (0.22).
+Magic draws the cuts itself from its squares-grid rules, filling a via region with as many cuts as fit. The cut region is sized to hold exactly 12 by 1 cuts at the V1_a + V1_b pitch, with one grid step (0.005) of border on each side. The region stays below Magic's large-array size (1.42 in both directions), so Magic keeps the 0.22 spacing and its array is the one the budget counts. The neighbour's mirrored cuts lie 0.22 from ours, which is V1_b and Vn_b. The two rows across the shared rail form an array of two rows, which the kit's array spacing rules for larger arrays do not reach.
+
+The Metal1 pad ends 0.31 from the edge, which is where the 0.62 rail ends, so the stack adds no Metal1 to the rail. A first build with the plan's 0.44 rail left each pad 0.09 proud of the rail, and in `bl_tap` a tap column of the same net 0.06 beside a pad's end made a Metal1 notch under M1_b, which the drc check of `signoff run` flagged (M1.b between x 14.40 and 14.46). The lowest Metal1 of a device is the drain landing of an NMOS, 0.50 above the edge (NMOS row bottom 0.48 + Cnt_c - M1_c1), 0.19 from the rail against M1_b of 0.18. On the VDD side the rail ends at 4.73 and the highest device Metal1 is at 4.54, again 0.19 apart. Devices and their Metal1 can therefore stand directly under or over a stack.
 
 ## Analog crossings
 
@@ -157,8 +181,32 @@ The slice draws no Metal3 to Metal5 within the keep-out of 0.50 (`[crossings] ke
 | gap between the crossings | 52.30 - 48.30 - 2.00 = 2.00 | against TM1_b of 1.64 |
 | crossing width | 2.00 | against TM1_a of 1.64 |
 | gap to the next slice's VDDA | 48.30 + 55.00 - 52.30 - 2.00 = 49.00 | against TM1_b of 1.64 |
-| nearest strap edge to a crossing edge | 48.30 - 1.00 - 42.00 - 0.50 = 4.80 | against the 0.50 keep-out |
+| nearest stack landing edge to a crossing edge | 47.30 - (43.00 + 2.40) = 1.90 | against the 0.50 keep-out |
 | Metal4 and Metal5 blockage band in the LEF | 47.30 - 0.50 to 53.30 + 0.50 | 46.80 to 53.80 |
+
+## Keep-outs and device windows
+
+The template publishes a keep-out box for each frame shape that the placer and router must avoid, on each layer. A keep-out is the drawn shape grown by the spacing rule of its layer. A rail or strap keep-out belongs to its net, whose shapes may join it. A stack keep-out bars every net, its own included, because a shape of its own net beside a pad would leave a notch under the spacing rule. On Metal1 a stack counts only where its pad leaves the rail, which it does not in this template. The crossing band belongs to no net, and nothing that the slice draws may enter it on the layers it names.
+
+| keep-out | layers | x | y | may enter |
+|---|---|---|---|---|
+| VSS rail | Metal1 | 0 to 55.00 | to 0.49 | VSS |
+| VDD rail | Metal1 | 0 to 55.00 | from 4.55 | VDD |
+| VSS stack at 15.50 | Metal2, Metal3, Metal4 | 12.89 to 18.11 | to 0.52 | nothing |
+| VDD stack at 12.00 | Metal2, Metal3, Metal4 | 9.39 to 14.61 | from 4.52 | nothing |
+| straps | Metal4 | strap edges grown by Mn_b | 0 to 5.04 | own net |
+| crossing band | Metal3, Metal4, Metal5 | 46.80 to 53.80 | 0 to 5.04 | nothing |
+| crossing band | diffusion, poly | 46.80 to 53.80 | 0 to 5.04 | nothing |
+
+The stacks at 39.50 and 43.00 mirror those at 15.50 and 12.00. The crossing band keeps Metal3 to Metal5 the keep-out of 0.50 from both crossings, as before, and now also keeps every device out from under VDDA and VBIAS, so that no switching diffusion or gate lies below the bias line. Metal1 and Metal2 may cross the band, which keeps the middle channel whole. The router's own check compares every shape it draws with these boxes and names the keep-out that a shape enters.
+
+A device window is an x range in which a gate column may stand. It runs from the device margin (1.00) to the same margin from the far side, less the x span of every keep-out that reaches into the y range that devices use on its layer: diffusion from 0.48 to 4.56, poly from 0.30 to 4.74, and Metal1 from 0.50 to 4.54 for a keep-out that other nets must avoid, or from rail to rail for one that bars every net, because the rail-side contacts run on to their rails. Windows narrower than the least device (0.81, a contacted diffusion with one gate) are dropped.
+
+| window | x | width |
+|---|---|---|
+| 1 | 1.00 to 46.80 | 45.80 |
+
+The stacks do not reach the device rows, so they leave the window whole. The placer puts a cell in the first window that holds it, with its first input pin on the pin grid, and fails with the cell's width and the widest window when none does. Metal2 pins lie between the rows and must keep out of the stacks' Metal2 keep-outs (0.52 to 4.52 is free across the whole slice).
 
 ## Rail budget
 
@@ -170,30 +218,34 @@ The slice draws no Metal3 to Metal5 within the keep-out of 0.50 (`[crossings] ke
 | Metal1 sheet resistance | 0.135 ohm/sq | `[rail_budget]`, the kit tech LEF's Metal1 RPERSQ |
 | via resistance | 20 ohm per cut | `[rail_budget]`, the kit tech LEF's Via1 to Via3 RESISTANCE |
 
-The worst rail point lies midway between two straps of its net and is fed from both sides. For VDD that is between 13.00 and 42.00, and for VSS between 40.50 and the next slice's 14.50 across the side abutment. Both gaps are 29.00 um.
+The worst rail point lies midway between two straps of its net and is fed from both sides. For VDD that is between 12.00 and 43.00 and for VSS between 39.50 and the next slice's 15.50 across the side abutment. Both gaps are 31.00 um.
 
 | derived value | computation | result |
 |---|---|---|
-| rail resistance per um | 0.135 / 0.44 | 0.307 ohm |
-| rail from the worst point to one strap | 14.50 x 0.307 | 4.45 ohm |
+| rail resistance per um | 0.135 / 0.62 | 0.218 ohm |
+| rail from the worst point to one strap | 15.50 x 0.218 | 3.375 ohm |
 | one stack | 3 levels x 20 ohm / 12 cuts | 5.0 ohm |
 | stacks at one strap position | two in parallel (this slice and its flipped neighbour) | 2.5 ohm |
-| one side | 4.45 + 2.5 | 6.95 ohm |
-| worst point, fed from both sides | 6.95 / 2 | 3.47 ohm |
-| drop | 3.47 ohm x 2 slices x 0.5 mA | 3.47 mV, against 5.0 mV |
+| one side | 3.375 + 2.5 | 5.875 ohm |
+| worst point, fed from both sides | 5.875 / 2 | 2.94 ohm |
+| drop | 2.94 ohm x 2 slices x 0.5 mA | 2.94 mV, against 5.0 mV |
 
-This is the template's estimate, and the loader refuses a template whose estimate exceeds the limit. The figure that signoff judges (`rail_drop_mv`, limit 5 mV) comes from the supply-noise bench `counter_noise` on the extracted slice, which does not exist yet.
+The model puts every cut at the strap centre and counts the rail up to it, and leaves out the current that runs along the row in the pads and the landing. It still gives the larger figure. The energy of any current flow through the real row bounds its resistance from above (Thomson's principle). The flow that runs along the rail to the nearest cut column, shares the 24 cuts of both slices equally and runs along each landing to the strap centre gives 5.77 ohm for one side, against the model's 5.875. Both calculations are written out in the rail budget tests of `tests/test_template.py`.
+
+Five cuts per level would still hold the budget (4.69 mV) and four would not (5.44 mV). The loader refuses a template whose estimate exceeds the limit. The figure that signoff judges (`rail_drop_mv`, limit 5 mV) comes from the supply-noise bench `counter_noise` on the extracted slice, which does not exist yet.
 
 ## Departures from the plan
 
-The built template differs in four points from the slice described in the bit-loom architecture note (section "The slice") and from its rail budget (section "Budgets").
+The built template differs in five points from the slice described in the bit-loom architecture note (section "The slice") and from its rail budget (section "Budgets").
 
 **Bounding box.** The locked pitch rows measure the bounding box of all drawn layers, and a slice must therefore be 55.00 um wide on each layer. The plan drew the NWell 0.24 um past both sides, which makes the slice 55.48 um wide. In the built template the NWell ends on the slice sides and merges with the side neighbour's well. The ntap strip stops NW_e (0.24 um) short of each side, which keeps the NWell enclosure of the ntap in a slice standing alone. The ptap strip stops half of Act_b (0.105 um) short of each side, and abutted ptaps are then Act_b apart. The pSD over the ptap strip is drawn from side to side through Magic's PSD mask hints, and the pSD of abutted slices merges with no notch.
 
-**Via stacks.** The plan centred each stack on the slice edge, where the stacks of a slice and its flipped neighbour coincide. Two coinciding stacks add no cuts. Magic also places the cuts of each cell separately, and the two copies line up only when the cut array is symmetric about the edge. In the built template each slice draws its own stack of 2 by 6 cuts per level, from Via1 to Via3, inside the slice against the rail's edge. A rail is shared by two slices, so each strap position has two stacks in parallel. The cuts of the two stacks do not overlap, and no merged cut that is not square can arise.
+**Via stacks and rails.** The plan centred each stack on the slice edge, where the stacks of a slice and its flipped neighbour coincide and add no cuts. The first built template drew a stack of 2 by 6 cuts per level inside each slice, whose pads reached 2.42 um in from the rail, cut both device rows and closed the middle channel (design review, N1). The stacks are now one row of 12 cuts along the rail, 0.31 um deep, with a Metal4 landing, and each slice still draws its own, so a strap position has two stacks in parallel and no cut of one overlaps the other's. The rails are 0.62 um wide instead of the plan's 0.44, so that they hold the stacks' Metal1.
 
-**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The built template counts two slices at 0.5 mA each, feeds the worst point from both sides, and uses 12 cuts per level in each of the two parallel stacks, which gives 3.47 mV as computed above.
+**Strap positions.** The plan put the straps at 13.00 and 42.00 (VDD) and 14.50 and 40.50 (VSS), 1.50 apart. A landing 4.80 long centred on its strap would short to the other net's strap at that spacing, so VDD moved out to 12.00 and 43.00 and VSS in to 15.50 and 39.50. No rail point is now more than 15.50 um from a strap of its net, against 14.50 in the plan.
+
+**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The built template counts two slices at 0.5 mA each, feeds the worst point from both sides, and uses 12 cuts per level in each of the two parallel stacks and a 0.62 um rail, which gives 2.94 mV as computed above.
 
 **Guard slice.** The plan filled the whole area of `bl_tap` between the rails with ptap and ntap. A tie of either type must keep its distance from the NWell edge, and the built guard slice therefore has ptap below the NWell (NW_f from it) and ntap inside it (NW_e from its edge), contacted on the 0.48 um grid.
 
-The design review record lists these changes as R11, R12 and S2.
+The design review record lists these changes as R11, R12, S2 and N1.
