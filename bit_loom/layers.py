@@ -9,6 +9,8 @@ class Layer:
     kind: str              # well, diffusion, tap, contact, poly, metal or cut
     carries: tuple = ()    # conductors the type is part of, for spacing and keep-outs
     space: str | None = None   # rule for the space between two nets on this conductor
+    wide: str | None = None    # rule for the space beside wide metal over a long parallel run;
+                               # its _w and _cr entries give the width and the run
 
 
 # Bottom up. Magic is painted in this order, because a well painted over a
@@ -25,15 +27,15 @@ LAYERS = (
     Layer("nsc", "Cont", None, "contact", ("metal1",)),
     Layer("poly", "GatPoly", (5, 0), "poly", ("poly",), "Gat_b"),
     Layer("pc", "Cont", None, "contact", ("poly", "metal1")),
-    Layer("metal1", "Metal1", (8, 0), "metal", ("metal1",), "M1_b"),
+    Layer("metal1", "Metal1", (8, 0), "metal", ("metal1",), "M1_b", "M1_e"),
     Layer("via1", "Via1", (19, 0), "cut", ("metal1", "metal2")),
-    Layer("metal2", "Metal2", (10, 0), "metal", ("metal2",), "Mn_b"),
+    Layer("metal2", "Metal2", (10, 0), "metal", ("metal2",), "Mn_b", "Mn_e"),
     Layer("via2", "Via2", (29, 0), "cut", ("metal2", "metal3")),
-    Layer("metal3", "Metal3", (30, 0), "metal", ("metal3",), "Mn_b"),
+    Layer("metal3", "Metal3", (30, 0), "metal", ("metal3",), "Mn_b", "Mn_e"),
     Layer("via3", "Via3", (49, 0), "cut", ("metal3", "metal4")),
-    Layer("metal4", "Metal4", (50, 0), "metal", ("metal4",), "Mn_b"),
+    Layer("metal4", "Metal4", (50, 0), "metal", ("metal4",), "Mn_b", "Mn_e"),
     Layer("via4", "Via4", (66, 0), "cut", ("metal4", "metal5")),
-    Layer("metal5", "Metal5", (67, 0), "metal", ("metal5",), "Mn_b"),
+    Layer("metal5", "Metal5", (67, 0), "metal", ("metal5",), "Mn_b", "Mn_e"),
     Layer("via5", "TopVia1", (125, 0), "cut", ("metal5", "metal6")),
     Layer("metal6", "TopMetal1", (126, 0), "metal", ("metal6",), "TM1_b"),
 )
@@ -70,6 +72,11 @@ def spacing_rule(conductor):
     if entry is None or entry.space is None:
         raise LayerError(f"{conductor} has no spacing rule")
     return entry.space
+
+
+def wide_rule(conductor):
+    entry = BY_MAGIC.get(conductor)
+    return entry.wide if entry is not None else None
 
 
 def lef_name(magic):

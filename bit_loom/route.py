@@ -144,8 +144,14 @@ def check_spacing(cell, template):
             for keepout in template.keepouts_on(conductor):
                 if net is None and keepout.net is not None:
                     continue
-                if keepout.bars(net) and overlap(rect.box, keepout.box):
-                    owner = f"net {net}" if net else f"{rect.layer} shape"
+                if not keepout.bars(net):
+                    continue
+                owner = f"net {net}" if net else f"{rect.layer} shape"
+                where = f"at ({rect.x1:.3f}, {rect.y1:.3f}) to ({rect.x2:.3f}, {rect.y2:.3f})"
+                if overlap(rect.box, keepout.box):
+                    raise RouteError(f"{conductor}: {owner} {where} enters the {keepout.name} keep-out")
+                run = keepout.run_beside(rect.box)
+                if keepout.wide and overlap(rect.box, keepout.wide) and run > keepout.run + TOLERANCE:
                     raise RouteError(
-                        f"{conductor}: {owner} at ({rect.x1:.3f}, {rect.y1:.3f}) to "
-                        f"({rect.x2:.3f}, {rect.y2:.3f}) enters the {keepout.name} keep-out")
+                        f"{conductor}: {owner} {where} runs {run:.3f} um beside the wide metal of "
+                        f"the {keepout.name}, inside its keep-out for runs over {keepout.run:.2f} um")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .geometry import TOLERANCE, overlap
-from .layers import LayerError, lef_name, spacing_rule, stack_between
+from .layers import LayerError, lef_name, spacing_rule, stack_between, wide_rule
 from .paths import RULE_TABLE, TEMPLATE, shown
 
 REQUIRED = {
@@ -66,9 +66,21 @@ class KeepOut:
     layer: str             # conductor: diffusion, poly, metal1 and up
     box: tuple
     net: str | None        # shapes of this net may enter; None lets none in
+    shape: tuple = None    # the drawn frame shape
+    wide: tuple = None     # the larger box that holds for a run beside wide metal longer than run
+    run: float = 0.0
 
     def bars(self, net):
         return self.net is None or net != self.net
+
+    def run_beside(self, box):
+        """How far a shape runs beside the frame shape, along the frame shape's length."""
+        x1, y1, x2, y2 = self.shape
+        axis = 0 if x2 - x1 >= y2 - y1 else 1
+        return min(box[axis + 2], self.shape[axis + 2]) - max(box[axis], self.shape[axis])
+
+    def reach(self):
+        return self.wide or self.box
 
 
 class Template:
@@ -270,18 +282,32 @@ class Template:
         return (max(x1 - by, 0.0), max(y1 - by, 0.0),
                 min(x2 + by, self.width), min(y2 + by, self.height))
 
-    def _keepouts(self):
+    def _keepout(self, name, layer, shape, net):
+        """A frame shape grown by its layer's spacing, and by the wide-metal spacing where the
+        shape, with the flipped neighbour's copy across the slice edge, is wide metal."""
         rules = self.rules
+        box = self._grown(shape, rules[spacing_rule(layer)])
+        wide, run = None, 0.0
+        rule = wide_rule(layer)
+        if rule:
+            x1, y1, x2, y2 = shape
+            across = y2 - y1
+            if y1 <= TOLERANCE or y2 >= self.height - TOLERANCE:
+                across = 2 * across
+            if min(x2 - x1, across) + TOLERANCE >= rules[f"{rule}_w"]:
+                wide, run = self._grown(shape, rules[rule]), rules[f"{rule}_cr"]
+        return KeepOut(name, layer, box, net, shape, wide, run)
+
+    def _keepouts(self):
         keepouts = []
 
         # rails
-        space = rules[spacing_rule(self.rail_layer)]
-        reach = self.rail_width / 2 + space
-        keepouts.append(KeepOut(f"{self.rail_nets['bottom']} rail", self.rail_layer,
-                                (0.0, 0.0, self.width, reach), self.rail_nets["bottom"]))
-        keepouts.append(KeepOut(f"{self.rail_nets['top']} rail", self.rail_layer,
-                                (0.0, self.height - reach, self.width, self.height),
-                                self.rail_nets["top"]))
+        half = self.rail_width / 2
+        keepouts.append(self._keepout(f"{self.rail_nets['bottom']} rail", self.rail_layer,
+                                      (0.0, 0.0, self.width, half), self.rail_nets["bottom"]))
+        keepouts.append(self._keepout(f"{self.rail_nets['top']} rail", self.rail_layer,
+                                      (0.0, self.height - half, self.width, self.height),
+                                      self.rail_nets["top"]))
 
         # stacks, on every metal up to the landing on the strap's layer. They bar their own net
         # too, because a shape of that net beside a pad would leave a notch under the spacing.
@@ -294,20 +320,18 @@ class Template:
                     pad = self._outside_rail(stack)
                     if pad is None:
                         continue
-                grown = self._grown(pad, rules[spacing_rule(metal)])
-                keepouts.append(KeepOut(stack.name, metal, grown, None))
+                keepouts.append(self._keepout(stack.name, metal, pad, None))
 
         # straps
         for strap in self.straps:
-            space = rules[spacing_rule(strap.layer)]
             box = (strap.x - strap.width / 2, 0.0, strap.x + strap.width / 2, self.height)
-            keepouts.append(KeepOut(f"{strap.net} strap at {strap.x:.2f}", strap.layer,
-                                    self._grown(box, space), strap.net))
+            keepouts.append(self._keepout(f"{strap.net} strap at {strap.x:.2f}", strap.layer,
+                                          box, strap.net))
 
         # crossing band, where no net may go on the named layers and no device may stand
         band = (self.crossing_band[0], 0.0, self.crossing_band[1], self.height)
         for name in self.crossing_layers + ["diffusion", "poly"]:
-            keepouts.append(KeepOut("crossing band", name, band, None))
+            keepouts.append(KeepOut("crossing band", name, band, None, band))
         return keepouts
 
     def _windows(self):
@@ -395,10 +419,11 @@ class Template:
             for keepout in self.keepouts:
                 if keepout.layer not in CHANNEL_LAYERS:
                     continue
-                if keepout.box[1] < self.channel[1] - TOLERANCE and self.channel[0] < keepout.box[3] - TOLERANCE:
+                reach = keepout.reach()
+                if reach[1] < self.channel[1] - TOLERANCE and self.channel[0] < reach[3] - TOLERANCE:
                     problems.append(
-                        f"{keepout.name} keep-out on {keepout.layer} (y {keepout.box[1]:.3f} to "
-                        f"{keepout.box[3]:.3f}) reaches into the middle channel "
+                        f"{keepout.name} keep-out on {keepout.layer} (y {reach[1]:.3f} to "
+                        f"{reach[3]:.3f}) reaches into the middle channel "
                         f"(y {self.channel[0]:.3f} to {self.channel[1]:.3f})")
         widest = self.widest_window()
         if widest + TOLERANCE < self.least_window:
@@ -471,24 +496,42 @@ class Template:
         levels = len(self.stacks[0].levels)
         return levels * self.budget["via_ohm_per_cut"] / cuts
 
-    def worst_rail_distance(self):
-        """Rail length from the worst point to the nearest strap centre of its net."""
-        worst = 0.0
+    def rail_cases(self):
+        """Resistance from each net's worst rail points to its straps, with every sharing slice
+        drawing at once there.
+
+        Between straps, in a row of slices, the worst point lies midway in the widest gap and is
+        fed from both sides. Where the row ends, the outer edge of the device area is fed through
+        the nearest strap, with the next strap of the net beyond it in parallel. Each strap is
+        reached through one stack from each slice that shares the rail.
+        """
+        per_um = self.budget["metal1_ohm_per_square"] / self.rail_width
+        stacks = self.stack_ohm() / self.budget["slices"]
+        cases = []
         for net in sorted({s.net for s in self.straps}):
             xs = sorted(s.x for s in self.straps if s.net == net)
             gaps = [b - a for a, b in zip(xs, xs[1:])] + [xs[0] + self.width - xs[-1]]
-            worst = max(worst, max(gaps) / 2)
-        return worst
+            cases.append((f"{net} midway between straps, {max(gaps) / 2:.2f} um from each",
+                          (max(gaps) / 2 * per_um + stacks) / 2))
+
+            ends = []
+            if self.windows:
+                ends = [(self.windows[0][0], xs[0], xs[1] if len(xs) > 1 else None, "left"),
+                        (self.windows[-1][1], xs[-1], xs[-2] if len(xs) > 1 else None, "right")]
+            for point, near, far, side in ends:
+                distance = abs(near - point)
+                if (side == "left" and point > near) or (side == "right" and point < near):
+                    continue
+                path = stacks
+                if far is not None:
+                    beyond = abs(near - far) * per_um + stacks
+                    path = stacks * beyond / (stacks + beyond)
+                cases.append((f"{net} at the {side} row end, {distance:.2f} um from a strap",
+                              distance * per_um + path))
+        return cases
 
     def rail_ohm(self):
-        """Worst rail point to its straps, with every sharing slice drawing at once.
-
-        The worst point lies midway between two straps of its net and is fed from both.
-        Each strap is reached through one stack from each slice that shares the rail.
-        """
-        per_um = self.budget["metal1_ohm_per_square"] / self.rail_width
-        side = self.worst_rail_distance() * per_um + self.stack_ohm() / self.budget["slices"]
-        return side / 2
+        return max(ohm for _, ohm in self.rail_cases())
 
     def rail_drop_mv(self):
         current = self.budget["peak_current_ma"] * self.budget["slices"]
@@ -585,10 +628,12 @@ def report(template):
         lines.append(f"  {stack.name:<20} {stack.rail:<6} pads {_box(stack.pad)}   cuts {levels}")
     lines.append("")
 
-    lines += ["KEEP-OUTS"]
+    lines += ["KEEP-OUTS (a wide one holds for runs over its run length beside the shape)"]
     for keepout in t.keepouts:
         net = keepout.net or "every net"
         lines.append(f"  {keepout.layer:<9} {keepout.name:<20} {_box(keepout.box)}   {net}")
+        if keepout.wide:
+            lines.append(f"  {'':<9} {'  wide':<20} {_box(keepout.wide)}   runs over {keepout.run:.2f}")
     lines.append("")
 
     lines += ["DEVICE WINDOWS"]
@@ -597,12 +642,13 @@ def report(template):
     lines.append(f"  widest {t.widest_window():.3f} against least {t.least_window:.2f}")
     lines.append("")
 
-    per_um = t.budget["metal1_ohm_per_square"] / t.rail_width
+    current = t.budget["peak_current_ma"] * t.budget["slices"]
     lines += ["RAIL BUDGET",
-              f"  worst point to a strap     {t.worst_rail_distance():.3f} um, {t.worst_rail_distance() * per_um:.3f} ohm",
-              f"  one stack                  {t.stack_ohm():.3f} ohm",
-              f"  worst point                {t.rail_ohm():.3f} ohm",
-              f"  drop                       {t.rail_drop_mv():.3f} mV against {t.budget['max_drop_mv']} mV",
+              f"  one stack {t.stack_ohm():.3f} ohm, {t.budget['slices']} slices at "
+              f"{t.budget['peak_current_ma']} mA on a shared rail"]
+    for what, ohm in t.rail_cases():
+        lines.append(f"  {what:<46} {ohm:.3f} ohm  {ohm * current:.3f} mV")
+    lines += [f"  worst drop {t.rail_drop_mv():.3f} mV against {t.budget['max_drop_mv']} mV",
               "",
               "LEF BLOCKAGES"]
     for name, boxes in t.lef_blockages().items():

@@ -100,5 +100,30 @@ Before design work began, the bit-loom architecture note went through a design r
    * - N1
      - The first stacks had Metal1 to Metal3 pads 1.00 um wide reaching 2.42 um in from the rail (VDD pads at x 12.50 to 13.50 and 41.50 to 42.50, VSS pads at 14.00 to 15.00 and 40.00 to 41.00). They left a 0.20 um gap at mid-height, so no Metal1 track of the middle channel crossed them, no device fitted between x 12.32 and 15.18 or 39.82 and 42.68, the widest clear window was 24.6 um, and the placer had no right limit.
      - high
-     - One row of 12 cuts per level along the rail, 0.31 um deep, with a Metal4 landing, inside a 0.62 um rail. Straps at 12.00 and 43.00 (VDD) and 15.50 and 39.50 (VSS). The template publishes keep-outs and device windows (one, 1.00 to 46.80 um), refuses a keep-out in the middle channel and a widest window under 33 um, the placer takes the first window that holds a cell, and the router refuses a shape in a keep-out.
-     - ``tests/test_template.py`` (channel limit at and 0.005 um past, deep stacks splitting the windows, rail budget with its hand calculation, five cuts holding and four refused), ``tests/test_layout.py`` (a cell wider than the first window, a cell wider than every window, a wire 0.005 um inside a keep-out), the cut count per stack in ``tests/test_magic.py``, and drc, abutment and lvs of ``signoff run signoff/bitloom.toml``.
+     - One row of 12 cuts per level along the rail, 0.31 um deep, with a Metal4 landing, inside a 0.62 um rail. Straps at 10.75 and 44.25 (VDD) and 14.25 and 40.75 (VSS). The template publishes keep-outs and device windows (one, 2.00 to 46.80 um), refuses a keep-out in the middle channel and a widest window under 33 um, the placer takes the first window that holds a cell, and the router refuses a shape in a keep-out.
+     - ``tests/test_template.py`` (channel limit at and 0.005 um past, deep stacks splitting the windows), ``tests/test_layout.py`` (a cell wider than the first window, a cell wider than every window, a wire 0.005 um inside a keep-out), the cut count per stack in ``tests/test_magic.py``, and drc, abutment and lvs of ``signoff run signoff/bitloom.toml``.
+   * - T1
+     - The rail budget checked only points between two straps, fed from both sides. Where the rail ends (a slice alone, the two-neighbour run of the noise bench, the outer columns of a matrix) a point is fed from one side. With the straps first proposed for N1 (VDD 12.00 and 43.00, VSS 15.50 and 39.50) the VSS rail end gave 6.75 mV by the template's own model, and the first template's gave 6.2 mV at the edge of its device area.
+     - high
+     - The loader checks both kinds of worst point, the row end taken at the outer edge of the device area with the next strap in parallel. The straps moved to 10.75/44.25 and 14.25/40.75, as far out as the crossing band allows, and the device margin to 2.00 um. Worst case 4.59 mV (VSS row end). A nodal solve with the cut columns spread along the row gives 4.50 mV.
+     - The rail budget tests of ``tests/test_template.py`` (hand calculation of the row end and of the midway point, the nodal solve, ten cuts holding and nine refused). The measured drop is open (``counter_noise``, listed), and that bench must feed the rails from the straps only.
+   * - T2
+     - With the plan's 0.44 um rail each stack's Metal1 pad stood 0.09 um proud of the rail. In ``bl_tap`` the VDD tap column at x 14.46 to 14.62 and the end of the pad at 14.40 left a 0.06 um notch under M1.b (0.18 um). The kit's deck flagged both such places, and the keep-outs, which exempted the stack's own net, could not.
+     - high
+     - The rail is 0.62 um wide and holds the pads, so no stack adds Metal1. Stack keep-outs now bar every net, their own included, and a pad that leaves its rail gets a Metal1 keep-out for every net that the device windows and the guard fill respect. The router's own check still skips pairs of one net, so a notch between two shapes of one net is left to signoff (listed).
+     - drc of ``bl_tap`` in ``signoff run``; ``tests/test_template.py`` (no Metal1 stack keep-out in the real template); the listed case ``test_same_net_notch_is_refused`` in ``tests/test_layout.py``, which fails as expected (``plan:check:router_same_net_notch``).
+   * - T3
+     - The keep-outs grew shapes by M1_b and Mn_b only, but the rail, the merged stack pads and the straps are wide metal, where M1.e (0.22 um) and Mn.e (0.24 um) hold for parallel runs over 1.0 um. A 2.0 um wire on the Metal1 keep-out line of the rail or a stack failed M1.e in the kit's deck, and one on the Metal2 line failed M2.e in abutment.
+     - medium
+     - M1_e, Mn_e and their width and run entries are in the rule table. A keep-out of a wide frame shape carries a second box grown by the wide spacing, which the router's check applies to runs beside the shape longer than the run entry. Short crossings such as a drain landing keep the narrow spacing.
+     - ``tests/test_layout.py``: a 2.00 um wire 0.18 um from the rail is refused, the same wire 0.22 um away and a 0.16 um landing 0.18 um away pass.
+   * - T4
+     - The template kept Metal3 to Metal5 out of the crossing band, but the LEF blocks only Metal4 and Metal5. With Metal2 and Metal4 vertical and Metal5 blocked, every net between columns of the block crosses under VDDA and VBIAS on Metal3, against the note's claim that no switching net runs under them.
+     - medium
+     - Metal3 stays open in the LEF, because blocking it too would leave no layer to cross a column edge. The slice template note says so, and the coupling of those nets is a figure of the routed block for the noise bench (S1).
+     - Open with S1 (``plan:bench:counter_noise_block_coupling``).
+   * - T5
+     - The note said nothing the slice draws may enter the crossing band on diffusion, but the frame's ptap and ntap strips and the fill of ``bl_tap`` run through it. A loader that checked the band as written would refuse every slice.
+     - low
+     - The band bars the diffusion and poly of placed devices only. The router's keep-out check runs on what the placer and router draw, not on the frame, and the diffusion keep-out is not carried by the tap layers.
+     - ``tests/test_layout.py`` (a device diffusion 0.005 um inside the band is refused) and drc of ``bl_tap``.

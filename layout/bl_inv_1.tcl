@@ -10,19 +10,19 @@ proc r {type x1 y1 x2 y2} {
 # nwell
 r nwell 0 2.6 55 5.43
 # ndiff
-r ndiff 1.59 0.48 2.4 1.22
+r ndiff 2.59 0.48 3.4 1.22
 # pdiff
-r pdiff 1.59 3.11 2.4 4.56
+r pdiff 2.59 3.11 3.4 4.56
 # psd
 r psd 0.105 -0.15 54.895 0.15
 # nsd
 r nsd 0.24 4.89 54.76 5.19
 # ndc
-r ndc 1.66 0.55 1.82 1.15
-r ndc 2.17 0.55 2.33 1.15
+r ndc 2.66 0.55 2.82 1.15
+r ndc 3.17 0.55 3.33 1.15
 # pdc
-r pdc 1.66 3.18 1.82 4.49
-r pdc 2.17 3.18 2.33 4.49
+r pdc 2.66 3.18 2.82 4.49
+r pdc 3.17 3.18 3.33 4.49
 # psc
 r psc 0.54 -0.08 0.7 0.08
 r psc 1.02 -0.08 1.18 0.08
@@ -252,62 +252,62 @@ r nsc 53.34 4.96 53.5 5.12
 r nsc 53.82 4.96 53.98 5.12
 r nsc 54.3 4.96 54.46 5.12
 # poly
-r poly 1.93 0.3 2.06 4.74
-r poly 1.76 1.74 2.06 2.04
+r poly 2.93 0.3 3.06 4.74
+r poly 2.76 1.74 3.06 2.04
 # pc
-r pc 1.83 1.81 1.99 1.97
+r pc 2.83 1.81 2.99 1.97
 # metal1
 r metal1 0 -0.31 55 0.31
 r metal1 0 4.73 55 5.35
-r metal1 9.6 4.73 14.4 5.04
-r metal1 40.6 4.73 45.4 5.04
-r metal1 13.1 0 17.9 0.31
-r metal1 37.1 0 41.9 0.31
-r metal1 1.66 0 1.82 1.2
-r metal1 1.66 3.13 1.82 5.04
-r metal1 2.17 0.5 2.33 4.54
-r metal1 1.83 1.76 1.99 2.02
-r metal1 1.25 1.81 1.99 1.97
-r metal1 1.14 1.74 1.36 2.04
-r metal1 2.14 2.58 2.36 2.88
+r metal1 8.35 4.73 13.15 5.04
+r metal1 41.85 4.73 46.65 5.04
+r metal1 11.85 0 16.65 0.31
+r metal1 38.35 0 43.15 0.31
+r metal1 2.66 0 2.82 1.2
+r metal1 2.66 3.13 2.82 5.04
+r metal1 3.17 0.5 3.33 4.54
+r metal1 2.83 1.76 2.99 2.02
+r metal1 2.25 1.81 2.99 1.97
+r metal1 2.14 1.74 2.36 2.04
+r metal1 3.14 2.58 3.36 2.88
 # via1
-r via1 9.645 4.735 14.355 4.935
-r via1 40.645 4.735 45.355 4.935
-r via1 13.145 0.105 17.855 0.305
-r via1 37.145 0.105 41.855 0.305
-r via1 1.15 1.79 1.35 1.99
-r via1 2.15 2.63 2.35 2.83
+r via1 8.395 4.735 13.105 4.935
+r via1 41.895 4.735 46.605 4.935
+r via1 11.895 0.105 16.605 0.305
+r via1 38.395 0.105 43.105 0.305
+r via1 2.15 1.79 2.35 1.99
+r via1 3.15 2.63 3.35 2.83
 # metal2
-r metal2 9.6 4.73 14.4 5.04
-r metal2 40.6 4.73 45.4 5.04
-r metal2 13.1 0 17.9 0.31
-r metal2 37.1 0 41.9 0.31
-r metal2 1.145 1.74 1.355 2.46
-r metal2 2.145 2.58 2.355 3.3
+r metal2 8.35 4.73 13.15 5.04
+r metal2 41.85 4.73 46.65 5.04
+r metal2 11.85 0 16.65 0.31
+r metal2 38.35 0 43.15 0.31
+r metal2 2.145 1.74 2.355 2.46
+r metal2 3.145 2.58 3.355 3.3
 # via2
-r via2 9.645 4.735 14.355 4.935
-r via2 40.645 4.735 45.355 4.935
-r via2 13.145 0.105 17.855 0.305
-r via2 37.145 0.105 41.855 0.305
+r via2 8.395 4.735 13.105 4.935
+r via2 41.895 4.735 46.605 4.935
+r via2 11.895 0.105 16.605 0.305
+r via2 38.395 0.105 43.105 0.305
 # metal3
-r metal3 9.6 4.73 14.4 5.04
-r metal3 40.6 4.73 45.4 5.04
-r metal3 13.1 0 17.9 0.31
-r metal3 37.1 0 41.9 0.31
+r metal3 8.35 4.73 13.15 5.04
+r metal3 41.85 4.73 46.65 5.04
+r metal3 11.85 0 16.65 0.31
+r metal3 38.35 0 43.15 0.31
 # via3
-r via3 9.645 4.735 14.355 4.935
-r via3 40.645 4.735 45.355 4.935
-r via3 13.145 0.105 17.855 0.305
-r via3 37.145 0.105 41.855 0.305
+r via3 8.395 4.735 13.105 4.935
+r via3 41.895 4.735 46.605 4.935
+r via3 11.895 0.105 16.605 0.305
+r via3 38.395 0.105 43.105 0.305
 # metal4
-r metal4 11.5 0 12.5 5.04
-r metal4 42.5 0 43.5 5.04
-r metal4 15 0 16 5.04
-r metal4 39 0 40 5.04
-r metal4 9.6 4.73 14.4 5.04
-r metal4 40.6 4.73 45.4 5.04
-r metal4 13.1 0 17.9 0.31
-r metal4 37.1 0 41.9 0.31
+r metal4 10.25 0 11.25 5.04
+r metal4 43.75 0 44.75 5.04
+r metal4 13.75 0 14.75 5.04
+r metal4 40.25 0 41.25 5.04
+r metal4 8.35 4.73 13.15 5.04
+r metal4 41.85 4.73 46.65 5.04
+r metal4 11.85 0 16.65 0.31
+r metal4 38.35 0 43.15 0.31
 # metal6
 r metal6 47.3 0 49.3 5.04
 r metal6 51.3 0 53.3 5.04
@@ -322,16 +322,16 @@ port make 4
 box values 27.5um 5.04um 27.5um 5.04um
 label VDD c metal1
 port make 3
-box values 12um 2.52um 12um 2.52um
+box values 10.75um 2.52um 10.75um 2.52um
 label VDD c metal4
 port make 3
-box values 43um 2.52um 43um 2.52um
+box values 44.25um 2.52um 44.25um 2.52um
 label VDD c metal4
 port make 3
-box values 15.5um 2.52um 15.5um 2.52um
+box values 14.25um 2.52um 14.25um 2.52um
 label VSS c metal4
 port make 4
-box values 39.5um 2.52um 39.5um 2.52um
+box values 40.75um 2.52um 40.75um 2.52um
 label VSS c metal4
 port make 4
 box values 48.3um 2.52um 48.3um 2.52um
@@ -340,10 +340,10 @@ port make 5
 box values 52.3um 2.52um 52.3um 2.52um
 label VBIAS c metal6
 port make 6
-box values 1.25um 2.1um 1.25um 2.1um
+box values 2.25um 2.1um 2.25um 2.1um
 label A c metal2
 port make 1
-box values 2.25um 2.94um 2.25um 2.94um
+box values 3.25um 2.94um 3.25um 2.94um
 label Y c metal2
 port make 2
 

@@ -1376,44 +1376,44 @@ r metal1 53.82 0 53.98 2.14
 r metal1 53.82 2.9 53.98 5.04
 r metal1 54.3 0 54.46 2.14
 r metal1 54.3 2.9 54.46 5.04
-r metal1 9.6 4.73 14.4 5.04
-r metal1 40.6 4.73 45.4 5.04
-r metal1 13.1 0 17.9 0.31
-r metal1 37.1 0 41.9 0.31
+r metal1 8.35 4.73 13.15 5.04
+r metal1 41.85 4.73 46.65 5.04
+r metal1 11.85 0 16.65 0.31
+r metal1 38.35 0 43.15 0.31
 # via1
-r via1 9.645 4.735 14.355 4.935
-r via1 40.645 4.735 45.355 4.935
-r via1 13.145 0.105 17.855 0.305
-r via1 37.145 0.105 41.855 0.305
+r via1 8.395 4.735 13.105 4.935
+r via1 41.895 4.735 46.605 4.935
+r via1 11.895 0.105 16.605 0.305
+r via1 38.395 0.105 43.105 0.305
 # metal2
-r metal2 9.6 4.73 14.4 5.04
-r metal2 40.6 4.73 45.4 5.04
-r metal2 13.1 0 17.9 0.31
-r metal2 37.1 0 41.9 0.31
+r metal2 8.35 4.73 13.15 5.04
+r metal2 41.85 4.73 46.65 5.04
+r metal2 11.85 0 16.65 0.31
+r metal2 38.35 0 43.15 0.31
 # via2
-r via2 9.645 4.735 14.355 4.935
-r via2 40.645 4.735 45.355 4.935
-r via2 13.145 0.105 17.855 0.305
-r via2 37.145 0.105 41.855 0.305
+r via2 8.395 4.735 13.105 4.935
+r via2 41.895 4.735 46.605 4.935
+r via2 11.895 0.105 16.605 0.305
+r via2 38.395 0.105 43.105 0.305
 # metal3
-r metal3 9.6 4.73 14.4 5.04
-r metal3 40.6 4.73 45.4 5.04
-r metal3 13.1 0 17.9 0.31
-r metal3 37.1 0 41.9 0.31
+r metal3 8.35 4.73 13.15 5.04
+r metal3 41.85 4.73 46.65 5.04
+r metal3 11.85 0 16.65 0.31
+r metal3 38.35 0 43.15 0.31
 # via3
-r via3 9.645 4.735 14.355 4.935
-r via3 40.645 4.735 45.355 4.935
-r via3 13.145 0.105 17.855 0.305
-r via3 37.145 0.105 41.855 0.305
+r via3 8.395 4.735 13.105 4.935
+r via3 41.895 4.735 46.605 4.935
+r via3 11.895 0.105 16.605 0.305
+r via3 38.395 0.105 43.105 0.305
 # metal4
-r metal4 11.5 0 12.5 5.04
-r metal4 42.5 0 43.5 5.04
-r metal4 15 0 16 5.04
-r metal4 39 0 40 5.04
-r metal4 9.6 4.73 14.4 5.04
-r metal4 40.6 4.73 45.4 5.04
-r metal4 13.1 0 17.9 0.31
-r metal4 37.1 0 41.9 0.31
+r metal4 10.25 0 11.25 5.04
+r metal4 43.75 0 44.75 5.04
+r metal4 13.75 0 14.75 5.04
+r metal4 40.25 0 41.25 5.04
+r metal4 8.35 4.73 13.15 5.04
+r metal4 41.85 4.73 46.65 5.04
+r metal4 11.85 0 16.65 0.31
+r metal4 38.35 0 43.15 0.31
 # metal6
 r metal6 47.3 0 49.3 5.04
 r metal6 51.3 0 53.3 5.04
@@ -1428,16 +1428,16 @@ port make 2
 box values 27.5um 5.04um 27.5um 5.04um
 label VDD c metal1
 port make 1
-box values 12um 2.52um 12um 2.52um
+box values 10.75um 2.52um 10.75um 2.52um
 label VDD c metal4
 port make 1
-box values 43um 2.52um 43um 2.52um
+box values 44.25um 2.52um 44.25um 2.52um
 label VDD c metal4
 port make 1
-box values 15.5um 2.52um 15.5um 2.52um
+box values 14.25um 2.52um 14.25um 2.52um
 label VSS c metal4
 port make 2
-box values 39.5um 2.52um 39.5um 2.52um
+box values 40.75um 2.52um 40.75um 2.52um
 label VSS c metal4
 port make 2
 box values 48.3um 2.52um 48.3um 2.52um

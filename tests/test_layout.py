@@ -23,8 +23,8 @@ def inverter(template):
     return layout_cell(read_cdl("cells/bl_inv_1.cdl"), template)
 
 
-# Stacks 1.0 um from the edge reach into both rows and leave three windows:
-# 1.00 to 9.42, 18.08 to 36.92 and 45.58 to 46.80
+# Stacks 1.0 um from the edge reach into both rows and leave two windows:
+# 2.00 to 8.17 and 16.83 to 38.17
 @pytest.fixture(scope="module")
 def deep_stacks(tmp_path_factory):
     text = TEMPLATE.read_text()
@@ -87,7 +87,7 @@ def test_tap_contacts_are_symmetric(template, cdl, kind):
 
 def test_inverter_takes_the_first_window(template):
     (column,) = place(read_cdl("cells/bl_inv_1.cdl"), template)
-    assert column.input_pin_x == 1.25
+    assert column.input_pin_x == 2.25
 
 
 @pytest.mark.parametrize("cdl", ["cells/bl_inv_1.cdl", "tests/cases/five_inverters.cdl"])
@@ -111,9 +111,9 @@ def test_cell_wider_than_the_first_window_takes_the_wide_one(deep_stacks):
 
 def test_cell_wider_than_every_window_names_both_widths(deep_stacks):
     with pytest.raises(PlaceError) as caught:
-        place(read_cdl(CASES / "ten_inverters.cdl"), deep_stacks)
+        place(read_cdl(CASES / "twelve_inverters.cdl"), deep_stacks)
     message = str(caught.value)
-    assert "19.260 um wide" in message and "widest device window is 18.840 um" in message
+    assert "23.260 um wide" in message and "widest device window is 21.340 um" in message
 
 
 # ROUTER SPACING CHECK
@@ -141,10 +141,10 @@ def test_same_net_closer_passes(template):
     check_spacing(metal1_pair(0.05, "left"), template)
 
 
-# the VSS stack at 15.50 bars Metal2 up to 0.52, the VSS rail Metal1 of other nets up to 0.49,
+# the VSS stack at 14.25 bars Metal2 up to 0.52, the VSS rail Metal1 of other nets up to 0.49,
 # and the crossing band every device from 46.80
 @pytest.mark.parametrize("layer, box, net, name", [
-    ("metal2", (15.0, 0.52, 15.2, 1.0), "A", "VSS stack at 15.50"),
+    ("metal2", (14.0, 0.52, 14.2, 1.0), "A", "VSS stack at 14.25"),
     ("metal1", (20.0, 0.49, 20.2, 1.0), "A", "VSS rail"),
     ("ndiff", (46.0, 0.6, 46.8, 1.0), None, "crossing band"),
 ])
@@ -174,6 +174,23 @@ def test_same_net_notch_is_refused(template):
     cell.add("metal1", 20.56, 1.0, 21.0, 2.0, net="VSS")
     with pytest.raises(RouteError):
         check_spacing(cell, template)
+
+
+# Beside wide metal the spacing grows to M1_e over a parallel run longer than M1_e_cr: a
+# 2.00 um wire 0.18 above the 0.62 rail fails, and a 0.16 um drain landing there does not.
+def test_long_run_beside_the_rail_is_refused(template):
+    cell = Cell("run")
+    cell.add("metal1", 20.0, 0.49, 22.0, 0.65, net="A")
+    with pytest.raises(RouteError, match="runs 2.000 um beside the wide metal of the VSS rail"):
+        check_spacing(cell, template)
+
+    clear = Cell("run")
+    clear.add("metal1", 20.0, 0.53, 22.0, 0.69, net="A")
+    check_spacing(clear, template)
+
+    short = Cell("landing")
+    short.add("metal1", 20.0, 0.49, 20.16, 1.0, net="A")
+    check_spacing(short, template)
 
 
 def test_own_net_may_join_its_rail(template):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from bit_loom.cli import main
@@ -77,19 +78,19 @@ def test_ptap_inset_under_half_act_b_fails(tmp_path):
 # STRAPS
 
 def test_strap_spacing_under_mn_b_fails(tmp_path):
-    message = error_of(tmp_path, ("x = [15.50, 39.50]", "x = [13.205, 41.795]"))
+    message = error_of(tmp_path, ("x = [14.25, 40.75]", "x = [11.955, 43.045]"))
     assert "Mn_b" in message and "0.205" in message
 
 
 def test_straps_off_centre_fail(tmp_path):
-    message = error_of(tmp_path, ("x = [15.50, 39.50]", "x = [15.50, 39.00]"))
+    message = error_of(tmp_path, ("x = [14.25, 40.75]", "x = [14.25, 40.25]"))
     assert "not symmetric" in message
 
 
 # every position has a mirror, but neither net's pair is centred
 def test_straps_mirrored_onto_other_net_fail(tmp_path):
-    message = error_of(tmp_path, ("x = [12.00, 43.00]", "x = [12.00, 39.50]"),
-                       ("x = [15.50, 39.50]", "x = [15.50, 43.00]"))
+    message = error_of(tmp_path, ("x = [10.75, 44.25]", "x = [10.75, 40.75]"),
+                       ("x = [14.25, 40.75]", "x = [14.25, 44.25]"))
     assert "not symmetric" in message
 
 
@@ -116,15 +117,19 @@ def test_edge_clearance_under_v1_b_fails(tmp_path):
 
 def test_landing_near_the_other_straps_fails(tmp_path):
     # the plan's straps: a 4.80 landing at 13.00 reaches 15.40, over the VSS strap at 14.50
-    message = error_of(tmp_path, ("x = [12.00, 43.00]", "x = [13.00, 42.00]"),
-                       ("x = [15.50, 39.50]", "x = [14.50, 40.50]"))
+    message = error_of(tmp_path, ("x = [10.75, 44.25]", "x = [13.00, 42.00]"),
+                       ("x = [14.25, 40.75]", "x = [14.50, 40.50]"))
     assert "VDD stack at 13.00: its metal4 landing comes within Mn_b of the VSS strap at 14.50" in message
 
 
 def test_landing_at_mn_b_from_the_other_strap_passes(tmp_path):
-    # VDD landing ends at 12.00 + 2.40; the VSS strap at 15.11 starts Mn_b beyond it
-    template = load_template(edited(tmp_path, ("x = [15.50, 39.50]", "x = [15.11, 39.89]")))
-    assert min(s.x for s in template.straps if s.net == "VSS") == 15.11
+    # VDD landing ends at 10.75 + 2.40; the VSS strap at 13.86 starts Mn_b beyond it, and
+    # the VSS landing ends Mn_b short of the VDD strap
+    template = load_template(edited(tmp_path, ("x = [14.25, 40.75]", "x = [13.86, 41.14]")))
+    assert min(s.x for s in template.straps if s.net == "VSS") == 13.86
+
+    message = error_of(tmp_path, ("x = [14.25, 40.75]", "x = [13.855, 41.145]"))
+    assert "VDD stack at 10.75: its metal4 landing comes within Mn_b" in message
 
 
 def test_two_row_stacks_fall_under_the_array_rule(tmp_path):
@@ -138,37 +143,36 @@ def test_real_template_channel_and_window():
     template = load_template()
     assert template.channel_tracks == pytest.approx([2.31, 2.73])
     assert template.channel == pytest.approx((2.23, 2.81))
-    assert template.windows == [pytest.approx((1.0, 46.8))]
+    assert template.windows == [pytest.approx((2.0, 46.8))]
     assert template.widest_window() >= 33.0
 
 
-# Metal2 is the deepest keep-out: 0.20 region - grid + 0.01 enclosure + 0.21 Mn_b = 0.415 past
-# the clearance, so a clearance of 1.815 ends it at the channel's 2.23 exactly.
+# The deepest reach is the wide-metal keep-out on Metal2: 0.20 region - grid + 0.01 enclosure
+# + 0.24 Mn_e = 0.445 past the clearance, so a clearance of 1.785 ends it at the channel's 2.23.
 def test_stack_at_the_channel_edge_loads(tmp_path):
-    template = load_template(edited(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.815"),
+    template = load_template(edited(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.785"),
                                     ("least_window = 33.00", "least_window = 15.00")))
-    deepest = max(k.box[3] for k in template.keepouts if k.name == "VSS stack at 15.50")
+    deepest = max(k.reach()[3] for k in template.keepouts if k.name == "VSS stack at 14.25")
     assert deepest == pytest.approx(template.channel[0])
 
 
 def test_stack_into_the_channel_fails_naming_the_keep_out(tmp_path):
-    message = error_of(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.82"),
+    message = error_of(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.79"),
                        ("least_window = 33.00", "least_window = 15.00"))
-    assert "VSS stack at 15.50 keep-out on metal2" in message
-    assert "VDD stack at 12.00 keep-out on metal2" in message
+    assert "VSS stack at 14.25 keep-out on metal2" in message
+    assert "VDD stack at 10.75 keep-out on metal2" in message
     assert "reaches into the middle channel (y 2.230 to 2.810)" in message
 
 
 def test_deep_stacks_split_the_windows(tmp_path):
     template = load_template(edited(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.0"),
                                     ("least_window = 33.00", "least_window = 15.00")))
-    assert template.windows == [pytest.approx((1.0, 9.42)), pytest.approx((18.08, 36.92)),
-                                pytest.approx((45.58, 46.8))]
+    assert template.windows == [pytest.approx((2.0, 8.17)), pytest.approx((16.83, 38.17))]
 
 
 def test_narrow_windows_fail_the_least_window(tmp_path):
     message = error_of(tmp_path, ("edge_clearance = 0.105", "edge_clearance = 1.0"))
-    assert "widest device window is 18.840, under least_window 33.0" in message
+    assert "widest device window is 21.340, under least_window 33.0" in message
 
 
 # SUPPLIES
@@ -207,43 +211,84 @@ def test_garbled_toml_fails(tmp_path):
 RAIL_OHM_PER_UM = 0.135 / 0.62
 
 
+def parallel(first, second):
+    return first * second / (first + second)
+
+
 def test_rail_drop_matches_hand_calculation():
-    # VDD straps at 12 and 43 um leave a 31 um gap, and so do the VSS straps at 39.5 and the
-    # next slice's 15.5 across the side abutment; the worst point is 15.5 um from each
-    rail = 15.5 * RAIL_OHM_PER_UM       # 3.375 ohm of Metal1, 0.62 um wide
-    stack = 3 * 20.0 / 12               # 5.000 ohm, three via levels of 12 cuts
-    side = rail + stack / 2             # 5.875 ohm, both slices' stacks on one strap
-    worst = side / 2                    # 2.938 ohm, fed from both straps
-    drop = worst * 2 * 0.5              # mV, two slices at 0.5 mA
-    assert drop == pytest.approx(2.938, abs=1e-3)
-    assert load_template().rail_drop_mv() == pytest.approx(drop, rel=0.01)
+    template = load_template()
+    stacks = 3 * 20.0 / 12 / 2          # 2.500 ohm: three via levels of 12 cuts, two slices
+
+    # Row end: the device area starts 2.00 um in, 12.25 um from the VSS strap at 14.25;
+    # the VSS strap at 40.75 lies 26.50 um beyond it, in parallel.
+    end = 12.25 * RAIL_OHM_PER_UM + parallel(stacks, 26.5 * RAIL_OHM_PER_UM + stacks)
+    # Between straps: VDD at 10.75 and 44.25, 16.75 um each way, fed from both sides.
+    midway = (16.75 * RAIL_OHM_PER_UM + stacks) / 2
+
+    assert end == pytest.approx(4.587, abs=1e-3)
+    assert midway == pytest.approx(3.074, abs=1e-3)
+    cases = dict(template.rail_cases())
+    assert cases["VSS at the left row end, 12.25 um from a strap"] == pytest.approx(end, rel=0.01)
+    assert cases["VDD midway between straps, 16.75 um from each"] == pytest.approx(midway, rel=0.01)
+    assert template.rail_drop_mv() == pytest.approx(end * 2 * 0.5, rel=0.01)
 
 
-def test_lumped_stack_bounds_the_row():
-    # Thomson's principle: the energy of any unit flow through the real network bounds its
-    # resistance from above. Per side, the flow runs along the rail to the nearest cut column
-    # (15.5 - 5.5 x 0.41 um), then on along the row losing 1/12 at each column; each of the 24
-    # cuts of both slices carries 1/24 straight up through its three levels; on each slice's
-    # landing, 0.31 um tall at 0.103 ohm per square, every cut's share runs to the strap centre.
-    rail = RAIL_OHM_PER_UM * (15.5 - 5.5 * 0.41 + 0.41 * sum((m / 12) ** 2 for m in range(1, 12)))
-    cuts = 24 * (1 / 24) ** 2 * 60.0
-    half = 0.205 * (6 / 24) ** 2 + 0.41 * sum(((5 - k) / 24) ** 2 for k in range(5))
-    landing = 4 * (0.103 / 0.31) * half
-    flow = rail + cuts + landing
-    assert flow == pytest.approx(5.767, abs=1e-3)
-    assert flow < 2 * load_template().rail_ohm() == pytest.approx(5.875, abs=1e-3)
+def rail_network(point, straps, cuts=12):
+    """Nodal solve of the rail with every cut column of both slices' stacks and their
+    landings; each strap centre is the supply. Returns the ohms seen from the point."""
+    pitch, via, landing = 0.41, 60.0 / 2, 0.103 / 0.62
+    columns = [(s, s + (k - (cuts - 1) / 2) * pitch) for s in straps for k in range(cuts)]
+    rail = sorted({point} | {x for _, x in columns})
+    node = {("rail", x): i for i, x in enumerate(rail)}
+    node.update({("land", x): len(rail) + i for i, (_, x) in enumerate(columns)})
+    conductance = np.zeros((len(node), len(node)))
+
+    def resistor(a, b, ohm):
+        for i, j in ((a, b), (b, a)):
+            if i is not None:
+                conductance[i, i] += 1 / ohm
+                if j is not None:
+                    conductance[i, j] -= 1 / ohm
+
+    for a, b in zip(rail, rail[1:]):
+        resistor(node["rail", a], node["rail", b], (b - a) * RAIL_OHM_PER_UM)
+    for strap, x in columns:
+        resistor(node["rail", x], node["land", x], via)
+    for strap in straps:
+        for side in (-1, 1):
+            inner = strap
+            for x in sorted((x for s, x in columns if s == strap and (x - strap) * side > 0),
+                            key=lambda x: abs(x - strap)):
+                previous = None if inner == strap else node["land", inner]
+                resistor(node["land", x], previous, abs(x - inner) * landing)
+                inner = x
+
+    current = np.zeros(len(node))
+    current[node["rail", point]] = 1.0
+    return np.linalg.solve(conductance, current)[node["rail", point]]
 
 
-def test_five_cuts_hold_the_budget(tmp_path):
-    # (3.375 + 12.0 / 2) / 2 ohm at 1 mA
-    template = load_template(edited(tmp_path, ("columns = 12", "columns = 5")))
-    assert template.rail_drop_mv() == pytest.approx(4.688, abs=1e-3)
+# A second calculation: the lumped model puts every cut at its strap centre and counts the
+# rail up to it, and must not fall below the network with the cut columns spread along the row.
+def test_network_solve_stays_under_the_lumped_model():
+    cases = dict(load_template().rail_cases())
+    end = rail_network(2.0, [14.25, 40.75])
+    midway = rail_network(27.5, [10.75, 44.25])
+    assert end == pytest.approx(4.503, abs=1e-3)
+    assert midway == pytest.approx(3.015, abs=1e-3)
+    assert end < cases["VSS at the left row end, 12.25 um from a strap"] < 1.03 * end
+    assert midway < cases["VDD midway between straps, 16.75 um from each"] < 1.03 * midway
 
 
-def test_one_cut_short_of_five_breaks_the_budget(tmp_path):
-    # (3.375 + 15.0 / 2) / 2 ohm at 1 mA
-    message = error_of(tmp_path, ("columns = 12", "columns = 4"))
-    assert "rail drop 5.44 mV" in message
+def test_ten_cuts_hold_the_budget(tmp_path):
+    # 12.25 x 0.218 + (6.0 / 2 parallel with 26.5 x 0.218 + 6.0 / 2) ohm at 1 mA
+    template = load_template(edited(tmp_path, ("columns = 12", "columns = 10")))
+    assert template.rail_drop_mv() == pytest.approx(4.903, abs=1e-3)
+
+
+def test_one_cut_short_of_ten_breaks_the_budget(tmp_path):
+    message = error_of(tmp_path, ("columns = 12", "columns = 9"))
+    assert "rail drop 5.11 mV" in message
 
 
 # REPORT
@@ -252,9 +297,9 @@ def test_template_command_prints_windows_and_keep_outs(capsys, tmp_path, monkeyp
     monkeypatch.chdir(tmp_path)
     assert main(["template"]) == 0
     out = capsys.readouterr().out
-    assert "1  x  1.000 to 46.800   width 45.800" in out
-    assert "metal2    VSS stack at 15.50   x 12.890 to 18.110   y 0.000 to 0.520   every net" in out
-    assert "drop                       2.938 mV against 5.0 mV" in out
+    assert "1  x  2.000 to 46.800   width 44.800" in out
+    assert "metal2    VSS stack at 14.25   x 11.640 to 16.860   y 0.000 to 0.520   every net" in out
+    assert "worst drop 4.587 mV against 5.0 mV" in out
 
 
 # RULE TABLE

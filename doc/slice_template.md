@@ -106,7 +106,7 @@ NMOS devices sit in one row above the ptap and PMOS devices in one row inside th
 |---|---|---|---|
 | widest single-finger NMOS | 1.30 | `[devices] nmos_max_width` | fits the NMOS row |
 | widest single-finger PMOS | 1.50 | `[devices] pmos_max_width` | fits the PMOS row |
-| device margin at each side | 1.00 | `[devices] margin` | keeps the devices of side-by-side slices apart |
+| device margin at each side | 2.00 | `[devices] margin` | keeps the devices of side-by-side slices apart and bounds the rail drop at a row end (see Rail budget) |
 | least device window | 33.00 | `[devices] least_window` | the lookahead group cell is estimated at 20 to 30 um |
 | pin pitches per gate column | 4 | `[columns] pitch` | input pin, output pin and the gap to the next column |
 | output pin, in pin pitches right of the input pin | 2 | `[columns] output_pin` | the drain contact is centred on the output pin |
@@ -138,10 +138,10 @@ Metal4 straps run from the bottom edge to the top edge of each slice and join th
 
 | strap | layer | width | x centre | source |
 |---|---|---|---|---|
-| VDD | Metal4 | 1.00 | 12.00 and 43.00 | `[[strap]]` |
-| VSS | Metal4 | 1.00 | 15.50 and 39.50 | `[[strap]]` |
+| VDD | Metal4 | 1.00 | 10.75 and 44.25 | `[[strap]]` |
+| VSS | Metal4 | 1.00 | 14.25 and 40.75 | `[[strap]]` |
 
-The straps are symmetric about the slice centre (12.00 + 43.00 = 15.50 + 39.50 = 55.00). The VDD and VSS straps beside each other are 3.50 apart from centre to centre, so that each stack's Metal4 landing clears the other net's strap.
+The straps are symmetric about the slice centre (10.75 + 44.25 = 14.25 + 40.75 = 55.00) and centred on Metal4 tracks of the 0.50 grid. The VDD and VSS straps beside each other are 3.50 apart from centre to centre, so that each stack's Metal4 landing clears the other net's strap by 0.60 against Mn_b of 0.21. The outer straps stand as near the slice sides as the crossing band lets them: the landing of the VDD strap at 44.25 ends at 46.65, 0.15 short of the band. The rail budget sets the rest (see below).
 
 Each strap is joined to the rail of its net by a stack that stays in the rail and tap region. It is one row of cuts along the rail, Via1 to Via3, on Metal1 to Metal3 pads, with a Metal4 landing that joins the strap. The row is centred on the strap and drawn inside the slice against the edge of the rail, so that a flipped neighbour adds its own row on the other side of the edge.
 
@@ -174,37 +174,39 @@ The analog supply and the bias cross each slice on TopMetal1 (`metal6` in Magic)
 | VDDA | 2.00 | 48.30 | `[[crossing]]` |
 | VBIAS | 2.00 | 52.30 | `[[crossing]]` |
 
-The slice draws no Metal3 to Metal5 within the keep-out of 0.50 (`[crossings] keepout`) beside either crossing. Its LEF blocks Metal4 and Metal5 over the band from the first crossing's keep-out to the last one's, to keep the block router from running switching nets under VDDA and VBIAS.
+The slice itself draws no Metal3 to Metal5 and no device within the keep-out of 0.50 (`[crossings] keepout`) beside either crossing. Its LEF blocks Metal4 and Metal5 over the band from the first crossing's keep-out to the last one's (`[crossings] blocked`), so the block router runs nothing on those two layers under VDDA and VBIAS. Metal3 is left open in the LEF on purpose. Metal2 and Metal4 run vertically and Metal5 is blocked, so Metal3 is the only routing layer on which a net can cross from one column to the next, and it then passes under both crossings. The coupling of such nets to VDDA and VBIAS is therefore a figure of the routed block, and the supply-noise bench takes it from the block's extraction (second review, S1), which is open in `signoff/pending`.
 
 | derived value | figure | limit or result |
 |---|---|---|
 | gap between the crossings | 52.30 - 48.30 - 2.00 = 2.00 | against TM1_b of 1.64 |
 | crossing width | 2.00 | against TM1_a of 1.64 |
 | gap to the next slice's VDDA | 48.30 + 55.00 - 52.30 - 2.00 = 49.00 | against TM1_b of 1.64 |
-| nearest stack landing edge to a crossing edge | 47.30 - (43.00 + 2.40) = 1.90 | against the 0.50 keep-out |
+| nearest stack landing edge to a crossing edge | 47.30 - (44.25 + 2.40) = 0.65 | against the 0.50 keep-out |
 | Metal4 and Metal5 blockage band in the LEF | 47.30 - 0.50 to 53.30 + 0.50 | 46.80 to 53.80 |
 
 ## Keep-outs and device windows
 
-The template publishes a keep-out box for each frame shape that the placer and router must avoid, on each layer. A keep-out is the drawn shape grown by the spacing rule of its layer. A rail or strap keep-out belongs to its net, whose shapes may join it. A stack keep-out bars every net, its own included, because a shape of its own net beside a pad would leave a notch under the spacing rule. On Metal1 a stack counts only where its pad leaves the rail, which it does not in this template. The crossing band belongs to no net, and nothing that the slice draws may enter it on the layers it names.
+The template publishes a keep-out box for each frame shape that the placer and router must avoid, on each layer. A keep-out is the drawn shape grown by the spacing rule of its layer. A rail or strap keep-out belongs to its net, whose shapes may join it. A stack keep-out bars every net, its own included, because a shape of its own net beside a pad would leave a notch under the spacing rule. On Metal1 a stack counts only where its pad leaves the rail, which it does not in this template. The crossing band belongs to no net, and no shape that the placer or router draws may enter it on the layers it names. The frame's own ties run through the band, as they run through the whole slice.
 
-| keep-out | layers | x | y | may enter |
-|---|---|---|---|---|
-| VSS rail | Metal1 | 0 to 55.00 | to 0.49 | VSS |
-| VDD rail | Metal1 | 0 to 55.00 | from 4.55 | VDD |
-| VSS stack at 15.50 | Metal2, Metal3, Metal4 | 12.89 to 18.11 | to 0.52 | nothing |
-| VDD stack at 12.00 | Metal2, Metal3, Metal4 | 9.39 to 14.61 | from 4.52 | nothing |
-| straps | Metal4 | strap edges grown by Mn_b | 0 to 5.04 | own net |
-| crossing band | Metal3, Metal4, Metal5 | 46.80 to 53.80 | 0 to 5.04 | nothing |
-| crossing band | diffusion, poly | 46.80 to 53.80 | 0 to 5.04 | nothing |
+The rails, the stack pads (0.62 wide with the flipped neighbour's copy) and the straps are wide metal, so a wire that runs beside one of them for more than M1_e_cr or Mn_e_cr (1.00) must keep M1_e (0.22) or Mn_e (0.24) instead of M1_b or Mn_b. Each of these keep-outs therefore carries a second, wider box that holds only for such runs. A drain landing 0.16 wide may stand 0.18 from the rail, while a wire running 2.00 along it may not.
 
-The stacks at 39.50 and 43.00 mirror those at 15.50 and 12.00. The crossing band keeps Metal3 to Metal5 the keep-out of 0.50 from both crossings, as before, and now also keeps every device out from under VDDA and VBIAS, so that no switching diffusion or gate lies below the bias line. Metal1 and Metal2 may cross the band, which keeps the middle channel whole. The router's own check compares every shape it draws with these boxes and names the keep-out that a shape enters.
+| keep-out | layers | x | y, short run | y, run over 1.00 | may enter |
+|---|---|---|---|---|---|
+| VSS rail | Metal1 | 0 to 55.00 | to 0.49 | to 0.53 | VSS |
+| VDD rail | Metal1 | 0 to 55.00 | from 4.55 | from 4.51 | VDD |
+| VSS stack at 14.25 | Metal2, Metal3, Metal4 | 11.64 to 16.86 | to 0.52 | to 0.55 | nothing |
+| VDD stack at 10.75 | Metal2, Metal3, Metal4 | 8.14 to 13.36 | from 4.52 | from 4.49 | nothing |
+| straps | Metal4 | strap edges grown by Mn_b, or Mn_e for runs | 0 to 5.04 | 0 to 5.04 | own net |
+| crossing band | Metal3, Metal4, Metal5 | 46.80 to 53.80 | 0 to 5.04 | | nothing |
+| crossing band | diffusion, poly of placed devices | 46.80 to 53.80 | 0 to 5.04 | | nothing |
 
-A device window is an x range in which a gate column may stand. It runs from the device margin (1.00) to the same margin from the far side, less the x span of every keep-out that reaches into the y range that devices use on its layer: diffusion from 0.48 to 4.56, poly from 0.30 to 4.74, and Metal1 from 0.50 to 4.54 for a keep-out that other nets must avoid, or from rail to rail for one that bars every net, because the rail-side contacts run on to their rails. Windows narrower than the least device (0.81, a contacted diffusion with one gate) are dropped.
+The stacks at 40.75 and 44.25 mirror those at 14.25 and 10.75. The crossing band keeps the placed devices out from under VDDA and VBIAS, so that no switching diffusion or gate lies below the bias line. Metal1 and Metal2 may cross the band, which keeps the middle channel whole. The router's own check compares every shape it draws with these boxes and names the keep-out that a shape enters.
+
+A device window is an x range in which a gate column may stand. It runs from the device margin (2.00) to the same margin from the far side, less the x span of every keep-out that reaches into the y range that devices use on its layer: diffusion from 0.48 to 4.56, poly from 0.30 to 4.74, and Metal1 from 0.50 to 4.54 for a keep-out that other nets must avoid, or from rail to rail for one that bars every net, because the rail-side contacts run on to their rails. Windows narrower than the least device (0.81, a contacted diffusion with one gate) are dropped.
 
 | window | x | width |
 |---|---|---|
-| 1 | 1.00 to 46.80 | 45.80 |
+| 1 | 2.00 to 46.80 | 44.80 |
 
 The stacks do not reach the device rows, so they leave the window whole. The placer puts a cell in the first window that holds it, with its first input pin on the pin grid, and fails with the cell's width and the widest window when none does. Metal2 pins lie between the rows and must keep out of the stacks' Metal2 keep-outs (0.52 to 4.52 is free across the whole slice).
 
@@ -218,21 +220,25 @@ The stacks do not reach the device rows, so they leave the window whole. The pla
 | Metal1 sheet resistance | 0.135 ohm/sq | `[rail_budget]`, the kit tech LEF's Metal1 RPERSQ |
 | via resistance | 20 ohm per cut | `[rail_budget]`, the kit tech LEF's Via1 to Via3 RESISTANCE |
 
-The worst rail point lies midway between two straps of its net and is fed from both sides. For VDD that is between 12.00 and 43.00 and for VSS between 39.50 and the next slice's 15.50 across the side abutment. Both gaps are 31.00 um.
+Each net has two kinds of worst point. In a row of slices a point midway between two straps of its net is fed from both sides, and the widest gap is the VDD one between 10.75 and 44.25. Where the row ends, at the outer columns of a matrix, in a slice standing alone and in the supply-noise bench with two flipped neighbours, the rail ends too. The outer edge of the device area is then fed from one side through the nearest strap, with the next strap of the net beyond it in parallel. The worst of these is the VSS rail at the left row end, 12.25 um from the VSS strap at 14.25.
 
 | derived value | computation | result |
 |---|---|---|
 | rail resistance per um | 0.135 / 0.62 | 0.218 ohm |
-| rail from the worst point to one strap | 15.50 x 0.218 | 3.375 ohm |
 | one stack | 3 levels x 20 ohm / 12 cuts | 5.0 ohm |
 | stacks at one strap position | two in parallel (this slice and its flipped neighbour) | 2.5 ohm |
-| one side | 3.375 + 2.5 | 5.875 ohm |
-| worst point, fed from both sides | 5.875 / 2 | 2.94 ohm |
-| drop | 2.94 ohm x 2 slices x 0.5 mA | 2.94 mV, against 5.0 mV |
+| VDD midway, one side | 16.75 x 0.218 + 2.5 | 6.15 ohm |
+| VDD midway, fed from both sides | 6.15 / 2 | 3.07 ohm |
+| VSS row end, rail to the strap at 14.25 | 12.25 x 0.218 | 2.67 ohm |
+| VSS row end, on to the strap at 40.75 | 26.50 x 0.218 + 2.5 | 8.27 ohm |
+| VSS row end | 2.67 + (2.5 in parallel with 8.27) | 4.59 ohm |
+| worst drop | 4.59 ohm x 2 slices x 0.5 mA | 4.59 mV, against 5.0 mV |
 
-The model puts every cut at the strap centre and counts the rail up to it, and leaves out the current that runs along the row in the pads and the landing. It still gives the larger figure. The energy of any current flow through the real row bounds its resistance from above (Thomson's principle). The flow that runs along the rail to the nearest cut column, shares the 24 cuts of both slices equally and runs along each landing to the strap centre gives 5.77 ohm for one side, against the model's 5.875. Both calculations are written out in the rail budget tests of `tests/test_template.py`.
+`bit-loom template` prints every case. The model puts every cut at its strap centre and counts the rail up to it, and leaves out the current that runs along the row in the rail and the landings. A nodal solve of the rail with the 12 cut columns of both slices at each strap and their landings gives 4.50 ohm at the row end and 3.01 ohm midway, so the model is the larger by 2 % and is kept. Both calculations are written out in the rail budget tests of `tests/test_template.py`.
 
-Five cuts per level would still hold the budget (4.69 mV) and four would not (5.44 mV). The loader refuses a template whose estimate exceeds the limit. The figure that signoff judges (`rail_drop_mv`, limit 5 mV) comes from the supply-noise bench `counter_noise` on the extracted slice, which does not exist yet.
+The row end is why the device area begins 2.00 from the side. With the margin at 1.00 the VSS row end gives 4.81 mV. The straps cannot help more: the outer VDD straps cannot move further out, because the right-hand landing would then enter the crossing band, and the VSS straps cannot come nearer the VDD straps without their landings meeting.
+
+Ten cuts per level would still hold the budget (4.90 mV) and nine would not (5.11 mV). The loader refuses a template whose worst case exceeds the limit. The figure that signoff judges (`rail_drop_mv`, limit 5 mV) comes from the supply-noise bench `counter_noise` on the extracted slice, which does not exist yet. That bench must feed the rails as the row end does, from the straps only.
 
 ## Departures from the plan
 
@@ -242,10 +248,10 @@ The built template differs in five points from the slice described in the bit-lo
 
 **Via stacks and rails.** The plan centred each stack on the slice edge, where the stacks of a slice and its flipped neighbour coincide and add no cuts. The first built template drew a stack of 2 by 6 cuts per level inside each slice, whose pads reached 2.42 um in from the rail, cut both device rows and closed the middle channel (design review, N1). The stacks are now one row of 12 cuts along the rail, 0.31 um deep, with a Metal4 landing, and each slice still draws its own, so a strap position has two stacks in parallel and no cut of one overlaps the other's. The rails are 0.62 um wide instead of the plan's 0.44, so that they hold the stacks' Metal1.
 
-**Strap positions.** The plan put the straps at 13.00 and 42.00 (VDD) and 14.50 and 40.50 (VSS), 1.50 apart. A landing 4.80 long centred on its strap would short to the other net's strap at that spacing, so VDD moved out to 12.00 and 43.00 and VSS in to 15.50 and 39.50. No rail point is now more than 15.50 um from a strap of its net, against 14.50 in the plan.
+**Strap positions and device margin.** The plan put the straps at 13.00 and 42.00 (VDD) and 14.50 and 40.50 (VSS), 1.50 apart. A landing 4.80 long centred on its strap would short to the other net's strap at that spacing, so VDD moved out to 10.75 and 44.25 and VSS to 14.25 and 40.75. The device area begins 2.00 from the sides instead of 1.00, for the rail drop at a row end.
 
-**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The built template counts two slices at 0.5 mA each, feeds the worst point from both sides, and uses 12 cuts per level in each of the two parallel stacks and a 0.62 um rail, which gives 2.94 mV as computed above.
+**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The plan and the first built template also checked only points between two straps, fed from both sides, and missed the row end, where the first template's VSS rail gave 6.2 mV at the edge of its device area by the same model. The built template counts two slices at 0.5 mA each, checks both kinds of worst point, and uses 12 cuts per level in each of the two parallel stacks and a 0.62 um rail, which gives 4.59 mV as computed above.
 
 **Guard slice.** The plan filled the whole area of `bl_tap` between the rails with ptap and ntap. A tie of either type must keep its distance from the NWell edge, and the built guard slice therefore has ptap below the NWell (NW_f from it) and ntap inside it (NW_e from its edge), contacted on the 0.48 um grid.
 
-The design review record lists these changes as R11, R12, S2 and N1.
+The design review record lists these changes as R11, R12, S2, N1 and T1 to T5.
