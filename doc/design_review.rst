@@ -108,12 +108,12 @@ Before design work began, the bit-loom architecture note went through a design r
      - The loader checks both kinds of worst point, the row end taken at the outer edge of the device area with the next strap in parallel. The straps moved to 10.75/44.25 and 14.25/40.75, as far out as the crossing band allows, and the device margin to 2.00 um. Worst case 4.59 mV (VSS row end). A nodal solve with the cut columns spread along the row gives 4.50 mV.
      - The rail budget tests of ``tests/test_template.py`` (hand calculation of the row end and of the midway point, the nodal solve, ten cuts holding and nine refused). The measured drop is open (``counter_noise``, listed), and that bench must feed the rails from the straps only.
    * - T2
-     - With the plan's 0.44 um rail each stack's Metal1 pad stood 0.09 um proud of the rail. In ``bl_tap`` the VDD tap column at x 14.46 to 14.62 and the end of the pad at 14.40 left a 0.06 um notch under M1.b (0.18 um). The kit's deck flagged both such places, and the keep-outs, which exempted the stack's own net, could not.
+     - With the plan's 0.44 um rail each stack's Metal1 pad stood 0.09 um proud of the rail. In ``bl_tap`` the VDD tap column at x 14.46 to 14.62 and the end of the pad at 14.40 left a 0.06 um notch under M1.b (0.18 um). The drc check of ``signoff run`` flagged both such places, and the keep-outs, which exempted the stack's own net, could not.
      - high
      - The rail is 0.62 um wide and holds the pads, so no stack adds Metal1. Stack keep-outs now bar every net, their own included, and a pad that leaves its rail gets a Metal1 keep-out for every net that the device windows and the guard fill respect. The router's own check still skips pairs of one net, so a notch between two shapes of one net is left to signoff (listed).
      - drc of ``bl_tap`` in ``signoff run``; ``tests/test_template.py`` (no Metal1 stack keep-out in the real template); the listed case ``test_same_net_notch_is_refused`` in ``tests/test_layout.py``, which fails as expected (``plan:check:router_same_net_notch``).
    * - T3
-     - The keep-outs grew shapes by M1_b and Mn_b only, but the rail, the merged stack pads and the straps are wide metal, where M1.e (0.22 um) and Mn.e (0.24 um) hold for parallel runs over 1.0 um. A 2.0 um wire on the Metal1 keep-out line of the rail or a stack failed M1.e in the kit's deck, and one on the Metal2 line failed M2.e in abutment.
+     - The keep-outs grew shapes by M1_b and Mn_b only, but the rail, the merged stack pads and the straps are wide metal, where M1.e (0.22 um) and Mn.e (0.24 um) hold for parallel runs over 1.0 um. A 2.0 um wire on the Metal1 keep-out line of the rail or a stack failed M1.e when the kit's KLayout deck was run on a scratch layout, and one on the Metal2 line failed M2.e there in abutment.
      - medium
      - M1_e, Mn_e and their width and run entries are in the rule table. A keep-out of a wide frame shape carries a second box grown by the wide spacing, which the router's check applies to runs beside the shape longer than the run entry. Short crossings such as a drain landing keep the narrow spacing.
      - ``tests/test_layout.py``: a 2.00 um wire 0.18 um from the rail is refused, the same wire 0.22 um away and a 0.16 um landing 0.18 um away pass.

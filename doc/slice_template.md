@@ -250,7 +250,7 @@ The built template differs in five points from the slice described in the bit-lo
 
 **Strap positions and device margin.** The plan put the straps at 13.00 and 42.00 (VDD) and 14.50 and 40.50 (VSS), 1.50 apart. A landing 4.80 long centred on its strap would short to the other net's strap at that spacing, so VDD moved out to 10.75 and 44.25 and VSS to 14.25 and 40.75. The device area begins 2.00 from the sides instead of 1.00, for the rail drop at a row end.
 
-**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The plan and the first built template also checked only points between two straps, fed from both sides, and missed the row end, where the first template's VSS rail gave 6.2 mV at the edge of its device area by the same model. The built template counts two slices at 0.5 mA each, checks both kinds of worst point, and uses 12 cuts per level in each of the two parallel stacks and a 0.62 um rail, which gives 4.59 mV as computed above.
+**Rail budget.** The plan counted 4.4 ohm of rail and a stack of eight cuts per level (7.5 ohm), 11.9 ohm in all, which gives 5.95 mV at 0.5 mA, over the 5 mV limit by its own figures. It also left out that a shared stack carries the current of both slices on the rail. The plan and the first built template also checked only points between two straps, fed from both sides, and missed the row end, where the first template's VSS rail gave 6.2 mV at the edge of its device area by the same model, worked by hand. The built template counts two slices at 0.5 mA each, checks both kinds of worst point, and uses 12 cuts per level in each of the two parallel stacks and a 0.62 um rail, which gives 4.59 mV as computed above.
 
 **Guard slice.** The plan filled the whole area of `bl_tap` between the rails with ptap and ntap. A tie of either type must keep its distance from the NWell edge, and the built guard slice therefore has ptap below the NWell (NW_f from it) and ntap inside it (NW_e from its edge), contacted on the 0.48 um grid.
 
