@@ -50,9 +50,6 @@ class Rect:
         dy = max(other.y1 - self.y2, self.y1 - other.y2, 0.0)
         return (dx * dx + dy * dy) ** 0.5
 
-    def overlaps(self, other):
-        return overlap(self.box, other.box)
-
     @property
     def box(self):
         return (self.x1, self.y1, self.x2, self.y2)

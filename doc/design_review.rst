@@ -103,7 +103,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - One row of 12 cuts per level along the rail, 0.31 um deep, with a Metal4 landing, inside a 0.62 um rail. Straps at 10.75 and 44.25 (VDD) and 14.25 and 40.75 (VSS). The template publishes keep-outs and device windows (one, 2.00 to 46.80 um), refuses a keep-out in the middle channel and a widest window under 33 um, the placer takes the first window that holds a cell, and the router refuses a shape in a keep-out.
      - ``tests/test_template.py`` (channel limit at and 0.005 um past, deep stacks splitting the windows), ``tests/test_layout.py`` (a cell wider than the first window, a cell wider than every window, a wire 0.005 um inside a keep-out), the cut count per stack in ``tests/test_magic.py``, and drc, abutment and lvs of ``signoff run signoff/bitloom.toml``.
    * - T1
-     - The rail budget checked only points between two straps, fed from both sides. Where the rail ends (a slice alone, the two-neighbour run of the noise bench, the outer columns of a matrix) a point is fed from one side. With the straps first proposed for N1 (VDD 12.00 and 43.00, VSS 15.50 and 39.50) the VSS rail end gave 6.75 mV by the template's own model, and the first template's gave 6.2 mV at the edge of its device area.
+     - The rail budget checked only points between two straps, fed from both sides. Where the rail ends (a slice alone, the two-neighbour run of the noise bench, the outer columns of a matrix) a point is fed from one side. With the straps first proposed for N1 (VDD 12.00 and 43.00, VSS 15.50 and 39.50) the VSS rail end gave 6.75 mV by the template's own model, worked by hand, and the first template's gave 6.2 mV at the edge of its device area.
      - high
      - The loader checks both kinds of worst point, the row end taken at the outer edge of the device area with the next strap in parallel. The straps moved to 10.75/44.25 and 14.25/40.75, as far out as the crossing band allows, and the device margin to 2.00 um. Worst case 4.59 mV (VSS row end). A nodal solve with the cut columns spread along the row gives 4.50 mV.
      - The rail budget tests of ``tests/test_template.py`` (hand calculation of the row end and of the midway point, the nodal solve, ten cuts holding and nine refused). The measured drop is open (``counter_noise``, listed), and that bench must feed the rails from the straps only.
