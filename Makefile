@@ -2,10 +2,13 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BITLOOM = $(PYTHON) -m bit_loom.cli
 CELLS = bl_inv_1 bl_tap
+KIT_CELLS = sg13g2_inv_1
+CORNERS = typ_1p20V_25C slow_1p08V_125C
 
 LAYOUTS = $(CELLS:%=build/layout/%.tcl)
 
-.PHONY: all rules site cells views template test pytest signoff clean
+.PHONY: all rules site cells views template extract lib kitref verilog datasheets compare characterise \
+	test pytest signoff clean
 
 all: $(VENV)/installed rules site cells
 
@@ -32,15 +35,42 @@ cells:
 template:
 	$(BITLOOM) template
 
+# EXTRACTION AND CHARACTERISATION
+extract: cells
+	signoff extract signoff/bitloom.toml $(CELLS)
+	signoff extract signoff/kitref.toml $(KIT_CELLS)
+
+lib: extract
+	$(BITLOOM) characterise signoff/bitloom.toml
+
+kitref: extract
+	$(BITLOOM) characterise signoff/kitref.toml
+
+verilog: lib
+	$(BITLOOM) specify $(CELLS)
+
+datasheets: lib
+	$(BITLOOM) datasheet $(CELLS)
+
+compare: lib kitref
+	$(BITLOOM) compare
+
+characterise: lib kitref verilog datasheets compare
+
 # COMMITTED VIEWS
-views: all
+views: all characterise
 	cp build/rules/sg13g2.toml rules/sg13g2.toml
 	cp $(LAYOUTS) layout/
 	cp build/lef/*.lef lef/
+	cp $(CORNERS:%=build/lib/bitloom_%.lib) lib/
+	cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets
+	cp $(CELLS:%=build/datasheets/%.md) doc/datasheets/
+	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
 # TESTS
 test: all
-	$(MAKE) pytest signoff
+	$(MAKE) characterise pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -49,6 +79,7 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/bitloom.toml
+	signoff run signoff/kitref.toml
 
 clean:
 	rm -rf build

@@ -23,6 +23,15 @@ def layout_cell(subckt, template):
     return cell
 
 
+def used_width(subckt, template):
+    """The extent along the slice of its devices and wiring, frame aside."""
+    cell = layout_cell(subckt, template)
+    own = cell.rects[cell.frame:]
+    if not own:
+        return 0.0
+    return round(max(rect.x2 for rect in own) - min(rect.x1 for rect in own), 3)
+
+
 def build_cell(cdl_path, template, kit, build=BUILD, verilog_dir=VERILOG):
     """CDL to Magic Tcl, GDS and LEF under the build folder. Returns the paths and the time taken."""
     start = time.monotonic()

@@ -2,21 +2,36 @@ import argparse
 import sys
 from pathlib import Path
 
-from .build import build_cell, build_site
+from .build import build_cell, build_site, used_width
+from .characterise.arcs import ArcError
+from .characterise.centres import LIMIT, centres
+from .characterise.deck import DeckError
+from .characterise.function import FunctionError
+from .characterise.library import LibraryError, configured_corners, kit_liberty as kit_liberty_of, load_library
+from .characterise.liberty import LibertyError, write_liberty
+from .characterise.pool import RunError, workers
+from .characterise.run import characterise
 from .geometry import GeometryError
 from .layers import LayerError
 from .lef import LefError
 from .magic import MagicError
 from .netlist import NetlistError
-from .paths import BUILD, RULE_TABLE, TEMPLATE, VERILOG, PathError, kit_root, shown
+from .paths import BUILD, ROOT, RULE_TABLE, TEMPLATE, VERILOG, PathError, kit_root, shown
 from .place import PlaceError
+from .compare import PAIRS, CompareError, area_rows, compare, write_report
+from .datasheet import DatasheetError, write_datasheet
+from .netlist import read_cdl
 from .route import RouteError
+from .specify import SpecifyError, write_verilog
 from .rules import GENERATOR_RULES, RuleError, RuleTable, check, kit_rules, write_table
 from .template import TemplateError, load_template, report
 from .verilog import VerilogError
 
-FAILURES = (GeometryError, LayerError, LefError, MagicError, NetlistError, PathError, PlaceError,
-            RouteError, RuleError, TemplateError, VerilogError)
+FAILURES = (ArcError, CompareError, DatasheetError, DeckError, FunctionError, GeometryError, LayerError, LefError, LibertyError,
+            LibraryError, MagicError, NetlistError, PathError, PlaceError, RouteError, RuleError, RunError,
+            SpecifyError, TemplateError, VerilogError)
+CONFIG = Path("signoff/bitloom.toml")
+PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def _parser():
@@ -49,6 +64,38 @@ def _parser():
     rules.add_argument("--table", type=Path, default=RULE_TABLE, help="the table to check")
     rules.add_argument("--out", type=Path, default=BUILD / "rules" / "sg13g2.toml",
                        help="where --extract writes")
+
+    run_options = argparse.ArgumentParser(add_help=False)
+    run_options.add_argument("config", nargs="?", type=Path, default=CONFIG, help="signoff configuration")
+    run_options.add_argument("--corner", action="append", help="only this corner (again for more)")
+    run_options.add_argument("--jobs", type=int, help="ngspice workers (default: one per core)")
+    run_options.add_argument("--build", type=Path, default=BUILD, help="output folder")
+
+    commands.add_parser("characterise", parents=[run_options, kit_options],
+                        help="Liberty of every cell of a configuration, from ngspice on the extracted netlists")
+    commands.add_parser("centres", parents=[run_options, kit_options],
+                        help="simulate the centre of every table cell and compare with the built Liberty")
+
+    specify = commands.add_parser("specify", help="Verilog models with specify blocks from the Liberty")
+    specify.add_argument("cells", nargs="+")
+    specify.add_argument("--liberty", type=Path, default=BUILD / "lib" / "bitloom_typ_1p20V_25C.lib")
+    specify.add_argument("--verilog", type=Path, default=VERILOG, help="folder of the hand-written models")
+    specify.add_argument("--build", type=Path, default=BUILD, help="output folder")
+
+    datasheet = commands.add_parser("datasheet", parents=[slice_options],
+                                    help="datasheets from the Liberty and LEF, with layout and delay pictures")
+    datasheet.add_argument("cells", nargs="+")
+    datasheet.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration")
+    datasheet.add_argument("--build", type=Path, default=BUILD, help="output folder")
+    datasheet.add_argument("--pdk-root", help="folder holding ihp-sg13g2 (default: $PDK_ROOT)")
+    datasheet.add_argument("--no-pictures", action="store_true", help="write the text alone")
+
+    compare = commands.add_parser("compare", parents=[slice_options, kit_options],
+                                  help="area, delay and energy of the slices against their kit neighbours")
+    compare.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of the slices")
+    compare.add_argument("--kitref", type=Path, default=Path("signoff/kitref.toml"),
+                         help="signoff configuration of the kit cells")
+    compare.add_argument("--build", type=Path, default=BUILD, help="output folder")
     return parser
 
 
@@ -57,7 +104,18 @@ def main(argv=None):
     try:
         if args.command == "rules":
             return _rules(args)
+        if args.command in ("characterise", "centres"):
+            return _characterise(args)
+        if args.command == "specify":
+            for cell in args.cells:
+                out = write_verilog(args.verilog / f"{cell}.v", args.liberty, args.build / "verilog" / f"{cell}.v")
+                print(f"specify: wrote {shown(out)}")
+            return 0
         template = load_template(args.template, RuleTable.load(args.rules))
+        if args.command == "datasheet":
+            return _datasheets(args, template)
+        if args.command == "compare":
+            return _compare(args, template)
         if args.command == "template":
             sys.stdout.write(report(template))
         elif args.command == "site":
@@ -71,6 +129,93 @@ def main(argv=None):
     except FAILURES as error:
         print(f"bit-loom: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _characterise(args):
+    kit = kit_root(args.pdk_root)
+    library = load_library(args.config, kit, build=args.build)
+    corners = [library.corner(name) for name in args.corner] if args.corner else library.corners
+    if args.command == "centres":
+        return _centres(args, library, corners, kit)
+
+    run = characterise(library, corners, kit, build=args.build, jobs=args.jobs)
+    for corner in corners:
+        results = run.results[corner.name]
+        path = write_liberty(library.liberty(corner, args.build), library.name, corner, results,
+                             results[0].slews, results[0].loads, "the netlists of signoff extract")
+        print(f"characterise {library.name} {corner.name}: {run.decks[corner.name]} decks, "
+              f"{run.transient_points[corner.name]} transient and {run.operating_points[corner.name]} "
+              f"operating points; wrote {shown(path)}")
+    print(f"characterise {library.name}: {run.points} ngspice points in {run.seconds:.1f} s "
+          f"on {args.jobs or workers()} workers, {1000 * run.ngspice_seconds / run.points:.0f} ms "
+          f"of ngspice a point")
+    return 0
+
+
+def _centres(args, library, corners, kit):
+    status = 0
+    for corner in corners:
+        liberty = library.liberty(corner, args.build)
+        found = centres(library, corner, kit, liberty, args.build, jobs=args.jobs)
+        over = [miss for miss in found if abs(miss.error) > LIMIT]
+        print(f"centres {library.name} {corner.name}: {len(found)} table cell centres, "
+              f"{len(over)} over {LIMIT:.0%}")
+        for miss in found[:5]:
+            print(f"  {miss.error:+.1%} {miss.cell} {miss.arc} {miss.table} at slew {miss.slew:.4g} ns, "
+                  f"load {miss.load:.4g} pF: table {miss.table_ns * 1e3:.2f} ps, "
+                  f"ngspice {miss.ngspice_ns * 1e3:.2f} ps")
+        if over:
+            status = 1
+    return status
+
+
+def _slice_size(cell, template):
+    width = used_width(read_cdl(ROOT / "cells" / f"{cell}.cdl"), template)
+    return template.width, template.height, width
+
+
+def _datasheets(args, template):
+    name, corners = configured_corners(args.config)
+    libraries = {corner.name: args.build / "lib" / f"{name}_{corner.name}.lib" for corner in corners}
+    pictures = None
+    for cell in args.cells:
+        cdl = ROOT / "cells" / f"{cell}.cdl"
+        first = cdl.read_text().splitlines()[0] if cdl.is_file() else ""
+        about = first.lstrip("* ").split(":", 1)[-1].split(",")[0].strip() or cell
+        if not args.no_pictures:
+            pictures = (args.build / "gds" / f"{cell}.gds", kit_root(args.pdk_root) / PROPERTIES)
+        out = write_datasheet(cell, about, libraries, args.build / "lef" / f"{cell}.lef",
+                              _slice_size(cell, template), args.build / "datasheets" / f"{cell}.md", pictures)
+        print(f"datasheet: wrote {shown(out)}")
+    return 0
+
+
+def _compare(args, template):
+    kit = kit_root(args.pdk_root)
+    name, corners = configured_corners(args.config)
+    reference, _ = configured_corners(args.kitref)
+    names = [corner.name for corner in corners]
+    ours = {corner: args.build / "lib" / f"{name}_{corner}.lib" for corner in names}
+    kitref = {corner: args.build / "lib" / f"{reference}_{corner}.lib" for corner in names}
+    kit_liberty = {corner.name: kit_liberty_of(kit, corner) for corner in corners}
+    rows = compare(names, ours, kitref, kit_liberty)
+    slices = {}
+    for slice_name, *_ in PAIRS:
+        width, height, used = _slice_size(slice_name, template)
+        slices[slice_name] = (width * height, used, height)
+    areas = area_rows(slices, kit_liberty[names[0]])
+    sources = [
+        ("slices", f"`bit-loom characterise {args.config}`, giving lib/{name}_CORNER.lib"),
+        ("kit cells", f"`bit-loom characterise {args.kitref}`, giving build/lib/{reference}_CORNER.lib, "
+                      f"held to the kit's tables by `signoff run {args.kitref}`"),
+        ("used width", "`bit-loom build`, the slice's own shapes less its frame"),
+    ]
+    out = write_report(args.build / "doc" / "kit_comparison.md", rows, areas, sources)
+    print(f"compare: wrote {shown(out)}")
+    for row in rows:
+        print(f"  {row.ours} against {row.kit} at {row.corner}: delay ratio {row.delay_ratio:.2f}, "
+              f"energy ratio {row.energy_ratio:.2f}")
     return 0
 
 

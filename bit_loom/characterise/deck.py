@@ -1,0 +1,173 @@
+from dataclasses import dataclass, field
+
+from .grid import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW
+from .measure import LEVELS, MEASUREMENTS, Edge
+
+# The kit's model cards, loaded as signoff loads them for its own simulations
+MODEL_LIBRARIES = (
+    ("cornerMOSlv.lib", "mos_{process}"),
+    ("cornerMOShv.lib", "mos_{process}"),
+    ("cornerRES.lib", "res_{res}"),
+    ("cornerCAP.lib", "cap_{cap}"),
+    ("cornerHBT.lib", "hbt_{hbt}"),
+    ("cornerDIO.lib", "dio_{process}"),
+)
+MODEL_INCLUDES = ("sg13g2_bondpad.lib",)
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+SEED = 1
+
+OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
+
+# Time after the first edge for the output to settle: a fixed part, a part per pF of load
+# and two ramps. Every window is checked for a settled output, so too short a window fails.
+SETTLE_NS = 0.5
+SETTLE_NS_PER_PF = 25.0
+START_NS = 0.05
+STEPS_PER_RAMP = 20
+STEPS_PER_WINDOW = 200
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str  # what messages call it
+    stem: str  # its file name, without .sp
+    text: str
+    kind: str  # arc or leakage
+    points: list = field(default_factory=list)  # (slew index, load index), or state numbers
+    state: object = None
+    corner: object = None
+    cell: object = None
+
+
+def spiceinit(kit):
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {kit}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def header(title, kit, corner, netlist):
+    models = f"{kit}/libs.tech/ngspice/models"
+    values = {"process": corner.process, "res": corner.res, "cap": corner.cap, "hbt": corner.hbt}
+    lines = [f"* {title} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"]
+    lines += [f".lib {models}/{library} {section.format(**values)}" for library, section in MODEL_LIBRARIES]
+    lines += [f".include {models}/{name}" for name in MODEL_INCLUDES]
+    lines += [f".option seed={SEED}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+              f'.include "{netlist}"']
+    return lines
+
+
+def _node(port):
+    return port.lower()
+
+
+def _supplies(cell, corner):
+    lines = []
+    terms = []
+    for port in cell.ports:
+        if port in cell.bias:
+            volts = cell.volts(port, corner.vdd)
+            lines.append(f"v{_node(port)} {_node(port)} 0 {volts:g}")
+            if volts:
+                terms.append(f"{volts:g}*i(v{_node(port)})")
+    return lines, terms
+
+
+def _power(terms):
+    return f"let psup = -({' + '.join(terms) if terms else '0'})"
+
+
+def _instance(cell):
+    nodes = [_node(port) for port in cell.ports]
+    if len(set(nodes)) != len(nodes):
+        raise DeckError(f"{cell.name}: ports differ only in case: {' '.join(cell.ports)}")
+    return f"xdut {' '.join(nodes)} {cell.name}"
+
+
+def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF):
+    """One deck for one side state: both edges of the pin at every grid point, in one control loop."""
+    vdd = corner.vdd
+    pin, output = _node(state.pin), _node(state.output)
+    lines = header(state.name, kit, corner, cell.netlist)
+    lines.append(_instance(cell))
+    supply_lines, terms = _supplies(cell, corner)
+    psup = _power(terms)
+    lines += supply_lines
+    lines += [f"v{_node(held)} {_node(held)} 0 {level * vdd:g}" for held, level in state.held]
+    lines += [f"v{pin} {pin} 0 pwl(0 0 1 0)", f"cload {output} 0 1f", OPTIONS]
+
+    output_rises = state.sense == "positive_unate"
+    edges = (Edge("r", pin, output, True, output_rises, "ta", "tb"),
+             Edge("f", pin, output, False, not output_rises, "tb", "tc"))
+    measures = [line for edge in edges for function in MEASUREMENTS.values() for line in function(edge)]
+    echo = " ".join(f"{name}_{edge.tag}=$&{name}_{edge.tag}" for edge in edges for name in MEASUREMENTS)
+
+    lines += [".control", f"compose slews values {' '.join(f'{slew * 1e-9:.6g}' for slew in slews)}",
+              f"compose loads values {' '.join(f'{load * 1e-12:.6g}' for load in loads)}"]
+    lines += [f"let {name} = {fraction * vdd:.6g}" for name, fraction in LEVELS.items()]
+    lines += [
+        "let i = 0",
+        f"while i < {len(slews)}",
+        "  let j = 0",
+        f"  while j < {len(loads)}",
+        f"    let ramp = slews[i] / {SLEW_HIGH - SLEW_LOW:g}",
+        f"    let settle = {SETTLE_NS * 1e-9:g} + {SETTLE_NS_PER_PF * 1e3:g} * loads[j] + 2 * ramp",
+        f"    let ta = {START_NS * 1e-9:g}",
+        "    let ra = ta + ramp",
+        "    let tb = ra + settle",
+        "    let rb = tb + ramp",
+        "    let tc = rb + settle",
+        "    let tstop = tc + 10p",
+        f"    let tmax = ramp / {STEPS_PER_RAMP}",
+        f"    if tmax > tc / {STEPS_PER_WINDOW}",
+        f"      let tmax = tc / {STEPS_PER_WINDOW}",
+        "    end",
+        "    let load = loads[j]",
+        "    alter cload = $&load",
+        f"    alter @v{pin}[pwl] = [ 0 0 $&ta 0 $&ra {vdd:g} $&tb {vdd:g} $&rb 0 ]",
+        "    tran $&tmax $&tstop 0 $&tmax",
+        f"    {psup}",
+    ]
+    lines += [f"    {line}" for line in measures]
+    lines += [
+        f'    echo "bitloom-point $&i $&j {echo}"',
+        "    destroy all",
+        "    let j = j + 1",
+        "  end",
+        "  let i = i + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    stem = f"{corner.name}_{state.name}".replace(".", "_").replace("-", "_")
+    return Deck(f"{state.name} at {corner.name}", stem, "\n".join(lines) + "\n", "arc", points, state, corner, cell)
+
+
+def leakage_deck(cell, corner, kit):
+    """The power drawn from the supplies at the operating point of every input state."""
+    vdd = corner.vdd
+    inputs = cell.inputs
+    lines = header(f"{cell.name} leakage", kit, corner, cell.netlist)
+    lines.append(_instance(cell))
+    supply_lines, terms = _supplies(cell, corner)
+    lines += supply_lines
+    lines += [f"v{_node(pin)} {_node(pin)} 0 0" for pin in inputs]
+    lines += [OPTIONS, ".control"]
+    states = list(range(2 ** len(inputs)))
+    for number in states:
+        # a high input feeds gate leakage, which counts as the cell's own
+        high = []
+        for position, pin in enumerate(inputs):
+            level = (number >> (len(inputs) - 1 - position)) & 1
+            lines.append(f"alter v{_node(pin)} dc = {level * vdd:g}")
+            if level:
+                high.append(f"{vdd:g}*i(v{_node(pin)})")
+        lines += ["op", _power(terms + high), f'echo "bitloom-state {number} power=$&psup"', "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return Deck(f"{cell.name} leakage at {corner.name}", f"{corner.name}_{cell.name}_leakage",
+                "\n".join(lines) + "\n", "leakage", states, None, corner, cell)

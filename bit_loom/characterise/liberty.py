@@ -1,0 +1,273 @@
+import bisect
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, template_name
+
+CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", re.MULTILINE)
+
+TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                 ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
+
+
+class LibertyError(Exception):
+    pass
+
+
+# READING
+def text(value):
+    """An attribute's value without its quotes."""
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def find(parent, kind, name=None):
+    """The one group of a kind (and first argument) under parent, or None; two are an error."""
+    groups = parent.get_groups(kind, name)
+    if len(groups) > 1:
+        raise LibertyError(f"{len(groups)} groups {kind}({name or ''}) where one is expected")
+    return groups[0] if groups else None
+
+
+def read_library(path):
+    try:
+        source = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    try:
+        return parse_liberty(source)
+    except Exception as error:  # the parser raises lark's own errors
+        raise LibertyError(f"{path}: not readable as Liberty ({type(error).__name__})") from None
+
+
+def read_cell(path, cell):
+    """One cell group of a large Liberty file, cut out first so that the parser reads only it."""
+    try:
+        source = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    for match in CELL_START.finditer(source):
+        if match.group(1) != cell:
+            continue
+        depth = 0
+        for position in range(match.end() - 1, len(source)):
+            if source[position] == "{":
+                depth += 1
+            elif source[position] == "}":
+                depth -= 1
+                if depth == 0:
+                    body = source[match.start():position + 1]
+                    try:
+                        library = parse_liberty(f"library (part) {{\n{body}\n}}\n")
+                    except Exception as error:
+                        raise LibertyError(f"{path}: cell {cell} is not readable ({type(error).__name__})") from None
+                    return find(library, "cell", cell)
+        raise LibertyError(f"{path}: cell {cell} is not closed")
+    raise LibertyError(f"{path}: no cell {cell}")
+
+
+def cell_group(library, cell, path="Liberty"):
+    group = find(library, "cell", cell)
+    if group is None:
+        raise LibertyError(f"{path}: no cell {cell}")
+    return group
+
+
+def timing_tables(cell, output, pin, path="Liberty", when=""):
+    """{(way, delay or slew): (slews, loads, values)} for the timing group of pin to output."""
+    pin_group = find(cell, "pin", output)
+    if pin_group is None:
+        raise LibertyError(f"{path}: no pin {output}")
+    for timing in pin_group.get_groups("timing"):
+        if text(timing["related_pin"]) != pin or text(timing["when"] or "") != when:
+            continue
+        tables = {}
+        for name, way, kind in TIMING_TABLES:
+            group = find(timing, name)
+            if group is None:
+                raise LibertyError(f"{path}: {output} from {pin} has no {name}")
+            tables[(way, kind)] = _table(group, f"{path}: {output} from {pin}, {name}")
+        return tables
+    raise LibertyError(f"{path}: no timing of {output} from {pin}" + (f" when {when}" if when else ""))
+
+
+def power_tables(cell, output, pin, path="Liberty"):
+    pin_group = find(cell, "pin", output)
+    for power in pin_group.get_groups("internal_power") if pin_group else []:
+        if text(power["related_pin"]) == pin:
+            tables = {}
+            for way in ("rise", "fall"):
+                group = find(power, f"{way}_power")
+                if group is None:
+                    raise LibertyError(f"{path}: {output} from {pin} has no {way}_power")
+                tables[way] = _table(group, f"{path}: {output} from {pin}, {way}_power")
+            return tables
+    raise LibertyError(f"{path}: no internal_power of {output} from {pin}")
+
+
+def _table(group, where):
+    try:
+        slews = [float(value) for value in group.get_array("index_1")[0]]
+        loads = [float(value) for value in group.get_array("index_2")[0]]
+        values = [[float(value) for value in row] for row in group.get_array("values")]
+    except (TypeError, ValueError, IndexError):
+        raise LibertyError(f"{where}: cannot read the table") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{where}: {len(values)} rows for {len(slews)} slews and {len(loads)} loads")
+    return slews, loads, values
+
+
+def interpolate(table, slew, load):
+    """Bilinear between the four entries around a point inside the table, as a timer reads it."""
+    slews, loads, values = table
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise LibertyError(f"slew {slew} ns, load {load} pF lies outside the table")
+    i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * values[i][j] + x * (1 - y) * values[i + 1][j]
+            + (1 - x) * y * values[i][j + 1] + x * y * values[i + 1][j + 1])
+
+
+# WRITING
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return ", ".join(_number(value) for value in values)
+
+
+def _table_lines(kind, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{_index(row)}"' for row in values]
+    return ([f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{_index(slews)}");',
+             f'{pad}  index_2 ("{_index(loads)}");',
+             f"{pad}  values ( \\"]
+            + [row + (", \\" if position < len(rows) - 1 else " \\") for position, row in enumerate(rows)]
+            + [f"{pad}  );", f"{pad}}}"])
+
+
+def write_liberty(path, name, corner, results, slews, loads, source):
+    """A Liberty file for one corner, with the kit's units and thresholds."""
+    library = f"{name}_{corner.name}"
+    delay_template = template_name(slews, loads)
+    power_template = f"{delay_template}_power"
+    lines = [
+        f"/* Generated by bit-loom characterise from ngspice runs on {source} */",
+        f"library ({library}) {{",
+        '  comment : "bit-loom slices for IHP SG13G2";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_capacitance : {_number(loads[-1])};",
+        "  default_max_fanout : 8;",
+        f"  default_max_transition : {_number(slews[-1])};",
+        "  default_output_pin_cap : 0;",
+        "  in_place_swap_mode : match_footprint;",
+    ]
+    percent = {"input_threshold": DELAY_THRESHOLD, "output_threshold": DELAY_THRESHOLD,
+               "slew_lower_threshold": SLEW_LOW, "slew_upper_threshold": SLEW_HIGH}
+    for key in ("input_threshold",):
+        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+    lines += ["  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};"]
+    for key in ("output_threshold",):
+        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+    lines.append("  slew_derate_from_library : 1;")
+    for key in ("slew_lower_threshold", "slew_upper_threshold"):
+        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+    lines += [
+        f"  operating_conditions ({library}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {library};",
+        f"  lu_table_template ({delay_template}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{_index(slews)}");',
+        f'    index_2 ("{_index(loads)}");',
+        "  }",
+        f"  power_lut_template ({power_template}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{_index(slews)}");',
+        f'    index_2 ("{_index(loads)}");',
+        "  }",
+    ]
+    for result in sorted(results, key=lambda result: result.cell.name):
+        lines += _cell_lines(result, delay_template, power_template, slews, loads)
+    lines.append("}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def _when(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def _cell_lines(result, delay_template, power_template, slews, loads):
+    cell = result.cell
+    leakage = [power for _, power in result.leakage]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};",
+             f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};"]
+    if not cell.functions:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+    if cell.inputs:
+        for levels, power in result.leakage:
+            lines += ["    leakage_power () {", f"      value : {_number(power)};",
+                      f'      when : "{_when(levels)}";', "    }"]
+
+    for pin in cell.inputs:
+        capacitance = result.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                  f"      rise_capacitance : {_number(capacitance['rise'])};",
+                  f"      rise_capacitance_range ({_index(capacitance['rise_range'])});",
+                  f"      fall_capacitance : {_number(capacitance['fall'])};",
+                  f"      fall_capacitance_range ({_index(capacitance['fall_range'])});",
+                  f"      max_transition : {_number(slews[-1])};", "    }"]
+
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{cell.functions[output].text}";',
+                  f"      max_capacitance : {_number(loads[-1])};",
+                  f"      min_capacitance : {_number(loads[0])};"]
+        arcs = [arc for arc in result.arcs if arc.arc.output == output]
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc.arc.pin}";',
+                      f"        timing_sense : {arc.arc.sense};", "        timing_type : combinational;"]
+            if arc.arc.when:
+                lines += [f'        when : "{arc.arc.when}";', f'        sdf_cond : "{arc.arc.when}";']
+            for kind, way, measure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                       ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+                tables = arc.rise if way == "rise" else arc.fall
+                lines += _table_lines(kind, delay_template, slews, loads, getattr(tables, measure), 8)
+            lines.append("      }")
+        for arc in arcs:
+            lines += ["      internal_power () {", f'        related_pin : "{arc.arc.pin}";']
+            if arc.arc.when:
+                lines.append(f'        when : "{arc.arc.when}";')
+            lines += _table_lines("rise_power", power_template, slews, loads, arc.rise.energy, 8)
+            lines += _table_lines("fall_power", power_template, slews, loads, arc.fall.energy, 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    for port in cell.passive:
+        lines += [f"    pin ({port}) {{", "      direction : inout;", "    }"]
+    lines.append("  }")
+    return lines

@@ -1,0 +1,168 @@
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..paths import BUILD
+from .arcs import NEGATIVE, POSITIVE, arcs, slowest
+from .deck import arc_deck, leakage_deck
+from .grid import LOADS_PF, SLEWS_NS
+from .pool import RunError, run_decks
+
+# Pin capacitance is reported at the grid point nearest this one; its range covers the whole grid.
+CAPACITANCE_SLEW_NS = 0.0966
+CAPACITANCE_LOAD_PF = 0.001
+
+# An output is settled within this share of the supply of its rail at the end of a window.
+SETTLED = 0.02
+
+
+@dataclass
+class Tables:
+    """One output edge of an arc, on the grid: delay and slew in ns, internal energy in pJ."""
+
+    delay: list
+    slew: list
+    energy: list
+    states: list  # the side state that each entry was taken from
+
+
+@dataclass
+class ArcResult:
+    arc: object
+    rise: Tables  # the output rises
+    fall: Tables
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: object
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)  # pin: {rise, fall, rise_range, fall_range} in pF
+    leakage: list = field(default_factory=list)  # (state as {pin: level}, pW)
+    slews: tuple = SLEWS_NS
+    loads: tuple = LOADS_PF
+
+
+@dataclass
+class Run:
+    results: dict  # corner name: [CellResult]
+    decks: dict  # corner name: number of decks
+    transient_points: dict
+    operating_points: dict
+    seconds: float
+    ngspice_seconds: float  # summed over the decks
+
+    @property
+    def points(self):
+        return sum(self.transient_points.values()) + sum(self.operating_points.values())
+
+
+def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None):
+    """Every cell of the library at the given corners, from fresh ngspice runs on one pool."""
+    start = time.monotonic()
+    chosen = [cell for cell in library.cells if cells is None or cell.name in cells]
+    decks = []
+    plans = []
+    for corner in corners:
+        for cell in chosen:
+            cell_arcs = arcs(cell.name, cell.functions)
+            plans.append((corner, cell, cell_arcs))
+            decks += [arc_deck(cell, state, corner, kit, slews, loads) for arc in cell_arcs for state in arc.states]
+            decks.append(leakage_deck(cell, corner, kit))
+
+    values, seconds = run_decks(decks, Path(build) / "characterise" / library.name, kit, jobs)
+    by_name = {(deck.corner.name, deck.state.name if deck.state else f"{deck.cell.name} leakage"): deck
+               for deck in decks}
+
+    results = {corner.name: [] for corner in corners}
+    for corner, cell, cell_arcs in plans:
+        result = CellResult(cell, corner, slews=tuple(slews), loads=tuple(loads))
+        edges = {}
+        for arc in cell_arcs:
+            per_state = {}
+            for state in arc.states:
+                deck = by_name[(corner.name, state.name)]
+                per_state[state.name] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
+                edges[state] = per_state[state.name]
+            result.arcs.append(ArcResult(arc, _worst(per_state, "rise"), _worst(per_state, "fall")))
+        result.capacitance = _capacitance(cell, edges, slews, loads)
+        leakage = values[by_name[(corner.name, f"{cell.name} leakage")].stem]
+        for number in sorted(leakage):
+            levels = {pin: (number >> (len(cell.inputs) - 1 - position)) & 1
+                      for position, pin in enumerate(cell.inputs)}
+            result.leakage.append((levels, leakage[number]["power"] * 1e12))
+        results[corner.name].append(result)
+
+    def count(kind):
+        return {corner.name: sum(len(deck.points) for deck in decks
+                                 if deck.kind == kind and deck.corner.name == corner.name) for corner in corners}
+    per_corner = {corner.name: sum(1 for deck in decks if deck.corner.name == corner.name) for corner in corners}
+    return Run(results, per_corner, count("arc"), count("leakage"), time.monotonic() - start,
+               sum(seconds.values()))
+
+
+def _edges(deck, points, vdd, slews, loads):
+    """Per output edge, tables of delay, slew and internal energy; per input edge, charge over swing."""
+    positive = deck.state.sense == POSITIVE
+    if deck.state.sense not in (POSITIVE, NEGATIVE):
+        raise RunError(f"{deck.name}: unknown sense {deck.state.sense}")
+    shape = [[None] * len(loads) for _ in slews]
+    out = {way: {name: [row[:] for row in shape] for name in ("delay", "slew", "energy")}
+           for way in ("rise", "fall")}
+    charge = {way: [row[:] for row in shape] for way in ("rise", "fall")}
+
+    for (i, j), point in points.items():
+        load = loads[j] * 1e-12
+        for tag, input_way in (("r", "rise"), ("f", "fall")):
+            output_rises = (input_way == "rise") == positive
+            way = "rise" if output_rises else "fall"
+            where = f"{deck.name}: slew {slews[i]:g} ns, load {loads[j]:g} pF, input {input_way}"
+            rail = vdd if output_rises else 0.0
+            if abs(point[f"settled_{tag}"] - rail) > SETTLED * vdd:
+                raise RunError(f"{where}: output at {point[f'settled_{tag}']:.4g} V at the window's end, "
+                               f"not settled to {rail:g} V")
+            for name in ("delay", "slew"):
+                if point[f"{name}_{tag}"] <= 0 and name == "slew":
+                    raise RunError(f"{where}: slew of {point[f'{name}_{tag}']:.4g} s")
+                out[way][name][i][j] = point[f"{name}_{tag}"] * 1e9
+            leakage = 0.5 * (point[f"leakstart_{tag}"] + point[f"leakend_{tag}"]) * point[f"window_{tag}"]
+            energy = point[f"energy_{tag}"] - leakage - (load * vdd * vdd if output_rises else 0.0)
+            out[way]["energy"][i][j] = energy * 1e12
+            sign = -1.0 if input_way == "rise" else 1.0
+            capacitance = sign * point[f"charge_{tag}"] / vdd
+            if capacitance <= 0:
+                raise RunError(f"{where}: input charge of the wrong sign ({point[f'charge_{tag}']:.4g} C)")
+            charge[input_way][i][j] = capacitance * 1e12
+    return {"output": out, "charge": charge}
+
+
+def _worst(per_state, way):
+    """The slowest state's delay at each point, with that state's slew and energy."""
+    names = list(per_state)
+    chosen = slowest({name: per_state[name]["output"][way]["delay"] for name in names})
+    pick = {name: [[per_state[state]["output"][way][name][i][j] for j, state in enumerate(row)]
+                   for i, row in enumerate(chosen)] for name in ("delay", "slew", "energy")}
+    return Tables(pick["delay"], pick["slew"], pick["energy"], chosen)
+
+
+def _capacitance(cell, edges, slews, loads):
+    i = min(range(len(slews)), key=lambda index: abs(slews[index] - CAPACITANCE_SLEW_NS))
+    j = min(range(len(loads)), key=lambda index: abs(loads[index] - CAPACITANCE_LOAD_PF))
+    found = {}
+    for state, data in edges.items():
+        entry = found.setdefault(state.pin, {"rise": [], "fall": [], "rise_all": [], "fall_all": []})
+        for way in ("rise", "fall"):
+            entry[way].append(data["charge"][way][i][j])
+            entry[f"{way}_all"] += [value for row in data["charge"][way] for value in row]
+    capacitance = {}
+    for pin in cell.inputs:
+        if pin not in found:
+            raise RunError(f"{cell.name}: input {pin} switches no output, so its capacitance is unmeasured")
+        entry = found[pin]
+        capacitance[pin] = {
+            "rise": max(entry["rise"]), "fall": max(entry["fall"]),
+            "rise_range": (min(entry["rise_all"]), max(entry["rise_all"])),
+            "fall_range": (min(entry["fall_all"]), max(entry["fall_all"])),
+        }
+    return capacitance

@@ -1,0 +1,180 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from .characterise.arcs import POSITIVE
+from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_cell,
+                                   read_library, text, timing_tables)
+from .paths import shown
+
+# Each slice with its neighbour in the kit's library, and the arc that the comparison times
+PAIRS = (("bl_inv_1", "sg13g2_inv_1", "A", "Y"),)
+FANOUT = 4
+ITERATIONS = 20
+START_SLEW_NS = 0.0966
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage of a chain of equal stages, each loaded by `fanout` inputs of its own kind."""
+
+    cell: str
+    load_pf: float
+    rise_ns: float  # output rising
+    fall_ns: float
+    rise_slew_ns: float
+    fall_slew_ns: float
+    energy_pj: float  # internal energy per output transition, the mean of rise and fall
+
+    @property
+    def delay_ns(self):
+        return (self.rise_ns + self.fall_ns) / 2
+
+
+def fanout_stage(group, pin, output, fanout=FANOUT, where="Liberty"):
+    """Delay and energy of a cell driving `fanout` copies of its own input, at the slews that such a
+    chain settles to: each edge's input slew is the output slew of the stage before."""
+    pin_group = find(group, "pin", pin)
+    if pin_group is None or pin_group["capacitance"] is None:
+        raise CompareError(f"{where}: {pin} has no capacitance")
+    load = fanout * float(pin_group["capacitance"])
+    tables = timing_tables(group, output, pin, where)
+    power = power_tables(group, output, pin, where)
+    sense = None
+    for timing in find(group, "pin", output).get_groups("timing"):
+        if text(timing["related_pin"]) == pin:
+            sense = text(timing["timing_sense"])
+    positive = sense == POSITIVE
+
+    def at(table, slew):
+        try:
+            return interpolate(table, slew, load)
+        except LibertyError as error:
+            raise CompareError(f"{where}: {group.args[0]}: {error}") from None
+
+    # steady state of the chain: the input edge that makes an output rise is the rise
+    # (positive unate) or the fall (negative unate) of the stage before
+    rise_in = fall_in = START_SLEW_NS
+    for _ in range(ITERATIONS):
+        cause_of_rise = rise_in if positive else fall_in
+        cause_of_fall = fall_in if positive else rise_in
+        rise_out = at(tables[("rise", "slew")], cause_of_rise)
+        fall_out = at(tables[("fall", "slew")], cause_of_fall)
+        rise_in, fall_in = rise_out, fall_out
+    cause_of_rise = rise_in if positive else fall_in
+    cause_of_fall = fall_in if positive else rise_in
+    energy = (at(power["rise"], cause_of_rise) + at(power["fall"], cause_of_fall)) / 2
+    return Stage(str(group.args[0]), load, at(tables[("rise", "delay")], cause_of_rise),
+                 at(tables[("fall", "delay")], cause_of_fall), rise_in, fall_in, energy)
+
+
+@dataclass
+class Row:
+    ours: str
+    kit: str
+    corner: str
+    stage: Stage
+    kit_stage: Stage
+    kit_own: Stage  # the kit cell from the kit's own Liberty
+
+    @property
+    def delay_ratio(self):
+        return self.stage.delay_ns / self.kit_stage.delay_ns
+
+    @property
+    def energy_ratio(self):
+        return self.stage.energy_pj / self.kit_stage.energy_pj
+
+
+def compare(corners, ours, kitref, kit_liberty, pairs=PAIRS):
+    """Rows of the comparison. ours, kitref and kit_liberty map a corner name to a Liberty path."""
+    rows = []
+    for corner in corners:
+        try:
+            own = read_library(ours[corner])
+            reference = read_library(kitref[corner])
+        except LibertyError as error:
+            raise CompareError(str(error)) from None
+        for slice_name, kit_name, pin, output in pairs:
+            try:
+                stage = fanout_stage(cell_group(own, slice_name, ours[corner]), pin, output,
+                                     where=shown(ours[corner]))
+                kit_stage = fanout_stage(cell_group(reference, kit_name, kitref[corner]), pin, output,
+                                         where=shown(kitref[corner]))
+                kit_own = fanout_stage(read_cell(kit_liberty[corner], kit_name), pin, output,
+                                       where=shown(kit_liberty[corner]))
+            except LibertyError as error:
+                raise CompareError(str(error)) from None
+            rows.append(Row(slice_name, kit_name, corner, stage, kit_stage, kit_own))
+    return rows
+
+
+def area_rows(slices, kit_liberty_path, pairs=PAIRS):
+    """(slice, slice area, used area, kit cell, kit area) for each pair.
+
+    slices maps a slice to (area um2, used width um, height um)."""
+    rows = []
+    for slice_name, kit_name, _, _ in pairs:
+        try:
+            kit_area = float(read_cell(kit_liberty_path, kit_name)["area"])
+        except (LibertyError, TypeError) as error:
+            raise CompareError(f"{kit_liberty_path}: {kit_name}: {error}") from None
+        area, used_width, height = slices[slice_name]
+        rows.append((slice_name, area, used_width, used_width * height, kit_name, kit_area))
+    return rows
+
+
+def write_report(path, rows, areas, sources):
+    lines = [
+        "# Kit comparison",
+        "",
+        "Each slice is compared with its neighbour in the kit's standard cell library after extraction. "
+        "Both are characterised by the same runs of `bit-loom characterise` on the netlists that "
+        "`signoff extract` writes, so the ratios compare layouts and sizing, not characterisers. "
+        "The kit's own Liberty is shown beside them for reference.",
+        "",
+        "This file is generated by `bit-loom compare` (`make compare`) from these runs:",
+        "",
+    ]
+    lines += [f"- {name}: {what}" for name, what in sources]
+    lines += [
+        "",
+        "## Area",
+        "",
+        "The slice area is the full slice (55 um by the slice height). The used area is the used width "
+        "(the extent of devices and wiring along the slice) times the slice height. "
+        "Source: the slice's LEF and layout, and the kit's Liberty.",
+        "",
+        "| slice | slice area (um2) | used width (um) | used area (um2) | kit cell | kit area (um2) "
+        "| slice / kit | used / kit |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for slice_name, area, used_width, used_area, kit_name, kit_area in areas:
+        lines.append(f"| {slice_name} | {area:.1f} | {used_width:.2f} | {used_area:.2f} | {kit_name} "
+                     f"| {kit_area:.2f} | {area / kit_area:.1f} | {used_area / kit_area:.2f} |")
+    lines += [
+        "",
+        "## Delay and energy at a fanout of four",
+        "",
+        f"Each cell drives {FANOUT} copies of its own input capacitance, with the input slews that a chain "
+        "of such stages settles to. The delay is the mean of the output's rise and fall delay, and the "
+        "energy is the internal energy per output transition (the mean of rise_power and fall_power, "
+        "without the load's own CV2/2). Source: lib/bitloom_CORNER.lib for the slices, "
+        "build/lib/kitref_CORNER.lib for the kit cell, the kit's Liberty for its own tables.",
+        "",
+        "| slice | kit cell | corner | load (fF) | delay (ps) | kit cell (ps) | kit's tables (ps) "
+        "| delay ratio | energy (fJ) | kit cell (fJ) | energy ratio |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| {row.ours} | {row.kit} | {row.corner} | {row.stage.load_pf * 1e3:.2f} / "
+            f"{row.kit_stage.load_pf * 1e3:.2f} | {row.stage.delay_ns * 1e3:.1f} "
+            f"| {row.kit_stage.delay_ns * 1e3:.1f} | {row.kit_own.delay_ns * 1e3:.1f} | {row.delay_ratio:.2f} "
+            f"| {row.stage.energy_pj * 1e3:.2f} | {row.kit_stage.energy_pj * 1e3:.2f} | {row.energy_ratio:.2f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

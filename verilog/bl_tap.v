@@ -1,0 +1,5 @@
+// Tap slice.
+`celldefine
+module bl_tap ();
+endmodule
+`endcelldefine
