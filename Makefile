@@ -7,7 +7,7 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C
 
 LAYOUTS = $(CELLS:%=build/layout/%.tcl)
 
-.PHONY: all rules site cells views template extract lib kitref verilog datasheets compare characterise \
+.PHONY: all rules site cells views template extract lib kitref verilog datasheets compare characterise centres \
 	test pytest signoff clean
 
 all: $(VENV)/installed rules site cells
@@ -57,6 +57,10 @@ compare: lib kitref
 
 characterise: lib kitref verilog datasheets compare
 
+centres: lib kitref
+	$(BITLOOM) centres signoff/bitloom.toml
+	$(BITLOOM) centres signoff/kitref.toml
+
 # COMMITTED VIEWS
 views: all characterise
 	cp build/rules/sg13g2.toml rules/sg13g2.toml
@@ -70,7 +74,7 @@ views: all characterise
 
 # TESTS
 test: all
-	$(MAKE) characterise pytest signoff
+	$(MAKE) characterise centres pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

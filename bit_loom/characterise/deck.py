@@ -16,15 +16,15 @@ MODEL_INCLUDES = ("sg13g2_bondpad.lib",)
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SEED = 1
 
-OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
+OPTIONS = ".option method=gear reltol=1e-5 chgtol=1e-16"
 
 # Time after the first edge for the output to settle: a fixed part, a part per pF of load
 # and two ramps. Every window is checked for a settled output, so too short a window fails.
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 25.0
 START_NS = 0.05
-STEPS_PER_RAMP = 20
-STEPS_PER_WINDOW = 200
+STEPS_PER_RAMP = 50
+STEPS_PER_WINDOW = 500
 
 
 class DeckError(Exception):
@@ -105,8 +105,10 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF):
     measures = [line for edge in edges for function in MEASUREMENTS.values() for line in function(edge)]
     echo = " ".join(f"{name}_{edge.tag}=$&{name}_{edge.tag}" for edge in edges for name in MEASUREMENTS)
 
-    lines += [".control", f"compose slews values {' '.join(f'{slew * 1e-9:.6g}' for slew in slews)}",
-              f"compose loads values {' '.join(f'{load * 1e-12:.6g}' for load in loads)}"]
+    # ngspice takes a vector of one value for a scalar that cannot be indexed, so each
+    # vector carries a trailing zero that the loop never reaches
+    lines += [".control", f"compose slews values {' '.join(f'{slew * 1e-9:.6g}' for slew in slews)} 0",
+              f"compose loads values {' '.join(f'{load * 1e-12:.6g}' for load in loads)} 0"]
     lines += [f"let {name} = {fraction * vdd:.6g}" for name, fraction in LEVELS.items()]
     lines += [
         "let i = 0",

@@ -1,0 +1,285 @@
+import itertools
+from pathlib import Path
+
+import pytest
+
+from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, ArcError, SideState, arcs, slowest
+from bit_loom.characterise.deck import Deck, arc_deck, leakage_deck
+from bit_loom.characterise.function import Function, FunctionError
+from bit_loom.characterise.library import CellSpec, Corner, LibraryError, load_library, volts
+from bit_loom.characterise.liberty import (LibertyError, cell_group, interpolate, power_tables,
+                                           read_library, timing_tables, write_liberty)
+from bit_loom.characterise.measure import MEASUREMENTS
+from bit_loom.characterise.pool import RunError, parse
+from bit_loom.characterise.run import ArcResult, CellResult, Tables, _edges
+
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+CASES = Path("tests/cases")
+
+
+def functions(**outputs):
+    return {output: Function(text) for output, text in outputs.items()}
+
+
+def spec(name="inv", ports=("A", "Y", "VDD", "VSS"), **outputs):
+    return CellSpec(name, list(ports), functions(**(outputs or {"Y": "!A"})), Path("inv.spice"), 5.0,
+                    {"VDD": "vdd", "VSS": "0"})
+
+
+# FUNCTIONS
+
+@pytest.mark.parametrize("text, truth", [
+    ("!A", lambda a, b, c: not a),
+    ("A'", lambda a, b, c: not a),
+    ("A B + C", lambda a, b, c: (a and b) or c),
+    ("!(A&B)|C", lambda a, b, c: not (a and b) or c),
+    ("A^B*C", lambda a, b, c: (a ^ b) and c),  # xor binds before and
+    ("(A+B)*!C", lambda a, b, c: (a or b) and not c),
+])
+def test_function_follows_liberty_operators(text, truth):
+    function = Function(text)
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert function({"A": a, "B": b, "C": c}) == int(bool(truth(a, b, c)))
+
+
+@pytest.mark.parametrize("text", ["", "A &", "A $ B", "(A|B", "A)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(FunctionError):
+        Function(text)
+
+
+# ARCS AND SIDE STATES
+
+def test_inverter_has_one_negative_arc():
+    (arc,) = arcs("inv", functions(Y="!A"))
+    assert (arc.pin, arc.output, arc.sense, arc.when) == ("A", "Y", NEGATIVE, "")
+    assert [state.held for state in arc.states] == [()]
+
+
+def test_xor_splits_by_sense_with_when():
+    found = {(arc.pin, arc.sense): arc for arc in arcs("xor", functions(X="A^B"))}
+    assert found[("A", POSITIVE)].when == "!B"
+    assert found[("A", NEGATIVE)].when == "B"
+    assert found[("B", POSITIVE)].when == "!A"
+
+
+def test_unate_arc_keeps_every_sensitising_state():
+    found = {arc.pin: arc for arc in arcs("aoi", functions(Y="!((A1&A2)|B1)"))}
+    held = [dict(state.held) for state in found["B1"].states]
+    assert held == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    assert found["B1"].when == "" and found["B1"].sense == NEGATIVE
+
+
+@pytest.mark.parametrize("order", [("slow_first", "fast_first"), ("fast_first", "slow_first")])
+def test_slowest_picks_the_greater_delay_in_either_order(order):
+    # each state is slower at one of the two points
+    tables = {"slow_first": [[0.30, 0.10]], "fast_first": [[0.20, 0.40]]}
+    chosen = slowest({name: tables[name] for name in order})
+    assert chosen == [["slow_first", "fast_first"]]
+
+
+def test_slowest_refuses_unequal_shapes_and_no_state():
+    with pytest.raises(ArcError, match="another shape"):
+        slowest({"a": [[1.0, 2.0]], "b": [[1.0]]})
+    with pytest.raises(ArcError):
+        slowest({})
+
+
+# NGSPICE OUTPUT
+
+def point_line(i, j, **changes):
+    values = {name: 1e-11 for name in (f"{measure}_{tag}" for tag in ("r", "f") for measure in MEASUREMENTS)}
+    values.update(changes)
+    return f"bitloom-point {i} {j} " + " ".join(f"{name}={value}" for name, value in values.items())
+
+
+def small_deck(points=((0, 0), (0, 1))):
+    state = SideState("inv", "A", "Y", NEGATIVE, ())
+    return Deck("inv.A-Y at typ", "typ_inv_A_Y", "", "arc", list(points), state, TYPICAL, spec())
+
+
+def test_complete_output_is_read():
+    log = "\n".join([point_line(0, 0), point_line(0, 1, delay_r=2.5e-11)])
+    values = parse(small_deck(), log)
+    assert values[(0, 1)]["delay_r"] == pytest.approx(2.5e-11)
+
+
+def test_missing_point_fails_with_the_deck_name():
+    with pytest.raises(RunError, match=r"inv\.A-Y at typ: no result for point \(0, 1\)"):
+        parse(small_deck(), point_line(0, 0))
+
+
+def test_truncated_output_fails():
+    cut = point_line(0, 1)[:60]
+    with pytest.raises(RunError, match="inv.A-Y at typ: point"):
+        parse(small_deck(), point_line(0, 0) + "\n" + cut)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(RunError, match="delay_f is 'abc'"):
+        parse(small_deck(), point_line(0, 0) + "\n" + point_line(0, 1, delay_f="abc"))
+
+
+def test_failed_measure_fails():
+    log = (point_line(0, 0) + "\n meas tran slew_r trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1 failed!\n"
+           + point_line(0, 1, slew_r=""))
+    with pytest.raises(RunError, match="measure slew_r failed"):
+        parse(small_deck(), log)
+
+
+def test_simulator_error_fails():
+    with pytest.raises(RunError, match="timestep too small"):
+        parse(small_deck(), point_line(0, 0) + "\nError: tran simulation(s) aborted, timestep too small\n")
+
+
+def test_point_that_was_not_asked_fails():
+    log = "\n".join([point_line(0, 0), point_line(0, 1), point_line(3, 3)])
+    with pytest.raises(RunError, match="not asked"):
+        parse(small_deck(), log)
+
+
+def test_leakage_output_needs_every_state():
+    deck = Deck("inv leakage at typ", "typ_inv_leakage", "", "leakage", [0, 1], None, TYPICAL, spec())
+    assert parse(deck, "bitloom-state 0 power=4e-11\nbitloom-state 1 power=9e-11\n")[1]["power"] == 9e-11
+    with pytest.raises(RunError, match="no result for point 1"):
+        parse(deck, "bitloom-state 0 power=4e-11\n")
+
+
+# FIGURES FROM ONE POINT
+
+def raw_point(**changes):
+    values = {
+        "delay_r": 40e-12, "slew_r": 30e-12, "energy_r": 1.0e-15, "leakstart_r": 1e-10, "leakend_r": 3e-10,
+        "charge_r": -4.8e-15, "settled_r": 0.001, "window_r": 1e-9,
+        "delay_f": 50e-12, "slew_f": 35e-12, "energy_f": 20.0e-15, "leakstart_f": 3e-10, "leakend_f": 1e-10,
+        "charge_f": 4.2e-15, "settled_f": 1.199, "window_f": 2e-9,
+    }
+    values.update(changes)
+    return values
+
+
+def test_edges_map_input_edges_to_output_edges():
+    # inverter: the input's rise makes the output fall
+    deck = small_deck(points=((0, 0),))
+    load_pf = 0.010
+    figures = _edges(deck, {(0, 0): raw_point()}, 1.2, [0.1], [load_pf])
+    output = figures["output"]
+    assert output["fall"]["delay"][0][0] == pytest.approx(0.040)
+    assert output["rise"]["delay"][0][0] == pytest.approx(0.050)
+
+    # fall: 1.0 fJ less (1e-10 + 3e-10) / 2 W over 1 ns; rise: 20 fJ less 0.4 aJ over 2 ns, less C V2
+    assert output["fall"]["energy"][0][0] == pytest.approx((1.0e-15 - 2e-19) * 1e12)
+    load_energy = load_pf * 1e-12 * 1.2 ** 2
+    assert output["rise"]["energy"][0][0] == pytest.approx((20.0e-15 - 4e-19 - load_energy) * 1e12)
+
+    # charge over swing: 4.8 fC into the input on its rise, 4.2 fC back on its fall
+    assert figures["charge"]["rise"][0][0] == pytest.approx(0.004)
+    assert figures["charge"]["fall"][0][0] == pytest.approx(0.0035)
+
+
+def test_output_that_has_not_settled_fails():
+    deck = small_deck(points=((0, 0),))
+    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.01 pF, input fall: output at 1.17"):
+        _edges(deck, {(0, 0): raw_point(settled_f=1.17)}, 1.2, [0.1], [0.01])
+    _edges(deck, {(0, 0): raw_point(settled_f=1.177)}, 1.2, [0.1], [0.01])
+
+
+def test_input_charge_of_the_wrong_sign_fails():
+    deck = small_deck(points=((0, 0),))
+    with pytest.raises(RunError, match="wrong sign"):
+        _edges(deck, {(0, 0): raw_point(charge_r=4.8e-15)}, 1.2, [0.1], [0.01])
+
+
+# DECKS
+
+def test_arc_deck_holds_the_side_inputs_and_sweeps_the_grid():
+    cell = spec("nand", ("A", "B", "Y", "VDD", "VSS"), Y="!(A&B)")
+    (arc,) = [arc for arc in arcs("nand", cell.functions) if arc.pin == "A"]
+    deck = arc_deck(cell, arc.states[0], TYPICAL, Path("/kit"), slews=[0.1, 0.2], loads=[0.001])
+    assert "vb b 0 1.2" in deck.text
+    assert "compose slews values 1e-10 2e-10 0" in deck.text
+    assert ".lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" in deck.text
+    assert deck.points == [(0, 0), (1, 0)]
+
+
+def test_leakage_deck_counts_gate_leakage_of_high_inputs():
+    deck = leakage_deck(spec(), TYPICAL, Path("/kit"))
+    state_one = deck.text.split("alter va dc = 1.2")[1].split("destroy all")[0]
+    assert "1.2*i(va)" in state_one
+    assert deck.points == [0, 1]
+
+
+# LIBRARY CONFIGURATION
+
+def test_bias_expressions():
+    assert volts("vdd - 0.3", 1.2, "here") == pytest.approx(0.9)
+    assert volts("0.6", 1.08, "here") == pytest.approx(0.6)
+    with pytest.raises(LibraryError, match="cannot use 'open'"):
+        volts("open", 1.2, "here")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(LibraryError, match="no extracted netlist of bl_inv_1"):
+        load_library("signoff/bitloom.toml", Path("/kit"), build=tmp_path)
+
+
+def test_port_with_no_bias_fails(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "bl_inv_1.spice").write_text(".subckt bl_inv_1 A Y VDD VSS VDDA VBIAS SPARE\n.ends\n")
+    (extracted / "bl_tap.spice").write_text(".subckt bl_tap VDD VSS VDDA VBIAS\n.ends\n")
+    with pytest.raises(LibraryError, match="no signal and no bias: SPARE"):
+        load_library("signoff/bitloom.toml", Path("/kit"), build=tmp_path)
+
+
+# LIBERTY
+
+def fake_result(delay=0.05):
+    slews, loads = (0.1, 0.2), (0.001, 0.01)
+    cell = spec("inv", ("A", "Y", "VDD", "VSS", "VDDA"))
+    cell.bias["VDDA"] = "vdd"
+
+    def tables(offset):
+        return Tables([[delay + offset, delay + 0.01 + offset], [delay + 0.02 + offset, delay + 0.04 + offset]],
+                      [[0.03, 0.06], [0.05, 0.08]], [[0.002, 0.0021], [0.0025, 0.003]], [[""] * 2] * 2)
+
+    (arc,) = arcs("inv", cell.functions)
+    result = CellResult(cell, TYPICAL, [ArcResult(arc, tables(0.0), tables(0.005))],
+                        {"A": {"rise": 0.003, "fall": 0.0032, "rise_range": (0.0029, 0.0031),
+                               "fall_range": (0.003, 0.0033)}},
+                        [({"A": 0}, 40.0), ({"A": 1}, 90.0)], slews, loads)
+    return result, slews, loads
+
+
+def test_liberty_reads_back(tmp_path):
+    result, slews, loads = fake_result()
+    path = write_liberty(tmp_path / "test_typ.lib", "test", TYPICAL, [result], slews, loads, "a test")
+    group = cell_group(read_library(path), "inv")
+    tables = timing_tables(group, "Y", "A")
+    assert tables[("rise", "delay")][2] == [[0.05, 0.06], [0.07, 0.09]]
+    assert tables[("fall", "delay")][2][1][1] == pytest.approx(0.095)
+    assert power_tables(group, "Y", "A")["rise"][2][0][0] == pytest.approx(0.002)
+    assert float(group["cell_leakage_power"]) == pytest.approx(65.0)
+    assert path.read_text().splitlines()[0].startswith("/* Generated by bit-loom characterise")
+
+
+def test_liberty_with_a_missing_cell_or_table_fails(tmp_path):
+    result, slews, loads = fake_result()
+    path = write_liberty(tmp_path / "test_typ.lib", "test", TYPICAL, [result], slews, loads, "a test")
+    with pytest.raises(LibertyError, match="no cell nand"):
+        cell_group(read_library(path), "nand", path)
+    broken = tmp_path / "broken.lib"
+    broken.write_text(path.read_text().replace("cell_rise", "cell_rose"))
+    with pytest.raises(LibertyError, match="no cell_rise"):
+        timing_tables(cell_group(read_library(broken), "inv"), "Y", "A")
+    broken.write_text(path.read_text()[:-40])
+    with pytest.raises(LibertyError, match="not readable"):
+        read_library(broken)
+
+
+def test_interpolation_is_bilinear():
+    table = ([0.1, 0.3], [0.0, 1.0], [[1.0, 3.0], [2.0, 8.0]])
+    # at a quarter of the slew step and half the load step
+    assert interpolate(table, 0.15, 0.5) == pytest.approx(0.75 * 0.5 * (1.0 + 3.0) + 0.25 * 0.5 * (2.0 + 8.0))
+    with pytest.raises(LibertyError, match="outside"):
+        interpolate(table, 0.35, 0.5)

@@ -1,0 +1,165 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from bit_loom.characterise.centres import LIMIT, centres
+from bit_loom.characterise.deck import header, spiceinit
+from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text
+from bit_loom.characterise.library import load_library
+from bit_loom.compare import compare
+from bit_loom.paths import BUILD, kit_root
+
+LIBERTY = Path("lib/bitloom_typ_1p20V_25C.lib")
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kit_root()
+
+
+def library_of(config, kit):
+    for cell in ("bl_inv_1", "sg13g2_inv_1"):
+        if not (BUILD / "extracted" / f"{cell}.spice").is_file():
+            pytest.fail(f"build/extracted/{cell}.spice is missing: run make extract first")
+    return load_library(config, kit)
+
+
+@pytest.fixture(scope="module")
+def ours(kit):
+    return library_of("signoff/bitloom.toml", kit)
+
+
+@pytest.fixture(scope="module")
+def reference(kit):
+    return library_of("signoff/kitref.toml", kit)
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return cell_group(read_library(LIBERTY), "bl_inv_1")
+
+
+def run_deck(folder, kit, corner, cell, body):
+    """A plain deck of our own around one extracted cell; returns its .meas values."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    lines = header("second simulation", kit, corner, cell.netlist) + body + [".end"]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "failed" not in log, log[-2000:]
+    return {name.lower(): float(value) for name, value in MEASURE.findall(log)}
+
+
+def instance(cell, name, nodes):
+    """An instance line with named nodes; supplies and bias take their own names."""
+    return f"{name} {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}"
+
+
+def supplies(corner):
+    return [f"vvdd vdd 0 {corner.vdd}", "vvss vss 0 0", f"vvdda vdda 0 {corner.vdd}", "vvbias vbias 0 0.6"]
+
+
+# THE GRID BETWEEN ITS POINTS
+
+def test_table_centre_matches_a_fresh_run(ours, kit, tmp_path):
+    corner = ours.corner("typ_1p20V_25C")
+    slew, load = (0.174 + 0.3294) / 2, (0.0234 + 0.039) / 2
+    found = centres(ours, corner, kit, LIBERTY, tmp_path, jobs=1, cells=["bl_inv_1"], slews=[slew], loads=[load])
+    assert len(found) == 4
+    for miss in found:
+        assert abs(miss.error) <= LIMIT, miss
+
+
+# ENERGY, LEAKAGE AND CAPACITANCE, WHICH SIGNOFF COMPARES ONLY ROUGHLY
+
+def test_energy_of_a_cycle_is_rise_plus_fall(ours, kit, inverter, tmp_path):
+    corner = ours.corner("typ_1p20V_25C")
+    (cell,) = [cell for cell in ours.cells if cell.name == "bl_inv_1"]
+    slew, load = 0.174, 0.0234
+    ramp = slew / 0.6
+    # one whole cycle, 3 ns for each edge: the supplies give the load's C V2 and the internal energy
+    body = [instance(cell, "xdut", {"A": "a", "Y": "y"})] + supplies(corner) + [
+        f"va a 0 pwl(0 0 0.1n 0 {0.1 + ramp:.4f}n 1.2 3.1n 1.2 {3.1 + ramp:.4f}n 0)",
+        f"cload y 0 {load}p",
+        ".option method=gear reltol=1e-5",
+        ".tran 1p 6.1n 0 5p",
+        ".meas tran charge integ i(vvdd) from=0.1n to=6.1n",
+        ".meas tran leak_low find i(vvdd) at=0.1n",
+        ".meas tran leak_high find i(vvdd) at=3.1n",
+    ]
+    values = run_deck(tmp_path, kit, corner, cell, body)
+    leakage = -0.5 * (values["leak_low"] + values["leak_high"]) * 1.2 * 6e-9
+    measured = -values["charge"] * 1.2 - leakage - load * 1e-12 * 1.2 ** 2
+
+    power = power_tables(inverter, "Y", "A")
+    table = interpolate(power["rise"], slew, load) + interpolate(power["fall"], slew, load)
+    assert table * 1e-12 == pytest.approx(measured, rel=0.05)
+
+
+def test_leakage_of_each_state(ours, kit, inverter, tmp_path):
+    corner = ours.corner("typ_1p20V_25C")
+    (cell,) = [cell for cell in ours.cells if cell.name == "bl_inv_1"]
+    states = {text(group["when"]): float(group["value"]) for group in inverter.get_groups("leakage_power")}
+    for level, when in ((0.0, "!A"), (1.2, "A")):
+        body = [instance(cell, "xdut", {"A": "a", "Y": "y"})] + supplies(corner) + [
+            f"va a 0 {level}", ".control", "op", "let supply = i(vvdd)", "let gate = i(va)",
+            "print supply gate", ".endc"]
+        values = run_deck(tmp_path / when.replace("!", "not_"), kit, corner, cell, body)
+        power = -(values["supply"] * 1.2 + values["gate"] * level) * 1e12
+        assert states[when] == pytest.approx(power, rel=0.02), when
+    assert states["A"] > 1.5 * states["!A"]  # so a swap of the two states is caught
+
+
+def test_pin_capacitance_from_a_slow_ramp(ours, kit, inverter, tmp_path):
+    corner = ours.corner("typ_1p20V_25C")
+    (cell,) = [cell for cell in ours.cells if cell.name == "bl_inv_1"]
+    body = [instance(cell, "xdut", {"A": "a", "Y": "y"})] + supplies(corner) + [
+        "va a 0 pwl(0 0 0.1n 0 1.1n 1.2)", "cload y 0 1f", ".option method=gear reltol=1e-5",
+        ".tran 1p 2.1n 0 5p", ".meas tran charge integ i(va) from=0.1n to=2.1n"]
+    values = run_deck(tmp_path, kit, corner, cell, body)
+    capacitance = -values["charge"] / 1.2
+    assert float(cell_group(read_library(LIBERTY), "bl_inv_1").get_groups("pin", "A")[0]["capacitance"]) * 1e-12 \
+        == pytest.approx(capacitance, rel=0.10)
+
+
+# KIT COMPARISON
+
+def chain_delays(library, name, kit, corner, folder):
+    """Rise and fall delay of the middle stage of a chain, each stage driving four of its kind."""
+    (cell,) = [cell for cell in library.cells if cell.name == name]
+    pin, output = "A", "Y"
+    body = supplies(corner)[:2] + [f"vvdda vdda 0 {corner.vdd}", "vvbias vbias 0 0.6"]
+    nodes = ["in", "n1", "n2", "n3", "n4", "n5"]
+    for stage, (source, sink) in enumerate(zip(nodes, nodes[1:])):
+        body.append(instance(cell, f"xs{stage}", {pin: source, output: sink}))
+        body += [instance(cell, f"xl{stage}_{k}", {pin: sink, output: f"d{stage}_{k}"}) for k in range(3)]
+    body += ["vin in 0 pwl(0 0 0.1n 0 0.2n 1.2 2.1n 1.2 2.2n 0)", ".option method=gear reltol=1e-5",
+             ".tran 1p 4.1n 0 5p",
+             # the fourth stage (n3 to n4) inverts three times over from the input
+             ".meas tran rise trig v(n3) val=0.6 fall=1 targ v(n4) val=0.6 rise=1",
+             ".meas tran fall trig v(n3) val=0.6 rise=1 targ v(n4) val=0.6 fall=1"]
+    values = run_deck(folder / name, kit, corner, cell, body)
+    return values["rise"] * 1e9, values["fall"] * 1e9
+
+
+def test_fanout_of_four_delay_ratio_against_chains(ours, reference, kit, tmp_path):
+    corner = ours.corner("typ_1p20V_25C")
+    name = corner.name
+    (row,) = compare([name], {name: LIBERTY}, {name: BUILD / "lib" / f"kitref_{name}.lib"},
+                     {name: kit / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{name}.lib"})
+    own = chain_delays(ours, "bl_inv_1", kit, corner, tmp_path)
+    theirs = chain_delays(reference, "sg13g2_inv_1", kit, corner, tmp_path)
+
+    # A lumped load of four pin capacitances is not four real gates, so each edge is held to 25 %
+    # only (the slow corner differs by up to 20 %). Both cells share that error, and the ratio,
+    # the figure of the report, is held to 5 %. The edges themselves are checked by hand in
+    # tests/test_views.py.
+    assert (row.stage.rise_ns, row.stage.fall_ns) == pytest.approx(own, rel=0.25)
+    assert (row.kit_stage.rise_ns, row.kit_stage.fall_ns) == pytest.approx(theirs, rel=0.25)
+    assert row.delay_ratio == pytest.approx(sum(own) / sum(theirs), rel=0.05)

@@ -23,22 +23,22 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 36.7 | 64.6 | 100.3 | 189.0 | 435.4 |
-| A to Y | delay, fall (ps) | 42.0 | 68.6 | 104.2 | 195.2 | 447.8 |
-| A to Y | slew, rise (ps) | 28.5 | 45.5 | 83.1 | 208.6 | 566.6 |
-| A to Y | slew, fall (ps) | 26.4 | 41.6 | 78.3 | 199.2 | 541.1 |
-| A to Y | energy, rise (fJ) | 4.51 | 4.53 | 4.62 | 4.76 | 4.84 |
-| A to Y | energy, fall (fJ) | -0.63 | -0.56 | -0.40 | -0.24 | -0.15 |
+| A to Y | delay, rise (ps) | 36.8 | 64.6 | 100.3 | 189.1 | 435.5 |
+| A to Y | delay, fall (ps) | 42.1 | 68.8 | 104.4 | 195.4 | 448.0 |
+| A to Y | slew, rise (ps) | 28.2 | 45.0 | 82.7 | 208.6 | 566.5 |
+| A to Y | slew, fall (ps) | 26.1 | 41.2 | 77.9 | 199.1 | 541.0 |
+| A to Y | energy, rise (fJ) | 4.51 | 4.54 | 4.67 | 4.81 | 4.89 |
+| A to Y | energy, fall (fJ) | -0.64 | -0.56 | -0.40 | -0.24 | -0.15 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 51.5 | 83.7 | 136.0 | 275.5 | 662.8 |
-| A to Y | delay, fall (ps) | 56.7 | 88.9 | 146.0 | 298.3 | 720.7 |
-| A to Y | slew, rise (ps) | 33.4 | 56.4 | 124.2 | 323.4 | 877.8 |
-| A to Y | slew, fall (ps) | 31.5 | 55.5 | 126.9 | 330.6 | 897.7 |
-| A to Y | energy, rise (fJ) | 3.53 | 3.60 | 3.73 | 3.82 | 3.87 |
+| A to Y | delay, rise (ps) | 51.6 | 83.7 | 136.1 | 275.6 | 663.0 |
+| A to Y | delay, fall (ps) | 57.0 | 89.1 | 146.3 | 298.5 | 721.0 |
+| A to Y | slew, rise (ps) | 32.9 | 55.9 | 124.1 | 323.3 | 877.8 |
+| A to Y | slew, fall (ps) | 31.1 | 54.9 | 126.8 | 330.6 | 897.7 |
+| A to Y | energy, rise (fJ) | 3.53 | 3.64 | 3.76 | 3.85 | 3.90 |
 | A to Y | energy, fall (fJ) | -0.42 | -0.28 | -0.14 | -0.03 | 0.02 |
 
 | leakage | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
