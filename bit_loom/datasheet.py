@@ -125,8 +125,10 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
         lines.append(f"| {state} | " + " | ".join(f"{values.get(corner, float('nan')):.1f}" for corner in corners) + " |")
     lines += ["", "The figures come from " + " and ".join(f"`lib/{Path(path).name}`" for path in libraries.values())
               + ", made by `bit-loom characterise signoff/bitloom.toml` (ngspice on the netlist that `signoff extract` "
-              f"writes). The timing rows are the tables' own entries. `make datasheets` also draws the layout "
-              f"and a delay plot into build/datasheets/."]
+              f"writes). The timing rows are the tables' own entries. The energy of an output edge is internal "
+              "energy, the load's own C V2 left out, as defined in doc/characterisation.md, so a falling output "
+              "can show a small negative value. `make datasheets` also draws the layout and a delay plot into "
+              "build/datasheets/."]
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

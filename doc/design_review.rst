@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 is from the review of the next steps, and T1 onwards from the design review of the template repair that answered it. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps, T1 onwards from the design review of the template repair that answered it. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - If a generator writes its committed view in place, a ``[[rebuilt]]`` entry compares the file with itself and passes a stale view, or points at a build twin that never exists and always fails.
      - high
      - Generators write only under ``build/``, ``make views`` copies the views into their committed folders, and each ``[[rebuilt]]`` entry pairs a committed file with its build twin.
-     - The rebuilt items of signoff for layout Tcl, LEF and the rule table. Liberty and Verilog are open, issue 3.
+     - The rebuilt items of signoff for layout Tcl, LEF, the rule table, Liberty, Verilog, the datasheets and the kit comparison.
    * - R5
      - With one strap per net, a rail point can lie 41.25 um from its strap (12.7 ohm), and a stack of two cuts per level adds 13.5 to 20 ohm. At 1 mA that is 26 to 33 mV against a 5 mV budget.
      - medium
@@ -41,7 +41,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - A transient point of the kit's flip-flop takes about 0.5 s, not 0.1 s, and a 1 ps bisection needs about 9 runs. Characterisation then takes about 40 minutes on 2 cores and CI over 80 minutes, and the full adder vectors alone take about 14 minutes per corner. A smaller grid on a slow machine would make the rebuilt Liberty differ from the committed one.
      - high
      - One fixed grid on all machines, bisections seeded from the neighbouring point, a reduced adder vector set spread over the worker pool, stage times in the CI log, and a budget reset from the measured time of the extracted counter bit.
-     - Open, issue 3 (characteriser). The CI log prints the time of each stage.
+     - The grid is fixed in ``bit_loom/characterise/grid.py``. The characteriser prints its points and time for each configuration in every CI log, and ``doc/characterisation.md`` gives the measured time per point (63 ms for an inverter deck, 212 ms for small kit gates). The bisections, the adder bench and the counter bit's time are open with their cells.
    * - R7
      - The 50 fC charge limit is below the kit's ``sg13g2_dfrbp_1`` wired as a counter (43 fC for one bit on its own supply, 138 fC over the worst counter period), so a toggle flip-flop slice with its T logic would fail.
      - high
@@ -127,3 +127,8 @@ Before design work began, the bit-loom architecture note went through a design r
      - low
      - The band bars the diffusion and poly of placed devices only. The router's keep-out check runs on what the placer and router draw, not on the frame, and the diffusion keep-out is not carried by the tap layers.
      - ``tests/test_layout.py`` (a device diffusion 0.005 um inside the band is refused) and drc of ``bl_tap``.
+   * - N4
+     - The kit's ``sg13g2_inv_1`` tables read from a 5 by 5 subset of their own points miss the full table by up to 15.4 % (A to Y rise at 0.329 ns and 23.4 fF), and 26 of 96 points off the subset miss both 5 % and 2 ps. The reference configuration's between-point check would fail, and our own tables would be 10 to 15 % off between points.
+     - medium
+     - Tables of 9 slews by 11 loads: the kit's 7 by 7 points with slews of 35 and 50 ps and loads of 2, 4, 8 and 15 fF added where ``bit-loom centres`` found misses (``doc/characterisation.md``, section Grid). Slews of cells with several side states still miss at a few centres, listed as ``plan:characterise:side_state_slews``.
+     - ``make centres`` in every CI run (320 centres a corner for ``bl_inv_1`` and ``sg13g2_inv_1``, worst 3.2 %), the centre case of ``tests/test_second_simulation.py``, and arcs and reference of ``signoff run signoff/kitref.toml``.

@@ -179,7 +179,7 @@ def test_edges_map_input_edges_to_output_edges():
 
 def test_output_that_has_not_settled_fails():
     deck = small_deck(points=((0, 0),))
-    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.01 pF, input fall: output at 1.17"):
+    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.01 pF, input fall: output at 1.17 V.*8 times"):
         _edges(deck, {(0, 0): raw_point(settled_f=1.17)}, 1.2, [0.1], [0.01])
     _edges(deck, {(0, 0): raw_point(settled_f=1.177)}, 1.2, [0.1], [0.01])
 

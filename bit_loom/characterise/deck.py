@@ -18,13 +18,16 @@ SEED = 1
 
 OPTIONS = ".option method=gear reltol=1e-5 chgtol=1e-16"
 
-# Time after the first edge for the output to settle: a fixed part, a part per pF of load
-# and two ramps. Every window is checked for a settled output, so too short a window fails.
+# Time after each edge for the output to settle: a fixed part, a part per pF of load and
+# two ramps. Every window is checked for a settled output, and the points that have not
+# settled run again with longer windows.
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 25.0
 START_NS = 0.05
-STEPS_PER_RAMP = 50
-STEPS_PER_WINDOW = 500
+
+# The step is held to a share of the whole run. A limit set by the ramp instead would force
+# tiny steps over the long settling of a large load; the ramp's corners are breakpoints.
+STEPS_PER_WINDOW = 200
 
 
 class DeckError(Exception):
@@ -87,9 +90,14 @@ def _instance(cell):
     return f"xdut {' '.join(nodes)} {cell.name}"
 
 
-def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF):
-    """One deck for one side state: both edges of the pin at every grid point, in one control loop."""
+def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1):
+    """One deck for one side state: both edges of the pin at each grid point, in one control loop.
+
+    points lists (slew index, load index) pairs, the whole grid by default. settle_scale
+    lengthens every window, for points whose output had not settled.
+    """
     vdd = corner.vdd
+    points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     pin, output = _node(state.pin), _node(state.output)
     lines = header(state.name, kit, corner, cell.netlist)
     lines.append(_instance(cell))
@@ -107,47 +115,51 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF):
 
     # ngspice takes a vector of one value for a scalar that cannot be indexed, so each
     # vector carries a trailing zero that the loop never reaches
-    lines += [".control", f"compose slews values {' '.join(f'{slew * 1e-9:.6g}' for slew in slews)} 0",
-              f"compose loads values {' '.join(f'{load * 1e-12:.6g}' for load in loads)} 0"]
+    def vector(name, values):
+        return f"compose {name} values {' '.join(values)} 0"
+
+    lines += [".control",
+              vector("slews", [f"{slew * 1e-9:.6g}" for slew in slews]),
+              vector("loads", [f"{load * 1e-12:.6g}" for load in loads]),
+              vector("pi", [str(i) for i, _ in points]),
+              vector("pj", [str(j) for _, j in points])]
     lines += [f"let {name} = {fraction * vdd:.6g}" for name, fraction in LEVELS.items()]
     lines += [
-        "let i = 0",
-        f"while i < {len(slews)}",
-        "  let j = 0",
-        f"  while j < {len(loads)}",
-        f"    let ramp = slews[i] / {SLEW_HIGH - SLEW_LOW:g}",
-        f"    let settle = {SETTLE_NS * 1e-9:g} + {SETTLE_NS_PER_PF * 1e3:g} * loads[j] + 2 * ramp",
-        f"    let ta = {START_NS * 1e-9:g}",
-        "    let ra = ta + ramp",
-        "    let tb = ra + settle",
-        "    let rb = tb + ramp",
-        "    let tc = rb + settle",
-        "    let tstop = tc + 10p",
-        f"    let tmax = ramp / {STEPS_PER_RAMP}",
-        f"    if tmax > tc / {STEPS_PER_WINDOW}",
-        f"      let tmax = tc / {STEPS_PER_WINDOW}",
-        "    end",
-        "    let load = loads[j]",
-        "    alter cload = $&load",
-        f"    alter @v{pin}[pwl] = [ 0 0 $&ta 0 $&ra {vdd:g} $&tb {vdd:g} $&rb 0 ]",
-        "    tran $&tmax $&tstop 0 $&tmax",
-        f"    {psup}",
+        "let k = 0",
+        f"while k < {len(points)}",
+        "  let i = pi[k]",
+        "  let j = pj[k]",
+        f"  let ramp = slews[i] / {SLEW_HIGH - SLEW_LOW:g}",
+        f"  let settle = {settle_scale:g} * ({SETTLE_NS * 1e-9:g} + {SETTLE_NS_PER_PF * 1e3:g} * loads[j] + 2 * ramp)",
+        f"  let ta = {START_NS * 1e-9:g}",
+        "  let ra = ta + ramp",
+        "  let tb = ra + settle",
+        "  let rb = tb + ramp",
+        "  let tc = rb + settle",
+        "  let tstop = tc + 10p",
+        f"  let tmax = tc / {STEPS_PER_WINDOW}",
+        "  let load = loads[j]",
+        "  alter cload = $&load",
+        f"  alter @v{pin}[pwl] = [ 0 0 $&ta 0 $&ra {vdd:g} $&tb {vdd:g} $&rb 0 ]",
+        "  tran $&tmax $&tstop 0 $&tmax",
+        f"  {psup}",
     ]
-    lines += [f"    {line}" for line in measures]
+    lines += [f"  {line}" for line in measures]
     lines += [
-        f'    echo "bitloom-point $&i $&j {echo}"',
-        "    destroy all",
-        "    let j = j + 1",
-        "  end",
-        "  let i = i + 1",
+        f'  echo "bitloom-point $&i $&j {echo}"',
+        "  destroy all",
+        "  let k = k + 1",
         "end",
         "quit",
         ".endc",
         ".end",
     ]
-    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     stem = f"{corner.name}_{state.name}".replace(".", "_").replace("-", "_")
-    return Deck(f"{state.name} at {corner.name}", stem, "\n".join(lines) + "\n", "arc", points, state, corner, cell)
+    name = f"{state.name} at {corner.name}"
+    if settle_scale != 1:
+        stem += f"_settle{settle_scale:g}"
+        name += f", windows {settle_scale:g} times longer"
+    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell)
 
 
 def leakage_deck(cell, corner, kit):

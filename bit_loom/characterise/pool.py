@@ -9,7 +9,7 @@ from pathlib import Path
 from .deck import spiceinit
 from .measure import MEASUREMENTS
 
-POINT = re.compile(r"^bitloom-point (\d+) (\d+) (.*)$", re.MULTILINE)
+POINT = re.compile(r"^bitloom-point (\S+) (\S+) (.*)$", re.MULTILINE)
 STATE = re.compile(r"^bitloom-state (\d+) (.*)$", re.MULTILINE)
 FIELD = re.compile(r"(\w+)=(\S*)")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -98,7 +98,12 @@ def parse(deck, log):
 
     if deck.kind == "arc":
         expected = [f"{name}_{tag}" for tag in ("r", "f") for name in MEASUREMENTS]
-        found = {(int(match.group(1)), int(match.group(2))): match.group(3) for match in POINT.finditer(log)}
+        found = {}
+        for match in POINT.finditer(log):
+            try:
+                found[(round(float(match.group(1))), round(float(match.group(2))))] = match.group(3)
+            except ValueError:
+                raise RunError(f"{deck.name}: cannot read the point in '{match.group(0)[:60]}'") from None
     else:
         expected = ["power"]
         found = {int(match.group(1)): match.group(2) for match in STATE.finditer(log)}

@@ -13,7 +13,9 @@ CAPACITANCE_SLEW_NS = 0.0966
 CAPACITANCE_LOAD_PF = 0.001
 
 # An output is settled within this share of the supply of its rail at the end of a window.
+# A point that has not settled runs again with windows twice, four and eight times as long.
 SETTLED = 0.02
+SETTLE_RETRIES = 3
 
 
 @dataclass
@@ -71,7 +73,26 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
             decks += [arc_deck(cell, state, corner, kit, slews, loads) for arc in cell_arcs for state in arc.states]
             decks.append(leakage_deck(cell, corner, kit))
 
-    values, seconds = run_decks(decks, Path(build) / "characterise" / library.name, kit, jobs)
+    folder = Path(build) / "characterise" / library.name
+    values, seconds = run_decks(decks, folder, kit, jobs)
+
+    # points whose output had not settled run again with longer windows
+    retried = {corner.name: 0 for corner in corners}
+    for attempt in range(1, SETTLE_RETRIES + 1):
+        again = []
+        for deck in decks:
+            if deck.kind == "arc":
+                late = unsettled(deck, values[deck.stem])
+                if late:
+                    again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, slews, loads,
+                                                 late, 2 ** attempt)))
+        if not again:
+            break
+        more, more_seconds = run_decks([retry for _, retry in again], folder, kit, jobs)
+        for deck, retry in again:
+            values[deck.stem].update(more[retry.stem])
+            retried[deck.corner.name] += len(retry.points)
+        seconds.update(more_seconds)
     by_name = {(deck.corner.name, deck.state.name if deck.state else f"{deck.cell.name} leakage"): deck
                for deck in decks}
 
@@ -96,10 +117,25 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
 
     def count(kind):
         return {corner.name: sum(len(deck.points) for deck in decks
-                                 if deck.kind == kind and deck.corner.name == corner.name) for corner in corners}
+                                 if deck.kind == kind and deck.corner.name == corner.name)
+                + (retried[corner.name] if kind == "arc" else 0) for corner in corners}
     per_corner = {corner.name: sum(1 for deck in decks if deck.corner.name == corner.name) for corner in corners}
     return Run(results, per_corner, count("arc"), count("leakage"), time.monotonic() - start,
                sum(seconds.values()))
+
+
+def _rails(deck):
+    """The rail that the output settles to after the input's rise (r) and fall (f)."""
+    positive = deck.state.sense == POSITIVE
+    high = deck.corner.vdd
+    return {"r": high if positive else 0.0, "f": 0.0 if positive else high}
+
+
+def unsettled(deck, points):
+    """The points of an arc deck whose output is not within SETTLED of its rail at a window's end."""
+    rails = _rails(deck)
+    return [point for point, value in sorted(points.items())
+            if any(abs(value[f"settled_{tag}"] - rail) > SETTLED * deck.corner.vdd for tag, rail in rails.items())]
 
 
 def _edges(deck, points, vdd, slews, loads):
@@ -121,7 +157,8 @@ def _edges(deck, points, vdd, slews, loads):
             rail = vdd if output_rises else 0.0
             if abs(point[f"settled_{tag}"] - rail) > SETTLED * vdd:
                 raise RunError(f"{where}: output at {point[f'settled_{tag}']:.4g} V at the window's end, "
-                               f"not settled to {rail:g} V")
+                               f"not settled to {rail:g} V, with windows up to {2 ** SETTLE_RETRIES} times "
+                               "the first")
             for name in ("delay", "slew"):
                 if point[f"{name}_{tag}"] <= 0 and name == "slew":
                     raise RunError(f"{where}: slew of {point[f'{name}_{tag}']:.4g} s")

@@ -11,10 +11,12 @@ The timing and power views of every slice come from our own ngspice runs on the 
 | corners | typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), read from the locked limits |
 | thresholds | 50 % for delay, 20 % to 80 % for slew, as the kit's Liberty |
 | driver | a straight ramp whose 20 % to 80 % time is the table's slew (the full ramp is the slew / 0.6) |
-| simulator | gear integration, reltol 1e-5, a step of at most 1/50 of the ramp and 1/500 of the run |
+| simulator | gear integration, reltol 1e-5, a step of at most 1/200 of the run |
 | workers | one per core, each with its own folder under `build/characterise/` and one ngspice thread |
 
-There is one deck for each held state of each arc. It loads the models once and sweeps the whole grid in a control loop. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). The output must be within 2 % of the supply of its rail at the end of each window, or the run fails with the deck's name. A deck whose output is missing, cut short or garbled, or in which a measure fails, also fails with its name, and nothing is written.
+There is one deck for each held state of each arc. It loads the models once and sweeps the whole grid in a control loop. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). The output must be within 2 % of the supply of its rail at the end of each window. Points where it is not run again with windows two, four and eight times as long, and a point still unsettled after that fails the run with the deck's name. A deck whose output is missing, cut short or garbled, or in which a measure fails, also fails with its name, and nothing is written.
+
+The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. Against a run with reltol 1e-6 and 5000 steps, this setting moved delays by at most 0.15 %, slews by 0.53 % and energies by 0.10 fJ on the kit's `sg13g2_xor2_1` at the slow corner (9 points from 18.6 ps to 2.51 ns and 1 to 300 fF, every arc), and it takes about 0.25 s a point against 0.42 s for a limit of 1/1000.
 
 The ports VDDA and VBIAS cross each slice on TopMetal1 and touch no device. They are biased at 1.2 V (VDDA, the corner's supply) and 0.6 V (VBIAS), the `bias` of `signoff/bitloom.toml`, and appear in the Liberty as pins with a direction only.
 
@@ -37,8 +39,12 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 | slew (ns) | 0.0186, 0.035, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | load (pF) | 0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-The added points come from simulating the centre of every table cell and comparing it with the table read there. With the kit's points and one added load of 8 fF, 12 of 168 centres of `bl_inv_1` at the typical corner missed 5 % (worst 8.3 %, 11.3 ps, a rise delay at 1.885 ns and 4.5 fF), all of them below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when the input is slow, so the low end of the load index needs short steps. With the grid above, `bit-loom centres` on both configurations gives at most 3.2 % over the 320 centres of each corner (bl_inv_1, rise delay at 1.885 ns and 6 fF), and every CI run repeats it (`make centres`).
+The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above, `make centres` gives at most 3.2 % over the 320 centres of each corner (bl_inv_1, a rise delay at 1.885 ns and 6 fF) and at most 2.8 % for the kit's `sg13g2_inv_1`. Every CI run repeats it.
+
+Cells with several side states do not all meet 5 % on this grid yet. `bit-loom centres` on a scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` found 5 of 3520 centres over 5 % at the typical corner and 6 at the slow one, all of them slews. The worst is the fall slew of `sg13g2_a21oi_1` from B1 at 0.95 ns and 1.5 fF, 11.7 % under ngspice. Each entry takes the slew of the state that is slowest in delay at that point, and that state changes across the table. The same Liberty passed every check of `signoff run` in a kind models configuration (arcs at grid points, between them and at bends, reference medians of 2.4 % and 2.1 %). This stands in `signoff/pending` until the half adder, the first slice with side states, settles the choice.
 
 ## Run time
 
-`bit-loom characterise` prints the number of ngspice points and the time of each run. On this machine one transient point of an inverter deck takes about 0.23 s of ngspice time, the model loading included, and the 99 points of a deck run one after another on one core. The first `make test` of this issue gave 204 points for the library (two corners, each with 99 transient and 3 operating points) and 202 for the kit reference, about 23 s each on 8 workers.
+`bit-loom characterise` prints the number of ngspice points of a run, its time and the ngspice time per point, and CI prints both configurations. On the 8-core development machine, `make lib` gave 204 points in 6.4 s (63 ms of ngspice a point, the model loading included) and `make kitref` 202 points in 6.2 s. The scratch configuration of `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` ran 3068 points in 94 s on 8 workers, 212 ms a point, because those cells hold five to six times as many devices as an inverter.
+
+A deck runs its points one after another on one core, so the pool is only busy when there are many decks. The grid of 99 points costs about 25 s of one core for each held state of a small gate at one corner.

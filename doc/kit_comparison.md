@@ -22,5 +22,5 @@ Each cell drives 4 copies of its own input capacitance, with the input slews tha
 
 | slice | kit cell | corner | load (fF) | delay (ps) | kit cell (ps) | kit's tables (ps) | delay ratio | energy (fJ) | kit cell (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bl_inv_1 | sg13g2_inv_1 | typ_1p20V_25C | 14.90 / 12.38 | 64.4 | 61.4 | 61.4 | 1.05 | 2.15 | 1.76 | 1.22 |
-| bl_inv_1 | sg13g2_inv_1 | slow_1p08V_125C | 14.35 / 11.90 | 102.6 | 96.9 | 96.7 | 1.06 | 1.77 | 1.45 | 1.22 |
+| bl_inv_1 | sg13g2_inv_1 | typ_1p20V_25C | 14.90 / 12.38 | 64.5 | 61.5 | 61.4 | 1.05 | 2.14 | 1.75 | 1.22 |
+| bl_inv_1 | sg13g2_inv_1 | slow_1p08V_125C | 14.35 / 11.90 | 102.7 | 97.0 | 96.7 | 1.06 | 1.77 | 1.45 | 1.22 |

@@ -23,22 +23,22 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 36.8 | 64.6 | 100.3 | 189.1 | 435.5 |
-| A to Y | delay, fall (ps) | 42.1 | 68.8 | 104.4 | 195.4 | 448.0 |
-| A to Y | slew, rise (ps) | 28.2 | 45.0 | 82.7 | 208.6 | 566.5 |
-| A to Y | slew, fall (ps) | 26.1 | 41.2 | 77.9 | 199.1 | 541.0 |
-| A to Y | energy, rise (fJ) | 4.51 | 4.54 | 4.67 | 4.81 | 4.89 |
+| A to Y | delay, rise (ps) | 36.9 | 64.6 | 100.3 | 189.2 | 435.9 |
+| A to Y | delay, fall (ps) | 42.2 | 68.8 | 104.3 | 195.6 | 448.3 |
+| A to Y | slew, rise (ps) | 28.2 | 45.0 | 82.9 | 209.1 | 568.0 |
+| A to Y | slew, fall (ps) | 26.1 | 41.1 | 78.2 | 199.7 | 542.6 |
+| A to Y | energy, rise (fJ) | 4.51 | 4.54 | 4.64 | 4.73 | 4.71 |
 | A to Y | energy, fall (fJ) | -0.64 | -0.56 | -0.40 | -0.24 | -0.15 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 51.6 | 83.7 | 136.1 | 275.6 | 663.0 |
-| A to Y | delay, fall (ps) | 57.0 | 89.1 | 146.3 | 298.5 | 721.0 |
-| A to Y | slew, rise (ps) | 32.9 | 55.9 | 124.1 | 323.3 | 877.8 |
-| A to Y | slew, fall (ps) | 31.1 | 54.9 | 126.8 | 330.6 | 897.7 |
-| A to Y | energy, rise (fJ) | 3.53 | 3.64 | 3.76 | 3.85 | 3.90 |
+| A to Y | delay, rise (ps) | 51.6 | 83.7 | 136.1 | 275.8 | 663.4 |
+| A to Y | delay, fall (ps) | 57.0 | 89.1 | 146.3 | 298.5 | 720.9 |
+| A to Y | slew, rise (ps) | 32.9 | 56.0 | 124.4 | 324.0 | 879.0 |
+| A to Y | slew, fall (ps) | 31.1 | 55.0 | 127.1 | 331.1 | 898.6 |
+| A to Y | energy, rise (fJ) | 3.53 | 3.63 | 3.74 | 3.81 | 3.85 |
 | A to Y | energy, fall (fJ) | -0.42 | -0.28 | -0.14 | -0.03 | 0.02 |
 
 | leakage | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
@@ -47,4 +47,4 @@ At slow_1p08V_125C, input slew 96.6 ps:
 | !A | 43.4 | 133.6 |
 | A | 91.2 | 609.7 |
 
-The figures come from `lib/bitloom_typ_1p20V_25C.lib` and `lib/bitloom_slow_1p08V_125C.lib`, made by `bit-loom characterise signoff/bitloom.toml` (ngspice on the netlist that `signoff extract` writes). The timing rows are the tables' own entries. `make datasheets` also draws the layout and a delay plot into build/datasheets/.
+The figures come from `lib/bitloom_typ_1p20V_25C.lib` and `lib/bitloom_slow_1p08V_125C.lib`, made by `bit-loom characterise signoff/bitloom.toml` (ngspice on the netlist that `signoff extract` writes). The timing rows are the tables' own entries. The energy of an output edge is internal energy, the load's own C V2 left out, as defined in doc/characterisation.md, so a falling output can show a small negative value. `make datasheets` also draws the layout and a delay plot into build/datasheets/.
