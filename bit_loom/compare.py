@@ -36,18 +36,27 @@ class Stage:
 
 def fanout_stage(group, pin, output, fanout=FANOUT, where="Liberty"):
     """Delay and energy of a cell driving `fanout` copies of its own input, at the slews that such a
-    chain settles to: each edge's input slew is the output slew of the stage before."""
+    chain settles to: each edge's input slew is the output slew of the stage before.
+
+    A pin with several timing groups (by `when`) gives the slowest group's stage."""
     pin_group = find(group, "pin", pin)
     if pin_group is None or pin_group["capacitance"] is None:
         raise CompareError(f"{where}: {pin} has no capacitance")
+    output_group = find(group, "pin", output)
+    timings = [timing for timing in (output_group.get_groups("timing") if output_group else [])
+               if text(timing["related_pin"]) == pin]
+    if not timings:
+        raise CompareError(f"{where}: {group.args[0]}: no timing of {output} from {pin}")
     load = fanout * float(pin_group["capacitance"])
-    tables = timing_tables(group, output, pin, where)
-    power = power_tables(group, output, pin, where)
-    sense = None
-    for timing in find(group, "pin", output).get_groups("timing"):
-        if text(timing["related_pin"]) == pin:
-            sense = text(timing["timing_sense"])
-    positive = sense == POSITIVE
+    stages = [_stage(group, pin, output, load, timing, where) for timing in timings]
+    return max(stages, key=lambda stage: stage.delay_ns)
+
+
+def _stage(group, pin, output, load, timing, where):
+    when = text(timing["when"] or "")
+    tables = timing_tables(group, output, pin, where, when)
+    power = power_tables(group, output, pin, where, when)
+    positive = text(timing["timing_sense"]) == POSITIVE
 
     def at(table, slew):
         try:

@@ -92,13 +92,14 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
             output = str(pin.args[0])
             for timing in pin.get_groups("timing"):
                 related = text(timing["related_pin"])
+                when = text(timing["when"] or "")
                 where = f"{shown(libraries[corner])}: {cell} {related} to {output}"
                 try:
-                    tables = timing_tables(group, output, related, where, text(timing["when"] or ""))
-                    power = power_tables(group, output, related, where)
+                    tables = timing_tables(group, output, related, where, when)
+                    power = power_tables(group, output, related, where, when)
                 except LibertyError as error:
                     raise DatasheetError(str(error)) from None
-                arc = f"{related} to {output}"
+                arc = f"{related} to {output}" + (f" when {when}" if when else "")
                 for label, key, scale in (("delay, rise (ps)", ("rise", "delay"), 1e3),
                                           ("delay, fall (ps)", ("fall", "delay"), 1e3),
                                           ("slew, rise (ps)", ("rise", "slew"), 1e3),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps, T1 onwards from the design review of the template repair that answered it. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, and C1 onwards from the design review of the characteriser. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - A transient point of the kit's flip-flop takes about 0.5 s, not 0.1 s, and a 1 ps bisection needs about 9 runs. Characterisation then takes about 40 minutes on 2 cores and CI over 80 minutes, and the full adder vectors alone take about 14 minutes per corner. A smaller grid on a slow machine would make the rebuilt Liberty differ from the committed one.
      - high
      - One fixed grid on all machines, bisections seeded from the neighbouring point, a reduced adder vector set spread over the worker pool, stage times in the CI log, and a budget reset from the measured time of the extracted counter bit.
-     - The grid is fixed in ``bit_loom/characterise/grid.py``. The characteriser prints its points and time for each configuration in every CI log, and ``doc/characterisation.md`` gives the measured time per point (63 ms for an inverter deck, 212 ms for small kit gates). The bisections, the adder bench and the counter bit's time are open with their cells.
+     - The grid is fixed in ``bit_loom/characterise/grid.py``. The characteriser prints its points and time for each configuration in every CI log, and ``doc/characterisation.md`` gives the measured time per point (63 ms for an inverter deck, 300 ms for small kit gates) and the projection for the whole library (34 to 41 minutes on 2 cores without ``bl_cla4_1``). The bisections, the adder bench and the counter bit's time are open with their cells.
    * - R7
      - The 50 fC charge limit is below the kit's ``sg13g2_dfrbp_1`` wired as a counter (43 fC for one bit on its own supply, 138 fC over the worst counter period), so a toggle flip-flop slice with its T logic would fail.
      - high
@@ -132,3 +132,28 @@ Before design work began, the bit-loom architecture note went through a design r
      - medium
      - Tables of 9 slews by 11 loads: the kit's 7 by 7 points with slews of 35 and 50 ps and loads of 2, 4, 8 and 15 fF added where ``bit-loom centres`` found misses (``doc/characterisation.md``, section Grid). Slews of cells with several side states still miss at a few centres, listed as ``plan:characterise:side_state_slews``.
      - ``make centres`` in every CI run (320 centres a corner for ``bl_inv_1`` and ``sg13g2_inv_1``, worst 3.2 %), the centre case of ``tests/test_second_simulation.py``, and arcs and reference of ``signoff run signoff/kitref.toml``.
+   * - C1
+     - One full-grid deck for every held side state gives 572 decks and 56,628 points a corner for the planned cells, 541 of the decks for ``bl_cla4_1``. A 99-point deck of a 28-transistor adder takes 0.50 s a point, so the library needs at least 922 core-minutes for both corners against a CI budget of 60 minutes on 2 cores.
+     - high
+     - An arc with several held states is screened in every state at the four corners and the centre of its table, and only the fewest states that come within 2 % of the slowest at every screening point are swept. This brings ``bl_fa_1`` from 1782 to about 980 points a corner. ``bl_cla4_1`` still needs 2705 screening points a corner, which its cell must reduce (listed).
+     - The screening cases of ``tests/test_characterise.py`` (unequal delays in both orders, a covering state, mismatched points). ``plan:characterise:cla4_states`` in ``signoff/pending``.
+   * - C2
+     - Each arc deck charged all the energy of an input edge to its own output. On a stand-in half adder (the kit's ``sg13g2_xor2_1`` and ``sg13g2_and2_1``) at the typical corner, 96.6 ps and 23.4 fF with B high, A falling summed to 38.80 fJ in the Liberty against 19.75 fJ from one simulation of the event with both outputs loaded.
+     - high
+     - The energy of an event is divided equally among the outputs that it switches, and inputs that an output's function does not read are held at 0.
+     - ``tests/test_characterise.py`` (the half adder's switching counts, the halved energy, the held inputs). The comparison of a real half adder with one simulation of its events comes with ``bl_ha_1`` (``plan:check:ha_event_energy``).
+   * - C3
+     - At 18.6 ps and 0.3 pF the settling window ends 8.14 ns after the edge. The kit's ``sg13g2_nor4_1`` at the slow corner needs 17.6 ns to come within 2 % of its rail, and a NAND3 of 0.15 um NMOS needs 27.1 ns. Their slew measures fail before the output crosses 80 %, and a failed measure stopped the run before the longer windows were tried.
+     - medium
+     - A point whose measures failed runs again with longer windows like an unsettled one (two, four and eight times), and a point that still fails names its slew and load.
+     - ``tests/test_characterise.py`` (a failed measure runs again, then fails with the point) and the weak NAND3 case of ``tests/test_second_simulation.py`` at the slow corner.
+   * - C4
+     - ``power_tables`` matched on the related pin alone, so a datasheet of an XOR showed the ``when !B`` energy under ``when B`` (6.50 fJ for 26.0 fJ), and the kit comparison stopped at a pin with only ``when`` groups.
+     - medium
+     - Energy tables are matched by ``when`` too, datasheet rows name the condition, and the fanout-of-four figure of a pin with several groups is the slowest group's.
+     - The XOR cases of ``tests/test_views.py``.
+   * - C5
+     - A result line cut inside its last number still read as a number (``window_f=6.715E-10`` cut to ``6.715E-1``), and rise_power became -36.9 pJ.
+     - low
+     - Every result line ends in a marker, and a line without it is refused.
+     - ``test_line_cut_inside_its_last_number_fails`` in ``tests/test_characterise.py``.

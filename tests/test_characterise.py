@@ -11,7 +11,8 @@ from bit_loom.characterise.liberty import (LibertyError, cell_group, interpolate
                                            read_library, timing_tables, write_liberty)
 from bit_loom.characterise.measure import MEASUREMENTS
 from bit_loom.characterise.pool import RunError, parse
-from bit_loom.characterise.run import ArcResult, CellResult, Tables, _edges
+from bit_loom.characterise.run import (ArcResult, CellResult, Tables, _edges, screen, screening_points,
+                                       unsettled)
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CASES = Path("tests/cases")
@@ -70,12 +71,54 @@ def test_unate_arc_keeps_every_sensitising_state():
     assert found["B1"].when == "" and found["B1"].sense == NEGATIVE
 
 
+def test_half_adder_shares_an_event_among_the_outputs_it_switches():
+    states = {(state.pin, state.output, state.held): state
+              for arc in arcs("ha", functions(S="A^B", CO="A&B")) for state in arc.states}
+    assert states[("A", "S", (("B", 1),))].switching == 2  # S falls as CO rises
+    assert states[("A", "S", (("B", 0),))].switching == 1
+    assert states[("A", "CO", (("B", 1),))].switching == 2
+
+
+def test_inputs_that_a_function_does_not_read_are_held_low():
+    cell = functions(C1="G0|P0&CI", G="G0&G1")
+    (state,) = [state for arc in arcs("cla", cell, ["CI", "G0", "G1", "P0"]) for state in arc.states
+                if (state.pin, state.output) == ("CI", "C1")]
+    assert state.held == (("G0", 0), ("P0", 1)) and state.fixed == (("G1", 0),)
+    deck = arc_deck(spec("cla", ("CI", "G0", "G1", "P0", "C1", "G", "VDD", "VSS"), C1="G0|P0&CI", G="G0&G1"),
+                    state, TYPICAL, Path("/kit"), slews=[0.1], loads=[0.001])
+    assert "vg1 g1 0 0" in deck.text and "vp0 p0 0 1.2" in deck.text
+
+
 @pytest.mark.parametrize("order", [("slow_first", "fast_first"), ("fast_first", "slow_first")])
 def test_slowest_picks_the_greater_delay_in_either_order(order):
     # each state is slower at one of the two points
     tables = {"slow_first": [[0.30, 0.10]], "fast_first": [[0.20, 0.40]]}
     chosen = slowest({name: tables[name] for name in order})
     assert chosen == [["slow_first", "fast_first"]]
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_screening_keeps_the_states_that_cover_the_slowest(order):
+    # a is slowest at one point, b at the other; c comes within 2 % of neither
+    point, other = ((0, 0), "rise"), ((1, 1), "fall")
+    delays = {"a": {point: 1.000, other: 0.500}, "b": {point: 0.800, other: 0.600},
+              "c": {point: 0.979, other: 0.587}}
+    assert set(screen({name: delays[name] for name in order})) == {"a", "b"}
+
+    # c within 2 % at both points now covers them alone
+    delays["c"] = {point: 0.981, other: 0.589}
+    assert screen({name: delays[name] for name in order}) == ["c"]
+
+
+def test_screening_needs_the_same_points_in_every_state():
+    with pytest.raises(ArcError, match="same points"):
+        screen({"a": {((0, 0), "rise"): 1.0}, "b": {((0, 1), "rise"): 1.0}})
+    with pytest.raises(ArcError):
+        screen({})
+
+
+def test_screening_points_are_the_corners_and_centre():
+    assert screening_points(range(9), range(11)) == [(0, 0), (0, 10), (8, 0), (8, 10), (4, 5)]
 
 
 def test_slowest_refuses_unequal_shapes_and_no_state():
@@ -89,8 +132,9 @@ def test_slowest_refuses_unequal_shapes_and_no_state():
 
 def point_line(i, j, **changes):
     values = {name: 1e-11 for name in (f"{measure}_{tag}" for tag in ("r", "f") for measure in MEASUREMENTS)}
+    values["settled_f"] = 1.2  # an inverter's output ends high after the input falls
     values.update(changes)
-    return f"bitloom-point {i} {j} " + " ".join(f"{name}={value}" for name, value in values.items())
+    return f"bitloom-point {i} {j} " + " ".join(f"{name}={value}" for name, value in values.items()) + " bitloom-end"
 
 
 def small_deck(points=((0, 0), (0, 1))):
@@ -111,7 +155,15 @@ def test_missing_point_fails_with_the_deck_name():
 
 def test_truncated_output_fails():
     cut = point_line(0, 1)[:60]
-    with pytest.raises(RunError, match="inv.A-Y at typ: point"):
+    with pytest.raises(RunError, match="inv.A-Y at typ: a result line is cut short"):
+        parse(small_deck(), point_line(0, 0) + "\n" + cut)
+
+
+def test_line_cut_inside_its_last_number_fails():
+    # the last field, window_f=1e-11, cut to window_f=1e-1 still reads as a number
+    cut = point_line(0, 1)[:-len(" bitloom-end") - 1]
+    assert cut.endswith("window_f=1e-1")
+    with pytest.raises(RunError, match="cut short"):
         parse(small_deck(), point_line(0, 0) + "\n" + cut)
 
 
@@ -120,11 +172,20 @@ def test_garbled_value_fails():
         parse(small_deck(), point_line(0, 0) + "\n" + point_line(0, 1, delay_f="abc"))
 
 
-def test_failed_measure_fails():
+def test_failed_measure_runs_again_then_fails():
     log = (point_line(0, 0) + "\n meas tran slew_r trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1 failed!\n"
-           + point_line(0, 1, slew_r=""))
-    with pytest.raises(RunError, match="measure slew_r failed"):
-        parse(small_deck(), log)
+           "Error: &slew_r: no such variable.\n" + point_line(0, 1, slew_r=""))
+    values = parse(small_deck(), log)
+    assert values[(0, 1)] == {"failed": ["slew_r"]}
+    assert unsettled(small_deck(), values) == [(0, 1)]
+    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.02 pF: measure slew_r failed"):
+        _edges(small_deck(), {(0, 1): values[(0, 1)]}, 1.2, [0.1], [0.01, 0.02])
+
+
+def test_failed_measure_in_a_leakage_deck_fails():
+    deck = Deck("inv leakage at typ", "typ_inv_leakage", "", "leakage", [0], None, TYPICAL, spec())
+    with pytest.raises(RunError, match="measure power failed"):
+        parse(deck, " meas op power find i(vvdd) failed!\nbitloom-state 0 power= bitloom-end\n")
 
 
 def test_simulator_error_fails():
@@ -140,9 +201,10 @@ def test_point_that_was_not_asked_fails():
 
 def test_leakage_output_needs_every_state():
     deck = Deck("inv leakage at typ", "typ_inv_leakage", "", "leakage", [0, 1], None, TYPICAL, spec())
-    assert parse(deck, "bitloom-state 0 power=4e-11\nbitloom-state 1 power=9e-11\n")[1]["power"] == 9e-11
+    log = "bitloom-state 0 power=4e-11 bitloom-end\nbitloom-state 1 power=9e-11 bitloom-end\n"
+    assert parse(deck, log)[1]["power"] == 9e-11
     with pytest.raises(RunError, match="no result for point 1"):
-        parse(deck, "bitloom-state 0 power=4e-11\n")
+        parse(deck, "bitloom-state 0 power=4e-11 bitloom-end\n")
 
 
 # FIGURES FROM ONE POINT
@@ -175,6 +237,13 @@ def test_edges_map_input_edges_to_output_edges():
     # charge over swing: 4.8 fC into the input on its rise, 4.2 fC back on its fall
     assert figures["charge"]["rise"][0][0] == pytest.approx(0.004)
     assert figures["charge"]["fall"][0][0] == pytest.approx(0.0035)
+
+
+def test_energy_of_an_event_that_switches_two_outputs_is_halved():
+    state = SideState("ha", "A", "S", NEGATIVE, (("B", 1),), (), 2)
+    deck = Deck("ha.A-S_B1 at typ", "typ_ha", "", "arc", [(0, 0)], state, TYPICAL, spec())
+    figures = _edges(deck, {(0, 0): raw_point()}, 1.2, [0.1], [0.010])
+    assert figures["output"]["fall"]["energy"][0][0] == pytest.approx((1.0e-15 - 2e-19) / 2 * 1e12)
 
 
 def test_output_that_has_not_settled_fails():

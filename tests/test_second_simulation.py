@@ -8,11 +8,14 @@ import pytest
 from bit_loom.characterise.centres import LIMIT, centres
 from bit_loom.characterise.deck import header, spiceinit
 from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text
-from bit_loom.characterise.library import load_library
+from bit_loom.characterise.function import Function
+from bit_loom.characterise.library import CellSpec, Corner, Library, load_library
+from bit_loom.characterise.run import characterise
 from bit_loom.compare import compare
 from bit_loom.paths import BUILD, kit_root
 
 LIBERTY = Path("lib/bitloom_typ_1p20V_25C.lib")
+CASES = Path("tests/cases")
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)", re.MULTILINE)
 
 
@@ -126,6 +129,21 @@ def test_pin_capacitance_from_a_slow_ramp(ours, kit, inverter, tmp_path):
     capacitance = -values["charge"] / 1.2
     assert float(cell_group(read_library(LIBERTY), "bl_inv_1").get_groups("pin", "A")[0]["capacitance"]) * 1e-12 \
         == pytest.approx(capacitance, rel=0.10)
+
+
+# SETTLING
+
+def test_weak_stack_settles_in_longer_windows(kit, tmp_path):
+    # three 0.15 um NMOS in series pull 0.3 pF down in about 27 ns at the slow corner,
+    # three times the first window
+    slow = Corner("slow_1p08V_125C", "ss", 1.08, 125)
+    cell = CellSpec("weak_nand3", ["A", "B", "C", "Y", "VDD", "VSS"], {"Y": Function("!(A&B&C)")},
+                    (CASES / "weak_nand3.spice").resolve(), 1.0, {"VDD": "vdd", "VSS": "0"})
+    run = characterise(Library("weak", Path("weak.toml"), [slow], [cell]), [slow], kit, build=tmp_path,
+                       jobs=3, slews=[0.0186], loads=[0.3])
+    assert run.transient_points[slow.name] > 3  # the three decks' points ran again
+    for arc in run.results[slow.name][0].arcs:
+        assert 1.0 < arc.fall.delay[0][0] < 20.0
 
 
 # KIT COMPARISON

@@ -88,3 +88,54 @@ def test_committed_specify_delays_are_the_liberty_entries():
     fall = tables[("fall", "delay")][2]
     i, j = slews.index(SLEW_NS), loads.index(LOAD_PF)
     assert f"(A => Y) = ({rise[i][j]:.3f}, {fall[i][j]:.3f});" in Path("verilog/bl_inv_1.v").read_text()
+
+
+# ARCS SPLIT BY WHEN
+
+@pytest.fixture
+def xor_liberty(tmp_path):
+    from bit_loom.characterise.arcs import arcs
+    from bit_loom.characterise.run import ArcResult, CellResult, Tables
+    from test_characterise import functions, spec
+
+    slews, loads = (0.02, 0.2), (0.001, 0.01)
+    cell = spec("xor", ("A", "B", "X", "VDD", "VSS"), X="A^B")
+    results = []
+    # each arc gets its own delay and energy, 10 to 40 ps and 1 to 4 fJ
+    for number, arc in enumerate(arcs("xor", cell.functions), start=1):
+        tables = Tables([[0.01 * number] * 2] * 2, [[0.03] * 2] * 2, [[0.001 * number] * 2] * 2, [[""] * 2] * 2)
+        results.append(ArcResult(arc, tables, tables))
+    result = CellResult(cell, TYPICAL, results,
+                        {pin: {"rise": 0.001, "fall": 0.001, "rise_range": (0.001, 0.001),
+                               "fall_range": (0.001, 0.001)} for pin in "AB"},
+                        [({"A": a, "B": b}, 10.0) for a in (0, 1) for b in (0, 1)], slews, loads)
+    path = write_liberty(tmp_path / "xor_typ.lib", "test", TYPICAL, [result], slews, loads, "a test")
+    return path, {(arc.arc.pin, arc.arc.when): number for number, arc in enumerate(results, start=1)}
+
+
+def test_power_and_datasheet_follow_when(xor_liberty, tmp_path, monkeypatch):
+    from bit_loom.characterise.liberty import power_tables
+    from bit_loom.datasheet import write_datasheet
+
+    path, numbers = xor_liberty
+    group = cell_group(read_library(path), "xor")
+    for (pin, when), number in numbers.items():
+        assert power_tables(group, "X", pin, when=when)["rise"][2][0][0] == pytest.approx(0.001 * number)
+
+    monkeypatch.setattr("bit_loom.datasheet.SLEW_NS", 0.02)
+    monkeypatch.setattr("bit_loom.datasheet.LOADS_PF", (0.001, 0.01))
+    lef = tmp_path / "xor.lef"
+    lef.write_text("".join(f"  PIN {pin}\n    DIRECTION {way} ;\n    USE SIGNAL ;\n  END {pin}\n"
+                           for pin, way in (("A", "INPUT"), ("B", "INPUT"), ("X", "OUTPUT"))))
+    sheet = write_datasheet("xor", "exclusive or", {"typ_1p20V_25C": path}, lef, (55.0, 5.04, 3.0),
+                            tmp_path / "xor.md").read_text()
+    number = numbers[("A", "B")]
+    assert f"| A to X when B | energy, rise (fJ) | {number:.2f} | {number:.2f} |" in sheet
+    assert f"| A to X when B | delay, rise (ps) | {10 * number:.1f} |" in sheet
+
+
+def test_fanout_of_four_takes_the_slowest_when_group(xor_liberty):
+    path, numbers = xor_liberty
+    stage = fanout_stage(cell_group(read_library(path), "xor"), "A", "X")
+    slowest = max(number for (pin, _), number in numbers.items() if pin == "A")
+    assert stage.delay_ns == pytest.approx(0.01 * slowest)

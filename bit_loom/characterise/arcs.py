@@ -11,13 +11,20 @@ class ArcError(Exception):
 
 @dataclass(frozen=True)
 class SideState:
-    """One deck's input: the switching pin, the output watched and every other input held."""
+    """One deck's input: the switching pin, the output watched and every other input held.
+
+    held covers the other inputs of the output's function, and fixed the inputs of the cell
+    that the function does not read (held low). switching counts the outputs that change
+    with the pin in this state, among which the event's energy is shared.
+    """
 
     cell: str
     pin: str
     output: str
     sense: str
     held: tuple  # (pin, level) pairs
+    fixed: tuple = ()
+    switching: int = 1
 
     @property
     def name(self):
@@ -37,25 +44,31 @@ class Arc:
     when: str
 
 
-def side_states(cell, functions):
+def side_states(cell, functions, inputs=None):
     """Every held state of the other inputs in which a pin switches an output."""
+    inputs = inputs or sorted({pin for function in functions.values() for pin in function.inputs})
     found = []
     for output, function in functions.items():
         for pin in function.inputs:
             others = [name for name in function.inputs if name != pin]
+            fixed = {name: 0 for name in inputs if name != pin and name not in function.inputs}
             for held in function.states(others):
                 low = function({**held, pin: 0})
                 high = function({**held, pin: 1})
                 if low == high:
                     continue
                 sense = POSITIVE if high else NEGATIVE
-                found.append(SideState(cell, pin, output, sense, tuple(held.items())))
+                vector = {**held, **fixed}
+                switching = sum(1 for other in functions.values()
+                                if other({**vector, pin: 0}) != other({**vector, pin: 1}))
+                found.append(SideState(cell, pin, output, sense, tuple(held.items()), tuple(fixed.items()),
+                                       switching))
     return found
 
 
-def arcs(cell, functions):
+def arcs(cell, functions, inputs=None):
     """Side states grouped into timing arcs, one per pin, output and sense."""
-    states = side_states(cell, functions)
+    states = side_states(cell, functions, inputs)
     groups = {}
     for state in states:
         groups.setdefault((state.pin, state.output, state.sense), []).append(state)

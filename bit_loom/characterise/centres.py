@@ -41,7 +41,7 @@ def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=N
         group = cell_group(parsed, name, liberty)
         for cell in library.cells:
             if cell.name == name:
-                for arc in arcs(cell.name, cell.functions):
+                for arc in arcs(cell.name, cell.functions, cell.inputs):
                     tables_of[(name, arc.pin, arc.output, arc.when)] = timing_tables(
                         group, arc.output, arc.pin, liberty, arc.when)
     if not tables_of:

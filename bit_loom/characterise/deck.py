@@ -44,6 +44,7 @@ class Deck:
     state: object = None
     corner: object = None
     cell: object = None
+    purpose: str = ""
 
 
 def spiceinit(kit):
@@ -90,11 +91,12 @@ def _instance(cell):
     return f"xdut {' '.join(nodes)} {cell.name}"
 
 
-def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1):
+def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1, purpose=""):
     """One deck for one side state: both edges of the pin at each grid point, in one control loop.
 
     points lists (slew index, load index) pairs, the whole grid by default. settle_scale
-    lengthens every window, for points whose output had not settled.
+    lengthens every window, for points whose output had not settled. purpose names a deck
+    that runs only some points for a reason (screening).
     """
     vdd = corner.vdd
     points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
@@ -104,7 +106,7 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     supply_lines, terms = _supplies(cell, corner)
     psup = _power(terms)
     lines += supply_lines
-    lines += [f"v{_node(held)} {_node(held)} 0 {level * vdd:g}" for held, level in state.held]
+    lines += [f"v{_node(held)} {_node(held)} 0 {level * vdd:g}" for held, level in state.held + state.fixed]
     lines += [f"v{pin} {pin} 0 pwl(0 0 1 0)", f"cload {output} 0 1f", OPTIONS]
 
     output_rises = state.sense == "positive_unate"
@@ -146,7 +148,7 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     ]
     lines += [f"  {line}" for line in measures]
     lines += [
-        f'  echo "bitloom-point $&i $&j {echo}"',
+        f'  echo "bitloom-point $&i $&j {echo} bitloom-end"',
         "  destroy all",
         "  let k = k + 1",
         "end",
@@ -156,10 +158,13 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     ]
     stem = f"{corner.name}_{state.name}".replace(".", "_").replace("-", "_")
     name = f"{state.name} at {corner.name}"
+    if purpose:
+        stem += f"_{purpose}"
+        name += f", {purpose}"
     if settle_scale != 1:
         stem += f"_settle{settle_scale:g}"
         name += f", windows {settle_scale:g} times longer"
-    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell)
+    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell, purpose)
 
 
 def leakage_deck(cell, corner, kit):
@@ -181,7 +186,7 @@ def leakage_deck(cell, corner, kit):
             lines.append(f"alter v{_node(pin)} dc = {level * vdd:g}")
             if level:
                 high.append(f"{vdd:g}*i(v{_node(pin)})")
-        lines += ["op", _power(terms + high), f'echo "bitloom-state {number} power=$&psup"', "destroy all"]
+        lines += ["op", _power(terms + high), f'echo "bitloom-state {number} power=$&psup bitloom-end"', "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return Deck(f"{cell.name} leakage at {corner.name}", f"{corner.name}_{cell.name}_leakage",
                 "\n".join(lines) + "\n", "leakage", states, None, corner, cell)

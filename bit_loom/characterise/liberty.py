@@ -92,10 +92,10 @@ def timing_tables(cell, output, pin, path="Liberty", when=""):
     raise LibertyError(f"{path}: no timing of {output} from {pin}" + (f" when {when}" if when else ""))
 
 
-def power_tables(cell, output, pin, path="Liberty"):
+def power_tables(cell, output, pin, path="Liberty", when=""):
     pin_group = find(cell, "pin", output)
     for power in pin_group.get_groups("internal_power") if pin_group else []:
-        if text(power["related_pin"]) == pin:
+        if text(power["related_pin"]) == pin and text(power["when"] or "") == when:
             tables = {}
             for way in ("rise", "fall"):
                 group = find(power, f"{way}_power")
@@ -103,7 +103,7 @@ def power_tables(cell, output, pin, path="Liberty"):
                     raise LibertyError(f"{path}: {output} from {pin} has no {way}_power")
                 tables[way] = _table(group, f"{path}: {output} from {pin}, {way}_power")
             return tables
-    raise LibertyError(f"{path}: no internal_power of {output} from {pin}")
+    raise LibertyError(f"{path}: no internal_power of {output} from {pin}" + (f" when {when}" if when else ""))
 
 
 def _table(group, where):

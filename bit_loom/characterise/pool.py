@@ -9,8 +9,10 @@ from pathlib import Path
 from .deck import spiceinit
 from .measure import MEASUREMENTS
 
-POINT = re.compile(r"^bitloom-point (\S+) (\S+) (.*)$", re.MULTILINE)
-STATE = re.compile(r"^bitloom-state (\d+) (.*)$", re.MULTILINE)
+# Each result line ends in a marker, so a line cut inside its last number is refused.
+POINT = re.compile(r"^bitloom-point (\S+ \S+) (.*) bitloom-end\s*$")
+STATE = re.compile(r"^bitloom-state (\S+) (.*) bitloom-end\s*$")
+UNDEFINED = re.compile(r"^Error: &(\w+): no such variable")
 FIELD = re.compile(r"(\w+)=(\S*)")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 FAILED = re.compile(r"^\s*(?:meas\s+\w+\s+(\w+)\b.*failed!|Error: measure\s+(\w+))", re.IGNORECASE | re.MULTILINE)
@@ -88,36 +90,58 @@ def simulate(deck, place):
 
 
 def parse(deck, log):
-    """Every expected point of the deck with a number for every field, or RunError."""
-    failed = [match.group(1) or match.group(2) for match in FAILED.finditer(log)]
-    if failed:
-        raise RunError(f"{deck.name}: measure {', '.join(dict.fromkeys(failed))} failed")
-    error = ERROR.search(log)
-    if error:
-        raise RunError(f"{deck.name}: {error.group(0).strip()}")
+    """Every expected point of the deck with a number for every field, or RunError.
 
+    In an arc deck a point whose measures failed is returned as {"failed": [names]}, so that
+    it can run again with longer windows. Anything else that is missing, cut short or
+    garbled raises RunError naming the deck.
+    """
     if deck.kind == "arc":
         expected = [f"{name}_{tag}" for tag in ("r", "f") for name in MEASUREMENTS]
-        found = {}
-        for match in POINT.finditer(log):
-            try:
-                found[(round(float(match.group(1))), round(float(match.group(2))))] = match.group(3)
-            except ValueError:
-                raise RunError(f"{deck.name}: cannot read the point in '{match.group(0)[:60]}'") from None
+        pattern, marker = POINT, "bitloom-point"
     else:
         expected = ["power"]
-        found = {int(match.group(1)): match.group(2) for match in STATE.finditer(log)}
+        pattern, marker = STATE, "bitloom-state"
+
+    # a failed measure leaves its vector undefined, and the echo that follows complains of it
+    failed = {match.group(1) or match.group(2) for match in FAILED.finditer(log)}
+    if failed and deck.kind != "arc":
+        raise RunError(f"{deck.name}: measure {', '.join(sorted(failed))} failed")
+    for error in ERROR.finditer(log):
+        line = error.group(0).strip()
+        undefined = UNDEFINED.match(line)
+        if not (undefined and undefined.group(1) in failed) and not FAILED.match(line):
+            raise RunError(f"{deck.name}: {line}")
+
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith(marker):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise RunError(f"{deck.name}: a result line is cut short: '{line[:60]}'")
+        try:
+            key = tuple(round(float(word)) for word in match.group(1).split())
+        except ValueError:
+            raise RunError(f"{deck.name}: cannot read the point in '{line[:60]}'") from None
+        found[key if len(key) > 1 else key[0]] = match.group(2)
 
     values = {}
     for point in deck.points:
         if point not in found:
             raise RunError(f"{deck.name}: no result for point {point}; the output is missing or cut short")
         fields = dict(FIELD.findall(found[point]))
+        empty = [name for name in expected if fields.get(name, None) == ""]
         for name in expected:
-            text = fields.get(name, "")
-            if not NUMBER.match(text):
-                raise RunError(f"{deck.name}: point {point}: {name} is '{text}', not a number")
-        values[point] = {name: float(fields[name]) for name in expected}
+            text = fields.get(name)
+            if text is None or (text and not NUMBER.match(text)):
+                raise RunError(f"{deck.name}: point {point}: {name} is '{text or ''}', not a number")
+        if empty:
+            if deck.kind != "arc":
+                raise RunError(f"{deck.name}: point {point}: no value for {', '.join(empty)}")
+            values[point] = {"failed": empty}
+        else:
+            values[point] = {name: float(fields[name]) for name in expected}
     extra = set(found) - set(deck.points)
     if extra:
         raise RunError(f"{deck.name}: results for points that were not asked: {sorted(extra)}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import BUILD
-from .arcs import NEGATIVE, POSITIVE, arcs, slowest
+from .arcs import NEGATIVE, POSITIVE, ArcError, arcs, slowest
 from .deck import arc_deck, leakage_deck
 from .grid import LOADS_PF, SLEWS_NS
 from .pool import RunError, run_decks
@@ -11,6 +11,10 @@ from .pool import RunError, run_decks
 # Pin capacitance is reported at the grid point nearest this one; its range covers the whole grid.
 CAPACITANCE_SLEW_NS = 0.0966
 CAPACITANCE_LOAD_PF = 0.001
+
+# The swept states must come within this share of the slowest state's delay at every
+# screening point. What holds at the table's corners and centre is taken to hold between.
+SCREEN_MARGIN = 0.02
 
 # An output is settled within this share of the supply of its rail at the end of a window.
 # A point that has not settled runs again with windows twice, four and eight times as long.
@@ -60,41 +64,87 @@ class Run:
         return sum(self.transient_points.values()) + sum(self.operating_points.values())
 
 
+def screening_points(slews, loads):
+    """The four corners of a table and its centre."""
+    last_slew, last_load = len(slews) - 1, len(loads) - 1
+    points = [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew // 2, last_load // 2)]
+    return list(dict.fromkeys(points))
+
+
+def screen(delays, margin=SCREEN_MARGIN):
+    """The fewest states that come within margin of the slowest at every screening point and
+    output edge, picked greedily (the state covering the most points first, ties in input order).
+
+    delays maps a state's name to {(point, output edge): delay}. Returns names in input order.
+    """
+    if not delays:
+        raise ArcError("no side state to screen")
+    names = list(delays)
+    keys = set(delays[names[0]])
+    if any(set(table) != keys for table in delays.values()):
+        raise ArcError("screened states were not run at the same points")
+    slowest_delay = {key: max(table[key] for table in delays.values()) for key in keys}
+
+    def covered(name, open_keys):
+        return {key for key in open_keys if delays[name][key] >= slowest_delay[key] * (1 - margin)}
+
+    kept, open_keys = set(), set(keys)
+    while open_keys:
+        best = max(names, key=lambda name: (len(covered(name, open_keys)), -names.index(name)))
+        kept.add(best)
+        open_keys -= covered(best, open_keys)
+    return [name for name in names if name in kept]
+
+
 def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None):
-    """Every cell of the library at the given corners, from fresh ngspice runs on one pool."""
+    """Every cell of the library at the given corners, from fresh ngspice runs on one pool.
+
+    An arc with one side state is swept over the whole grid at once. An arc with several is
+    first run at the screening points in every state, and then swept in the states that
+    screen() keeps.
+    """
     start = time.monotonic()
     chosen = [cell for cell in library.cells if cells is None or cell.name in cells]
-    decks = []
+    folder = Path(build) / "characterise" / library.name
     plans = []
+    first, screens = [], []
     for corner in corners:
         for cell in chosen:
-            cell_arcs = arcs(cell.name, cell.functions)
+            cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
             plans.append((corner, cell, cell_arcs))
-            decks += [arc_deck(cell, state, corner, kit, slews, loads) for arc in cell_arcs for state in arc.states]
-            decks.append(leakage_deck(cell, corner, kit))
+            for arc in cell_arcs:
+                if len(arc.states) == 1:
+                    first.append(arc_deck(cell, arc.states[0], corner, kit, slews, loads))
+                else:
+                    points = screening_points(slews, loads)
+                    screens += [arc_deck(cell, state, corner, kit, slews, loads, points, purpose="screening")
+                                for state in arc.states]
+            first.append(leakage_deck(cell, corner, kit))
+    counted = Counts(corners)
+    values, seconds = _run(first + screens, folder, kit, jobs, slews, loads, counted)
 
-    folder = Path(build) / "characterise" / library.name
-    values, seconds = run_decks(decks, folder, kit, jobs)
-
-    # points whose output had not settled run again with longer windows
-    retried = {corner.name: 0 for corner in corners}
-    for attempt in range(1, SETTLE_RETRIES + 1):
-        again = []
-        for deck in decks:
-            if deck.kind == "arc":
-                late = unsettled(deck, values[deck.stem])
-                if late:
-                    again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, slews, loads,
-                                                 late, 2 ** attempt)))
-        if not again:
-            break
-        more, more_seconds = run_decks([retry for _, retry in again], folder, kit, jobs)
-        for deck, retry in again:
-            values[deck.stem].update(more[retry.stem])
-            retried[deck.corner.name] += len(retry.points)
-        seconds.update(more_seconds)
-    by_name = {(deck.corner.name, deck.state.name if deck.state else f"{deck.cell.name} leakage"): deck
-               for deck in decks}
+    # full sweeps of the states that can be the slowest
+    swept = {(deck.corner.name, deck.state.name): deck for deck in first if deck.kind == "arc"}
+    screened = {(deck.corner.name, deck.state.name): deck for deck in screens}
+    second = []
+    for corner, cell, cell_arcs in plans:
+        for arc in cell_arcs:
+            if len(arc.states) == 1:
+                continue
+            delays = {}
+            for state in arc.states:
+                deck = screened[(corner.name, state.name)]
+                figures = _edges(deck, values[deck.stem], corner.vdd, slews, loads)["output"]
+                delays[state.name] = {((i, j), way): figures[way]["delay"][i][j]
+                                      for i, j in deck.points for way in ("rise", "fall")}
+            for state in arc.states:
+                if state.name in screen(delays):
+                    second.append(arc_deck(cell, state, corner, kit, slews, loads))
+    more, more_seconds = _run(second, folder, kit, jobs, slews, loads, counted)
+    values.update(more)
+    seconds.update(more_seconds)
+    swept.update({(deck.corner.name, deck.state.name): deck for deck in second})
+    leakages = {(deck.corner.name, deck.cell.name): deck for deck in first if deck.kind == "leakage"}
 
     results = {corner.name: [] for corner in corners}
     for corner, cell, cell_arcs in plans:
@@ -103,25 +153,62 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
         for arc in cell_arcs:
             per_state = {}
             for state in arc.states:
-                deck = by_name[(corner.name, state.name)]
-                per_state[state.name] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
-                edges[state] = per_state[state.name]
+                deck = swept.get((corner.name, state.name))
+                if deck is not None:
+                    per_state[state.name] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
+                    edges[state] = per_state[state.name]
             result.arcs.append(ArcResult(arc, _worst(per_state, "rise"), _worst(per_state, "fall")))
         result.capacitance = _capacitance(cell, edges, slews, loads)
-        leakage = values[by_name[(corner.name, f"{cell.name} leakage")].stem]
+        leakage = values[leakages[(corner.name, cell.name)].stem]
         for number in sorted(leakage):
             levels = {pin: (number >> (len(cell.inputs) - 1 - position)) & 1
                       for position, pin in enumerate(cell.inputs)}
             result.leakage.append((levels, leakage[number]["power"] * 1e12))
         results[corner.name].append(result)
 
-    def count(kind):
-        return {corner.name: sum(len(deck.points) for deck in decks
-                                 if deck.kind == kind and deck.corner.name == corner.name)
-                + (retried[corner.name] if kind == "arc" else 0) for corner in corners}
-    per_corner = {corner.name: sum(1 for deck in decks if deck.corner.name == corner.name) for corner in corners}
-    return Run(results, per_corner, count("arc"), count("leakage"), time.monotonic() - start,
+    return Run(results, counted.decks, counted.transient, counted.operating, time.monotonic() - start,
                sum(seconds.values()))
+
+
+class Counts:
+    """Decks and points run at each corner, retries and screening included."""
+
+    def __init__(self, corners):
+        self.decks = {corner.name: 0 for corner in corners}
+        self.transient = {corner.name: 0 for corner in corners}
+        self.operating = {corner.name: 0 for corner in corners}
+
+    def add(self, deck):
+        self.decks[deck.corner.name] += 1
+        kind = self.transient if deck.kind == "arc" else self.operating
+        kind[deck.corner.name] += len(deck.points)
+
+
+def _run(decks, folder, kit, jobs, slews, loads, counted):
+    """Runs decks on the pool; points whose output had not settled, or whose measures failed,
+    run again with longer windows."""
+    if not decks:
+        return {}, {}
+    values, seconds = run_decks(decks, folder, kit, jobs)
+    for deck in decks:
+        counted.add(deck)
+    for attempt in range(1, SETTLE_RETRIES + 1):
+        again = []
+        for deck in decks:
+            if deck.kind == "arc":
+                late = unsettled(deck, values[deck.stem])
+                if late:
+                    again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, slews, loads,
+                                                 late, 2 ** attempt, deck.purpose)))
+        if not again:
+            break
+        more, more_seconds = run_decks([retry for _, retry in again], folder, kit, jobs)
+        for deck, retry in again:
+            values[deck.stem].update(more[retry.stem])
+            counted.add(retry)
+            counted.decks[retry.corner.name] -= 1  # a retry is no deck of its own
+        seconds.update(more_seconds)
+    return values, seconds
 
 
 def _rails(deck):
@@ -132,10 +219,12 @@ def _rails(deck):
 
 
 def unsettled(deck, points):
-    """The points of an arc deck whose output is not within SETTLED of its rail at a window's end."""
+    """The points of an arc deck whose measures failed or whose output is not within SETTLED of
+    its rail at a window's end."""
     rails = _rails(deck)
     return [point for point, value in sorted(points.items())
-            if any(abs(value[f"settled_{tag}"] - rail) > SETTLED * deck.corner.vdd for tag, rail in rails.items())]
+            if "failed" in value or any(abs(value[f"settled_{tag}"] - rail) > SETTLED * deck.corner.vdd
+                                        for tag, rail in rails.items())]
 
 
 def _edges(deck, points, vdd, slews, loads):
@@ -150,6 +239,10 @@ def _edges(deck, points, vdd, slews, loads):
 
     for (i, j), point in points.items():
         load = loads[j] * 1e-12
+        if "failed" in point:
+            raise RunError(f"{deck.name}: slew {slews[i]:g} ns, load {loads[j]:g} pF: measure "
+                           f"{', '.join(point['failed'])} failed, with windows up to {2 ** SETTLE_RETRIES} "
+                           "times the first")
         for tag, input_way in (("r", "rise"), ("f", "fall")):
             output_rises = (input_way == "rise") == positive
             way = "rise" if output_rises else "fall"
@@ -165,7 +258,9 @@ def _edges(deck, points, vdd, slews, loads):
                 out[way][name][i][j] = point[f"{name}_{tag}"] * 1e9
             leakage = 0.5 * (point[f"leakstart_{tag}"] + point[f"leakend_{tag}"]) * point[f"window_{tag}"]
             energy = point[f"energy_{tag}"] - leakage - (load * vdd * vdd if output_rises else 0.0)
-            out[way]["energy"][i][j] = energy * 1e12
+            # an event that switches several outputs is shared among them, so that a power tool
+            # summing the outputs' entries counts it once
+            out[way]["energy"][i][j] = energy / deck.state.switching * 1e12
             sign = -1.0 if input_way == "rise" else 1.0
             capacitance = sign * point[f"charge_{tag}"] / vdd
             if capacitance <= 0:
