@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from .characterise.liberty import (LibertyError, cell_group, find, power_tables, read_library, text,
+from .characterise.liberty import (LibertyError, cell_group, entry, find, power_tables, read_library, text,
                                    timing_tables)
 from .paths import shown
 
@@ -31,16 +31,6 @@ def _lef_pins(path):
     if not pins:
         raise DatasheetError(f"{path}: no PIN")
     return pins
-
-
-def _entry(table, slew, load, where):
-    slews, loads, values = table
-    for name, index, point in (("slew", slews, slew), ("load", loads, load)):
-        if not any(abs(value - point) < 1e-9 for value in index):
-            raise DatasheetError(f"{where}: the {name} index has no point {point:g}")
-    i = next(k for k, value in enumerate(slews) if abs(value - slew) < 1e-9)
-    j = next(k for k, value in enumerate(loads) if abs(value - load) < 1e-9)
-    return values[i][j]
 
 
 def _groups(libraries, cell):
@@ -105,10 +95,10 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
                                           ("slew, rise (ps)", ("rise", "slew"), 1e3),
                                           ("slew, fall (ps)", ("fall", "slew"), 1e3)):
                     rows.append(f"| {arc} | {label} | " + " | ".join(
-                        f"{_entry(tables[key], SLEW_NS, load, where) * scale:.1f}" for load in LOADS_PF) + " |")
+                        f"{entry(tables[key], SLEW_NS, load, where) * scale:.1f}" for load in LOADS_PF) + " |")
                 for way in ("rise", "fall"):
                     rows.append(f"| {arc} | energy, {way} (fJ) | " + " | ".join(
-                        f"{_entry(power[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
+                        f"{entry(power[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
         if rows:
             lines += [f"At {corner}, input slew {SLEW_NS * 1e3:g} ps:", "",
                       "| arc | figure | " + " | ".join(f"{load * 1e3:g} fF" for load in LOADS_PF) + " |",
@@ -126,7 +116,7 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
         lines.append(f"| {state} | " + " | ".join(f"{values.get(corner, float('nan')):.1f}" for corner in corners) + " |")
     lines += ["", "The figures come from " + " and ".join(f"`lib/{Path(path).name}`" for path in libraries.values())
               + ", made by `bit-loom characterise signoff/bitloom.toml` (ngspice on the netlist that `signoff extract` "
-              f"writes). The timing rows are the tables' own entries. The energy of an output edge is internal "
+              "writes). The timing rows are the tables' own entries. The energy of an output edge is internal "
               "energy, the load's own C V2 left out, as defined in doc/characterisation.md, so a falling output "
               "can show a small negative value. `make datasheets` also draws the layout and a delay plot into "
               "build/datasheets/."]

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from .characterise.liberty import LibertyError, cell_group, find, read_library, text
+from .characterise.liberty import LibertyError, cell_group, entry, find, read_library, read_table, text
 from .paths import shown
 
 # The specify delays are the Liberty's entries at this grid point (the kit's second slew
@@ -15,21 +15,6 @@ END = re.compile(r"^([ \t]*)endmodule\b", re.MULTILINE)
 
 class SpecifyError(Exception):
     pass
-
-
-def _entry(group, where):
-    try:
-        slews = [float(value) for value in group.get_array("index_1")[0]]
-        loads = [float(value) for value in group.get_array("index_2")[0]]
-        values = group.get_array("values")
-    except (TypeError, IndexError, ValueError):
-        raise SpecifyError(f"{where}: cannot read the table") from None
-    for name, index, point in (("slew", slews, SLEW_NS), ("load", loads, LOAD_PF)):
-        if not any(abs(value - point) < 1e-9 for value in index):
-            raise SpecifyError(f"{where}: the {name} index has no point {point:g}")
-    i = next(k for k, value in enumerate(slews) if abs(value - SLEW_NS) < 1e-9)
-    j = next(k for k, value in enumerate(loads) if abs(value - LOAD_PF) < 1e-9)
-    return float(values[i][j])
 
 
 def specify_block(liberty_path, cell):
@@ -49,7 +34,10 @@ def specify_block(liberty_path, cell):
                 table = find(timing, kind)
                 if table is None:
                     raise SpecifyError(f"{where}: no {kind}")
-                delays.append(_entry(table, f"{where}, {kind}"))
+                try:
+                    delays.append(entry(read_table(table, f"{where}, {kind}"), SLEW_NS, LOAD_PF, f"{where}, {kind}"))
+                except LibertyError as error:
+                    raise SpecifyError(str(error)) from None
             when = text(timing["when"]) if timing["when"] is not None else ""
             condition = f"if ({when}) " if when else ""
             paths.append(f"        {condition}({related} => {output}) = ({delays[0]:.3f}, {delays[1]:.3f});")

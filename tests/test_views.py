@@ -96,7 +96,7 @@ def test_committed_specify_delays_are_the_liberty_entries():
 def xor_liberty(tmp_path):
     from bit_loom.characterise.arcs import arcs
     from bit_loom.characterise.run import ArcResult, CellResult, Tables
-    from test_characterise import functions, spec
+    from test_characterise import spec
 
     slews, loads = (0.02, 0.2), (0.001, 0.01)
     cell = spec("xor", ("A", "B", "X", "VDD", "VSS"), X="A^B")

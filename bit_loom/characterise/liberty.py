@@ -87,7 +87,7 @@ def timing_tables(cell, output, pin, path="Liberty", when=""):
             group = find(timing, name)
             if group is None:
                 raise LibertyError(f"{path}: {output} from {pin} has no {name}")
-            tables[(way, kind)] = _table(group, f"{path}: {output} from {pin}, {name}")
+            tables[(way, kind)] = read_table(group, f"{path}: {output} from {pin}, {name}")
         return tables
     raise LibertyError(f"{path}: no timing of {output} from {pin}" + (f" when {when}" if when else ""))
 
@@ -101,12 +101,13 @@ def power_tables(cell, output, pin, path="Liberty", when=""):
                 group = find(power, f"{way}_power")
                 if group is None:
                     raise LibertyError(f"{path}: {output} from {pin} has no {way}_power")
-                tables[way] = _table(group, f"{path}: {output} from {pin}, {way}_power")
+                tables[way] = read_table(group, f"{path}: {output} from {pin}, {way}_power")
             return tables
     raise LibertyError(f"{path}: no internal_power of {output} from {pin}" + (f" when {when}" if when else ""))
 
 
-def _table(group, where):
+def read_table(group, where):
+    """(slews, loads, values) of a two-index table group."""
     try:
         slews = [float(value) for value in group.get_array("index_1")[0]]
         loads = [float(value) for value in group.get_array("index_2")[0]]
@@ -116,6 +117,17 @@ def _table(group, where):
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise LibertyError(f"{where}: {len(values)} rows for {len(slews)} slews and {len(loads)} loads")
     return slews, loads, values
+
+
+def entry(table, slew, load, where="table"):
+    """The table's own value at one of its index points."""
+    slews, loads, values = table
+    for name, index, point in (("slew", slews, slew), ("load", loads, load)):
+        if not any(abs(value - point) < 1e-9 for value in index):
+            raise LibertyError(f"{where}: the {name} index has no point {point:g}")
+    i = next(k for k, value in enumerate(slews) if abs(value - slew) < 1e-9)
+    j = next(k for k, value in enumerate(loads) if abs(value - load) < 1e-9)
+    return values[i][j]
 
 
 def interpolate(table, slew, load):

@@ -14,7 +14,7 @@ The timing and power views of every slice come from our own ngspice runs on the 
 | simulator | gear integration, reltol 1e-5, a step of at most 1/200 of the run |
 | workers | one per core, each with its own folder under `build/characterise/` and one ngspice thread |
 
-Each deck drives one input and holds every other input of the cell, the inputs that the watched output's function does not read at 0. It loads the models once and sweeps its points in a control loop. An arc with one held state gets one deck over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre), Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). The output must be within 2 % of the supply of its rail at the end of each window. Points where it is not, or where a measure failed because the output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which a measure fails, also fails with its name, and nothing is written.
+Each deck drives one input and holds every other input of the cell, the inputs that the watched output's function does not read at 0. It loads the models once and sweeps its points in a control loop. An arc with one held state gets one deck over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre). Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). The output must be within 2 % of the supply of its rail at the end of each window. Points where it is not, or where a measure failed because the output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
 
 The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. Against a run with reltol 1e-6 and 5000 steps, this setting moved delays by at most 0.15 %, slews by 0.53 % and energies by 0.10 fJ on the kit's `sg13g2_xor2_1` at the slow corner (9 points from 18.6 ps to 2.51 ns and 1 to 300 fF, every arc), and it takes about 0.25 s a point against 0.42 s for a limit of 1/1000.
 
@@ -57,4 +57,4 @@ The whole library of the plan, projected from these times, with 0.5 s a point fo
 | bl_xor2_1, bl_ha_1 | 990 | 0.3 s | 5 min |
 | bl_fa_1 | 981 to 1872 | 0.5 s | 8 to 16 min |
 
-That is 28 to 43 core-minutes for both corners. The kit reference adds about 4 core-minutes for `sg13g2_inv_1` and `sg13g2_xor2_1`. The two flip-flops (`bl_tcnt_1` and the kit's `sg13g2_dfrbp_1`) are not built, and at 0.5 s a point with about 400 delay points and 650 constraint runs a corner they would add about 35 core-minutes. Without `bl_cla4_1` the total is 67 to 82 core-minutes, 34 to 41 minutes on 2 cores, against the plan's 27. `bl_cla4_1` has 541 held states a corner, and screening them alone would take about 135 core-minutes, so its states must be cut by its structure (listed in `signoff/pending`).
+That is 27 to 43 core-minutes for both corners. The kit reference adds about 4 core-minutes for `sg13g2_inv_1` and `sg13g2_xor2_1`. The two flip-flops (`bl_tcnt_1` and the kit's `sg13g2_dfrbp_1`) are not built, and at 0.5 s a point with about 400 delay points and 650 constraint runs a corner they would add about 35 core-minutes. Without `bl_cla4_1` the total is 66 to 82 core-minutes, 33 to 41 minutes on 2 cores, against the plan's 27. `bl_cla4_1` has 541 held states a corner, and screening them alone would take about 135 core-minutes, so its states must be cut by its structure (listed in `signoff/pending`).

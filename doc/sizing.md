@@ -2,7 +2,7 @@
 
 Every bit-loom cell is a slice one pixel column (55 um) wide and 5.04 um tall, with one NMOS row and one PMOS row. Each device is a single finger of sg13_lv_nmos or sg13_lv_pmos at L = 0.13 um, so an NMOS is at most 1.30 um wide and a PMOS at most 1.50 um. Widths are rounded to 0.01 um.
 
-The figures below come from the schematic with no layout parasitics. Drain and source areas are the model's own estimate for an unlaid device. The characterised figures come later from the extracted slice.
+The figures below come from the schematic with no layout parasitics. Drain and source areas are the model's own estimate for an unlaid device. The figures of the extracted slice are in its datasheet, `doc/datasheets/bl_inv_1.md`.
 
 ## bl_inv_1
 
