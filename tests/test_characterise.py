@@ -10,7 +10,7 @@ from bit_loom.characterise.library import CellSpec, Corner, LibraryError, load_l
 from bit_loom.characterise.liberty import (LibertyError, cell_group, interpolate, power_tables,
                                            read_library, timing_tables, write_liberty)
 from bit_loom.characterise.measure import MEASUREMENTS
-from bit_loom.characterise.pool import RunError, parse
+from bit_loom.characterise.pool import RunError, parse, run_decks
 from bit_loom.characterise.run import (ArcResult, CellResult, Tables, _edges, screen, screening_points,
                                        unsettled)
 
@@ -205,6 +205,14 @@ def test_leakage_output_needs_every_state():
     assert parse(deck, log)[1]["power"] == 9e-11
     with pytest.raises(RunError, match="no result for point 1"):
         parse(deck, "bitloom-state 0 power=4e-11 bitloom-end\n")
+
+
+def test_crash_in_a_worker_stops_the_run(monkeypatch, tmp_path):
+    def crash(deck, place):
+        raise OSError("disk full")
+    monkeypatch.setattr("bit_loom.characterise.pool.simulate", crash)
+    with pytest.raises(RunError, match=r"inv.A-Y at typ: OSError: disk full"):
+        run_decks([small_deck()], tmp_path, Path("/kit"), jobs=2)
 
 
 # FIGURES FROM ONE POINT

@@ -59,6 +59,10 @@ def run_decks(decks, folder, kit, jobs=None):
                 with lock:
                     failures.append(error)
                 return
+            except Exception as error:  # a crash in a worker thread must still stop the run
+                with lock:
+                    failures.append(RunError(f"{deck.name}: {type(error).__name__}: {error}"))
+                return
             with lock:
                 results[deck.stem] = values
                 seconds[deck.stem] = time.monotonic() - begun
@@ -70,6 +74,9 @@ def run_decks(decks, folder, kit, jobs=None):
         thread.join()
     if failures:
         raise failures[0]
+    missing = [deck.name for deck in decks if deck.stem not in results]
+    if missing:
+        raise RunError(f"{missing[0]}: no result from the pool")
     return results, seconds
 
 

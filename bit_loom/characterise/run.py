@@ -137,9 +137,9 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
                 figures = _edges(deck, values[deck.stem], corner.vdd, slews, loads)["output"]
                 delays[state.name] = {((i, j), way): figures[way]["delay"][i][j]
                                       for i, j in deck.points for way in ("rise", "fall")}
-            for state in arc.states:
-                if state.name in screen(delays):
-                    second.append(arc_deck(cell, state, corner, kit, slews, loads))
+            kept = screen(delays)
+            second += [arc_deck(cell, state, corner, kit, slews, loads) for state in arc.states
+                       if state.name in kept]
     more, more_seconds = _run(second, folder, kit, jobs, slews, loads, counted)
     values.update(more)
     seconds.update(more_seconds)
