@@ -190,16 +190,15 @@ def write_liberty(path, name, corner, results, slews, loads, source):
         "  default_output_pin_cap : 0;",
         "  in_place_swap_mode : match_footprint;",
     ]
-    percent = {"input_threshold": DELAY_THRESHOLD, "output_threshold": DELAY_THRESHOLD,
-               "slew_lower_threshold": SLEW_LOW, "slew_upper_threshold": SLEW_HIGH}
-    for key in ("input_threshold",):
-        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+
+    def threshold(key, share):
+        return [f"  {key}_pct_fall : {share * 100:g};", f"  {key}_pct_rise : {share * 100:g};"]
+
+    lines += threshold("input_threshold", DELAY_THRESHOLD)
     lines += ["  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};"]
-    for key in ("output_threshold",):
-        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+    lines += threshold("output_threshold", DELAY_THRESHOLD)
     lines.append("  slew_derate_from_library : 1;")
-    for key in ("slew_lower_threshold", "slew_upper_threshold"):
-        lines += [f"  {key}_pct_fall : {percent[key] * 100:g};", f"  {key}_pct_rise : {percent[key] * 100:g};"]
+    lines += threshold("slew_lower_threshold", SLEW_LOW) + threshold("slew_upper_threshold", SLEW_HIGH)
     lines += [
         f"  operating_conditions ({library}) {{",
         "    process : 1;",
@@ -265,8 +264,7 @@ def _cell_lines(result, delay_template, power_template, slews, loads):
                       f"        timing_sense : {arc.arc.sense};", "        timing_type : combinational;"]
             if arc.arc.when:
                 lines += [f'        when : "{arc.arc.when}";', f'        sdf_cond : "{arc.arc.when}";']
-            for kind, way, measure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
-                                       ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+            for kind, way, measure in TIMING_TABLES:
                 tables = arc.rise if way == "rise" else arc.fall
                 lines += _table_lines(kind, delay_template, slews, loads, getattr(tables, measure), 8)
             lines.append("      }")
