@@ -1,20 +1,26 @@
 import time
 from pathlib import Path
 
+from .errors import BitLoomError
 from .frame import draw_frame
 from .geometry import Cell
-from .lef import write_lef, write_site_lef
+from .lef import write_lef
 from .magic import run_magic, write_tcl
-from .netlist import read_cdl
+from .netlist import check_connections, read_cdl
 from .paths import BUILD, VERILOG, shown
-from .order import order_devices
+from .order import order_devices, solver_versions
 from .place import place
 from .route import draw_devices, route
 from .verilog import read_ports
+from .views import cell_name, remove_views, views
+
+class BuildError(BitLoomError):
+    pass
 
 
 def layout_cell(subckt, template):
     cell = Cell(subckt.name)
+    cell.warnings = check_connections(subckt, template.supplies)
     draw_frame(cell, template, tap_fill=subckt.name in template.guard_cells)
     cell.frame = len(cell.rects)
     if subckt.devices:
@@ -45,30 +51,52 @@ def cell_width(cell):
     return round(max(rect.x2 for rect in own) - min(rect.x1 for rect in own), 3)
 
 
-def summary(cell):
-    """One line on the order and routing of a built cell."""
+def build_log(cell):
+    """The order's step lines and one line on the result."""
     if cell.order is None:
-        return "no devices"
+        return ["no devices"]
     order = cell.order
-    steps = ", ".join(f"{step} {seconds:.1f} s{'' if order.proven[step] else ' at its limit'}"
-                      for step, seconds in order.seconds.items())
-    return (f"slots {len(order.slots)}, diffusion breaks NMOS {order.breaks['n']} PMOS {order.breaks['p']}, "
-            f"routing tracks {len(cell.wiring.tracks())}, used width {cell_width(cell):.2f} um; "
-            f"order steps {steps}")
+    return order.log() + [
+        f"slots {len(order.slots)}, diffusion breaks NMOS {order.breaks['n']} PMOS {order.breaks['p']}, "
+        f"split stacks {len(order.split)}, routing tracks {len(cell.wiring.tracks())}, "
+        f"used width {cell_width(cell):.2f} um"]
 
+
+# BUILD
 
 def build_cell(cdl_path, template, kit, build=BUILD, verilog_dir=VERILOG):
-    """CDL to Magic Tcl, GDS and LEF under the build folder. Returns the paths and the time taken."""
+    """CDL to Magic Tcl, GDS and LEF under the build folder. A build that fails or is interrupted
+    at any step leaves none of the cell's views, earlier ones included."""
     start = time.monotonic()
-    cdl_path = Path(cdl_path)
-    build = Path(build)
-    subckt = read_cdl(cdl_path)
-    tcl = build / "layout" / f"{subckt.name}.tcl"
-    gds = build / "gds" / f"{subckt.name}.gds"
-    lef = build / "lef" / f"{subckt.name}.lef"
-    # a failed build leaves no earlier views of the cell for a later step to take as its own
-    for path in (tcl, gds, lef):
-        path.unlink(missing_ok=True)
+    names = {cell_name(cdl_path)}
+    try:
+        for name in names:
+            remove_views(name, build)
+        subckt = read_cdl(cdl_path)
+        names.add(subckt.name)
+        remove_views(subckt.name, build)
+        result = _build(subckt, cdl_path, template, kit, Path(build), verilog_dir)
+    except OSError as error:
+        _clean(names, build)
+        where = shown(error.filename) if error.filename else shown(build)
+        raise BuildError(f"cannot write {where}: {error.strerror}") from None
+    except BaseException:
+        _clean(names, build)
+        raise
+    result["seconds"] = time.monotonic() - start
+    return result
+
+
+def _clean(names, build):
+    for name in names:
+        try:
+            remove_views(name, build)
+        except OSError:
+            pass
+
+
+def _build(subckt, cdl_path, template, kit, build, verilog_dir):
+    tcl, gds, lef = views(subckt.name, build)
     directions = {net: "INOUT" for net in template.supplies}
     verilog = Path(verilog_dir) / f"{subckt.name}.v"
     if verilog.is_file():
@@ -78,7 +106,7 @@ def build_cell(cdl_path, template, kit, build=BUILD, verilog_dir=VERILOG):
     cell = layout_cell(subckt, template)
 
     tcl.parent.mkdir(parents=True, exist_ok=True)
-    tcl.write_text(write_tcl(cell, subckt.ports, shown(cdl_path)))
+    tcl.write_text(write_tcl(cell, subckt.ports, shown(cdl_path), solver_versions()))
 
     gds = run_magic(tcl, build / "magic" / subckt.name, gds, kit)
 
@@ -86,11 +114,5 @@ def build_cell(cdl_path, template, kit, build=BUILD, verilog_dir=VERILOG):
     write_lef(gds, lef, width=template.width, height=template.height, site=template.site,
               directions=directions, uses=template.supplies, cell=subckt.name, source=shown(gds),
               blockages=template.lef_blockages(), symmetry=template.symmetry)
-    return {"tcl": tcl, "gds": gds, "lef": lef, "seconds": time.monotonic() - start, "summary": summary(cell)}
-
-
-def build_site(template, build=BUILD):
-    path = Path(build) / "lef" / f"{template.site}.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    write_site_lef(path, template.site, template.width, template.height, template.symmetry)
-    return path
+    return {"name": subckt.name, "tcl": tcl, "gds": gds, "lef": lef, "log": build_log(cell),
+            "warnings": cell.warnings}

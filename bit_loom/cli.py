@@ -1,38 +1,28 @@
 import argparse
+import os
+import signal
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
-from .build import build_cell, build_site, used_width
-from .characterise.arcs import ArcError
-from .characterise.centres import LIMIT, centres
-from .characterise.deck import DeckError
-from .characterise.function import FunctionError
-from .characterise.library import LibraryError, configured_corners, kit_liberty as kit_liberty_of, load_library
-from .characterise.liberty import LibertyError, write_liberty
-from .characterise.pool import RunError, workers
-from .characterise.run import characterise
-from .geometry import GeometryError
-from .layers import LayerError
-from .lef import LefError
-from .magic import MagicError
-from .netlist import NetlistError
-from .paths import BUILD, ROOT, RULE_TABLE, TEMPLATE, VERILOG, PathError, kit_root, shown
-from .order import OrderError
-from .place import PlaceError
-from .compare import PAIRS, CompareError, area_rows, compare, write_report
-from .datasheet import DatasheetError, write_datasheet
-from .netlist import read_cdl
-from .route import RouteError
-from .specify import SpecifyError, write_verilog
-from .rules import GENERATOR_RULES, RuleError, RuleTable, check, kit_rules, write_table
-from .template import TemplateError, load_template, report
-from .verilog import VerilogError
+from .errors import BitLoomError
+from .paths import BUILD, ROOT, RULE_TABLE, TEMPLATE, VERILOG, kit_root, shown
 
-FAILURES = (ArcError, CompareError, DatasheetError, DeckError, FunctionError, GeometryError, LayerError, LefError, LibertyError,
-            LibraryError, MagicError, NetlistError, OrderError, PathError, PlaceError, RouteError, RuleError, RunError,
-            SpecifyError, TemplateError, VerilogError)
+# The solver, plotting, Liberty and KLayout packages take seconds to import, so each command
+# imports what it uses inside its own function, and --help, template, site and rules start fast.
+INTERRUPTED = 130
 CONFIG = Path("signoff/bitloom.toml")
 PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def _workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a worker count of 1 or more")
+    return value
 
 
 def _parser():
@@ -69,7 +59,7 @@ def _parser():
     run_options = argparse.ArgumentParser(add_help=False)
     run_options.add_argument("config", nargs="?", type=Path, default=CONFIG, help="signoff configuration")
     run_options.add_argument("--corner", action="append", help="only this corner (again for more)")
-    run_options.add_argument("--jobs", type=int, help="ngspice workers (default: one per core)")
+    run_options.add_argument("--jobs", type=_workers, help="ngspice workers (default: one per core)")
     run_options.add_argument("--build", type=Path, default=BUILD, help="output folder")
 
     commands.add_parser("characterise", parents=[run_options, kit_options],
@@ -103,38 +93,100 @@ def _parser():
 def main(argv=None):
     args = _parser().parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        if args.command == "rules":
-            return _rules(args)
-        if args.command in ("characterise", "centres"):
-            return _characterise(args)
-        if args.command == "specify":
-            for cell in args.cells:
-                out = write_verilog(args.verilog / f"{cell}.v", args.liberty, args.build / "verilog" / f"{cell}.v")
-                print(f"specify: wrote {shown(out)}")
-            return 0
-        template = load_template(args.template, RuleTable.load(args.rules))
-        if args.command == "datasheet":
-            return _datasheets(args, template)
-        if args.command == "compare":
-            return _compare(args, template)
-        if args.command == "template":
-            sys.stdout.write(report(template))
-        elif args.command == "site":
-            print(f"site: wrote {shown(build_site(template, args.build))}")
-        else:
-            kit = kit_root(args.pdk_root)
-            for cdl in args.cdl:
-                result = build_cell(cdl, template, kit, build=args.build, verilog_dir=args.verilog)
-                made = ", ".join(shown(result[key]) for key in ("tcl", "gds", "lef"))
-                print(f"build: {cdl.stem} in {result['seconds']:.2f} s ({made})")
-                print(f"build: {cdl.stem}: {result['summary']}")
-    except FAILURES as error:
+        return _run(args)
+    except KeyboardInterrupt:
+        # After a stopped search the solver's library can abort in its exit handlers, so the
+        # process ends here without them; every view of the interrupted cells is gone already.
+        print("bit-loom: interrupted", file=sys.stderr)
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(INTERRUPTED)
+    except BitLoomError as error:
         print(f"bit-loom: {error}", file=sys.stderr)
         return 1
+
+
+def _run(args):
+    if args.command == "rules":
+        return _rules(args)
+    if args.command in ("characterise", "centres"):
+        return _characterise(args)
+    if args.command == "specify":
+        from .specify import write_verilog
+        for cell in args.cells:
+            out = write_verilog(args.verilog / f"{cell}.v", args.liberty, args.build / "verilog" / f"{cell}.v")
+            print(f"specify: wrote {shown(out)}")
+        return 0
+
+    from .rules import RuleTable
+    from .template import load_template, report
+    template = load_template(args.template, RuleTable.load(args.rules))
+    if args.command == "datasheet":
+        return _datasheets(args, template)
+    if args.command == "compare":
+        return _compare(args, template)
+    if args.command == "template":
+        sys.stdout.write(report(template))
+        return 0
+    if args.command == "site":
+        from .site import build_site
+        print(f"site: wrote {shown(build_site(template, args.build))}")
+        return 0
+    return _build(args, template)
+
+
+@contextmanager
+def _interrupt_deferred():
+    """An interrupt inside the import of a compiled module leaves a broken import behind, so it is
+    held back until the import is done."""
+    signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+
+
+def _build(args, template):
+    """Every netlist is built, past any that is refused; the exit status is 1 if one was. An
+    interrupt removes the views of the cell under way and of those still to come."""
+    from .netlist import NetlistError
+    from .views import cell_name, remove_views
+    kit = kit_root(args.pdk_root)
+    failed = 0
+    for index, cdl in enumerate(args.cdl):
+        try:
+            with _interrupt_deferred():
+                from .build import build_cell
+            result = build_cell(cdl, template, kit, build=args.build, verilog_dir=args.verilog)
+        except KeyboardInterrupt:
+            for rest in args.cdl[index:]:
+                try:
+                    remove_views(cell_name(rest), args.build)
+                except OSError:
+                    pass
+            raise
+        except BitLoomError as error:
+            where = "" if isinstance(error, NetlistError) else f"{shown(cdl)}: "
+            print(f"bit-loom: {where}{error}", file=sys.stderr)
+            failed += 1
+            continue
+        for warning in result["warnings"]:
+            print(f"bit-loom: warning: {result['name']}: {warning}", file=sys.stderr)
+        made = ", ".join(shown(result[key]) for key in ("tcl", "gds", "lef"))
+        print(f"build: {result['name']} in {result['seconds']:.2f} s ({made})")
+        for line in result["log"]:
+            print(f"build: {result['name']}: {line}")
+    if failed > 1 or failed and len(args.cdl) > 1:
+        print(f"bit-loom: {failed} of {len(args.cdl)} netlists not built", file=sys.stderr)
+    return 1 if failed else 0
     return 0
 
 
 def _characterise(args):
+    from .characterise.library import load_library
+    from .characterise.liberty import write_liberty
+    from .characterise.pool import workers
+    from .characterise.run import characterise
     kit = kit_root(args.pdk_root)
     library = load_library(args.config, kit, build=args.build)
     corners = [library.corner(name) for name in args.corner] if args.corner else library.corners
@@ -156,6 +208,7 @@ def _characterise(args):
 
 
 def _centres(args, library, corners, kit):
+    from .characterise.centres import LIMIT, centres
     status = 0
     for corner in corners:
         liberty = library.liberty(corner, args.build)
@@ -173,11 +226,15 @@ def _centres(args, library, corners, kit):
 
 
 def _slice_size(cell, template):
+    from .build import used_width
+    from .netlist import read_cdl
     width = used_width(read_cdl(ROOT / "cells" / f"{cell}.cdl"), template)
     return template.width, template.height, width
 
 
 def _datasheets(args, template):
+    from .characterise.library import configured_corners
+    from .datasheet import write_datasheet
     name, corners = configured_corners(args.config)
     libraries = {corner.name: args.build / "lib" / f"{name}_{corner.name}.lib" for corner in corners}
     pictures = None
@@ -194,6 +251,8 @@ def _datasheets(args, template):
 
 
 def _compare(args, template):
+    from .characterise.library import configured_corners, kit_liberty as kit_liberty_of
+    from .compare import PAIRS, area_rows, compare, write_report
     kit = kit_root(args.pdk_root)
     name, corners = configured_corners(args.config)
     reference, _ = configured_corners(args.kitref)
@@ -222,6 +281,7 @@ def _compare(args, template):
 
 
 def _rules(args):
+    from .rules import GENERATOR_RULES, RuleError, check, kit_rules, write_table
     kit = kit_root(args.pdk_root)
     if args.extract:
         rules = kit_rules(kit.parent)

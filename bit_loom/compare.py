@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import BitLoomError
 from .characterise.arcs import POSITIVE
 from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_cell,
                                    read_library, text, timing_tables)
@@ -11,7 +12,7 @@ ITERATIONS = 20
 START_SLEW_NS = 0.0966
 
 
-class CompareError(Exception):
+class CompareError(BitLoomError):
     pass
 
 

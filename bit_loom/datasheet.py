@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from .errors import BitLoomError
 from .characterise.liberty import (LibertyError, cell_group, entry, find, power_tables, read_library, text,
                                    timing_tables)
 from .paths import shown
@@ -15,7 +16,7 @@ LEF_WORD = re.compile(r"^\s*(DIRECTION|USE)\s+(\w+)\s*;", re.MULTILINE)
 ROLES = {"POWER": "supply", "GROUND": "ground", "ANALOG": "analog", "SIGNAL": "signal"}
 
 
-class DatasheetError(Exception):
+class DatasheetError(BitLoomError):
     pass
 
 

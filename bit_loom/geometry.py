@@ -1,12 +1,13 @@
 from dataclasses import dataclass, field
 
+from .errors import BitLoomError
 from .layers import BY_MAGIC
 
 GRID = 0.005
 TOLERANCE = 1e-6          # um, for every comparison of lengths and rule values
 
 
-class GeometryError(Exception):
+class GeometryError(BitLoomError):
     pass
 
 
@@ -73,6 +74,7 @@ class Cell:
     frame: int = 0                                 # rectangles drawn by the frame come first
     order: object = None                           # gate order of the devices
     wiring: object = None                          # what the router drew
+    warnings: list = field(default_factory=list)   # netlist faults that do not stop the build
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         rect = Rect.make(layer, x1, y1, x2, y2)

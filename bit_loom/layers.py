@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from .errors import BitLoomError
+
 
 @dataclass(frozen=True)
 class Layer:
@@ -52,7 +54,7 @@ GDS_PIN = 2
 GDS_TEXT = 25
 
 
-class LayerError(Exception):
+class LayerError(BitLoomError):
     pass
 
 

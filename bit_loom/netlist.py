@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import BitLoomError
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 # SPICE suffixes in micrometres
@@ -11,10 +13,11 @@ SCALE = {
 }
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 LENGTH_RANGE = (0.01, 1000.0)
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 IGNORED_CARDS = {".pininfo", ".global", ".end"}
 
 
-class NetlistError(Exception):
+class NetlistError(BitLoomError):
     def __init__(self, path, line, what):
         super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
         self.path = path
@@ -148,6 +151,9 @@ def parse_device(path, number, tokens):
 def parse_subckt(path, number, tokens):
     if len(tokens) < 2:
         raise NetlistError(path, number, ".subckt without a name")
+    if not CELL_NAME.fullmatch(tokens[1]):
+        raise NetlistError(path, number, f".subckt name {tokens[1]} is not a plain cell name "
+                                         "(letters, digits and _)")
     ports = []
     for port in tokens[2:]:
         if "=" in port:
@@ -208,3 +214,26 @@ def read_cdl(path):
     if not ended:
         raise NetlistError(path, start, f"missing .ends for .subckt {subckt.name}")
     return subckt
+
+
+# CONNECTIONS
+
+def check_connections(subckt, supplies):
+    """Refuses an internal net that drives gates while nothing drives it, and returns a warning for
+    each internal net that stands on one source or drain alone."""
+    diffusion, gates = {}, {}
+    for device in subckt.devices:
+        for net in {device.source, device.drain}:
+            diffusion.setdefault(net, []).append(device.name)
+        gates.setdefault(device.gate, []).append(device.name)
+    inner = set(diffusion) | set(gates)
+    inner -= set(subckt.ports) | set(supplies)
+
+    undriven = sorted(net for net in inner if net in gates and net not in diffusion)
+    if undriven:
+        net = undriven[0]
+        more = f" (and {len(undriven) - 1} more: {', '.join(undriven[1:])})" if len(undriven) > 1 else ""
+        raise NetlistError(subckt.path, 0, f"net {net} drives the gates of {', '.join(gates[net])}, "
+                                           f"but no source, drain or port drives it{more}")
+    return [f"net {net} is on one diffusion terminal of {diffusion[net][0]} and nothing else"
+            for net in sorted(inner) if len(diffusion.get(net, [])) == 1 and net not in gates]

@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+from .errors import BitLoomError
+
 KIT = "ihp-sg13g2"
 
 # The package lives in the project tree (installed in place), so the project's
@@ -13,7 +15,7 @@ BUILD = ROOT / "build"
 VERILOG = ROOT / "verilog"
 
 
-class PathError(Exception):
+class PathError(BitLoomError):
     pass
 
 

@@ -1,11 +1,11 @@
-import math
 from dataclasses import dataclass, field
 
+from .errors import BitLoomError
 from .geometry import TOLERANCE, snap
 from .order import ROWS, pieces
 
 
-class PlaceError(Exception):
+class PlaceError(BitLoomError):
     pass
 
 
@@ -52,7 +52,7 @@ class Placement:
 
     def extent(self, template):
         """Leftmost and rightmost x that devices and routing may reach."""
-        pad = max(template.via_metal1[0], template.via_metal2[0], template.pc_poly)
+        pad = template.route_pad()
         return self.columns[0] - pad, self.columns[-1] + pad
 
 
@@ -154,8 +154,7 @@ def place(order, subckt, template):
             placement.gates.append(Gate(slot.gate, x, (snap(x - length / 2), snap(poly_low),
                                                         snap(x + length / 2), snap(poly_high))))
 
-    margin = template.columns["route_margin"] * template.grid["pin_pitch"]
-    first, last = snap(x0 - half - margin), snap(gate_x[-1] + half + margin)
+    first, last = template.slot_columns(len(order.slots))
     step = template.grid["pin_pitch"]
     placement.columns = [snap(first + k * step) for k in range(round((last - first) / step) + 1)]
     return _into_window(placement, template)
@@ -163,10 +162,8 @@ def place(order, subckt, template):
 
 def _into_window(placement, template):
     left, right = placement.extent(template)
-    pitch = template.grid["pin_pitch"]
-    for window_left, window_right in template.windows:
-        shift = max(0, math.ceil((window_left - left) / pitch - TOLERANCE)) * pitch
-        if right + shift <= window_right + TOLERANCE:
-            return placement.shifted(shift)
+    shift = template.window_shift(left, right)
+    if shift is not None:
+        return placement.shifted(shift)
     raise PlaceError(f"{placement.name}: its devices and routing are {right - left:.3f} um wide, and the "
                      f"widest device window is {template.widest_window():.3f} um")

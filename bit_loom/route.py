@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .errors import BitLoomError
 from .geometry import TOLERANCE, Rect, overlap, snap
 from .layers import BY_MAGIC, carriers, spacing_rule
 
@@ -19,7 +20,7 @@ COST = {
 ATTEMPTS = 200             # rounds of net orders before the router gives up
 
 
-class RouteError(Exception):
+class RouteError(BitLoomError):
     pass
 
 

@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import BitLoomError
 from .geometry import TOLERANCE
 from .paths import KIT
 
@@ -35,7 +36,7 @@ HEADER = (
 )
 
 
-class RuleError(Exception):
+class RuleError(BitLoomError):
     pass
 
 

@@ -1,8 +1,10 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .geometry import TOLERANCE, overlap
+from .errors import BitLoomError
+from .geometry import TOLERANCE, overlap, snap
 from .layers import LayerError, lef_name, spacing_rule, stack_between, wide_rule
 from .paths import RULE_TABLE, TEMPLATE, shown
 
@@ -27,7 +29,7 @@ SUPPLY_USES = ("POWER", "GROUND", "ANALOG")
 CHANNEL_LAYERS = ("metal1", "metal2")
 
 
-class TemplateError(Exception):
+class TemplateError(BitLoomError):
     pass
 
 
@@ -254,6 +256,14 @@ class Template:
 
         self.keepouts = self._keepouts()
         self.windows = self._windows()
+
+        # routing channel: tracks on which a Metal1 wire runs the length of the slice clear of the
+        # rails, wide-metal keep-outs included
+        half = rules["M1_a"] / 2
+        rails = [keepout.wide or keepout.box for keepout in self.keepouts[:2]]
+        self.routing_tracks = [self.track_y(k) for k in range(rows)
+                               if not any(overlap((0.0, self.track_y(k) - half, self.width,
+                                                   self.track_y(k) + half), box) for box in rails)]
 
     def _stack(self, strap):
         rail = next((side for side, net in self.rail_nets.items() if net == strap.net), None)
@@ -565,6 +575,36 @@ class Template:
     def widest_window(self):
         return max((right - left for left, right in self.windows), default=0.0)
 
+    def route_pad(self):
+        """How far devices and routing reach beyond the outermost routing column."""
+        return max(self.via_metal1[0], self.via_metal2[0], self.pc_poly)
+
+    def slot_columns(self, count):
+        """First and last routing column of count slots placed from pin column 0."""
+        half = self.gate_pitch / 2
+        margin = self.columns["route_margin"] * self.grid["pin_pitch"]
+        first_gate = self.pin_x(0) + half
+        return snap(first_gate - half - margin), snap(first_gate + (count - 1) * self.gate_pitch + half + margin)
+
+    def window_shift(self, left, right):
+        """The shift along the pin grid that moves the reach left..right into the first device window
+        that holds it, or None."""
+        pitch = self.grid["pin_pitch"]
+        for window_left, window_right in self.windows:
+            shift = max(0, math.ceil((window_left - left) / pitch - TOLERANCE)) * pitch
+            if right + shift <= window_right + TOLERANCE:
+                return shift
+        return None
+
+    def most_slots(self):
+        """The most slots that a device window holds with their routing columns."""
+        count = 0
+        while True:
+            first, last = self.slot_columns(count + 1)
+            if self.window_shift(first - self.route_pad(), last + self.route_pad()) is None:
+                return count
+            count += 1
+
     def lef_blockages(self):
         band = [(self.crossing_band[0], 0.0, self.crossing_band[1], self.height)]
         return {lef_name(name): band for name in self.blocked_layers}
@@ -633,6 +673,9 @@ def report(template):
               f"  least device width         {t.least_device:.3f}"]
     for conductor, (low, high) in t.device_bands.items():
         lines.append(f"  devices on {conductor:<15} y {low:.3f} to {high:.3f}")
+    routing = len(t.routing_tracks)
+    lines.append(f"  routing channel            {routing} tracks, y {t.routing_tracks[0]:.2f} to "
+                 f"{t.routing_tracks[-1]:.2f}; {t.most_slots()} slots in the widest window")
     tracks = ", ".join(f"{y:.2f}" for y in t.channel_tracks)
     if t.channel:
         lines.append(f"  middle channel             tracks {tracks}, y {t.channel[0]:.3f} to {t.channel[1]:.3f}")

@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from .errors import BitLoomError
+
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 NET_TYPES = {"wire", "reg", "logic", "tri", "var", "signed", "unsigned"}
 
@@ -13,7 +15,7 @@ MODULE = re.compile(
 DECLARATION = re.compile(r"\b(input|output|inout)\b([^;]*);")
 
 
-class VerilogError(Exception):
+class VerilogError(BitLoomError):
     pass
 
 

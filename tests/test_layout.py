@@ -6,7 +6,7 @@ from bit_loom.build import layout_cell
 from bit_loom.geometry import Cell
 from bit_loom.netlist import NetlistError, read_cdl
 from bit_loom.paths import TEMPLATE
-from bit_loom.order import order_devices
+from bit_loom.order import OrderError, order_devices
 from bit_loom.place import PlaceError, place
 from bit_loom.route import RouteError, check_spacing
 from bit_loom.template import load_template
@@ -125,11 +125,20 @@ def test_cell_wider_than_the_first_window_takes_the_wide_one(deep_stacks):
     layout_cell(read_cdl(CASES / "five_inverters.cdl"), deep_stacks)
 
 
-# twelve inverters need 17 slots, with a gap after each pair that shares a rail contact. Their
-# routing columns span 18.00 and a pad of 0.15 stands beyond each end.
-def test_cell_wider_than_every_window_names_both_widths(narrow_window):
-    with pytest.raises(PlaceError) as caught:
+# An 11.00 um window holds 9 slots: 9 gate pitches and a routing column beyond each end make 10.00,
+# with a pad of 0.15 beyond each column, and a tenth slot would need 11.30.
+def test_row_wider_than_every_window_is_refused_before_ordering(narrow_window):
+    assert narrow_window.most_slots() == 9
+    with pytest.raises(OrderError, match=r"the NMOS row needs 12 slots, and the widest device window holds 9"):
         placement_of(CASES / "twelve_inverters.cdl", narrow_window)
+
+
+# Twelve inverters order into 17 slots, with a gap after each pair that shares a rail contact. Their
+# routing columns span 18.00 and a pad of 0.15 stands beyond each end.
+def test_placement_wider_than_every_window_names_both_widths(template, narrow_window):
+    subckt = read_cdl(CASES / "twelve_inverters.cdl")
+    with pytest.raises(PlaceError) as caught:
+        place(order_devices(subckt, template), subckt, narrow_window)
     message = str(caught.value)
     assert "18.300 um wide" in message and "widest device window is 11.000 um" in message
 
@@ -250,7 +259,7 @@ def test_narrowest_contacted_diffusion_is_placed(template):
 
 
 def test_diffusion_too_narrow_for_a_contact_names_the_device(template):
-    with pytest.raises(PlaceError, match=r"net Y at MN0 is 0.29 um wide, and a contact needs 0.30 um"):
+    with pytest.raises(PlaceError, match=r"net VSS at MN0 is 0.29 um wide, and a contact needs 0.30 um"):
         layout_case("inv_narrow_nmos.cdl", template)
 
 

@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from bit_loom.lef import LefError, write_lef, write_site_lef
+from bit_loom.lef import LefError, write_lef
+from bit_loom.site import write_site_lef
 
 METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = 8, 19, 10, 29, 30, 49, 50
 DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT", "VSS": "INOUT"}

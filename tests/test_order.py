@@ -7,8 +7,10 @@ import networkx as nx
 import pytest
 
 from bit_loom.netlist import read_cdl
-from bit_loom.order import (OrderError, diffusion_graphs, fingers, least_breaks, order_devices, pieces,
-                            trail_cover)
+from bit_loom import order
+from bit_loom.netlist import Device, Subckt
+from bit_loom.order import (LIMIT, PROVEN, OrderError, Placed, Slot, channel_components, diffusion_graphs,
+                            fingers, least_breaks, order_devices, pieces, series_stacks, track_count, trail_cover)
 from bit_loom.template import load_template
 
 CASES = Path("tests/cases")
@@ -62,8 +64,17 @@ def test_half_adder_break_count_is_the_hand_count(template):
     order = order_of("cells/bl_ha_1.cdl", template)
     assert order.breaks == HALF_ADDER_BREAKS
     assert order.bounds == HALF_ADDER_BREAKS
-    assert order.proven["breaks"]
+    assert all(step.status == PROVEN for step in order.steps)
     assert sum(slot.gate is None for slot in order.slots) == 1
+
+
+# The half adder's channel-connected components are the NAND of A and B (MN0, MN1, MP0, MP1, joined
+# on X and n1), the CO inverter, the stage that drives Y (MN3 to MN5, MP3 to MP5) and the S inverter.
+def test_half_adder_components(template):
+    subckt = read_cdl("cells/bl_ha_1.cdl")
+    groups = channel_components(fingers(subckt, template), set(template.supplies))
+    assert [[f.name for f in group] for group in groups] == [
+        ["MN0", "MN1", "MP0", "MP1"], ["MN2", "MP2"], ["MN3", "MN4", "MN5", "MP3", "MP4", "MP5"], ["MN6", "MP6"]]
 
 
 # DETERMINISM
@@ -77,7 +88,7 @@ print(order_devices(read_cdl(sys.argv[1]), load_template()).describe())
 """
 
 
-@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl"])
+@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl", "tests/cases/tff_reset.cdl"])
 def test_equal_cost_orders_give_one_result_on_every_run(name):
     # NAND2 has two mirror orders of equal cost; hash seeds change the order of Python's sets
     results = set()
@@ -167,7 +178,134 @@ def test_graphs_hold_every_finger(template):
     assert graphs["n"].number_of_edges() == graphs["p"].number_of_edges() == 7
 
 
-def test_order_records_the_time_of_each_step(template):
-    order = order_of("nand2.cdl", template)
-    assert list(order.seconds) == ["breaks", "wire", "tracks"]
-    assert all(seconds >= 0 for seconds in order.seconds.values())
+def test_netlist_wider_than_the_window_is_refused_before_ordering(template):
+    with pytest.raises(OrderError, match=r"MN0: 500 um needs 385 fingers of at most 1.3 um, and the widest "
+                                         r"device window holds 43 slots \(44.80 um\)"):
+        order_of("huge_device.cdl", template)
+
+
+@pytest.mark.parametrize("width, refused", [(55.9, False), (55.91, True)])
+def test_device_of_as_many_fingers_as_the_window_holds(template, width, refused):
+    # 43 fingers of 1.30 um fill the 43 slots of the widest window; one more does not fit
+    device = Device("MN0", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", width, 0.13)
+    subckt = Subckt("wide", ["A", "Y"], [device])
+    if refused:
+        with pytest.raises(OrderError, match="MN0: 55.91 um needs 44 fingers"):
+            fingers(subckt, template)
+    else:
+        assert len(fingers(subckt, template)) == 43
+
+
+def test_row_of_more_fingers_than_the_window_holds(template):
+    devices = [Device(f"MN{k}", "sg13_lv_nmos", f"Y{k}", "A", "VSS", "VSS", 1.0, 0.13) for k in range(44)]
+    with pytest.raises(OrderError, match="the NMOS row needs 44 slots, and the widest device window holds 43"):
+        fingers(Subckt("many", ["A"], devices), template)
+    assert len(fingers(Subckt("many", ["A"], devices[:43]), template)) == 43
+
+
+# SERIES STACKS
+
+def test_stacks_are_two_terminal_inner_nodes(template):
+    subckt = read_cdl("tests/cases/tff_reset.cdl")
+    stacks = series_stacks(fingers(subckt, template), set(subckt.ports), set(template.supplies))
+    assert [(stack.net, stack.fingers) for stack in stacks] == [
+        ("x1", ("MN3", "MN4")), ("x2", ("MN5", "MN6")), ("x3", ("MN8", "MN9")), ("x4", ("MN10", "MN11")),
+        ("x5", ("MN14", "MN15")), ("x6", ("MN15", "MN16")), ("y2", ("MP10", "MP11")), ("y3", ("MP14", "MP16"))]
+
+
+# In the slave's clocked NAND, s2 drives one NMOS and one PMOS, so it has one gate column. Its NMOS
+# stack runs clkn, s2, RESET_B (inner nodes x5 and x6), so the columns beside s2 hold clkn and
+# RESET_B, while its PMOS stack of s2 and clkp (inner node y3) wants clkp beside s2 as well. One of
+# the three must split in every order.
+def test_flip_flop_orders_with_its_split_stacks_named(template):
+    order = order_of("tff_reset.cdl", template)
+    split = {stack.net for stack in order.split}
+    assert split & {"x5", "x6", "y3"}
+    line = next(line for line in order.log() if "split stacks" in line)
+    for stack in order.split:
+        assert f"{stack.net} ({' '.join(stack.fingers)})" in line
+
+
+@pytest.mark.parametrize("name", ["mirror_adder.cdl", "nand3.cdl"])
+def test_stacks_that_can_stay_whole_are_not_split(template, name):
+    order = order_of(name, template)
+    assert order.split == []
+    assert order.log()[-1].endswith("split stacks none")
+
+
+# STEPS AND LIMITS
+
+def test_every_step_of_the_half_adder_is_logged(template):
+    order = order_of("cells/bl_ha_1.cdl", template)
+    names = [step.name for step in order.steps]
+    assert names[-2:] == ["row breaks", "row wire"]
+    assert len(names) == 3 * 4 + 2
+    assert order.log()[0].startswith("order: 4 components (largest 6 fingers), 12 steps")
+
+
+def test_step_stopped_at_its_limit_keeps_its_order_and_says_so(template, monkeypatch):
+    monkeypatch.setitem(order.CONFLICTS, "component breaks", 50)
+    found = order_of("mirror_adder.cdl", template)
+    stopped = [step for step in found.steps if step.status == LIMIT]
+    assert stopped and all(step.conflicts <= 60 for step in stopped)
+    assert any(line.endswith(f"{LIMIT} ({stopped[0].conflicts} conflicts)") for line in found.log())
+
+
+def test_search_with_too_few_conflicts_fails_naming_its_step(template, monkeypatch):
+    monkeypatch.setitem(order.CONFLICTS, "row breaks", 1)
+    with pytest.raises(OrderError, match=r"no gate order found in the row breaks step \(none found within its "
+                                         r"conflict limit\)"):
+        order_of("cla_group.cdl", template)
+
+
+# The mirror adder's best order needs 6 tracks. Bounded by a channel of 5, the row step gives up
+# wire (97 to 112 half pitches) to keep within it; no order of its components fits in 4.
+@pytest.mark.parametrize("channel, refused", [(5, False), (4, True)])
+def test_order_over_the_channel_is_refused_before_routing(template, channel, refused):
+    subckt = read_cdl(CASES / "mirror_adder.cdl")
+    if refused:
+        with pytest.raises(OrderError, match="no order keeps within the routing channel of 4 tracks .* "
+                                             "the fewest tracks: 5$"):
+            order_devices(subckt, template, channel=channel)
+    else:
+        found = order_devices(subckt, template, channel=channel)
+        assert (found.tracks, found.total_breaks, found.wire) == (5, 2, 112)
+        assert [step.name for step in found.steps[-2:]] == ["row in channel breaks", "row in channel wire"]
+
+
+def test_order_wider_than_the_window_is_refused_with_the_fewest_slots(template):
+    with pytest.raises(OrderError, match="no order fits the widest device window of 43 slots .* "
+                                         "the fewest slots: 48$"):
+        order_of("cla_group.cdl", template)
+
+
+# MEASURES
+
+def slots_of(*spans):
+    """One NMOS finger a slot, with the given nets on its left and right."""
+    return [Slot(gate, Placed(order.Finger(f"M{k}", None, "n", gate, left, right, 1.0, 0.13), left, right), None)
+            for k, (gate, left, right) in enumerate(spans)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_track_count_takes_the_most_spans_over_one_point(reverse):
+    # a spans points 0..1 alone, while b (4..7) and c (5..6) overlap at the far end
+    slots = slots_of(("a", "VSS", "a"), ("x1", "VSS", "VSS"), ("b", "VSS", "c"), ("c", "VSS", "b"))
+    if reverse:
+        slots = [slot.mirrored() for slot in reversed(slots)]
+    assert track_count(slots, {"VSS"}) == 2
+
+
+def test_track_count_of_three_nested_spans():
+    # b spans -1..6, a 0..5 and c 1..5, so all three cover points 1 to 5
+    slots = slots_of(("a", "b", "c"), ("x1", "VSS", "VSS"), ("x2", "VSS", "c"), ("b", "a", "VSS"))
+    assert track_count(slots, {"VSS"}) == 3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mirror_image_with_the_first_names_is_kept(reverse):
+    slots = slots_of(("a", "VSS", "y"), ("b", "y", "VSS"))
+    if reverse:
+        slots = [slot.mirrored() for slot in reversed(slots)]
+    kept = order._canonical(slots)
+    assert [slot.n.finger.name for slot in kept] == ["M0", "M1"]

@@ -1,11 +1,12 @@
 from dataclasses import dataclass
 
+from ..errors import BitLoomError
 from .function import condition
 
 POSITIVE, NEGATIVE = "positive_unate", "negative_unate"
 
 
-class ArcError(Exception):
+class ArcError(BitLoomError):
     pass
 
 

@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from ..errors import BitLoomError
 from .grid import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW
 from .measure import LEVELS, MEASUREMENTS, Edge
 
@@ -30,7 +31,7 @@ START_NS = 0.05
 STEPS_PER_WINDOW = 200
 
 
-class DeckError(Exception):
+class DeckError(BitLoomError):
     pass
 
 

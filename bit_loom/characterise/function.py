@@ -1,10 +1,12 @@
 import itertools
 import re
 
+from ..errors import BitLoomError
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
-class FunctionError(Exception):
+class FunctionError(BitLoomError):
     pass
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from ..errors import BitLoomError
 from .grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, template_name
 
 CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", re.MULTILINE)
@@ -12,7 +13,7 @@ TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "sl
                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 
 
-class LibertyError(Exception):
+class LibertyError(BitLoomError):
     pass
 
 

@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import BitLoomError
 from ..paths import BUILD, ROOT
 from .function import Function, FunctionError
 
@@ -15,7 +16,7 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILIN
 LEF_SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.MULTILINE)
 
 
-class LibraryError(Exception):
+class LibraryError(BitLoomError):
     pass
 
 

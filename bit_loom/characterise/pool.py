@@ -6,6 +6,7 @@ import threading
 import time
 from pathlib import Path
 
+from ..errors import BitLoomError
 from .deck import spiceinit
 from .measure import MEASUREMENTS
 
@@ -21,7 +22,7 @@ ERROR = re.compile(r"^\s*(?:error|fatal)\b.*|.*(?:simulation\(s\) aborted|timest
                    re.IGNORECASE | re.MULTILINE)
 
 
-class RunError(Exception):
+class RunError(BitLoomError):
     pass
 
 

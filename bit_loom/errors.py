@@ -1,0 +1,2 @@
+class BitLoomError(Exception):
+    """Base of every error that the command reports as one line."""

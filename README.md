@@ -33,6 +33,8 @@ bit-loom datasheet bl_inv_1          # datasheet, layout picture and delay plot,
 bit-loom compare                     # area, delay and energy against the kit's cells, into build/doc/
 ```
 
+`bit-loom build` takes several netlists and goes on past one it refuses. Each refusal is one line on standard error, and the command exits 1 once all are done. An interrupt ends it with exit 130. A build that fails or is interrupted leaves none of that cell's views under `build/`, earlier ones included. The build log gives the state of each ordering step (proven, at its limit, or no order), the split series stacks and the routing tracks against the slice's channel.
+
 Characterisation runs ngspice on the netlists that `signoff extract` writes (`make extract`), so `make views` or `make test` is the usual way in. `doc/characterisation.md` describes the runs and the grid, and `doc/layout_generator.md` the ordering, placement and routing.
 
 ## Tools
@@ -43,8 +45,8 @@ Characterisation runs ngspice on the netlists that `signoff extract` writes (`ma
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models and spec rows |
 | KLayout (Python module `klayout`) | reading GDS for the LEF writer |
 | ngspice with the kit's PSP OSDI models | sizing benches and characterisation |
-| networkx (PyPI) | the diffusion graphs and their Euler trails |
-| OR-Tools CP-SAT (PyPI `ortools`) | the common gate order of both rows |
+| networkx (PyPI, pinned) | the diffusion graphs, their Euler trails and the channel-connected components |
+| OR-Tools CP-SAT (PyPI `ortools`, pinned) | the gate order of each component and of the row |
 | `liberty-parser` (PyPI) | reading Liberty back for specify blocks, datasheets and the kit comparison |
 | matplotlib (PyPI) | the datasheets' delay plots |
 | IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2` | rules, models, magicrc |

@@ -6,23 +6,45 @@ The generator turns a transistor netlist into the devices and wiring of one slic
 bit-loom build cells/bl_ha_1.cdl
 ```
 
-prints the build time and one line on the result: the slots, the diffusion breaks of each row, the routing tracks, the used width, and the solver time of each ordering step, marked where the step stopped at its limit before proving its figure.
+prints the build time, the state of the ordering steps, the split series stacks, the tracks of the order against the slice's routing channel, and one line on the result: the slots, the diffusion breaks of each row, the split stacks, the routing tracks drawn and the used width.
 
 ## Ordering
 
-`bit_loom/order.py` reads each device as one or more fingers. A device wider than its row (`[devices] nmos_max_width` and `pmos_max_width`) is split into the fewest equal fingers that fit, and `ng` and `m` in the netlist give at least that many. Each row is a multigraph with the nets as vertices and the fingers as edges (networkx). A row whose graph has an Euler trail can be drawn as one strip of shared diffusion. Otherwise the fewest trails that cover it are half the count of its odd vertices in each component, found as an Euler circuit through a virtual vertex joined to every odd vertex. That count, less one, is the least number of diffusion breaks the row can have, and the NMOS trails are the solver's first guess.
+`bit_loom/order.py` reads each device as one or more fingers. A device wider than its row (`[devices] nmos_max_width` and `pmos_max_width`) is split into the fewest equal fingers that fit, and `ng` and `m` in the netlist give at least that many. A slot holds at most one finger of each row, both on one gate net, so the poly runs straight through both rows. Each finger may be flipped. Neighbours in a row share their diffusion when the facing nets agree. Two neighbours that do not share need a gap slot between them, because two contacted diffusion ends do not fit in one gate pitch. Where the other row's nets agree across the gap, its diffusion runs on through the gap with no gate over it. A slot with a finger in one row only leaves a gap in the other row.
 
-One CP-SAT model (OR-Tools) then chooses the common gate order of both rows. A slot holds at most one finger of each row, and both fingers of a slot share its gate net, so the poly runs straight through both rows. Each finger may be flipped. Neighbours in a row share their diffusion when the facing nets agree. Two neighbours that do not share need a gap slot between them, because two contacted diffusion ends do not fit in one gate pitch. Where the other row's nets agree across the gap, its diffusion runs on through the gap with no gate over it. A slot with a finger in one row only leaves a gap in the other row.
+### One objective
 
-The model is solved three times, each time holding the earlier results.
+Every order is judged by one objective, in this order of rank:
 
-| step | objective | measure |
-|---|---|---|
-| 1 | diffusion breaks | diffusion pieces in both rows, less one a row |
-| 2 | estimated wire length | sum of each signal net's span over its gates and contacts, in half gate pitches |
-| 3 | routing tracks | most net spans over one point of the row |
+1. An order whose routing tracks exceed the slice's routing channel is refused. The tracks of an order are the most signal nets whose spans cover one point of the row, each span running over the net's gates and diffusion terminals. The channel is the count of horizontal tracks on which a Metal1 wire can run the length of the slice clear of both rails (`bit-loom template` prints it; 10 in the current template).
+2. Diffusion breaks plus split stacks, as one count. A net on exactly two diffusion terminals, both in one row, and on no gate and no port is the inner node of a series stack. The stack is whole when its two fingers stand in neighbouring slots and share their diffusion on that node, which then takes no contact and no wire. A split stack is a cost and not a refusal, because a flip-flop in the kit's style has stacks that cannot all stay whole.
+3. Estimated wire length, the sum of each signal net's span in half gate pitches.
 
-Supply nets count in neither estimate, because their contacts run straight to the rails. A series-parallel gate whose networks are duals (NAND, NOR, AOI and OAI) comes out as one unbroken strip in each row, and its break count equals the trail bound. The solver runs on one worker with a fixed seed and stops on a count of conflicts, so the same netlist gives the same order on every machine. The break step may take 400,000 conflicts. The wire and track steps take 5,000 each and start from the order of the step before, which they can only improve on. In one run of `tests/cases/mirror_adder.cdl` (28 devices) with every step at 400,000 conflicts, the wire step took 316 s to prove its optimum of 97 half pitches and the track step 134 s. With the limits above the two steps take 6.3 to 9.5 s and 10.0 to 12.6 s (three builds, each printing its step times), and the wire estimate is 104. Its whole build still takes 26.3 s (median of the three), over the 10 s bar, and is listed as `plan:generator:order_time`. The order records whether each step was proven optimal. A break count that equals the trail bound is proven either way.
+Supply nets count in neither estimate, because their contacts run straight to the rails. The build log names every split stack by its inner net and its two devices.
+
+### Two levels
+
+A single model of every finger in every slot grows too fast: a 28-device adder took 23 to 28 s, and a 40-device chain found no order at all. Ordering is therefore done on two levels.
+
+The devices are first grouped into channel-connected components, the sets of fingers joined through source and drain with the supplies taken out. These are the cell's gates, latch loops and transmission-gate pairs, and in the library's cells none has more than about 16 fingers. Each component is ordered on its own by the slot model above (CP-SAT), minimising breaks plus split stacks, then the number of its row ends that do not stand on the row's rail, then its wire length. The second term serves the cell objective, because a component can share diffusion with its neighbour only through a rail net: a net shared by two components' diffusion would have joined them into one.
+
+The components are then ordered along the row by a second CP-SAT model, which chooses the position and the orientation (as drawn or mirrored) of each component. Neighbouring components share diffusion in a row when both have a finger at the facing ends and the nets there agree; otherwise a gap slot stands between them wherever both rows cannot share. This model takes the channel as a hard limit, minimises the breaks between components, and then the wire length over the whole row, with each net's span taken from the outermost terminals in each component. The count of the second term of the objective is the sum of the components' own breaks and split stacks and the breaks between components.
+
+Two components never share a slot, even where one ends with an NMOS finger alone and the next begins with a PMOS finger alone on the same gate net. A gate net that drives fingers in several components gets a gate column in each, joined by the router.
+
+### Limits and status
+
+Every CP-SAT step runs on one worker with a fixed seed and stops at a count of conflicts, never at a time. Each step ends in one of three states, which the build log gives for the component steps in sum and for the two row steps one by one:
+
+| state | meaning |
+|---|---|
+| proven | the step's figure is the least possible |
+| at its limit | the step stopped at its conflict count with an order, which is kept |
+| no order | the step found no order; the build stops with the step's name |
+
+A step that finds no order fails the build naming that step and whether the model was proven infeasible or only ran out of conflicts. It never falls back to another step's order. When the row step proves that no order keeps within the channel, the build fails before routing with the least track count that the components' orders allow.
+
+The solver and graph packages are pinned to exact versions in `pyproject.toml`, and the first line of each layout Tcl names both, so that the committed Tcl is rebuilt identically on a fresh environment. Each model is built with its devices, nets and components in name order. The order and its mirror image always cost the same, and the one whose device names read first in sort order is kept.
 
 A netlist is refused before ordering when the slice cannot draw it:
 
@@ -33,8 +55,12 @@ A netlist is refused before ordering when the slice cannot draw it:
 | a source or drain on a supply other than the row's rail | the NMOS row reaches only VSS and the PMOS row only VDD; VDDA and VBIAS only cross the slice |
 | a bulk other than the row's rail | the row's body is the frame's ptap on VSS or ntap on VDD |
 | gate lengths that differ | straight gates through both rows have one length |
+| a device, or a row, of more fingers than the widest device window has slots (43) | no order can hold it; the message gives the width, the fingers and the limit |
+| an internal net on gates only, driven by no source, drain or port | its gates would float |
 
-The no-shared-gate refusal, which the half adder's issue asks for, also stops a netlist built of transmission gates alone, whose NMOS and PMOS take complementary clocks. A flip-flop passes it, since its inverters put the same gate net in both rows, and the devices of its transmission gates take one-sided slots.
+An internal net on one source or drain and nothing else is built, with a warning line. The no-shared-gate refusal, which the half adder's issue asks for, also stops a netlist built of transmission gates alone, whose NMOS and PMOS take complementary clocks. A flip-flop passes it, since its inverters put the same gate net in both rows, and the devices of its transmission gates take one-sided slots.
+
+After ordering, an order is refused before routing when no order of the components fits the widest device window or keeps within the routing channel. The first happens to `tests/cases/cla_group.cdl` (below), the second to the mirror adder in `tests/test_order.py` when its channel is set to 4 tracks.
 
 ## Placement
 
@@ -78,21 +104,30 @@ After drawing, the router's own checks run over the whole cell. Different nets m
 
 ## Results
 
-From `bit-loom build` on each netlist. A routing track here is a track that carries a run of wire along it, in a row or between the rows.
+From one `bit-loom build` of each netlist on the 8-core development machine. Tracks are those of the order, a routing track is a track that carries a run of wire along it in the drawn layout, and the time is the build line's, which leaves out Python's start. `.ci/run` prints whole-process times of the larger cases as benchmark lines.
 
-| cell | devices | slots | breaks NMOS, PMOS | routing tracks | used width (um) |
-|---|---:|---:|---|---:|---:|
-| bl_inv_1 | 2 | 1 | 0, 0 | 1 | 1.30 |
-| nand2 | 4 | 2 | 0, 0 | 2 | 2.30 |
-| nor2 | 4 | 2 | 0, 0 | 3 | 2.30 |
-| nand3 | 6 | 3 | 0, 0 | 2 | 3.30 |
-| nor3 | 6 | 3 | 0, 0 | 2 | 3.30 |
-| aoi21 | 6 | 3 | 0, 0 | 5 | 3.30 |
-| oai21 | 6 | 3 | 0, 0 | 3 | 3.30 |
-| bl_ha_1 | 14 | 8 | 1, 0 | 8 | 8.30 |
+| cell | devices | components | slots | breaks NMOS, PMOS | split stacks | tracks | routing tracks | used width (um) | build (s) |
+|---|---:|---:|---:|---|---:|---:|---:|---:|---:|
+| bl_inv_1 | 2 | 1 | 1 | 0, 0 | 0 | 0 | 1 | 1.30 | 0.73 |
+| nand2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 2 | 2.30 | 0.75 |
+| nor2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 3 | 2.30 | 0.76 |
+| nand3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 2 | 3.30 | 0.84 |
+| nor3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 3 | 3.30 | 0.73 |
+| aoi21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 5 | 3.30 | 0.73 |
+| oai21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 4 | 3.30 | 0.86 |
+| aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 1.08 |
+| bl_ha_1 | 14 | 4 | 8 | 1, 0 | 0 | 4 | 7 | 8.30 | 0.88 |
+| mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 2.99 |
+| mux4 | 28 | 5 | 20 | 0, 6 | 6 | 6 | 8 | 20.30 | 1.74 |
+| tff_reset | 38 | 8 | 26 | 3, 7 | 2 | 8 | no route | | |
+| cla_group | 80 | 14 | 48 at the least | | 0 | | refused | | |
 
 The half adder's one break is the least its NMOS graph allows (four odd vertices), and its PMOS graph has a single trail, as worked out in `tests/test_order.py`. The gap slot of the NMOS break holds no gate, and the PMOS diffusion runs through it on VDD.
 
-The cases in `tests/cases` (nand2, nor2, nand3, nor3, aoi21 and oai21) are built by `make cases` into `build/cases/` and pass drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`.
+A dual series-parallel gate does not always come out as one unbroken strip. Each network of `tests/cases/aoi221.cdl` has a single Euler trail, but the PMOS trail must run B, A, A, B, C by its gates and no NMOS trail follows that order, so the cell needs one break in a common gate order. The solver keeps all four stacks whole and takes the break in the PMOS row.
+
+The multiplexer's clocked inverters cannot all keep their stacks. In each 2:1 stage the NMOS stacks pair the data input with one select phase and the PMOS stacks with the other, so the four gate columns would need a ring of four neighbours. The order keeps the six NMOS stacks whole and splits the six PMOS stacks, and the cell passes drc, lvs, pex and lef. The flip-flop case `tests/cases/tff_reset.cdl` has the stack conflict of finding H1 in its slave's clocked NAND, and splits y3 there and y2 in the master. Its order needs 8 tracks, the least that its components allow, and the router finds no route for s1, which joins both latches, the toggle gate and both output inverters. It is a listed miss. The 80-device lookahead group `tests/cases/cla_group.cdl` needs 40 paired slots, and its 14 components meet with signal nets at 8 of their boundaries at the least, so it needs 48 slots against the 43 that the device window holds. The row step proves that no order fits, and the build stops before routing.
+
+All the cases are built by `make cases` into `build/cases/` and judged by drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`. The flip-flop and the lookahead group are built past their failure and stand in `signoff/pending`.
 
 The gate pitch costs bl_inv_1 energy. Its layout from the first generator had 0.34 um of drain beyond the gate and this one 0.585 um, and `make compare` now gives an internal energy at a fanout of four of 1.35 (typ) and 1.37 (slow) times the kit's sg13g2_inv_1, against 1.22 before. The delay ratio stayed at 1.05 and 1.06.

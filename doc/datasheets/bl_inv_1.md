@@ -23,23 +23,23 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 38.5 | 65.4 | 100.9 | 189.8 | 436.4 |
+| A to Y | delay, rise (ps) | 38.5 | 65.5 | 100.9 | 189.8 | 436.4 |
 | A to Y | delay, fall (ps) | 43.8 | 69.6 | 105.0 | 196.1 | 448.8 |
-| A to Y | slew, rise (ps) | 29.3 | 45.6 | 83.8 | 210.0 | 568.5 |
+| A to Y | slew, rise (ps) | 29.3 | 45.7 | 83.8 | 209.9 | 568.6 |
 | A to Y | slew, fall (ps) | 27.0 | 41.7 | 78.9 | 200.5 | 543.4 |
-| A to Y | energy, rise (fJ) | 4.70 | 4.73 | 4.83 | 4.94 | 4.94 |
-| A to Y | energy, fall (fJ) | -0.38 | -0.30 | -0.15 | 0.00 | 0.09 |
+| A to Y | energy, rise (fJ) | 4.69 | 4.72 | 4.81 | 4.91 | 4.92 |
+| A to Y | energy, fall (fJ) | -0.36 | -0.28 | -0.13 | 0.03 | 0.12 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
 | A to Y | delay, rise (ps) | 53.9 | 84.9 | 137.2 | 276.9 | 664.4 |
-| A to Y | delay, fall (ps) | 59.4 | 90.4 | 147.6 | 299.8 | 722.3 |
-| A to Y | slew, rise (ps) | 34.3 | 57.4 | 126.2 | 325.8 | 880.3 |
+| A to Y | delay, fall (ps) | 59.5 | 90.5 | 147.6 | 299.8 | 722.3 |
+| A to Y | slew, rise (ps) | 34.3 | 57.4 | 126.2 | 325.8 | 880.4 |
 | A to Y | slew, fall (ps) | 32.3 | 56.6 | 128.9 | 333.1 | 900.8 |
-| A to Y | energy, rise (fJ) | 3.72 | 3.82 | 3.92 | 3.99 | 4.01 |
-| A to Y | energy, fall (fJ) | -0.15 | -0.02 | 0.11 | 0.21 | 0.27 |
+| A to Y | energy, rise (fJ) | 3.70 | 3.80 | 3.91 | 3.97 | 4.00 |
+| A to Y | energy, fall (fJ) | -0.13 | -0.01 | 0.13 | 0.23 | 0.28 |
 
 | leakage | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
 |---|---|---|
