@@ -29,6 +29,7 @@ CONFLICTS = {
     "row slots": 100_000,
 }
 PROVEN, LIMIT, NONE = "proven", "at its limit", "no order"
+FREE = "free"             # a row model's channel: tracks counted but not bounded
 
 
 class OrderError(BitLoomError):
@@ -166,12 +167,21 @@ def fingers(subckt, template):
         for name in names:
             result.append(Finger(name, device, row, device.gate, device.source, device.drain,
                                  width, device.l))
-    for row in ROWS:
-        count = sum(finger.row == row for finger in result)
-        if count > most:
-            raise OrderError(f"{subckt.name}: the {ROW_NAMES[row]} row needs {count} slots, and the widest "
-                             f"device window holds {most} ({template.widest_window():.2f} um)")
     return result
+
+
+def least_slots(items, graphs):
+    """Slots that every order needs at the least, with how they are counted: a gate net needs as many
+    columns as it has fingers in either row, and a row needs a place for each finger and a place
+    without one for each break that its trail cover forces."""
+    gates = sorted({f.gate for f in items})
+    columns = sum(max(sum(f.row == row and f.gate == gate for f in items) for row in ROWS) for gate in gates)
+    counts = [(columns, f"{columns} gate columns")]
+    for row in ROWS:
+        count = sum(f.row == row for f in items)
+        breaks = least_breaks(graphs[row])
+        counts.append((count + breaks, f"{ROW_NAMES[row]} {count} fingers and {breaks} breaks"))
+    return max(counts, key=lambda count: count[0])
 
 
 # DIFFUSION GRAPHS
@@ -596,7 +606,7 @@ class _RowModel:
     only for a cell whose best order without it needs more tracks than the channel.
     """
 
-    def __init__(self, components, supplies, most, channel=None):
+    def __init__(self, components, supplies, most=None, channel=None):
         self.components = components
         count = len(components)
         model = self.model = cp_model.CpModel()
@@ -653,7 +663,8 @@ class _RowModel:
             model.Add(start[j + 1] == start[j] + sum(self.at[i, j] * widths[i] for i in positions) + gaps[j])
         self.width = model.NewIntVar(0, total, "slots")
         model.Add(self.width == start[-1] + sum(self.at[i, count - 1] * widths[i] for i in positions))
-        model.Add(self.width <= most)
+        if most is not None:
+            model.Add(self.width <= most)
         begin = []
         for i in positions:
             first = model.NewIntVar(0, total, f"begin_{i}")
@@ -669,7 +680,7 @@ class _RowModel:
                     if net not in supplies:
                         reach.setdefault(net, {}).setdefault(i, {})[flip] = (min(points), max(points))
         self.spans = {}
-        top = 2 * total + 1
+        top = self.top = 2 * total + 1
         for net in sorted(reach):
             owners = reach[net]
             if len(owners) == 1:
@@ -690,30 +701,21 @@ class _RowModel:
 
         self.tracks = None
         if channel is not None:
-            self._bound_tracks(channel)
+            self._bound_tracks(None if channel == FREE else channel)
 
     def _bound_tracks(self, channel):
+        """The spans as intervals on the half-slot grid, no more of them over one point than the
+        channel. A channel of None leaves the bound free, as the figure to minimise."""
         model = self.model
         self.tracks = model.NewIntVar(0, len(self.spans), "tracks")
-        names = sorted(self.spans)
-        for net in names:
-            low = self.spans[net][0]
-            covering = []
-            for other in names:
-                if other == net:
-                    continue
-                other_low, other_high = self.spans[other]
-                before = model.NewBoolVar("")
-                model.Add(other_low <= low).OnlyEnforceIf(before)
-                model.Add(other_low > low).OnlyEnforceIf(before.Not())
-                after = model.NewBoolVar("")
-                model.Add(other_high >= low).OnlyEnforceIf(after)
-                model.Add(other_high < low).OnlyEnforceIf(after.Not())
-                cover = model.NewBoolVar("")
-                model.Add(cover >= before + after - 1)
-                covering.append(cover)
-            model.Add(self.tracks >= 1 + sum(covering))
-        model.Add(self.tracks <= channel)
+        intervals = []
+        for net, (low, high) in sorted(self.spans.items()):
+            size = model.NewIntVar(1, self.top + 2, f"size_{net}")
+            model.Add(size == high + 1 - low)
+            intervals.append(model.NewIntervalVar(low, size, high + 1, f"span_{net}"))
+        model.AddCumulative(intervals, [1] * len(intervals), self.tracks)
+        if channel is not None:
+            model.Add(self.tracks <= channel)
 
     def variables(self):
         return list(self.at.values()) + self.mirror
@@ -788,13 +790,13 @@ def _least(solver, status):
 
 def _refusal(components, supplies, most, channel, steps, name):
     """Why the row step found no order: the slots that the fewest gaps still need, or the tracks."""
-    loose = _RowModel(components, supplies, 10 ** 6)
+    loose = _RowModel(components, supplies)
     loose.model.Minimize(loose.width)
     solver, status = _solve(loose.model, "row slots", CONFLICTS["row slots"], steps)
     if solver is None or round(solver.ObjectiveValue()) > most:
         return (f"no order fits the widest device window of {most} slots (proven in the {name} breaks "
                 f"step); the fewest slots: {_least(solver, status)}")
-    loose = _RowModel(components, supplies, most, 10 ** 6)
+    loose = _RowModel(components, supplies, most, FREE)
     loose.model.Minimize(loose.tracks)
     solver, status = _solve(loose.model, "row tracks", CONFLICTS["row tracks"], steps)
     return (f"no order keeps within the routing channel of {channel} tracks (proven in the {name} "
@@ -874,7 +876,7 @@ def order_devices(subckt, template, channel=None):
     """The common gate order of both rows, by the one objective: no more tracks than the channel,
     then fewest diffusion breaks and split stacks, then shortest estimated wire."""
     supplies = set(template.supplies)
-    channel = len(template.routing_tracks) if channel is None else channel
+    channel = template.channel_capacity if channel is None else channel
     items = fingers(subckt, template)
     if not items:
         raise OrderError(f"{subckt.name}: no devices to order")
@@ -882,6 +884,11 @@ def order_devices(subckt, template, channel=None):
 
     graphs = diffusion_graphs(items)
     bounds = {row: least_breaks(graphs[row]) for row in ROWS}
+    least, counted = least_slots(items, graphs)
+    most = template.most_slots()
+    if least > most:
+        raise OrderError(f"{subckt.name}: every order needs at least {least} slots ({counted}), and the "
+                         f"widest device window holds {most} ({template.widest_window():.2f} um)")
     stacks = series_stacks(items, set(subckt.ports), supplies)
     steps = []
     components = [order_component(group, stacks, graphs, template, steps)

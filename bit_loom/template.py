@@ -257,13 +257,16 @@ class Template:
         self.keepouts = self._keepouts()
         self.windows = self._windows()
 
-        # routing channel: tracks on which a Metal1 wire runs the length of the slice clear of the
-        # rails, wide-metal keep-outs included
+        # routing channel: the nets that can run along the slice past a contacted column. There the
+        # contact strips take the device rows' Metal1, which leaves the middle channel, and Metal2
+        # runs along every other track between the rails at most, since a Metal2 node bars its
+        # neighbours along the column to other nets.
         half = rules["M1_a"] / 2
         rails = [keepout.wide or keepout.box for keepout in self.keepouts[:2]]
         self.routing_tracks = [self.track_y(k) for k in range(rows)
                                if not any(overlap((0.0, self.track_y(k) - half, self.width,
                                                    self.track_y(k) + half), box) for box in rails)]
+        self.channel_capacity = len(self.channel_tracks) + math.ceil(len(self.routing_tracks) / 2)
 
     def _stack(self, strap):
         rail = next((side for side, net in self.rail_nets.items() if net == strap.net), None)
@@ -673,9 +676,10 @@ def report(template):
               f"  least device width         {t.least_device:.3f}"]
     for conductor, (low, high) in t.device_bands.items():
         lines.append(f"  devices on {conductor:<15} y {low:.3f} to {high:.3f}")
-    routing = len(t.routing_tracks)
-    lines.append(f"  routing channel            {routing} tracks, y {t.routing_tracks[0]:.2f} to "
-                 f"{t.routing_tracks[-1]:.2f}; {t.most_slots()} slots in the widest window")
+    lines.append(f"  routing channel            {t.channel_capacity} nets: {len(t.channel_tracks)} on Metal1 "
+                 f"between the rows, {math.ceil(len(t.routing_tracks) / 2)} on Metal2 along every other of "
+                 f"the {len(t.routing_tracks)} tracks between the rails")
+    lines.append(f"  slots in the widest window {t.most_slots()}")
     tracks = ", ".join(f"{y:.2f}" for y in t.channel_tracks)
     if t.channel:
         lines.append(f"  middle channel             tracks {tracks}, y {t.channel[0]:.3f} to {t.channel[1]:.3f}")

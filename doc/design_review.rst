@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1, H4 and H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,38 @@ Before design work began, the bit-loom architecture note went through a design r
      - low
      - The message names the devices, the width and the 0.30 um a contact needs. A build removes the cell's earlier views before it starts.
      - ``tests/test_layout.py`` (0.29 um refused, 0.30 um placed) and ``test_failed_route_writes_no_layout`` in ``tests/test_route.py``.
+   * - H1
+     - A flip-flop in the kit's style has a gate net with one NMOS and one PMOS, so one gate column, whose NMOS stack needs the clock on one side and the reset on the other while its PMOS stack needs the other clock phase beside it. A whole-stack rule leaves such a cell with no order, and on a 4:1 multiplexer whole stacks cost 9 breaks against 6.
+     - high
+     - A split stack is a cost in the objective, counted with the breaks, and the build log names each one. Ordering is done per channel-connected component and then along the row.
+     - ``test_flip_flop_orders_with_its_split_stacks_named`` (``tests/cases/tff_reset.cdl``, where one of x5, x6 and y3 must split) and ``test_stacks_that_can_stay_whole_are_not_split`` (mirror adder, NAND3) in ``tests/test_order.py``; ``mux4`` (six split stacks, named in its build log) passes drc, lvs, pex and lef in ``signoff/cases.toml``. The flip-flop case orders but does not route, and is listed (``cases:drc:tff_reset``).
+   * - H4
+     - With ``ortools>=9.8`` and a fresh environment in every CI, an order stopped at a conflict limit moves with a new solver release, and the rebuilt check fails on a landing that changed nothing.
+     - medium
+     - ortools 9.15.6755 and networkx 3.6.1 are pinned in ``pyproject.toml`` and named in the first line of each layout Tcl. Models are built with devices, nets and components in name order, and of an order and its mirror image the one whose device names come first is kept.
+     - The rebuilt check of ``layout/*.tcl``; ``test_same_cdl_gives_identical_tcl`` (inverter and mirror adder, fresh processes with different hash seeds) and ``test_first_line_names_the_pinned_versions`` in ``tests/test_magic.py``; ``test_equal_cost_orders_give_one_result_on_every_run`` and ``test_mirror_image_with_the_first_names_is_kept`` in ``tests/test_order.py``.
+   * - H5
+     - An order that stopped at its limit and an order that proved nothing better were logged alike, a failed step fell back to the order of the step before, and the 40-device size target tested neither the counter bit (about 44 devices) nor the lookahead group (about 80).
+     - medium
+     - Each step logs proven, at its limit, or no order, and a step that finds no order fails the build naming the step. Orders that exceed the routing channel or the device window are refused before routing. The objective is written once, in ``doc/layout_generator.md`` and ``bit_loom/order.py``. The cases grow to a 38-device flip-flop and an 80-device lookahead group.
+     - ``test_step_stopped_at_its_limit_keeps_its_order_and_says_so``, ``test_search_with_too_few_conflicts_fails_naming_its_step``, ``test_order_over_the_channel_is_refused_before_routing`` (5 tracks ordered, 4 refused) and ``test_order_wider_than_the_window_is_refused_with_the_fewest_slots`` in ``tests/test_order.py``; the build benchmarks of ``.ci/run``.
+   * - O1
+     - The note's channel of 10, the Metal1 tracks clear of the rails at a column with no contact, is far above what the router can use. Of 33 arrangements of fixed component orders that the review routed, the 13 that needed 5 to 7 tracks all routed and the 20 that needed 8 to 10 all failed after 16 to 56 s, and every one of the 20 passed the refusal.
+     - high
+     - The channel counts the nets that can pass a contacted column: the 2 Metal1 tracks of the middle channel and Metal2 on every other one of the 10 tracks between the rails, 7 in all, derived in the template and printed by ``bit-loom template``. The flip-flop case that needs 8 tracks is now refused after ordering, in 8 s, where it failed routing after 45 s.
+     - ``test_flip_flop_over_the_channel_is_refused_with_the_fewest_tracks`` (``tff_reset``, 8 tracks against 7) and ``test_order_over_the_channel_is_refused_before_routing`` (the mirror adder in channels of 5 and 4) in ``tests/test_order.py``; ``tff_nand`` orders in 7 tracks, routes, and passes lvs, pex and lef in ``signoff/cases.toml`` (its drc fails on a notch within one net, listed as ``cases:drc:tff_nand/M1.b``).
+   * - O2
+     - The note had no width limit. The review's 78-device lookahead group of AOI and OAI stages needs at least 48 slots, because its PMOS graph's odd vertices force breaks, against the 43 that the 44.8 um window holds, and the review's order of 51 slots was refused by the placer only after ordering. At the 1.00 um gate pitch the plan's 20 to 30 um for the lookahead cell cannot be reached, and a counter bit needs at least 22 slots.
+     - high
+     - A count refusal before ordering (gate columns, and each row's fingers plus its forced breaks) and the window as a hard limit of the row step, which proves when no order fits and names the fewest slots. The lookahead cell as planned does not fit the slice, and stays open until the plan splits it or changes the pitch (``plan:cell:bl_cla4_1``).
+     - ``test_netlist_over_the_window_by_its_least_slots_is_refused_before_ordering`` (``cla_group``, 46 slots against 43), ``test_least_slots_just_past_the_window`` (14 slots fit, 13 refused) and ``test_order_wider_than_the_window_is_refused_with_the_fewest_slots`` (``mux4`` in a 17-slot window, 20 needed) in ``tests/test_order.py``; ``cla_group`` stands in ``signoff/pending``.
+   * - O3
+     - Written per point, as the landed track step counted, the channel bound made the row steps about ten times slower: 38.7 s and 62.9 s against 3.7 s and 6.1 s on the review's counter bit.
+     - medium
+     - The bound is a cumulative constraint over the spans, and is built only when the best order without it needs more tracks than the channel.
+     - The step times of each build log; the mirror adder's two bounded row steps take 0.06 and 0.03 s in a channel of 5 (``test_order_over_the_channel_is_refused_before_routing``).
+   * - O4
+     - The plan still ranks tracks last, says that fewer tracks outrank fewer breaks below three breaks, that the 55 um width makes breaks cheap, that series stacks are kept whole, and gives 10 s for a 28-device build where the issue aims at 5 s. The note settled only mirror-image ties by name, while the issue asks for all, and said that transmission-gate devices take one-sided slots, where they pair with the opposite-phase devices of their own component.
+     - medium
+     - The note states the tie rule as coded (mirror images by device names, other ties by the pinned solver's search on models built in name order) and how transmission gates pair. The plan's sentences stand outside this repository and stay open (``plan:doc:ordering_plan``).
+     - ``doc/layout_generator.md``; ``test_mirror_image_with_the_first_names_is_kept`` and ``test_equal_cost_orders_give_one_result_on_every_run`` in ``tests/test_order.py``.

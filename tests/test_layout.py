@@ -129,7 +129,9 @@ def test_cell_wider_than_the_first_window_takes_the_wide_one(deep_stacks):
 # with a pad of 0.15 beyond each column, and a tenth slot would need 11.30.
 def test_row_wider_than_every_window_is_refused_before_ordering(narrow_window):
     assert narrow_window.most_slots() == 9
-    with pytest.raises(OrderError, match=r"the NMOS row needs 12 slots, and the widest device window holds 9"):
+    # twelve NMOS on one VSS node, whose twelve odd outputs force 5 breaks
+    with pytest.raises(OrderError, match=r"every order needs at least 17 slots \(NMOS 12 fingers and 5 breaks\), "
+                                         r"and the widest device window holds 9 \(11.00 um\)"):
         placement_of(CASES / "twelve_inverters.cdl", narrow_window)
 
 

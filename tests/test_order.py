@@ -10,7 +10,8 @@ from bit_loom.netlist import read_cdl
 from bit_loom import order
 from bit_loom.netlist import Device, Subckt
 from bit_loom.order import (LIMIT, PROVEN, OrderError, Placed, Slot, channel_components, diffusion_graphs,
-                            fingers, least_breaks, order_devices, pieces, series_stacks, track_count, trail_cover)
+                            fingers, least_breaks, least_slots, order_devices, pieces, series_stacks, track_count,
+                            trail_cover)
 from bit_loom.template import load_template
 
 CASES = Path("tests/cases")
@@ -38,6 +39,16 @@ def test_dual_gate_is_one_unbroken_strip(template, name):
         assert len(pieces(order, row)) == 1
     for slot in order.slots:
         assert slot.n.finger.gate == slot.p.finger.gate == slot.gate
+
+
+# Each network of the AOI221 has one Euler trail. The PMOS trail must run B, A, A, B, C by its gates,
+# since p2 (B1, B2, C) and Y (C) are its odd vertices, and no NMOS trail follows that order with both
+# NMOS stacks whole, so a common gate order costs one break or one split stack.
+def test_dual_gate_with_no_common_trail_takes_one_break(template):
+    order = order_of("aoi221.cdl", template)
+    assert order.bounds == {"n": 0, "p": 0}
+    assert order.total_breaks + len(order.split) == 1
+    assert all(step.status == PROVEN for step in order.steps)
 
 
 def test_nand3_stack_runs_in_its_series_order(template):
@@ -88,7 +99,7 @@ print(order_devices(read_cdl(sys.argv[1]), load_template()).describe())
 """
 
 
-@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl", "tests/cases/tff_reset.cdl"])
+@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl", "tests/cases/tff_nand.cdl"])
 def test_equal_cost_orders_give_one_result_on_every_run(name):
     # NAND2 has two mirror orders of equal cost; hash seeds change the order of Python's sets
     results = set()
@@ -196,11 +207,21 @@ def test_device_of_as_many_fingers_as_the_window_holds(template, width, refused)
         assert len(fingers(subckt, template)) == 43
 
 
-def test_row_of_more_fingers_than_the_window_holds(template):
-    devices = [Device(f"MN{k}", "sg13_lv_nmos", f"Y{k}", "A", "VSS", "VSS", 1.0, 0.13) for k in range(44)]
-    with pytest.raises(OrderError, match="the NMOS row needs 44 slots, and the widest device window holds 43"):
-        fingers(Subckt("many", ["A"], devices), template)
-    assert len(fingers(Subckt("many", ["A"], devices[:43]), template)) == 43
+@pytest.mark.parametrize("name, least, counted", [
+    ("cla_group.cdl", 46, "PMOS 40 fingers and 6 breaks"),
+    ("tff_reset.cdl", 23, "PMOS 19 fingers and 4 breaks"),
+    ("mux4.cdl", 14, "14 gate columns"),
+])
+def test_least_slots_counts_columns_and_each_row(template, name, least, counted):
+    items = fingers(read_cdl(CASES / name), template)
+    assert least_slots(items, diffusion_graphs(items)) == (least, counted)
+
+
+def test_netlist_over_the_window_by_its_least_slots_is_refused_before_ordering(template):
+    # 80 devices in 40 gate columns, but the PMOS graph's 14 odd vertices force 6 breaks
+    with pytest.raises(OrderError, match=r"cla_group: every order needs at least 46 slots \(PMOS 40 fingers and "
+                                         r"6 breaks\), and the widest device window holds 43"):
+        order_of("cla_group.cdl", template)
 
 
 # SERIES STACKS
@@ -216,14 +237,21 @@ def test_stacks_are_two_terminal_inner_nodes(template):
 # In the slave's clocked NAND, s2 drives one NMOS and one PMOS, so it has one gate column. Its NMOS
 # stack runs clkn, s2, RESET_B (inner nodes x5 and x6), so the columns beside s2 hold clkn and
 # RESET_B, while its PMOS stack of s2 and clkp (inner node y3) wants clkp beside s2 as well. One of
-# the three must split in every order.
+# the three must split in every order. The cell needs 8 tracks, one over the channel, so the test
+# orders it in a channel of 8.
 def test_flip_flop_orders_with_its_split_stacks_named(template):
-    order = order_of("tff_reset.cdl", template)
+    order = order_devices(read_cdl(CASES / "tff_reset.cdl"), template, channel=8)
     split = {stack.net for stack in order.split}
     assert split & {"x5", "x6", "y3"}
     line = next(line for line in order.log() if "split stacks" in line)
     for stack in order.split:
         assert f"{stack.net} ({' '.join(stack.fingers)})" in line
+
+
+def test_flip_flop_that_routes_names_its_one_split_stack(template):
+    found = order_of("tff_nand.cdl", template)
+    assert [stack.net for stack in found.split] == ["a4"]
+    assert found.log()[-1] == f"order: tracks {found.tracks} of the channel's 7, split stacks a4 (MN15 MN16)"
 
 
 @pytest.mark.parametrize("name", ["mirror_adder.cdl", "nand3.cdl"])
@@ -252,10 +280,17 @@ def test_step_stopped_at_its_limit_keeps_its_order_and_says_so(template, monkeyp
 
 
 def test_search_with_too_few_conflicts_fails_naming_its_step(template, monkeypatch):
+    # the flip-flop's row needs the channel's bound, and one conflict cannot prove that it fails
     monkeypatch.setitem(order.CONFLICTS, "row breaks", 1)
-    with pytest.raises(OrderError, match=r"no gate order found in the row breaks step \(none found within its "
-                                         r"conflict limit\)"):
-        order_of("cla_group.cdl", template)
+    with pytest.raises(OrderError, match=r"no gate order found in the row in channel breaks step \(none found "
+                                         r"within its conflict limit\)"):
+        order_of("tff_reset.cdl", template)
+
+
+def test_flip_flop_over_the_channel_is_refused_with_the_fewest_tracks(template):
+    with pytest.raises(OrderError, match=r"no order keeps within the routing channel of 7 tracks \(proven in the "
+                                         r"row in channel breaks step\); the fewest tracks: 8$"):
+        order_of("tff_reset.cdl", template)
 
 
 # The mirror adder's best order needs 6 tracks. Bounded by a channel of 5, the row step gives up
@@ -273,10 +308,33 @@ def test_order_over_the_channel_is_refused_before_routing(template, channel, ref
         assert [step.name for step in found.steps[-2:]] == ["row in channel breaks", "row in channel wire"]
 
 
-def test_order_wider_than_the_window_is_refused_with_the_fewest_slots(template):
-    with pytest.raises(OrderError, match="no order fits the widest device window of 43 slots .* "
-                                         "the fewest slots: 48$"):
-        order_of("cla_group.cdl", template)
+def window_from(margin, tmp_path_factory):
+    """The template with its device window the given margin in from each side."""
+    text = (ROOT / "template" / "slice.toml").read_text()
+    text = text.replace("margin = 2.00", f"margin = {margin:.2f}").replace("least_window = 33.00", "least_window = 10.00")
+    path = tmp_path_factory.mktemp("template") / "slice.toml"
+    path.write_text(text)
+    return load_template(path)
+
+
+@pytest.mark.parametrize("margin, slots, refused", [(19.5, 14, False), (20.0, 13, True)])
+def test_least_slots_just_past_the_window(tmp_path_factory, margin, slots, refused):
+    # the multiplexer needs at least 14 slots for its gate columns
+    template = window_from(margin, tmp_path_factory)
+    assert template.most_slots() == slots
+    expected = ("every order needs at least 14 slots" if refused else
+                f"no order fits the widest device window of {slots} slots")
+    with pytest.raises(OrderError, match=expected):
+        order_of("mux4.cdl", template)
+
+
+def test_order_wider_than_the_window_is_refused_with_the_fewest_slots(tmp_path_factory):
+    # the multiplexer's 14 gate columns fit a 17-slot window, but its order needs 20 slots
+    template = window_from(18.0, tmp_path_factory)
+    assert template.most_slots() == 17
+    with pytest.raises(OrderError, match=r"no order fits the widest device window of 17 slots \(proven in the row "
+                                         r"breaks step\); the fewest slots: 20$"):
+        order_of("mux4.cdl", template)
 
 
 # MEASURES

@@ -16,25 +16,27 @@ prints the build time, the state of the ordering steps, the split series stacks,
 
 Every order is judged by one objective, in this order of rank:
 
-1. An order whose routing tracks exceed the slice's routing channel is refused. The tracks of an order are the most signal nets whose spans cover one point of the row, each span running over the net's gates and diffusion terminals. The channel is the count of horizontal tracks on which a Metal1 wire can run the length of the slice clear of both rails (`bit-loom template` prints it; 10 in the current template).
+1. An order is refused when it does not fit the widest device window or when its tracks exceed the slice's routing channel. The tracks of an order are the most signal nets whose spans cover one point of the row, each span running over the net's gates and diffusion terminals. The channel counts the nets that can pass a contacted column, where the contact strips take the Metal1 of both device rows: the 2 Metal1 tracks of the middle channel, and Metal2 on every other one of the 10 tracks between the rails, since a Metal2 node bars its neighbours along the column to other nets. That makes 7, which `bit-loom template` prints. The figure agrees with the routing trials of the design review of this ordering (finding O1 in `doc/design_review.rst`): of 33 arrangements of fixed component orders, the 13 that needed 5 to 7 tracks all routed, and the 20 that needed 8 to 10 all failed after 16 to 56 s.
 2. Diffusion breaks plus split stacks, as one count. A net on exactly two diffusion terminals, both in one row, and on no gate and no port is the inner node of a series stack. The stack is whole when its two fingers stand in neighbouring slots and share their diffusion on that node, which then takes no contact and no wire. A split stack is a cost and not a refusal, because a flip-flop in the kit's style has stacks that cannot all stay whole.
 3. Estimated wire length, the sum of each signal net's span in half gate pitches.
 
 Supply nets count in neither estimate, because their contacts run straight to the rails. The build log names every split stack by its inner net and its two devices.
 
+Before any model is built, a cell is refused when it needs more slots than the window holds by a count alone: a gate net needs as many columns as it has fingers in either row, and a row needs a slot for each finger and a place without one for each break that its trail cover forces.
+
 ### Two levels
 
 A single model of every finger in every slot grows too fast: a 28-device adder took 23 to 28 s, and a 40-device chain found no order at all. Ordering is therefore done on two levels.
 
-The devices are first grouped into channel-connected components, the sets of fingers joined through source and drain with the supplies taken out. These are the cell's gates, latch loops and transmission-gate pairs, and in the library's cells none has more than about 16 fingers. Each component is ordered on its own by the slot model above (CP-SAT), minimising breaks plus split stacks, then the number of its row ends that do not stand on the row's rail, then its wire length. The second term serves the cell objective, because a component can share diffusion with its neighbour only through a rail net: a net shared by two components' diffusion would have joined them into one.
+The devices are first grouped into channel-connected components, the sets of fingers joined through source and drain with the supplies taken out. These are the cell's gates, latch loops and transmission-gate pairs. Each component is ordered on its own by the slot model above (CP-SAT), minimising breaks plus split stacks, then the number of its row ends that do not stand on the row's rail, then its wire length. The second term serves the cell objective, because a component can share diffusion with its neighbour only through a rail net: a net shared by two components' diffusion would have joined them into one.
 
-The components are then ordered along the row by a second CP-SAT model, which chooses the position and the orientation (as drawn or mirrored) of each component. Neighbouring components share diffusion in a row when both have a finger at the facing ends and the nets there agree; otherwise a gap slot stands between them wherever both rows cannot share. This model takes the channel as a hard limit, minimises the breaks between components, and then the wire length over the whole row, with each net's span taken from the outermost terminals in each component. The count of the second term of the objective is the sum of the components' own breaks and split stacks and the breaks between components.
+The components are then ordered along the row by a second CP-SAT model, which chooses the position and the orientation (as drawn or mirrored) of each component. Neighbouring components share diffusion in a row when both have a finger at the facing ends and the nets there agree; otherwise a gap slot stands between them wherever both rows cannot share. This model holds the order within the window, minimises the breaks between components, and then the wire length over the whole row, with each net's span taken from the outermost terminals in each component. When the order it finds needs more tracks than the channel, the two steps run again with the spans as intervals under a cumulative bound of the channel. That bound is left out of the first run because it makes the model several times slower, and the first run's order is the best one within the channel whenever it fits. The count of the second term of the objective is the sum of the components' own breaks and split stacks and the breaks between components.
 
-Two components never share a slot, even where one ends with an NMOS finger alone and the next begins with a PMOS finger alone on the same gate net. A gate net that drives fingers in several components gets a gate column in each, joined by the router.
+Two components never share a slot, even where one ends with an NMOS finger alone and the next begins with a PMOS finger alone on the same gate net. A gate net that drives fingers in several components gets a gate column in each, joined by the router. Within a component, the devices of a transmission gate pair in a slot with the component's other devices on the same clock net.
 
 ### Limits and status
 
-Every CP-SAT step runs on one worker with a fixed seed and stops at a count of conflicts, never at a time. Each step ends in one of three states, which the build log gives for the component steps in sum and for the two row steps one by one:
+Every CP-SAT step runs on one worker with a fixed seed and stops at a count of conflicts, never at a time. Each step ends in one of three states, which the build log gives for the component steps in sum and for the row steps one by one:
 
 | state | meaning |
 |---|---|
@@ -42,9 +44,9 @@ Every CP-SAT step runs on one worker with a fixed seed and stops at a count of c
 | at its limit | the step stopped at its conflict count with an order, which is kept |
 | no order | the step found no order; the build stops with the step's name |
 
-A step that finds no order fails the build naming that step and whether the model was proven infeasible or only ran out of conflicts. It never falls back to another step's order. When the row step proves that no order keeps within the channel, the build fails before routing with the least track count that the components' orders allow.
+A step that finds no order fails the build naming that step and whether the model was proven infeasible or only ran out of conflicts. It never falls back to another step's order. When the row step proves that no order fits the window or keeps within the channel, the build fails before routing with the fewest slots or tracks that a further step finds.
 
-The solver and graph packages are pinned to exact versions in `pyproject.toml`, and the first line of each layout Tcl names both, so that the committed Tcl is rebuilt identically on a fresh environment. Each model is built with its devices, nets and components in name order. The order and its mirror image always cost the same, and the one whose device names read first in sort order is kept.
+The solver and graph packages are pinned to exact versions in `pyproject.toml`, and the first line of each layout Tcl names both, so that the committed Tcl is rebuilt identically on a fresh environment. Each model is built with its devices, nets and components in name order. An order and its mirror image always cost the same, and the one whose device names come first in sort order is kept. Other ties are settled by the solver's search, which is the same on every run of one version with one worker and a fixed seed. A rule that settled every tie by names would take a further solve for each position along the row.
 
 A netlist is refused before ordering when the slice cannot draw it:
 
@@ -55,12 +57,13 @@ A netlist is refused before ordering when the slice cannot draw it:
 | a source or drain on a supply other than the row's rail | the NMOS row reaches only VSS and the PMOS row only VDD; VDDA and VBIAS only cross the slice |
 | a bulk other than the row's rail | the row's body is the frame's ptap on VSS or ntap on VDD |
 | gate lengths that differ | straight gates through both rows have one length |
-| a device, or a row, of more fingers than the widest device window has slots (43) | no order can hold it; the message gives the width, the fingers and the limit |
+| a device of more fingers than the widest device window has slots (43) | no order can hold it; the message gives the width, the fingers and the limit |
+| more slots by count than the window holds (above) | no order can hold them; the message gives the count and how it was reached |
 | an internal net on gates only, driven by no source, drain or port | its gates would float |
 
-An internal net on one source or drain and nothing else is built, with a warning line. The no-shared-gate refusal, which the half adder's issue asks for, also stops a netlist built of transmission gates alone, whose NMOS and PMOS take complementary clocks. A flip-flop passes it, since its inverters put the same gate net in both rows, and the devices of its transmission gates take one-sided slots.
+An internal net on one source or drain and nothing else is built, with a warning line. The no-shared-gate refusal, which the half adder's issue asks for, also stops a netlist built of transmission gates alone, whose NMOS and PMOS take complementary clocks. A flip-flop passes it, since its inverters put the same gate net in both rows.
 
-After ordering, an order is refused before routing when no order of the components fits the widest device window or keeps within the routing channel. The first happens to `tests/cases/cla_group.cdl` (below), the second to the mirror adder in `tests/test_order.py` when its channel is set to 4 tracks.
+After ordering, an order is refused before routing when no order of the components fits the widest device window or keeps within the routing channel. The second happens to `tests/cases/tff_reset.cdl` (below).
 
 ## Placement
 
@@ -115,19 +118,20 @@ From one `bit-loom build` of each netlist on the 8-core development machine. Tra
 | nor3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 3 | 3.30 | 0.73 |
 | aoi21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 5 | 3.30 | 0.73 |
 | oai21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 4 | 3.30 | 0.86 |
-| aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 1.08 |
+| aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 0.95 |
 | bl_ha_1 | 14 | 4 | 8 | 1, 0 | 0 | 4 | 7 | 8.30 | 0.88 |
-| mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 2.99 |
-| mux4 | 28 | 5 | 20 | 0, 6 | 6 | 6 | 8 | 20.30 | 1.74 |
-| tff_reset | 38 | 8 | 26 | 3, 7 | 2 | 8 | no route | | |
-| cla_group | 80 | 14 | 48 at the least | | 0 | | refused | | |
+| mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 3.76 |
+| mux4 | 28 | 5 | 20 | 0, 6 | 6 | 6 | 8 | 20.30 | 2.51 |
+| tff_nand | 38 | 8 | 26 | 4, 6 | 1 | 7 | 10 | 26.30 | 6.05 |
+| tff_reset | 38 | 8 | | | | 8 at the least | refused | | |
+| cla_group | 80 | 14 | at least 46 | | | | refused | | |
 
 The half adder's one break is the least its NMOS graph allows (four odd vertices), and its PMOS graph has a single trail, as worked out in `tests/test_order.py`. The gap slot of the NMOS break holds no gate, and the PMOS diffusion runs through it on VDD.
 
 A dual series-parallel gate does not always come out as one unbroken strip. Each network of `tests/cases/aoi221.cdl` has a single Euler trail, but the PMOS trail must run B, A, A, B, C by its gates and no NMOS trail follows that order, so the cell needs one break in a common gate order. The solver keeps all four stacks whole and takes the break in the PMOS row.
 
-The multiplexer's clocked inverters cannot all keep their stacks. In each 2:1 stage the NMOS stacks pair the data input with one select phase and the PMOS stacks with the other, so the four gate columns would need a ring of four neighbours. The order keeps the six NMOS stacks whole and splits the six PMOS stacks, and the cell passes drc, lvs, pex and lef. The flip-flop case `tests/cases/tff_reset.cdl` has the stack conflict of finding H1 in its slave's clocked NAND, and splits y3 there and y2 in the master. Its order needs 8 tracks, the least that its components allow, and the router finds no route for s1, which joins both latches, the toggle gate and both output inverters. It is a listed miss. The 80-device lookahead group `tests/cases/cla_group.cdl` needs 40 paired slots, and its 14 components meet with signal nets at 8 of their boundaries at the least, so it needs 48 slots against the 43 that the device window holds. The row step proves that no order fits, and the build stops before routing.
+The multiplexer's clocked inverters cannot all keep their stacks. In each 2:1 stage the NMOS stacks pair the data input with one select phase and the PMOS stacks with the other, so the four gate columns would need a ring of four neighbours. The order keeps the six NMOS stacks whole and splits the six PMOS stacks, and the cell passes drc, lvs, pex and lef. Two flip-flop cases in the kit's style hold 38 devices each. `tests/cases/tff_nand.cdl` (a clocked NAND2 with reset in the master's feedback, a NAND2 with reset in the slave) orders in the channel's 7 tracks with one split stack and routes. It passes lvs, pex and lef, and fails drc on one Metal1 notch within a net, which the router's own check does not look for (a listed miss, as below). `tests/cases/tff_reset.cdl` has the stack conflict of finding H1 in its slave's clocked NAND, whose reset pull-up bypasses the clock device, and splits y3 there. Its components' orders allow no row order in fewer than 8 tracks, so it is refused before routing. Ordered in a channel of 8 during this change, the router found no route for s1, which joins both latches, the toggle gate and an output inverter, after 200 net orders and 43.5 s. It is a listed miss. The 80-device lookahead group `tests/cases/cla_group.cdl` needs 40 paired slots, and its PMOS graph has 14 odd vertices, which force 6 breaks, so it needs at least 46 slots against the 43 that the device window holds and is refused before ordering. Ordered without that refusal during this change, its 14 components met with signal nets at 8 of their boundaries at the least, which makes 48 slots.
 
-All the cases are built by `make cases` into `build/cases/` and judged by drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`. The flip-flop and the lookahead group are built past their failure and stand in `signoff/pending`.
+All the cases are built by `make cases` into `build/cases/` and judged by drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`. `tff_reset` and the lookahead group are built past their refusal, and they and the drc miss of `tff_nand` stand in `signoff/pending`.
 
 The gate pitch costs bl_inv_1 energy. Its layout from the first generator had 0.34 um of drain beyond the gate and this one 0.585 um, and `make compare` now gives an internal energy at a fanout of four of 1.35 (typ) and 1.37 (slow) times the kit's sg13g2_inv_1, against 1.22 before. The delay ratio stayed at 1.05 and 1.06.
