@@ -24,7 +24,7 @@ CONFLICTS = {
     "component ends": 20_000,
     "component wire": 20_000,
     "row breaks": 100_000,
-    "row wire": 100_000,
+    "row wire": 20_000,
     "row tracks": 100_000,
     "row slots": 100_000,
 }
@@ -340,9 +340,9 @@ def _keep(model, solver, variables):
         model.AddHint(var, solver.Value(var))
 
 
-def _no_order(step, status, what):
+def _no_order(step, status):
     proof = "proven infeasible" if status == cp_model.INFEASIBLE else "none found within its conflict limit"
-    return OrderError(f"no gate order found in the {step} step ({proof}){what}")
+    return OrderError(f"no gate order found in the {step} step ({proof})")
 
 
 # LEVEL 1: ONE COMPONENT
@@ -379,6 +379,10 @@ class _ComponentModel:
                 model.AddAtMostOne(self.x[f.name, k] for f in self.items if f.row == row)
             for f in self.items:
                 model.AddImplication(self.x[f.name, k], slot_gate[k, f.gate])
+
+        # an order and its mirror image cost the same, so the first finger stays in the left half
+        first = self.items[0].name
+        model.Add(sum(k * self.x[first, k] for k in slots) <= (self.size - 1) // 2)
 
         # orientation at each slot: y[f, k, 0] unflipped there, y[f, k, 1] flipped
         self.y = {}
@@ -544,11 +548,6 @@ class Component:
             return None
         return placed.left if side == "left" else placed.right
 
-    def reach(self, net, mirrored):
-        """The outermost half-slot points of a net in this component, or None."""
-        points = _points(self.oriented(mirrored)).get(net)
-        return (min(points), max(points)) if points else None
-
 
 def _points(slots):
     """Half-slot points of every net's gates and diffusion terminals."""
@@ -587,7 +586,7 @@ def order_component(items, stacks, graphs, template, steps):
         solver, status = _solve(model.model, label, CONFLICTS[f"component {step}"], steps,
                                 lp=f"component {step}" not in NO_LP)
         if solver is None:
-            raise _no_order(label, status, "")
+            raise _no_order(label, status)
         model.model.Add(objective == round(solver.ObjectiveValue()))
         _keep(model.model, solver, model.variables())
     return Component(name, items, _canonical(model.slots(solver)))
@@ -772,13 +771,13 @@ def _solve_row(components, supplies, most, channel, steps, name):
     if solver is None:
         if status == cp_model.INFEASIBLE:
             raise OrderError(_refusal(components, supplies, most, channel, steps, name))
-        raise _no_order(f"{name} breaks", status, "")
+        raise _no_order(f"{name} breaks", status)
     row.model.Add(row.breaks == round(solver.ObjectiveValue()))
     _keep(row.model, solver, row.variables())
     row.model.Minimize(row.wire)
     solver, status = _solve(row.model, f"{name} wire", CONFLICTS["row wire"], steps, lp=False)
     if solver is None:
-        raise _no_order(f"{name} wire", status, "")
+        raise _no_order(f"{name} wire", status)
     return row.slots(solver)
 
 

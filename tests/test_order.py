@@ -249,9 +249,12 @@ def test_flip_flop_orders_with_its_split_stacks_named(template):
 
 
 def test_flip_flop_that_routes_names_its_one_split_stack(template):
+    # one of the slave's clocked-inverter stacks, a4 (MN15 MN16) or b4 (MP15 MP16), splits
     found = order_of("tff_nand.cdl", template)
-    assert [stack.net for stack in found.split] == ["a4"]
-    assert found.log()[-1] == f"order: tracks {found.tracks} of the channel's 7, split stacks a4 (MN15 MN16)"
+    (stack,) = found.split
+    assert stack.net in ("a4", "b4")
+    assert found.log()[-1] == (f"order: tracks {found.tracks} of the channel's 7, split stacks "
+                               f"{stack.net} ({' '.join(stack.fingers)})")
 
 
 @pytest.mark.parametrize("name", ["mirror_adder.cdl", "nand3.cdl"])

@@ -46,7 +46,7 @@ Every CP-SAT step runs on one worker with a fixed seed and stops at a count of c
 
 A step that finds no order fails the build naming that step and whether the model was proven infeasible or only ran out of conflicts. It never falls back to another step's order. When the row step proves that no order fits the window or keeps within the channel, the build fails before routing with the fewest slots or tracks that a further step finds.
 
-The solver and graph packages are pinned to exact versions in `pyproject.toml`, and the first line of each layout Tcl names both, so that the committed Tcl is rebuilt identically on a fresh environment. Each model is built with its devices, nets and components in name order. An order and its mirror image always cost the same, and the one whose device names come first in sort order is kept. Other ties are settled by the solver's search, which is the same on every run of one version with one worker and a fixed seed. A rule that settled every tie by names would take a further solve for each position along the row.
+The solver and graph packages are pinned to exact versions in `pyproject.toml`, and the first line of each layout Tcl names both, so that the committed Tcl is rebuilt identically on a fresh environment. Each model is built with its devices, nets and components in name order. An order and its mirror image always cost the same, so a component's model keeps its first finger in the left half of its slots, and of a finished order and its mirror image the one whose device names come first in sort order is kept. Other ties are settled by the solver's search, which is the same on every run of one version with one worker and a fixed seed. A rule that settled every tie by names would take a further solve for each position along the row.
 
 A netlist is refused before ordering when the slice cannot draw it:
 
@@ -107,22 +107,23 @@ After drawing, the router's own checks run over the whole cell. Different nets m
 
 ## Results
 
-From one `bit-loom build` of each netlist on the 8-core development machine. Tracks are those of the order, a routing track is a track that carries a run of wire along it in the drawn layout, and the time is the build line's, which leaves out Python's start. `.ci/run` prints whole-process times of the larger cases as benchmark lines.
+From one `make cells` and one `make cases` on the 8-core development machine, with this change. Tracks are those of the order, a routing track is a track that carries a run of wire along it in the drawn layout, and the time is the build line's, which leaves out Python's start. `.ci/run` prints whole-process times of the larger cases as benchmark lines.
 
 | cell | devices | components | slots | breaks NMOS, PMOS | split stacks | tracks | routing tracks | used width (um) | build (s) |
 |---|---:|---:|---:|---|---:|---:|---:|---:|---:|
-| bl_inv_1 | 2 | 1 | 1 | 0, 0 | 0 | 0 | 1 | 1.30 | 0.73 |
-| nand2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 2 | 2.30 | 0.75 |
-| nor2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 3 | 2.30 | 0.76 |
-| nand3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 2 | 3.30 | 0.84 |
-| nor3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 3 | 3.30 | 0.73 |
-| aoi21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 5 | 3.30 | 0.73 |
-| oai21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 4 | 3.30 | 0.86 |
-| aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 0.95 |
-| bl_ha_1 | 14 | 4 | 8 | 1, 0 | 0 | 4 | 7 | 8.30 | 0.88 |
-| mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 3.76 |
-| mux4 | 28 | 5 | 20 | 0, 6 | 6 | 6 | 8 | 20.30 | 2.51 |
-| tff_nand | 38 | 8 | 26 | 4, 6 | 1 | 7 | 10 | 26.30 | 6.05 |
+| bl_inv_1 | 2 | 1 | 1 | 0, 0 | 0 | 0 | 1 | 1.30 | 0.74 |
+| nand2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 2 | 2.30 | 0.92 |
+| nor2 | 4 | 1 | 2 | 0, 0 | 0 | 1 | 3 | 2.30 | 0.74 |
+| nand3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 2 | 3.30 | 0.81 |
+| nor3 | 6 | 1 | 3 | 0, 0 | 0 | 1 | 3 | 3.30 | 0.78 |
+| aoi21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 5 | 3.30 | 0.80 |
+| oai21 | 6 | 1 | 3 | 0, 0 | 0 | 2 | 4 | 3.30 | 0.64 |
+| aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 0.75 |
+| bl_ha_1 | 14 | 4 | 8 | 1, 0 | 0 | 4 | 7 | 8.30 | 0.93 |
+| mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 2.04 |
+| mux4 | 28 | 5 | 20 | 6, 0 | 6 | 6 | 10 | 20.30 | 3.54 |
+| tff_nand | 38 | 8 | 26 | 3, 7 | 1 | 7 | 10 | 26.30 | 5.50 |
+| nand2_2_chain | 80 | 10 | 40 | 0, 0 | 0 | 4 | 8 | 40.30 | 7.90 |
 | tff_reset | 38 | 8 | | | | 8 at the least | refused | | |
 | cla_group | 80 | 14 | at least 46 | | | | refused | | |
 
@@ -130,8 +131,8 @@ The half adder's one break is the least its NMOS graph allows (four odd vertices
 
 A dual series-parallel gate does not always come out as one unbroken strip. Each network of `tests/cases/aoi221.cdl` has a single Euler trail, but the PMOS trail must run B, A, A, B, C by its gates and no NMOS trail follows that order, so the cell needs one break in a common gate order. The solver keeps all four stacks whole and takes the break in the PMOS row.
 
-The multiplexer's clocked inverters cannot all keep their stacks. In each 2:1 stage the NMOS stacks pair the data input with one select phase and the PMOS stacks with the other, so the four gate columns would need a ring of four neighbours. The order keeps the six NMOS stacks whole and splits the six PMOS stacks, and the cell passes drc, lvs, pex and lef. Two flip-flop cases in the kit's style hold 38 devices each. `tests/cases/tff_nand.cdl` (a clocked NAND2 with reset in the master's feedback, a NAND2 with reset in the slave) orders in the channel's 7 tracks with one split stack and routes. It passes lvs, pex and lef, and fails drc on one Metal1 notch within a net, which the router's own check does not look for (a listed miss, as below). `tests/cases/tff_reset.cdl` has the stack conflict of finding H1 in its slave's clocked NAND, whose reset pull-up bypasses the clock device, and splits y3 there. Its components' orders allow no row order in fewer than 8 tracks, so it is refused before routing. Ordered in a channel of 8 during this change, the router found no route for s1, which joins both latches, the toggle gate and an output inverter, after 200 net orders and 43.5 s. It is a listed miss. The 80-device lookahead group `tests/cases/cla_group.cdl` needs 40 paired slots, and its PMOS graph has 14 odd vertices, which force 6 breaks, so it needs at least 46 slots against the 43 that the device window holds and is refused before ordering. Ordered without that refusal during this change, its 14 components met with signal nets at 8 of their boundaries at the least, which makes 48 slots.
+The multiplexer's clocked inverters cannot all keep their stacks. In each 2:1 stage the NMOS stacks pair the data input with one select phase and the PMOS stacks with the other, so the four gate columns would need a ring of four neighbours. The order keeps the six PMOS stacks whole and splits the six NMOS stacks, and the cell passes drc, lvs, pex and lef. Two flip-flop cases in the kit's style hold 38 devices each. `tests/cases/tff_nand.cdl` (a clocked NAND2 with reset in the master's feedback, a NAND2 with reset in the slave) orders in the channel's 7 tracks with one split stack, routes, and passes drc, lvs, pex and lef. `tests/cases/tff_reset.cdl` has the stack conflict of finding H1 in its slave's clocked NAND, whose reset pull-up bypasses the clock device, and splits y3 there. Its components' orders allow no row order in fewer than 8 tracks, so it is refused before routing. Ordered in a channel of 8 during this change, the router found no route for s1, which joins both latches, the toggle gate and an output inverter, after 200 net orders and 43.5 s. It is a listed miss. `tests/cases/nand2_2_chain.cdl` is ten NAND2 of drive 2 in a chain, each transistor a pair of parallel devices, so every gate ends on its rails in both rows and the 80 devices fill 40 slots with no break. It is the 80-device case that fits the slice, and it passes drc, lvs, pex and lef. The 80-device lookahead group `tests/cases/cla_group.cdl` needs 40 paired slots, and its PMOS graph has 14 odd vertices, which force 6 breaks, so it needs at least 46 slots against the 43 that the device window holds and is refused before ordering. Ordered without that refusal during this change, its 14 components met with signal nets at 8 of their boundaries at the least, which makes 48 slots.
 
-All the cases are built by `make cases` into `build/cases/` and judged by drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`. `tff_reset` and the lookahead group are built past their refusal, and they and the drc miss of `tff_nand` stand in `signoff/pending`.
+All the cases are built by `make cases` into `build/cases/` and judged by drc, lvs, pex and lef of `signoff run signoff/cases.toml` in every `make test`. `tff_reset` and the lookahead group are built past their refusal and stand in `signoff/pending`.
 
 The gate pitch costs bl_inv_1 energy. Its layout from the first generator had 0.34 um of drain beyond the gate and this one 0.585 um, and `make compare` now gives an internal energy at a fanout of four of 1.35 (typ) and 1.37 (slow) times the kit's sg13g2_inv_1, against 1.22 before. The delay ratio stayed at 1.05 and 1.06.
