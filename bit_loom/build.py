@@ -14,6 +14,7 @@ from .route import draw_devices, route
 from .verilog import read_ports
 from .views import cell_name, remove_views, views
 
+
 class BuildError(BitLoomError):
     pass
 

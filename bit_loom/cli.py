@@ -179,7 +179,6 @@ def _build(args, template):
     if failed > 1 or failed and len(args.cdl) > 1:
         print(f"bit-loom: {failed} of {len(args.cdl)} netlists not built", file=sys.stderr)
     return 1 if failed else 0
-    return 0
 
 
 def _characterise(args):

@@ -1,8 +1,7 @@
-import re
 import shutil
 from pathlib import Path
 
-CELL_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+from .netlist import CELL_NAME
 
 
 def views(name, build):
@@ -27,6 +26,6 @@ def cell_name(cdl_path):
         text = ""
     for line in text.splitlines():
         tokens = line.split()
-        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and CELL_NAME.match(tokens[1]):
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and CELL_NAME.fullmatch(tokens[1]):
             return tokens[1]
     return Path(cdl_path).stem

@@ -1,6 +1,6 @@
 import pytest
 
-from bit_loom.netlist import NetlistError, read_cdl
+from bit_loom.netlist import NetlistError, check_connections, read_cdl
 
 INVERTER = """\
 * inverter
@@ -98,3 +98,19 @@ def test_w_out_of_range(tmp_path):
     error = error_of(tmp_path, ".subckt c A VSS\nMN0 A A VSS VSS sg13_lv_nmos w=0.13 l=0.13u\n.ends\n")
     assert error.line == 2
     assert "outside" in str(error)
+
+
+@pytest.mark.parametrize("name", ["../bl_inv_1", "bl-inv", "1inv"])
+def test_subckt_name_that_is_no_plain_cell_name(tmp_path, name):
+    error = error_of(tmp_path, f".subckt {name} A VSS\n.ends\n")
+    assert error.line == 1 and f".subckt name {name} is not a plain cell name" in error.what
+
+
+def test_connections_refuse_an_undriven_gate_net_and_warn_of_a_lone_drain(tmp_path):
+    cell = read_cdl(write(tmp_path, ".subckt c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                                    "MN1 n2 A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                                    "MN2 Y n3 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"))
+    with pytest.raises(NetlistError, match="net n3 drives the gates of MN2, but no source, drain or port drives it"):
+        check_connections(cell, ["VDD", "VSS"])
+    cell.devices.pop()
+    assert check_connections(cell, ["VDD", "VSS"]) == ["net n2 is on one diffusion terminal of MN1 and nothing else"]
