@@ -894,10 +894,14 @@ def order_devices(subckt, template, channel=None):
                   for group in channel_components(items, supplies)]
     slots = _canonical(order_row(components, template, channel, steps))
 
+    # a cell of one component skips the row step and its limits
     tracks = track_count(slots, supplies)
     if tracks > channel:
         raise OrderError(f"{subckt.name}: the order needs {tracks} tracks, over the routing channel's "
                          f"{channel}")
+    if len(slots) > most:
+        raise OrderError(f"{subckt.name}: the order needs {len(slots)} slots, over the {most} that the widest "
+                         f"device window holds")
     found = {row: max(len(_pieces(slots, row)) - 1, 0) for row in ROWS}
     wire = sum(high - low for low, high in spans(slots, supplies).values())
     order = Order(subckt.name, slots, found, split_stacks(slots, stacks), wire, tracks, channel, bounds,

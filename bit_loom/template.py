@@ -262,7 +262,8 @@ class Template:
         # runs along every other track between the rails at most, since a Metal2 node bars its
         # neighbours along the column to other nets.
         half = rules["M1_a"] / 2
-        rails = [keepout.wide or keepout.box for keepout in self.keepouts[:2]]
+        rails = [keepout.wide or keepout.box for keepout in self.keepouts_on(self.rail_layer)
+                 if keepout.net in self.rail_nets.values()]
         self.routing_tracks = [self.track_y(k) for k in range(rows)
                                if not any(overlap((0.0, self.track_y(k) - half, self.width,
                                                    self.track_y(k) + half), box) for box in rails)]

@@ -210,7 +210,7 @@ Before design work began, the bit-loom architecture note went through a design r
    * - O1
      - The note's channel of 10, the Metal1 tracks clear of the rails at a column with no contact, is far above what the router can use. Of 33 arrangements of fixed component orders that the review routed, the 13 that needed 5 to 7 tracks all routed and the 20 that needed 8 to 10 all failed after 16 to 56 s, and every one of the 20 passed the refusal.
      - high
-     - The channel counts the nets that can pass a contacted column: the 2 Metal1 tracks of the middle channel and Metal2 on every other one of the 10 tracks between the rails, 7 in all, derived in the template and printed by ``bit-loom template``. The flip-flop case that needs 8 tracks is now refused after ordering, in 8 s, where it failed routing after 45 s.
+     - The channel counts the nets that can pass a contacted column: the 2 Metal1 tracks of the middle channel and Metal2 on every other one of the 10 tracks between the rails, 7 in all, derived in the template and printed by ``bit-loom template``. The flip-flop case that needs 8 tracks is now refused after ordering, in 8.46 s in the build benchmarks of the 2-core CI run of this change, where a build in a channel of 8 failed routing after 43.5 s.
      - ``test_flip_flop_over_the_channel_is_refused_with_the_fewest_tracks`` (``tff_reset``, 8 tracks against 7) and ``test_order_over_the_channel_is_refused_before_routing`` (the mirror adder in channels of 5 and 4) in ``tests/test_order.py``; ``tff_nand`` orders in 7 tracks, routes, and passes drc, lvs, pex and lef in ``signoff/cases.toml``.
    * - O2
      - The note had no width limit. The review's 78-device lookahead group of AOI and OAI stages needs at least 48 slots, because its PMOS graph's odd vertices force breaks, against the 43 that the 44.8 um window holds, and the review's order of 51 slots was refused by the placer only after ordering. At the 1.00 um gate pitch the plan's 20 to 30 um for the lookahead cell cannot be reached, and a counter bit needs at least 22 slots.

@@ -314,10 +314,22 @@ def test_order_over_the_channel_is_refused_before_routing(template, channel, ref
 def window_from(margin, tmp_path_factory):
     """The template with its device window the given margin in from each side."""
     text = (ROOT / "template" / "slice.toml").read_text()
-    text = text.replace("margin = 2.00", f"margin = {margin:.2f}").replace("least_window = 33.00", "least_window = 10.00")
+    text = text.replace("margin = 2.00", f"margin = {margin:.2f}").replace("least_window = 33.00", "least_window = 5.00")
     path = tmp_path_factory.mktemp("template") / "slice.toml"
     path.write_text(text)
     return load_template(path)
+
+
+@pytest.mark.parametrize("margin, slots, refused", [(23.5, 6, False), (24.0, 5, True)])
+def test_cell_of_one_component_is_held_to_the_window(tmp_path_factory, margin, slots, refused):
+    # the AOI221 is one component of 5 gate columns, and its order takes a gap slot as well
+    template = window_from(margin, tmp_path_factory)
+    assert template.most_slots() == slots
+    if refused:
+        with pytest.raises(OrderError, match="the order needs 6 slots, over the 5 that the widest device window"):
+            order_of("aoi221.cdl", template)
+    else:
+        assert len(order_of("aoi221.cdl", template).slots) == 6
 
 
 @pytest.mark.parametrize("margin, slots, refused", [(19.5, 14, False), (20.0, 13, True)])
