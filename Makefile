@@ -8,11 +8,15 @@ CASES = nand2 nor2 nand3 nor3 aoi21 oai21 aoi221 nand2_long_gate mirror_adder mu
 # signoff/pending, so that signoff judges every case and fails on one that is not listed.
 CASE_MISSES = tff_reset cla_group
 CORNERS = typ_1p20V_25C slow_1p08V_125C
+# ngspice workers: by default one per core that make may run on
+JOBS ?=
+JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
+STAGE = bash .ci/stage
 
 LAYOUTS = $(CELLS:%=build/layout/%.tcl)
 
-.PHONY: all rules site cells cases views template extract lib kitref verilog datasheets compare characterise centres \
-	test pytest signoff clean
+.PHONY: all rules site cells cases views template extract lib kitref splice verilog datasheets compare characterise \
+	centres test pytest signoff signoff-bitloom signoff-kitref signoff-cases clean
 
 all: $(VENV)/installed rules site cells cases
 
@@ -49,10 +53,15 @@ extract: cells
 	signoff extract signoff/kitref.toml $(KIT_CELLS)
 
 lib: extract
-	$(BITLOOM) characterise signoff/bitloom.toml
+	$(BITLOOM) characterise signoff/bitloom.toml $(JOBS_OPTION)
 
 kitref: extract
-	$(BITLOOM) characterise signoff/kitref.toml
+	$(BITLOOM) characterise signoff/kitref.toml $(JOBS_OPTION)
+
+# The cells of SPLICE characterised afresh and spliced into copies of the committed Liberty, in
+# build/lib; the other cells are left as committed.
+splice:
+	$(BITLOOM) characterise signoff/bitloom.toml $(JOBS_OPTION) $(SPLICE:%=--cell %) --splice lib
 
 verilog: lib
 	$(BITLOOM) specify $(CELLS)
@@ -66,8 +75,8 @@ compare: lib kitref
 characterise: lib kitref verilog datasheets compare
 
 centres: lib kitref
-	$(BITLOOM) centres signoff/bitloom.toml
-	$(BITLOOM) centres signoff/kitref.toml
+	$(BITLOOM) centres signoff/bitloom.toml $(JOBS_OPTION)
+	$(BITLOOM) centres signoff/kitref.toml $(JOBS_OPTION)
 
 # COMMITTED VIEWS
 views: all characterise
@@ -77,21 +86,35 @@ views: all characterise
 	cp $(CORNERS:%=build/lib/bitloom_%.lib) lib/
 	cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets
-	cp $(CELLS:%=build/datasheets/%.md) doc/datasheets/
+	cp $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%_layout.png) doc/datasheets/
+	cp build/datasheets/*_delay.png doc/datasheets/
 	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
 # TESTS
+# Each stage prints its wall and CPU time and its ngspice points, and takes what the stages
+# before it made as they are (-o).
 test: all
-	$(MAKE) characterise centres pytest signoff
+	$(STAGE) characterise $(MAKE) characterise -o cells
+	$(STAGE) centres $(MAKE) centres -o lib -o kitref
+	$(STAGE) pytest $(MAKE) pytest
+	$(STAGE) "signoff bitloom" $(MAKE) signoff-bitloom
+	$(STAGE) "signoff kitref" $(MAKE) signoff-kitref
+	$(STAGE) "signoff cases" $(MAKE) signoff-cases
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: signoff-bitloom signoff-kitref signoff-cases
+
+signoff-bitloom:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/bitloom.toml
+
+signoff-kitref:
 	signoff run signoff/kitref.toml
+
+signoff-cases:
 	signoff run signoff/cases.toml --only drc,lvs,pex,lef,lock
 
 clean:

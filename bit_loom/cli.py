@@ -59,11 +59,16 @@ def _parser():
     run_options = argparse.ArgumentParser(add_help=False)
     run_options.add_argument("config", nargs="?", type=Path, default=CONFIG, help="signoff configuration")
     run_options.add_argument("--corner", action="append", help="only this corner (again for more)")
-    run_options.add_argument("--jobs", type=_workers, help="ngspice workers (default: one per core)")
+    run_options.add_argument("--jobs", type=_workers,
+                             help="ngspice workers (default: one per core that the process may use)")
     run_options.add_argument("--build", type=Path, default=BUILD, help="output folder")
 
-    commands.add_parser("characterise", parents=[run_options, kit_options],
-                        help="Liberty of every cell of a configuration, from ngspice on the extracted netlists")
+    characterise = commands.add_parser("characterise", parents=[run_options, kit_options],
+                                       help="Liberty of every cell of a configuration, from ngspice on the "
+                                            "extracted netlists")
+    characterise.add_argument("--cell", action="append", help="only this cell (again for more)")
+    characterise.add_argument("--splice", type=Path, metavar="FOLDER",
+                              help="write a copy of FOLDER's Liberty of each corner with these cells replaced")
     commands.add_parser("centres", parents=[run_options, kit_options],
                         help="simulate the centre of every table cell and compare with the built Liberty")
 
@@ -192,29 +197,62 @@ def _characterise(args):
     if args.command == "centres":
         return _centres(args, library, corners, kit)
 
-    run = characterise(library, corners, kit, build=args.build, jobs=args.jobs)
+    cells = args.cell
+    if cells:
+        unknown = [cell for cell in cells if cell not in [spec.name for spec in library.cells]]
+        if unknown:
+            raise BitLoomError(f"{args.config} lists no cell {', '.join(unknown)}")
+    elif args.splice:
+        raise BitLoomError("--splice needs the cells to replace (--cell)")
+    jobs = args.jobs or workers()
+    run = characterise(library, corners, kit, build=args.build, jobs=jobs, cells=cells, write=_progress_line)
     for corner in corners:
         results = run.results[corner.name]
         path = write_liberty(library.liberty(corner, args.build), library.name, corner, results,
                              results[0].slews, results[0].loads, "the netlists of signoff extract")
+        made = f"wrote {shown(path)}"
+        if args.splice:
+            into = _splice(path, args.splice / path.name, cells)
+            made += f", a copy of {shown(into)} with {', '.join(cells)} replaced"
         print(f"characterise {library.name} {corner.name}: {run.decks[corner.name]} decks, "
               f"{run.transient_points[corner.name]} transient and {run.operating_points[corner.name]} "
-              f"operating points; wrote {shown(path)}")
-    print(f"characterise {library.name}: {run.points} ngspice points in {run.seconds:.1f} s "
-          f"on {args.jobs or workers()} workers, {1000 * run.ngspice_seconds / run.points:.0f} ms "
-          f"of ngspice a point")
+              f"operating points; {made}")
+    print(f"characterise {library.name}: {_run_figures(run, jobs)}")
     return 0
+
+
+def _splice(path, into, cells):
+    from .characterise.liberty import splice
+    try:
+        text = into.read_text()
+    except OSError as error:
+        raise BitLoomError(f"{shown(into)}: {error.strerror}; --splice takes a folder of whole Liberty files") from None
+    path.write_text(splice(text, path.read_text(), cells, shown(into)))
+    return into
+
+
+def _progress_line(line):
+    print(line, flush=True)
+
+
+def _run_figures(run, jobs):
+    """Points, time and the time a point that one worker spends in ngspice, wall and CPU."""
+    return (f"{run.points} ngspice points in {run.seconds:.1f} s on {jobs} workers, "
+            f"{1000 * run.ngspice_seconds / run.points:.0f} ms a point in a worker "
+            f"({1000 * run.ngspice_cpu / run.points:.0f} ms of CPU)")
 
 
 def _centres(args, library, corners, kit):
     from .characterise.centres import LIMIT, centres
+    from .characterise.pool import workers
+    jobs = args.jobs or workers()
     status = 0
     for corner in corners:
         liberty = library.liberty(corner, args.build)
-        found = centres(library, corner, kit, liberty, args.build, jobs=args.jobs)
+        found, run = centres(library, corner, kit, liberty, args.build, jobs=jobs, write=_progress_line)
         over = [miss for miss in found if abs(miss.error) > LIMIT]
         print(f"centres {library.name} {corner.name}: {len(found)} table cell centres, "
-              f"{len(over)} over {LIMIT:.0%}")
+              f"{len(over)} over {LIMIT:.0%}; {_run_figures(run, jobs)}")
         for miss in found[:5]:
             print(f"  {miss.error:+.1%} {miss.cell} {miss.arc} {miss.table} at slew {miss.slew:.4g} ns, "
                   f"load {miss.load:.4g} pF: table {miss.table_ns * 1e3:.2f} ps, "
@@ -225,26 +263,34 @@ def _centres(args, library, corners, kit):
 
 
 def _slice_size(cell, template):
-    from .build import used_width
+    """Width, height and used width of a slice, and the right end of its own shapes, in um."""
+    from .build import cell_width, layout_cell
     from .netlist import read_cdl
-    width = used_width(read_cdl(ROOT / "cells" / f"{cell}.cdl"), template)
-    return template.width, template.height, width
+    layout = layout_cell(read_cdl(ROOT / "cells" / f"{cell}.cdl"), template)
+    reach = max((rect.x2 for rect in layout.rects[layout.frame:]), default=0.0)
+    return template.width, template.height, cell_width(layout), reach
 
 
 def _datasheets(args, template):
     from .characterise.library import configured_corners
-    from .datasheet import write_datasheet
+    from .datasheet import require, write_datasheet
     name, corners = configured_corners(args.config)
     libraries = {corner.name: args.build / "lib" / f"{name}_{corner.name}.lib" for corner in corners}
+    for path in libraries.values():
+        require(path, f"bit-loom characterise {args.config}", "lib" if args.config == CONFIG else None, args.build)
+    properties = None if args.no_pictures else kit_root(args.pdk_root) / PROPERTIES
     pictures = None
     for cell in args.cells:
         cdl = ROOT / "cells" / f"{cell}.cdl"
         first = cdl.read_text().splitlines()[0] if cdl.is_file() else ""
         about = first.lstrip("* ").split(":", 1)[-1].split(",")[0].strip() or cell
-        if not args.no_pictures:
-            pictures = (args.build / "gds" / f"{cell}.gds", kit_root(args.pdk_root) / PROPERTIES)
-        out = write_datasheet(cell, about, libraries, args.build / "lef" / f"{cell}.lef",
-                              _slice_size(cell, template), args.build / "datasheets" / f"{cell}.md", pictures)
+        lef, gds = args.build / "lef" / f"{cell}.lef", args.build / "gds" / f"{cell}.gds"
+        for path in (lef,) if args.no_pictures else (lef, gds):
+            require(path, f"bit-loom build cells/{cell}.cdl", "cells", args.build)
+        *size, reach = _slice_size(cell, template)
+        if properties:
+            pictures = (gds, properties, reach)
+        out = write_datasheet(cell, about, libraries, lef, size, args.build / "datasheets" / f"{cell}.md", pictures)
         print(f"datasheet: wrote {shown(out)}")
     return 0
 
@@ -252,17 +298,23 @@ def _datasheets(args, template):
 def _compare(args, template):
     from .characterise.library import configured_corners, kit_liberty as kit_liberty_of
     from .compare import PAIRS, area_rows, compare, write_report
+    from .datasheet import require
     kit = kit_root(args.pdk_root)
     name, corners = configured_corners(args.config)
     reference, _ = configured_corners(args.kitref)
     names = [corner.name for corner in corners]
     ours = {corner: args.build / "lib" / f"{name}_{corner}.lib" for corner in names}
     kitref = {corner: args.build / "lib" / f"{reference}_{corner}.lib" for corner in names}
+    for corner in names:
+        require(ours[corner], f"bit-loom characterise {args.config}", "lib" if args.config == CONFIG else None,
+                args.build)
+        require(kitref[corner], f"bit-loom characterise {args.kitref}",
+                "kitref" if args.kitref == Path("signoff/kitref.toml") else None, args.build)
     kit_liberty = {corner.name: kit_liberty_of(kit, corner) for corner in corners}
     rows = compare(names, ours, kitref, kit_liberty)
     slices = {}
     for pair in PAIRS:
-        width, height, used = _slice_size(pair.slice, template)
+        width, height, used, _ = _slice_size(pair.slice, template)
         slices[pair.slice] = (width * height, used, height)
     areas = area_rows(slices, kit_liberty[names[0]])
     sources = [

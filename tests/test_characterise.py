@@ -1,16 +1,18 @@
 import itertools
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, ArcError, SideState, arcs, slowest
+from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, ArcError, PinState, arcs, pin_states, slowest
 from bit_loom.characterise.deck import Deck, arc_deck, leakage_deck
 from bit_loom.characterise.function import Function, FunctionError
 from bit_loom.characterise.library import CellSpec, Corner, LibraryError, load_library, volts
-from bit_loom.characterise.liberty import (LibertyError, cell_group, interpolate, power_tables,
-                                           read_library, timing_tables, write_liberty)
-from bit_loom.characterise.measure import MEASUREMENTS
-from bit_loom.characterise.pool import RunError, parse, run_decks
+from bit_loom.characterise.liberty import (LibertyError, cell_group, cell_span, interpolate, power_tables,
+                                           read_library, splice, timing_tables, write_liberty)
+from bit_loom.characterise.pool import Progress, RunError, parse, run_decks
 from bit_loom.characterise.run import (ArcResult, CellResult, Tables, _edges, screen, screening_points,
                                        unsettled)
 
@@ -71,21 +73,24 @@ def test_unate_arc_keeps_every_sensitising_state():
     assert found["B1"].when == "" and found["B1"].sense == NEGATIVE
 
 
-def test_half_adder_shares_an_event_among_the_outputs_it_switches():
-    states = {(state.pin, state.output, state.held): state
-              for arc in arcs("ha", functions(S="A^B", CO="A&B")) for state in arc.states}
-    assert states[("A", "S", (("B", 1),))].switching == 2  # S falls as CO rises
-    assert states[("A", "S", (("B", 0),))].switching == 1
-    assert states[("A", "CO", (("B", 1),))].switching == 2
+def test_half_adder_pin_deck_measures_every_output_its_edge_switches():
+    of_state = pin_states("ha", functions(S="A^B", CO="A&B"), ["A", "B"])
+    decks = {(state.pin, state.output, state.held): pin_state for state, pin_state in of_state.items()}
+    assert decks[("A", "S", (("B", 1),))].outputs == (("S", NEGATIVE), ("CO", POSITIVE))  # S falls as CO rises
+    assert decks[("A", "S", (("B", 1),))] == decks[("A", "CO", (("B", 1),))]
+    assert decks[("A", "S", (("B", 0),))].outputs == (("S", POSITIVE),)
+    assert decks[("A", "S", (("B", 1),))].switching == 2
+    assert len(set(of_state.values())) == 4  # six side states, four decks
 
 
 def test_inputs_that_a_function_does_not_read_are_held_low():
     cell = functions(C1="G0|P0&CI", G="G0&G1")
-    (state,) = [state for arc in arcs("cla", cell, ["CI", "G0", "G1", "P0"]) for state in arc.states
-                if (state.pin, state.output) == ("CI", "C1")]
+    of_state = pin_states("cla", cell, ["CI", "G0", "G1", "P0"])
+    (state,) = [state for state in of_state if (state.pin, state.output) == ("CI", "C1")]
     assert state.held == (("G0", 0), ("P0", 1)) and state.fixed == (("G1", 0),)
+    assert of_state[state].held == (("G0", 0), ("G1", 0), ("P0", 1))
     deck = arc_deck(spec("cla", ("CI", "G0", "G1", "P0", "C1", "G", "VDD", "VSS"), C1="G0|P0&CI", G="G0&G1"),
-                    state, TYPICAL, Path("/kit"), slews=[0.1], loads=[0.001])
+                    of_state[state], TYPICAL, Path("/kit"), slews=[0.1], loads=[0.001])
     assert "vg1 g1 0 0" in deck.text and "vp0 p0 0 1.2" in deck.text
 
 
@@ -131,54 +136,54 @@ def test_slowest_refuses_unequal_shapes_and_no_state():
 # NGSPICE OUTPUT
 
 def point_line(i, j, **changes):
-    values = {name: 1e-11 for name in (f"{measure}_{tag}" for tag in ("r", "f") for measure in MEASUREMENTS)}
-    values["settled_f"] = 1.2  # an inverter's output ends high after the input falls
+    values = {name: 1e-11 for name in small_deck().fields}
+    values["settled_f_y"] = 1.2  # an inverter's output ends high after the input falls
     values.update(changes)
     return f"bitloom-point {i} {j} " + " ".join(f"{name}={value}" for name, value in values.items()) + " bitloom-end"
 
 
 def small_deck(points=((0, 0), (0, 1))):
-    state = SideState("inv", "A", "Y", NEGATIVE, ())
-    return Deck("inv.A-Y at typ", "typ_inv_A_Y", "", "arc", list(points), state, TYPICAL, spec())
+    state = PinState("inv", "A", (), (("Y", NEGATIVE),))
+    return Deck("inv.A at typ", "typ_inv_A", "", "arc", list(points), state, TYPICAL, spec())
 
 
 def test_complete_output_is_read():
-    log = "\n".join([point_line(0, 0), point_line(0, 1, delay_r=2.5e-11)])
+    log = "\n".join([point_line(0, 0), point_line(0, 1, delay_r_y=2.5e-11)])
     values = parse(small_deck(), log)
-    assert values[(0, 1)]["delay_r"] == pytest.approx(2.5e-11)
+    assert values[(0, 1)]["delay_r_y"] == pytest.approx(2.5e-11)
 
 
 def test_missing_point_fails_with_the_deck_name():
-    with pytest.raises(RunError, match=r"inv\.A-Y at typ: no result for point \(0, 1\)"):
+    with pytest.raises(RunError, match=r"inv\.A at typ: no result for point \(0, 1\)"):
         parse(small_deck(), point_line(0, 0))
 
 
 def test_truncated_output_fails():
     cut = point_line(0, 1)[:60]
-    with pytest.raises(RunError, match="inv.A-Y at typ: a result line is cut short"):
+    with pytest.raises(RunError, match="inv.A at typ: a result line is cut short"):
         parse(small_deck(), point_line(0, 0) + "\n" + cut)
 
 
 def test_line_cut_inside_its_last_number_fails():
-    # the last field, window_f=1e-11, cut to window_f=1e-1 still reads as a number
+    # the last field, settled_f_y=1.2, cut to settled_f_y=1. still reads as a number
     cut = point_line(0, 1)[:-len(" bitloom-end") - 1]
-    assert cut.endswith("window_f=1e-1")
+    assert cut.endswith("settled_f_y=1.")
     with pytest.raises(RunError, match="cut short"):
         parse(small_deck(), point_line(0, 0) + "\n" + cut)
 
 
 def test_garbled_value_fails():
-    with pytest.raises(RunError, match="delay_f is 'abc'"):
-        parse(small_deck(), point_line(0, 0) + "\n" + point_line(0, 1, delay_f="abc"))
+    with pytest.raises(RunError, match="delay_f_y is 'abc'"):
+        parse(small_deck(), point_line(0, 0) + "\n" + point_line(0, 1, delay_f_y="abc"))
 
 
 def test_failed_measure_runs_again_then_fails():
-    log = (point_line(0, 0) + "\n meas tran slew_r trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1 failed!\n"
-           "Error: &slew_r: no such variable.\n" + point_line(0, 1, slew_r=""))
+    log = (point_line(0, 0) + "\n meas tran slew_r_y trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1 failed!\n"
+           "Error: &slew_r_y: no such variable.\n" + point_line(0, 1, slew_r_y=""))
     values = parse(small_deck(), log)
-    assert values[(0, 1)] == {"failed": ["slew_r"]}
+    assert values[(0, 1)] == {"failed": ["slew_r_y"]}
     assert unsettled(small_deck(), values) == [(0, 1)]
-    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.02 pF: measure slew_r failed"):
+    with pytest.raises(RunError, match=r"inv.A at typ: slew 0.1 ns, load 0.02 pF: measure slew_r_y failed"):
         _edges(small_deck(), {(0, 1): values[(0, 1)]}, 1.2, [0.1], [0.01, 0.02])
 
 
@@ -211,18 +216,47 @@ def test_crash_in_a_worker_stops_the_run(monkeypatch, tmp_path):
     def crash(deck, place):
         raise OSError("disk full")
     monkeypatch.setattr("bit_loom.characterise.pool.simulate", crash)
-    with pytest.raises(RunError, match=r"inv.A-Y at typ: OSError: disk full"):
+    with pytest.raises(RunError, match=r"inv.A at typ: OSError: disk full"):
         run_decks([small_deck()], tmp_path, Path("/kit"), jobs=2)
+
+
+def test_workers_follow_the_processor_affinity():
+    two = sorted(os.sched_getaffinity(0))[:2]
+    assert len(two) == 2, "the test needs two cores"
+    done = subprocess.run([sys.executable, "-c", "from bit_loom.characterise.pool import workers; print(workers())"],
+                          capture_output=True, text=True, preexec_fn=lambda: os.sched_setaffinity(0, two))
+    assert done.stdout.split() == ["2"], done.stderr
+
+
+def test_progress_lines_at_every_tenth_of_the_decks(monkeypatch, tmp_path):
+    monkeypatch.setattr("bit_loom.characterise.pool.simulate",
+                        lambda deck, place: ("\n".join(point_line(i, j) for i, j in deck.points), 0.5))
+    decks = [small_deck() for _ in range(12)]
+    for number, deck in enumerate(decks):
+        deck.stem += str(number)
+    lines = []
+    run_decks(decks, tmp_path, Path("/kit"), jobs=3, progress=Progress("characterise test", decks, lines.append))
+    assert len(lines) == 10
+    assert lines[-1].startswith("characterise test: 12 of 12 decks, 24 points, ")
+    assert [int(line.split()[2]) for line in lines] == [2, 3, 4, 5, 6, 8, 9, 10, 11, 12]
+
+
+def test_few_decks_give_a_line_each(tmp_path):
+    lines = []
+    progress = Progress("centres test", [small_deck()] * 3, lines.append)
+    for deck in [small_deck()] * 3:
+        progress.add(deck)
+    assert [line.split(",")[0] for line in lines] == [f"centres test: {done} of 3 decks" for done in (1, 2, 3)]
 
 
 # FIGURES FROM ONE POINT
 
 def raw_point(**changes):
     values = {
-        "delay_r": 40e-12, "slew_r": 30e-12, "energy_r": 1.0e-15, "leakstart_r": 1e-10, "leakend_r": 3e-10,
-        "charge_r": -4.8e-15, "settled_r": 0.001, "window_r": 1e-9,
-        "delay_f": 50e-12, "slew_f": 35e-12, "energy_f": 20.0e-15, "leakstart_f": 3e-10, "leakend_f": 1e-10,
-        "charge_f": 4.2e-15, "settled_f": 1.199, "window_f": 2e-9,
+        "delay_r_y": 40e-12, "slew_r_y": 30e-12, "energy_r": 1.0e-15, "leakstart_r": 1e-10, "leakend_r": 3e-10,
+        "charge_r": -4.8e-15, "settled_r_y": 0.001, "window_r": 1e-9,
+        "delay_f_y": 50e-12, "slew_f_y": 35e-12, "energy_f": 20.0e-15, "leakstart_f": 3e-10, "leakend_f": 1e-10,
+        "charge_f": 4.2e-15, "settled_f_y": 1.199, "window_f": 2e-9,
     }
     values.update(changes)
     return values
@@ -233,7 +267,7 @@ def test_edges_map_input_edges_to_output_edges():
     deck = small_deck(points=((0, 0),))
     load_pf = 0.010
     figures = _edges(deck, {(0, 0): raw_point()}, 1.2, [0.1], [load_pf])
-    output = figures["output"]
+    output = figures["outputs"]["Y"]
     assert output["fall"]["delay"][0][0] == pytest.approx(0.040)
     assert output["rise"]["delay"][0][0] == pytest.approx(0.050)
 
@@ -247,18 +281,37 @@ def test_edges_map_input_edges_to_output_edges():
     assert figures["charge"]["fall"][0][0] == pytest.approx(0.0035)
 
 
-def test_energy_of_an_event_that_switches_two_outputs_is_halved():
-    state = SideState("ha", "A", "S", NEGATIVE, (("B", 1),), (), 2)
-    deck = Deck("ha.A-S_B1 at typ", "typ_ha", "", "arc", [(0, 0)], state, TYPICAL, spec())
-    figures = _edges(deck, {(0, 0): raw_point()}, 1.2, [0.1], [0.010])
-    assert figures["output"]["fall"]["energy"][0][0] == pytest.approx((1.0e-15 - 2e-19) / 2 * 1e12)
+def test_event_that_switches_two_outputs_is_shared_less_the_rising_load():
+    # half adder, A with B high: S falls as CO rises on A's rise, and the other way on its fall
+    state = PinState("ha", "A", (("B", 1),), (("S", NEGATIVE), ("CO", POSITIVE)))
+    deck = Deck("ha.A_B1 at typ", "typ_ha_A_B1", "", "arc", [(0, 0)], state, TYPICAL, spec())
+    point = raw_point(delay_r_s=40e-12, slew_r_s=30e-12, settled_r_s=0.001, delay_f_s=50e-12, slew_f_s=35e-12,
+                      settled_f_s=1.199, delay_r_co=60e-12, slew_r_co=45e-12, settled_r_co=1.199,
+                      delay_f_co=70e-12, slew_f_co=55e-12, settled_f_co=0.001)
+    figures = _edges(deck, {(0, 0): point}, 1.2, [0.1], [0.010])["outputs"]
+    load_energy = 0.010e-12 * 1.2 ** 2
+    shared_rise = (1.0e-15 - 2e-19 - load_energy) / 2 * 1e12
+    shared_fall = (20.0e-15 - 4e-19 - load_energy) / 2 * 1e12
+    assert figures["S"]["fall"]["energy"][0][0] == pytest.approx(shared_rise)
+    assert figures["CO"]["rise"]["energy"][0][0] == pytest.approx(shared_rise)
+    assert figures["S"]["rise"]["energy"][0][0] == pytest.approx(shared_fall)
+    assert figures["CO"]["fall"]["delay"][0][0] == pytest.approx(0.070)
+    assert figures["S"]["fall"]["delay"][0][0] == pytest.approx(0.040)
 
 
 def test_output_that_has_not_settled_fails():
     deck = small_deck(points=((0, 0),))
-    with pytest.raises(RunError, match=r"inv.A-Y at typ: slew 0.1 ns, load 0.01 pF, input fall: output at 1.17 V.*8 times"):
-        _edges(deck, {(0, 0): raw_point(settled_f=1.17)}, 1.2, [0.1], [0.01])
-    _edges(deck, {(0, 0): raw_point(settled_f=1.177)}, 1.2, [0.1], [0.01])
+    with pytest.raises(RunError, match=r"inv.A at typ: slew 0.1 ns, load 0.01 pF, input fall: Y at 1.17 V.*8 times"):
+        _edges(deck, {(0, 0): raw_point(settled_f_y=1.17)}, 1.2, [0.1], [0.01])
+    _edges(deck, {(0, 0): raw_point(settled_f_y=1.177)}, 1.2, [0.1], [0.01])
+
+
+def test_second_output_that_has_not_settled_runs_again():
+    state = PinState("ha", "A", (("B", 1),), (("S", NEGATIVE), ("CO", POSITIVE)))
+    deck = Deck("ha.A_B1 at typ", "typ_ha_A_B1", "", "arc", [(0, 0)], state, TYPICAL, spec())
+    settled = {"settled_r_s": 0.0, "settled_f_s": 1.2, "settled_r_co": 1.2, "settled_f_co": 0.0}
+    assert unsettled(deck, {(0, 0): settled}) == []
+    assert unsettled(deck, {(0, 0): {**settled, "settled_r_co": 1.0}}) == [(0, 0)]
 
 
 def test_input_charge_of_the_wrong_sign_fails():
@@ -271,8 +324,9 @@ def test_input_charge_of_the_wrong_sign_fails():
 
 def test_arc_deck_holds_the_side_inputs_and_sweeps_the_grid():
     cell = spec("nand", ("A", "B", "Y", "VDD", "VSS"), Y="!(A&B)")
-    (arc,) = [arc for arc in arcs("nand", cell.functions) if arc.pin == "A"]
-    deck = arc_deck(cell, arc.states[0], TYPICAL, Path("/kit"), slews=[0.1, 0.2], loads=[0.001])
+    (state,) = {pin_state for state, pin_state in pin_states("nand", cell.functions, ["A", "B"]).items()
+                if state.pin == "A"}
+    deck = arc_deck(cell, state, TYPICAL, Path("/kit"), slews=[0.1, 0.2], loads=[0.001])
     assert "vb b 0 1.2" in deck.text
     assert "compose slews values 1e-10 2e-10 0" in deck.text
     assert ".lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" in deck.text
@@ -296,7 +350,7 @@ def test_bias_expressions():
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(LibraryError, match="no extracted netlist of bl_inv_1"):
+    with pytest.raises(LibraryError, match="extracted netlist of bl_inv_1: run make extract"):
         load_library("signoff/bitloom.toml", Path("/kit"), build=tmp_path)
 
 
@@ -328,6 +382,11 @@ def fake_result(delay=0.05):
     return result, slews, loads
 
 
+def read_library_text(text):
+    from liberty.parser import parse_liberty
+    return parse_liberty(text)
+
+
 def test_liberty_reads_back(tmp_path):
     result, slews, loads = fake_result()
     path = write_liberty(tmp_path / "test_typ.lib", "test", TYPICAL, [result], slews, loads, "a test")
@@ -352,6 +411,40 @@ def test_liberty_with_a_missing_cell_or_table_fails(tmp_path):
     broken.write_text(path.read_text()[:-40])
     with pytest.raises(LibertyError, match="not readable"):
         read_library(broken)
+
+
+def test_splice_replaces_exactly_that_cell(tmp_path):
+    committed = Path("lib/bitloom_typ_1p20V_25C.lib").read_text()
+    result, slews, loads = fake_result(delay=0.5)
+    result.cell.name = "bl_inv_1"
+    new = write_liberty(tmp_path / "new.lib", "bitloom", TYPICAL, [result], slews, loads, "a test").read_text()
+    spliced = splice(committed, new, ["bl_inv_1"])
+
+    start, end = cell_span(committed, "bl_inv_1")
+    new_start, new_end = cell_span(spliced, "bl_inv_1")
+    assert spliced[:new_start] == committed[:start] and spliced[new_end:] == committed[end:]
+    assert spliced[new_start:new_end] == new[slice(*cell_span(new, "bl_inv_1"))]
+    assert timing_tables(cell_group(read_library_text(spliced), "bl_inv_1"), "Y", "A")[("rise", "delay")][2][0][0] \
+        == pytest.approx(0.5)
+    for cell in ("bl_ha_1", "bl_tap"):
+        assert spliced[slice(*cell_span(spliced, cell))] == committed[slice(*cell_span(committed, cell))]
+
+
+def test_unchanged_cell_spliced_back_leaves_the_file_equal():
+    committed = Path("lib/bitloom_slow_1p08V_125C.lib").read_text()
+    assert splice(committed, committed, ["bl_inv_1", "bl_ha_1"]) == committed
+
+
+def test_splice_of_a_cell_that_is_not_there_fails(tmp_path):
+    committed = Path("lib/bitloom_typ_1p20V_25C.lib").read_text()
+    with pytest.raises(LibertyError, match="new: no cell bl_nand2_1"):
+        splice(committed, committed, ["bl_nand2_1"], "lib")
+    result, slews, loads = fake_result()
+    new = write_liberty(tmp_path / "new.lib", "bitloom", TYPICAL, [result], slews, loads, "a test").read_text()
+    with pytest.raises(LibertyError, match="^lib: no cell inv"):
+        splice(committed, new, ["inv"], "lib")
+    with pytest.raises(LibertyError, match="not closed"):
+        splice(committed[:-40], committed, ["bl_tap"], "lib")
 
 
 def test_interpolation_is_bilinear():

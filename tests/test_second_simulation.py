@@ -6,7 +6,10 @@ from pathlib import Path
 import pytest
 
 from bit_loom.characterise.centres import LIMIT, centres
-from bit_loom.characterise.deck import header, spiceinit
+from bit_loom.characterise.arcs import pin_states
+from bit_loom.characterise.deck import REFERENCE, SETTINGS, arc_deck, header, spiceinit
+from bit_loom.characterise.grid import LOADS_PF, SLEWS_NS
+from bit_loom.characterise.pool import run_decks
 from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text
 from bit_loom.characterise.function import Function
 from bit_loom.characterise.library import CellSpec, Corner, Library, load_library
@@ -73,7 +76,8 @@ def supplies(corner):
 def test_table_centre_matches_a_fresh_run(ours, kit, tmp_path):
     corner = ours.corner("typ_1p20V_25C")
     slew, load = (0.174 + 0.3294) / 2, (0.0234 + 0.039) / 2
-    found = centres(ours, corner, kit, LIBERTY, tmp_path, jobs=1, cells=["bl_inv_1"], slews=[slew], loads=[load])
+    found, _ = centres(ours, corner, kit, LIBERTY, tmp_path, jobs=1, cells=["bl_inv_1"], slews=[slew],
+                       loads=[load])
     assert len(found) == 4
     for miss in found:
         assert abs(miss.error) <= LIMIT, miss
@@ -152,6 +156,26 @@ def test_pin_capacitance_from_a_slow_ramp(ours, kit, inverter, tmp_path):
     capacitance = -values["charge"] / 1.2
     assert float(cell_group(read_library(LIBERTY), "bl_inv_1").get_groups("pin", "A")[0]["capacitance"]) * 1e-12 \
         == pytest.approx(capacitance, rel=0.10)
+
+
+# SIMULATOR SETTINGS
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_inverter_delay_with_the_eased_settings_against_the_reference(ours, kit, tmp_path, corner_name):
+    # reltol 1e-4 and a step of 1/50 of the run against reltol 1e-5 and 1/200, at 1.263 ns and
+    # 23.4 fF, where the inverter's delays differ most over the whole grid (0.84 % at the slow
+    # corner, rise)
+    corner = ours.corner(corner_name)
+    (cell,) = [cell for cell in ours.cells if cell.name == "bl_inv_1"]
+    (state,) = set(pin_states(cell.name, cell.functions, cell.inputs).values())
+    point = (SLEWS_NS.index(1.263), LOADS_PF.index(0.0234))
+    decks = {"eased": arc_deck(cell, state, corner, kit, points=[point]),
+             "reference": arc_deck(cell, state, corner, kit, points=[point], settings=REFERENCE)}
+    assert SETTINGS != REFERENCE
+    values = {name: run_decks([deck], tmp_path / name, kit, jobs=1)[0][deck.stem][point]
+              for name, deck in decks.items()}
+    for delay in ("delay_r_y", "delay_f_y"):
+        assert values["eased"][delay] == pytest.approx(values["reference"][delay], rel=0.01), delay
 
 
 # SETTLING

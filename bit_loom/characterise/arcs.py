@@ -12,11 +12,10 @@ class ArcError(BitLoomError):
 
 @dataclass(frozen=True)
 class SideState:
-    """One deck's input: the switching pin, the output watched and every other input held.
+    """The switching pin, one output and every other input held.
 
     held covers the other inputs of the output's function, and fixed the inputs of the cell
-    that the function does not read (held low). switching counts the outputs that change
-    with the pin in this state, among which the event's energy is shared.
+    that the function does not read (held low).
     """
 
     cell: str
@@ -25,12 +24,31 @@ class SideState:
     sense: str
     held: tuple  # (pin, level) pairs
     fixed: tuple = ()
-    switching: int = 1
 
     @property
     def name(self):
         held = "".join(f"_{pin}{level}" for pin, level in self.held)
         return f"{self.cell}.{self.pin}-{self.output}{held}"
+
+
+@dataclass(frozen=True)
+class PinState:
+    """One input switching with every other input of the cell held: the input of one deck, which
+    measures each output that the input switches in that state. The event's energy is shared
+    among those outputs."""
+
+    cell: str
+    pin: str
+    held: tuple  # (pin, level) for every other input, in the cell's order
+    outputs: tuple  # (output, sense) for each output that switches
+
+    @property
+    def name(self):
+        return f"{self.cell}.{self.pin}" + "".join(f"_{pin}{level}" for pin, level in self.held)
+
+    @property
+    def switching(self):
+        return len(self.outputs)
 
 
 @dataclass(frozen=True)
@@ -59,11 +77,23 @@ def side_states(cell, functions, inputs=None):
                 if low == high:
                     continue
                 sense = POSITIVE if high else NEGATIVE
-                vector = {**held, **fixed}
-                switching = sum(1 for other in functions.values()
-                                if other({**vector, pin: 0}) != other({**vector, pin: 1}))
-                found.append(SideState(cell, pin, output, sense, tuple(held.items()), tuple(fixed.items()),
-                                       switching))
+                found.append(SideState(cell, pin, output, sense, tuple(held.items()), tuple(fixed.items())))
+    return found
+
+
+def pin_states(cell, functions, inputs=None):
+    """The pin state of every side state: {SideState: PinState}, the pin states in first use."""
+    inputs = inputs or sorted({pin for function in functions.values() for pin in function.inputs})
+    found = {}
+    for state in side_states(cell, functions, inputs):
+        levels = {**dict(state.held), **dict(state.fixed)}
+        held = tuple((pin, levels[pin]) for pin in inputs if pin != state.pin)
+        outputs = []
+        for output, function in functions.items():
+            low, high = function({**levels, state.pin: 0}), function({**levels, state.pin: 1})
+            if low != high:
+                outputs.append((output, POSITIVE if high else NEGATIVE))
+        found[state] = PinState(cell, state.pin, held, tuple(outputs))
     return found
 
 

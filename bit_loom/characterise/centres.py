@@ -1,7 +1,8 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from .arcs import arcs
-from .liberty import cell_group, interpolate, read_library, timing_tables
+from .liberty import LibertyError, cell_group, interpolate, read_library, timing_tables
 from .run import characterise
 
 # A table read between its points must agree with ngspice to this share.
@@ -27,12 +28,14 @@ def midpoints(index):
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
 
 
-def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=None, loads=None):
+def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=None, loads=None, write=None):
     """Every cell centre of every delay and slew table, read from the Liberty and simulated afresh.
 
     The sweep runs at the midpoints of the Liberty's own index, or at the given slews and loads.
-    Returns the comparisons, largest error first.
+    Returns the comparisons, largest error first, and the run.
     """
+    if not Path(liberty).is_file():
+        raise LibertyError(f"{liberty} is missing: run make lib, or bit-loom characterise {library.config}")
     parsed = read_library(liberty)
     chosen = [cell.name for cell in library.cells if cell.functions and (cells is None or cell.name in cells)]
     found = []
@@ -45,12 +48,13 @@ def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=N
                     tables_of[(name, arc.pin, arc.output, arc.when)] = timing_tables(
                         group, arc.output, arc.pin, liberty, arc.when)
     if not tables_of:
-        return found
+        return found, None
     first = next(iter(tables_of.values()))[("rise", "delay")]
     slews = slews or midpoints(first[0])
     loads = loads or midpoints(first[1])
 
-    run = characterise(library, [corner], kit, build=build, jobs=jobs, slews=slews, loads=loads, cells=chosen)
+    run = characterise(library, [corner], kit, build=build, jobs=jobs, slews=slews, loads=loads, cells=chosen,
+                       write=write)
     for result in run.results[corner.name]:
         for arc in result.arcs:
             tables = tables_of[(result.cell.name, arc.arc.pin, arc.arc.output, arc.arc.when)]
@@ -63,4 +67,4 @@ def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=N
                             found.append(Miss(result.cell.name, f"{arc.arc.pin}-{arc.arc.output}", f"{way} {kind}",
                                               slew, load, interpolate(tables[(way, kind)], slew, load),
                                               values[i][j]))
-    return sorted(found, key=lambda miss: -abs(miss.error))
+    return sorted(found, key=lambda miss: -abs(miss.error)), run

@@ -2,7 +2,8 @@ from dataclasses import dataclass, field
 
 from ..errors import BitLoomError
 from .grid import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW
-from .measure import LEVELS, MEASUREMENTS, Edge
+from .arcs import POSITIVE
+from .measure import LEVELS, Edge, fields, lines as measure_lines
 
 # The kit's model cards, loaded as signoff loads them for its own simulations
 MODEL_LIBRARIES = (
@@ -17,7 +18,24 @@ MODEL_INCLUDES = ("sg13g2_bondpad.lib",)
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SEED = 1
 
-OPTIONS = ".option method=gear reltol=1e-5 chgtol=1e-16"
+
+
+@dataclass(frozen=True)
+class Settings:
+    """Simulator options of a deck, and the step limit as a share of each point's whole run
+    (steps = 200 holds a step to 1/200 of it; None leaves the step to the simulator)."""
+
+    options: str
+    steps: int = None
+
+
+# The settings of every deck, and those of the characteriser before they were eased, which
+# the tests keep as the reference of accuracy
+SETTINGS = Settings(".option method=gear reltol=1e-4 chgtol=1e-16", 50)
+REFERENCE = Settings(".option method=gear reltol=1e-5 chgtol=1e-16", 200)
+
+# The first step and the print step of each run, as a share of it
+PRINT_STEPS = 200
 
 # Time after each edge for the output to settle: a fixed part, a part per pF of load and
 # two ramps. Every window is checked for a settled output, and the points that have not
@@ -26,9 +44,6 @@ SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 25.0
 START_NS = 0.05
 
-# The step is held to a share of the whole run. A limit set by the ramp instead would force
-# tiny steps over the long settling of a large load; the ramp's corners are breakpoints.
-STEPS_PER_WINDOW = 200
 
 
 class DeckError(BitLoomError):
@@ -42,10 +57,16 @@ class Deck:
     text: str
     kind: str  # arc or leakage
     points: list = field(default_factory=list)  # (slew index, load index), or state numbers
-    state: object = None
+    state: object = None  # PinState of an arc deck
     corner: object = None
     cell: object = None
     purpose: str = ""
+
+    @property
+    def fields(self):
+        if self.kind != "arc":
+            return ["power"]
+        return fields([node(output) for output, _ in self.state.outputs])
 
 
 def spiceinit(kit):
@@ -65,7 +86,7 @@ def header(title, kit, corner, netlist):
     return lines
 
 
-def _node(port):
+def node(port):
     return port.lower()
 
 
@@ -75,9 +96,9 @@ def _supplies(cell, corner):
     for port in cell.ports:
         if port in cell.bias:
             volts = cell.volts(port, corner.vdd)
-            lines.append(f"v{_node(port)} {_node(port)} 0 {volts:g}")
+            lines.append(f"v{node(port)} {node(port)} 0 {volts:g}")
             if volts:
-                terms.append(f"{volts:g}*i(v{_node(port)})")
+                terms.append(f"{volts:g}*i(v{node(port)})")
     return lines, terms
 
 
@@ -86,14 +107,16 @@ def _power(terms):
 
 
 def _instance(cell):
-    nodes = [_node(port) for port in cell.ports]
+    nodes = [node(port) for port in cell.ports]
     if len(set(nodes)) != len(nodes):
         raise DeckError(f"{cell.name}: ports differ only in case: {' '.join(cell.ports)}")
     return f"xdut {' '.join(nodes)} {cell.name}"
 
 
-def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1, purpose=""):
-    """One deck for one side state: both edges of the pin at each grid point, in one control loop.
+def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1, purpose="",
+             settings=SETTINGS):
+    """One deck for one pin state: both edges of the pin at each grid point, in one control loop,
+    measuring every output that the pin switches, each loaded with the point's load.
 
     points lists (slew index, load index) pairs, the whole grid by default. settle_scale
     lengthens every window, for points whose output had not settled. purpose names a deck
@@ -101,20 +124,22 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     """
     vdd = corner.vdd
     points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    pin, output = _node(state.pin), _node(state.output)
+    pin = node(state.pin)
+    outputs = [(node(output), sense == POSITIVE) for output, sense in state.outputs]
     lines = header(state.name, kit, corner, cell.netlist)
     lines.append(_instance(cell))
     supply_lines, terms = _supplies(cell, corner)
     psup = _power(terms)
     lines += supply_lines
-    lines += [f"v{_node(held)} {_node(held)} 0 {level * vdd:g}" for held, level in state.held + state.fixed]
-    lines += [f"v{pin} {pin} 0 pwl(0 0 1 0)", f"cload {output} 0 1f", OPTIONS]
+    lines += [f"v{node(held)} {node(held)} 0 {level * vdd:g}" for held, level in state.held]
+    lines.append(f"v{pin} {pin} 0 pwl(0 0 1 0)")
+    lines += [f"cload_{output} {output} 0 1f" for output, _ in outputs]
+    lines.append(settings.options)
 
-    output_rises = state.sense == "positive_unate"
-    edges = (Edge("r", pin, output, True, output_rises, "ta", "tb"),
-             Edge("f", pin, output, False, not output_rises, "tb", "tc"))
-    measures = [line for edge in edges for function in MEASUREMENTS.values() for line in function(edge)]
-    echo = " ".join(f"{name}_{edge.tag}=$&{name}_{edge.tag}" for edge in edges for name in MEASUREMENTS)
+    edges = (Edge("r", pin, tuple(outputs), True, "ta", "tb"),
+             Edge("f", pin, tuple((output, not rises) for output, rises in outputs), False, "tb", "tc"))
+    measures = [line for edge in edges for line in measure_lines(edge)]
+    echo = " ".join(f"{name}=$&{name}" for name in fields([output for output, _ in outputs]))
 
     # ngspice takes a vector of one value for a scalar that cannot be indexed, so each
     # vector carries a trailing zero that the loop never reaches
@@ -140,11 +165,14 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
         "  let rb = tb + ramp",
         "  let tc = rb + settle",
         "  let tstop = tc + 10p",
-        f"  let tmax = tc / {STEPS_PER_WINDOW}",
+        # a limit set by the ramp would force tiny steps over the long settling of a large
+        # load, so any limit is a share of the whole run; the ramp's corners are breakpoints
+        f"  let tstep = tc / {PRINT_STEPS}",
+        f"  let tmax = tc / {settings.steps}" if settings.steps else "  let tmax = tstop",
         "  let load = loads[j]",
-        "  alter cload = $&load",
+        *(f"  alter cload_{output} = $&load" for output, _ in outputs),
         f"  alter @v{pin}[pwl] = [ 0 0 $&ta 0 $&ra {vdd:g} $&tb {vdd:g} $&rb 0 ]",
-        "  tran $&tmax $&tstop 0 $&tmax",
+        "  tran $&tstep $&tstop 0 $&tmax",
         f"  {psup}",
     ]
     lines += [f"  {line}" for line in measures]
@@ -176,17 +204,17 @@ def leakage_deck(cell, corner, kit):
     lines.append(_instance(cell))
     supply_lines, terms = _supplies(cell, corner)
     lines += supply_lines
-    lines += [f"v{_node(pin)} {_node(pin)} 0 0" for pin in inputs]
-    lines += [OPTIONS, ".control"]
+    lines += [f"v{node(pin)} {node(pin)} 0 0" for pin in inputs]
+    lines += [SETTINGS.options, ".control"]
     states = list(range(2 ** len(inputs)))
     for number in states:
         # a high input feeds gate leakage, which counts as the cell's own
         high = []
         for position, pin in enumerate(inputs):
             level = (number >> (len(inputs) - 1 - position)) & 1
-            lines.append(f"alter v{_node(pin)} dc = {level * vdd:g}")
+            lines.append(f"alter v{node(pin)} dc = {level * vdd:g}")
             if level:
-                high.append(f"{vdd:g}*i(v{_node(pin)})")
+                high.append(f"{vdd:g}*i(v{node(pin)})")
         lines += ["op", _power(terms + high), f'echo "bitloom-state {number} power=$&psup bitloom-end"', "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return Deck(f"{cell.name} leakage at {corner.name}", f"{corner.name}_{cell.name}_leakage",

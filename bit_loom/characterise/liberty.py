@@ -42,12 +42,8 @@ def read_library(path):
         raise LibertyError(f"{path}: not readable as Liberty ({type(error).__name__})") from None
 
 
-def read_cell(path, cell):
-    """One cell group of a large Liberty file, cut out first so that the parser reads only it."""
-    try:
-        source = Path(path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror}") from None
+def cell_span(source, cell, where="Liberty"):
+    """Where the group of one cell starts (its line) and ends (after its closing brace)."""
     for match in CELL_START.finditer(source):
         if match.group(1) != cell:
             continue
@@ -58,14 +54,33 @@ def read_cell(path, cell):
             elif source[position] == "}":
                 depth -= 1
                 if depth == 0:
-                    body = source[match.start():position + 1]
-                    try:
-                        library = parse_liberty(f"library (part) {{\n{body}\n}}\n")
-                    except Exception as error:
-                        raise LibertyError(f"{path}: cell {cell} is not readable ({type(error).__name__})") from None
-                    return find(library, "cell", cell)
-        raise LibertyError(f"{path}: cell {cell} is not closed")
-    raise LibertyError(f"{path}: no cell {cell}")
+                    return source.rfind("\n", 0, match.start(1)) + 1, position + 1
+        raise LibertyError(f"{where}: cell {cell} is not closed")
+    raise LibertyError(f"{where}: no cell {cell}")
+
+
+def read_cell(path, cell):
+    """One cell group of a large Liberty file, cut out first so that the parser reads only it."""
+    try:
+        source = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    start, end = cell_span(source, cell, path)
+    try:
+        library = parse_liberty(f"library (part) {{\n{source[start:end]}\n}}\n")
+    except Exception as error:
+        raise LibertyError(f"{path}: cell {cell} is not readable ({type(error).__name__})") from None
+    return find(library, "cell", cell)
+
+
+def splice(into, source, cells, where="Liberty"):
+    """The Liberty text into with the group of each named cell replaced by that of source. Every
+    other line of into is kept as it is."""
+    for cell in cells:
+        start, end = cell_span(source, cell, f"{where}: new")
+        first, last = cell_span(into, cell, where)
+        into = into[:first] + source[start:end] + into[last:]
+    return into
 
 
 def cell_group(library, cell, path="Liberty"):

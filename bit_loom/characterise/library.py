@@ -159,7 +159,7 @@ def load_library(config, kit, root=ROOT, build=BUILD, functions=FUNCTIONS):
     for cell in defaults.get("cells", []):
         entry = {**defaults, **entries.get(cell, {})}
         netlist = Path(build) / "extracted" / f"{cell}.spice"
-        ports = _netlist_ports(netlist, cell)
+        ports = _netlist_ports(netlist, cell, config)
         bias = {**SUPPLY_DEFAULTS, **entry.get("bias", {})}
         bias = {port: value for port, value in bias.items() if port in ports}
         if cell in own:
@@ -201,11 +201,12 @@ def _own_functions(path):
     return data
 
 
-def _netlist_ports(path, cell):
+def _netlist_ports(path, cell, config):
     try:
         text = path.read_text()
     except OSError:
-        raise LibraryError(f"{path}: no extracted netlist of {cell} (run signoff extract)") from None
+        raise LibraryError(f"{path} is missing, the extracted netlist of {cell}: run make extract, or "
+                           f"signoff extract {config} {cell}") from None
     for match in SUBCKT.finditer(text):
         if match.group(1) == cell:
             return match.group(2).split()

@@ -4,11 +4,11 @@ import re
 import subprocess
 import threading
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import BitLoomError
 from .deck import spiceinit
-from .measure import MEASUREMENTS
 
 # Each result line ends in a marker, so a line cut inside its last number is refused.
 POINT = re.compile(r"^bitloom-point (\S+ \S+) (.*) bitloom-end\s*$")
@@ -27,21 +27,53 @@ class RunError(BitLoomError):
 
 
 def workers():
-    return os.cpu_count() or 1
+    """One worker for each core that this process may run on; under taskset that is fewer than
+    the machine has."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
-def run_decks(decks, folder, kit, jobs=None):
+@dataclass
+class Times:
+    """Wall and CPU seconds of each deck's ngspice process."""
+
+    wall: dict = field(default_factory=dict)
+    cpu: dict = field(default_factory=dict)
+
+    def update(self, other):
+        self.wall.update(other.wall)
+        self.cpu.update(other.cpu)
+
+
+class Progress:
+    """A line at every tenth of a pool's decks: decks done, points and seconds since the start."""
+
+    def __init__(self, label, decks, write=print):
+        self.label, self.total, self.write = label, len(decks), write
+        self.done = self.points = self.tenths = 0
+        self.start = time.monotonic()
+
+    def add(self, deck):
+        self.done += 1
+        self.points += len(deck.points)
+        tenths = 10 * self.done // self.total
+        if tenths > self.tenths:
+            self.tenths = tenths
+            self.write(f"{self.label}: {self.done} of {self.total} decks, {self.points} points, "
+                       f"{time.monotonic() - self.start:.0f} s")
+
+
+def run_decks(decks, folder, kit, jobs=None, progress=None):
     """Runs every deck on a pool of workers, each with its own folder and one ngspice thread.
 
-    Returns {deck.stem: parsed values} and {deck.stem: seconds in ngspice}; the first failure
-    raises RunError naming its deck.
+    Returns {deck.stem: parsed values} and the Times of the decks; the first failure raises
+    RunError naming its deck. progress, a Progress, is told of every deck done.
     """
     folder = Path(folder)
     jobs = max(1, min(jobs or workers(), len(decks) or 1))
     waiting = queue.Queue()
     for deck in decks:
         waiting.put(deck)
-    results, seconds, failures = {}, {}, []
+    results, times, failures = {}, Times(), []
     lock = threading.Lock()
 
     def work(number):
@@ -55,7 +87,8 @@ def run_decks(decks, folder, kit, jobs=None):
                 return
             begun = time.monotonic()
             try:
-                values = parse(deck, simulate(deck, place))
+                log, cpu = simulate(deck, place)
+                values = parse(deck, log)
             except RunError as error:
                 with lock:
                     failures.append(error)
@@ -66,7 +99,10 @@ def run_decks(decks, folder, kit, jobs=None):
                 return
             with lock:
                 results[deck.stem] = values
-                seconds[deck.stem] = time.monotonic() - begun
+                times.wall[deck.stem] = time.monotonic() - begun
+                times.cpu[deck.stem] = cpu
+                if progress:
+                    progress.add(deck)
 
     threads = [threading.Thread(target=work, args=(number,)) for number in range(jobs)]
     for thread in threads:
@@ -78,23 +114,29 @@ def run_decks(decks, folder, kit, jobs=None):
     missing = [deck.name for deck in decks if deck.stem not in results]
     if missing:
         raise RunError(f"{missing[0]}: no result from the pool")
-    return results, seconds
+    return results, times
 
 
 def simulate(deck, place):
+    """ngspice on one deck: its log (standard output and error together) and its CPU seconds."""
     path = place / f"{deck.stem}.sp"
     path.write_text(deck.text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(place), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=place, env=environment,
-                              capture_output=True, text=True)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=place, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise RunError(f"{deck.name}: ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
+    with process.stdout:
+        log = process.stdout.read().decode(errors="replace")
+
+    # the process is reaped here and not by Popen, to read its own CPU time
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     (place / f"{deck.stem}.log").write_text(log)
-    if done.returncode != 0:
-        raise RunError(f"{deck.name}: ngspice exit code {done.returncode} (see {place / deck.stem}.log)")
-    return log
+    if process.returncode != 0:
+        raise RunError(f"{deck.name}: ngspice exit code {process.returncode} (see {place / deck.stem}.log)")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def parse(deck, log):
@@ -104,12 +146,8 @@ def parse(deck, log):
     it can run again with longer windows. Anything else that is missing, cut short or
     garbled raises RunError naming the deck.
     """
-    if deck.kind == "arc":
-        expected = [f"{name}_{tag}" for tag in ("r", "f") for name in MEASUREMENTS]
-        pattern, marker = POINT, "bitloom-point"
-    else:
-        expected = ["power"]
-        pattern, marker = STATE, "bitloom-state"
+    expected = deck.fields
+    pattern, marker = (POINT, "bitloom-point") if deck.kind == "arc" else (STATE, "bitloom-state")
 
     # a failed measure leaves its vector undefined, and the echo that follows complains of it
     failed = {match.group(1) or match.group(2) for match in FAILED.finditer(log)}

@@ -3,10 +3,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import BUILD
-from .arcs import NEGATIVE, POSITIVE, ArcError, arcs, slowest
-from .deck import arc_deck, leakage_deck
+from .arcs import NEGATIVE, POSITIVE, ArcError, arcs, pin_states, slowest
+from .deck import arc_deck, leakage_deck, node
 from .grid import LOADS_PF, SLEWS_NS
-from .pool import RunError, run_decks
+from .measure import field as measured
+from .pool import Progress, RunError, Times, run_decks
 
 # Pin capacitance is reported at the grid point nearest this one; its range covers the whole grid.
 CAPACITANCE_SLEW_NS = 0.0966
@@ -57,7 +58,8 @@ class Run:
     transient_points: dict
     operating_points: dict
     seconds: float
-    ngspice_seconds: float  # summed over the decks
+    ngspice_seconds: float  # wall time of the decks, summed
+    ngspice_cpu: float  # CPU time of the decks, summed
 
     @property
     def points(self):
@@ -96,69 +98,79 @@ def screen(delays, margin=SCREEN_MARGIN):
     return [name for name in names if name in kept]
 
 
-def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None):
+def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None,
+                 write=None):
     """Every cell of the library at the given corners, from fresh ngspice runs on one pool.
 
-    An arc with one side state is swept over the whole grid at once. An arc with several is
-    first run at the screening points in every state, and then swept in the states that
-    screen() keeps.
+    A deck drives one pin in one state of the other inputs and measures every output that the
+    pin switches there. The pin states of arcs with one side state are swept over the whole
+    grid at once. An arc with several is first run at the screening points in every state,
+    and then swept in the states that screen() keeps. write, when given, takes progress lines.
     """
     start = time.monotonic()
-    chosen = [cell for cell in library.cells if cells is None or cell.name in cells]
+    chosen = [cell for cell in library.cells if cell.name in cells] if cells is not None else library.cells
     folder = Path(build) / "characterise" / library.name
+    counted = Counts(corners)
     plans = []
-    first, screens = [], []
+    swept, screened = {}, {}
     for corner in corners:
         for cell in chosen:
             cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
-            plans.append((corner, cell, cell_arcs))
+            of_state = pin_states(cell.name, cell.functions, cell.inputs)
+            plans.append((corner, cell, cell_arcs, of_state))
             for arc in cell_arcs:
-                if len(arc.states) == 1:
-                    first.append(arc_deck(cell, arc.states[0], corner, kit, slews, loads))
-                else:
-                    points = screening_points(slews, loads)
-                    screens += [arc_deck(cell, state, corner, kit, slews, loads, points, purpose="screening")
-                                for state in arc.states]
-            first.append(leakage_deck(cell, corner, kit))
-    counted = Counts(corners)
-    values, seconds = _run(first + screens, folder, kit, jobs, slews, loads, counted)
+                for state in arc.states:
+                    key = (corner.name, of_state[state])
+                    if len(arc.states) == 1:
+                        swept.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads))
+            for arc in cell_arcs:
+                for state in arc.states:
+                    key = (corner.name, of_state[state])
+                    if len(arc.states) > 1 and key not in swept:
+                        screened.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads,
+                                                          screening_points(slews, loads), purpose="screening"))
+    leakages = {(corner.name, cell.name): leakage_deck(cell, corner, kit) for corner in corners for cell in chosen}
+    first = list(swept.values()) + list(leakages.values()) + list(screened.values())
+    values, times = _run(first, folder, kit, jobs, slews, loads, counted, _progress(library, "first decks", write))
 
     # full sweeps of the states that can be the slowest
-    swept = {(deck.corner.name, deck.state.name): deck for deck in first if deck.kind == "arc"}
-    screened = {(deck.corner.name, deck.state.name): deck for deck in screens}
-    second = []
-    for corner, cell, cell_arcs in plans:
+    second = {}
+    for corner, cell, cell_arcs, of_state in plans:
         for arc in cell_arcs:
             if len(arc.states) == 1:
                 continue
             delays = {}
             for state in arc.states:
-                deck = screened[(corner.name, state.name)]
-                figures = _edges(deck, values[deck.stem], corner.vdd, slews, loads)["output"]
+                key = (corner.name, of_state[state])
+                deck = swept.get(key) or screened[key]
+                figures = _edges(deck, values[deck.stem], corner.vdd, slews, loads)["outputs"][state.output]
                 delays[state.name] = {((i, j), way): figures[way]["delay"][i][j]
-                                      for i, j in deck.points for way in ("rise", "fall")}
+                                      for i, j in screening_points(slews, loads) for way in ("rise", "fall")}
             kept = screen(delays)
-            second += [arc_deck(cell, state, corner, kit, slews, loads) for state in arc.states
-                       if state.name in kept]
-    more, more_seconds = _run(second, folder, kit, jobs, slews, loads, counted)
+            for state in arc.states:
+                key = (corner.name, of_state[state])
+                if state.name in kept and key not in swept:
+                    second.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads))
+    more, more_times = _run(list(second.values()), folder, kit, jobs, slews, loads, counted,
+                            _progress(library, "screened states", write))
     values.update(more)
-    seconds.update(more_seconds)
-    swept.update({(deck.corner.name, deck.state.name): deck for deck in second})
-    leakages = {(deck.corner.name, deck.cell.name): deck for deck in first if deck.kind == "leakage"}
+    times.update(more_times)
+    swept.update(second)
 
     results = {corner.name: [] for corner in corners}
-    for corner, cell, cell_arcs in plans:
+    for corner, cell, cell_arcs, of_state in plans:
         result = CellResult(cell, corner, slews=tuple(slews), loads=tuple(loads))
         edges = {}
         for arc in cell_arcs:
             per_state = {}
             for state in arc.states:
-                deck = swept.get((corner.name, state.name))
+                deck = swept.get((corner.name, of_state[state]))
                 if deck is not None:
-                    per_state[state.name] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
-                    edges[state] = per_state[state.name]
+                    figures = edges.setdefault(deck.stem, _edges(deck, values[deck.stem], corner.vdd, slews, loads))
+                    per_state[state.name] = figures["outputs"][state.output]
             result.arcs.append(ArcResult(arc, _worst(per_state, "rise"), _worst(per_state, "fall")))
-        result.capacitance = _capacitance(cell, edges, slews, loads)
+        result.capacitance = _capacitance(cell, [swept[key] for key in swept if key[0] == corner.name
+                                                 and key[1].cell == cell.name], edges, slews, loads)
         leakage = values[leakages[(corner.name, cell.name)].stem]
         for number in sorted(leakage):
             levels = {pin: (number >> (len(cell.inputs) - 1 - position)) & 1
@@ -167,7 +179,11 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
         results[corner.name].append(result)
 
     return Run(results, counted.decks, counted.transient, counted.operating, time.monotonic() - start,
-               sum(seconds.values()))
+               sum(times.wall.values()), sum(times.cpu.values()))
+
+
+def _progress(library, stage, write):
+    return (lambda decks: Progress(f"characterise {library.name}: {stage}", decks, write)) if write else None
 
 
 class Counts:
@@ -184,12 +200,12 @@ class Counts:
         kind[deck.corner.name] += len(deck.points)
 
 
-def _run(decks, folder, kit, jobs, slews, loads, counted):
+def _run(decks, folder, kit, jobs, slews, loads, counted, progress=None):
     """Runs decks on the pool; points whose output had not settled, or whose measures failed,
     run again with longer windows."""
     if not decks:
-        return {}, {}
-    values, seconds = run_decks(decks, folder, kit, jobs)
+        return {}, Times()
+    values, times = run_decks(decks, folder, kit, jobs, progress(decks) if progress else None)
     for deck in decks:
         counted.add(deck)
     for attempt in range(1, SETTLE_RETRIES + 1):
@@ -202,39 +218,41 @@ def _run(decks, folder, kit, jobs, slews, loads, counted):
                                                  late, 2 ** attempt, deck.purpose)))
         if not again:
             break
-        more, more_seconds = run_decks([retry for _, retry in again], folder, kit, jobs)
+        more, more_times = run_decks([retry for _, retry in again], folder, kit, jobs)
         for deck, retry in again:
             values[deck.stem].update(more[retry.stem])
             counted.add(retry)
             counted.decks[retry.corner.name] -= 1  # a retry is no deck of its own
-        seconds.update(more_seconds)
-    return values, seconds
+        times.update(more_times)
+    return values, times
 
 
-def _rails(deck):
-    """The rail that the output settles to after the input's rise (r) and fall (f)."""
-    positive = deck.state.sense == POSITIVE
+def _rails(deck, sense):
+    """The rail that an output settles to after the input's rise (r) and fall (f)."""
+    positive = sense == POSITIVE
     high = deck.corner.vdd
     return {"r": high if positive else 0.0, "f": 0.0 if positive else high}
 
 
 def unsettled(deck, points):
-    """The points of an arc deck whose measures failed or whose output is not within SETTLED of
-    its rail at a window's end."""
-    rails = _rails(deck)
+    """The points of an arc deck whose measures failed or where an output is not within SETTLED
+    of its rail at a window's end."""
+    limit = SETTLED * deck.corner.vdd
+    rails = [(measured("settled", tag, node(output)), rail) for output, sense in deck.state.outputs
+             for tag, rail in _rails(deck, sense).items()]
     return [point for point, value in sorted(points.items())
-            if "failed" in value or any(abs(value[f"settled_{tag}"] - rail) > SETTLED * deck.corner.vdd
-                                        for tag, rail in rails.items())]
+            if "failed" in value or any(abs(value[name] - rail) > limit for name, rail in rails)]
 
 
 def _edges(deck, points, vdd, slews, loads):
-    """Per output edge, tables of delay, slew and internal energy; per input edge, charge over swing."""
-    positive = deck.state.sense == POSITIVE
-    if deck.state.sense not in (POSITIVE, NEGATIVE):
-        raise RunError(f"{deck.name}: unknown sense {deck.state.sense}")
+    """Per output and output edge, tables of delay, slew and internal energy; per input edge,
+    charge over swing."""
+    for output, sense in deck.state.outputs:
+        if sense not in (POSITIVE, NEGATIVE):
+            raise RunError(f"{deck.name}: unknown sense {sense} of {output}")
     shape = [[None] * len(loads) for _ in slews]
-    out = {way: {name: [row[:] for row in shape] for name in ("delay", "slew", "energy")}
-           for way in ("rise", "fall")}
+    out = {output: {way: {name: [row[:] for row in shape] for name in ("delay", "slew", "energy")}
+                    for way in ("rise", "fall")} for output, _ in deck.state.outputs}
     charge = {way: [row[:] for row in shape] for way in ("rise", "fall")}
 
     for (i, j), point in points.items():
@@ -244,46 +262,58 @@ def _edges(deck, points, vdd, slews, loads):
                            f"{', '.join(point['failed'])} failed, with windows up to {2 ** SETTLE_RETRIES} "
                            "times the first")
         for tag, input_way in (("r", "rise"), ("f", "fall")):
-            output_rises = (input_way == "rise") == positive
-            way = "rise" if output_rises else "fall"
             where = f"{deck.name}: slew {slews[i]:g} ns, load {loads[j]:g} pF, input {input_way}"
-            rail = vdd if output_rises else 0.0
-            if abs(point[f"settled_{tag}"] - rail) > SETTLED * vdd:
-                raise RunError(f"{where}: output at {point[f'settled_{tag}']:.4g} V at the window's end, "
-                               f"not settled to {rail:g} V, with windows up to {2 ** SETTLE_RETRIES} times "
-                               "the first")
-            for name in ("delay", "slew"):
-                if point[f"{name}_{tag}"] <= 0 and name == "slew":
-                    raise RunError(f"{where}: slew of {point[f'{name}_{tag}']:.4g} s")
-                out[way][name][i][j] = point[f"{name}_{tag}"] * 1e9
-            leakage = 0.5 * (point[f"leakstart_{tag}"] + point[f"leakend_{tag}"]) * point[f"window_{tag}"]
-            energy = point[f"energy_{tag}"] - leakage - (load * vdd * vdd if output_rises else 0.0)
+            rising = 0
+            for output, sense in deck.state.outputs:
+                net = node(output)
+                output_rises = (input_way == "rise") == (sense == POSITIVE)
+                way = "rise" if output_rises else "fall"
+                rail = vdd if output_rises else 0.0
+                settled = point[measured("settled", tag, net)]
+                if abs(settled - rail) > SETTLED * vdd:
+                    raise RunError(f"{where}: {output} at {settled:.4g} V at the window's end, not settled to "
+                                   f"{rail:g} V, with windows up to {2 ** SETTLE_RETRIES} times the first")
+                slew = point[measured("slew", tag, net)]
+                if slew <= 0:
+                    raise RunError(f"{where}: slew of {output} is {slew:.4g} s")
+                out[output][way]["delay"][i][j] = point[measured("delay", tag, net)] * 1e9
+                out[output][way]["slew"][i][j] = slew * 1e9
+                rising += output_rises
+
             # an event that switches several outputs is shared among them, so that a power tool
             # summing the outputs' entries counts it once
-            out[way]["energy"][i][j] = energy / deck.state.switching * 1e12
+            leakage = 0.5 * (point[f"leakstart_{tag}"] + point[f"leakend_{tag}"]) * point[f"window_{tag}"]
+            energy = point[f"energy_{tag}"] - leakage - rising * load * vdd * vdd
+            for output, sense in deck.state.outputs:
+                way = "rise" if (input_way == "rise") == (sense == POSITIVE) else "fall"
+                out[output][way]["energy"][i][j] = energy / deck.state.switching * 1e12
+
             sign = -1.0 if input_way == "rise" else 1.0
             capacitance = sign * point[f"charge_{tag}"] / vdd
             if capacitance <= 0:
                 raise RunError(f"{where}: input charge of the wrong sign ({point[f'charge_{tag}']:.4g} C)")
             charge[input_way][i][j] = capacitance * 1e12
-    return {"output": out, "charge": charge}
+    return {"outputs": out, "charge": charge}
 
 
 def _worst(per_state, way):
     """The slowest state's delay at each point, with that state's slew and energy."""
     names = list(per_state)
-    chosen = slowest({name: per_state[name]["output"][way]["delay"] for name in names})
-    pick = {name: [[per_state[state]["output"][way][name][i][j] for j, state in enumerate(row)]
+    chosen = slowest({name: per_state[name][way]["delay"] for name in names})
+    pick = {name: [[per_state[state][way][name][i][j] for j, state in enumerate(row)]
                    for i, row in enumerate(chosen)] for name in ("delay", "slew", "energy")}
     return Tables(pick["delay"], pick["slew"], pick["energy"], chosen)
 
 
-def _capacitance(cell, edges, slews, loads):
+def _capacitance(cell, decks, edges, slews, loads):
+    """Each input's charge over swing from its swept decks: the worst state at the reporting
+    point, and the range over the whole grid."""
     i = min(range(len(slews)), key=lambda index: abs(slews[index] - CAPACITANCE_SLEW_NS))
     j = min(range(len(loads)), key=lambda index: abs(loads[index] - CAPACITANCE_LOAD_PF))
     found = {}
-    for state, data in edges.items():
-        entry = found.setdefault(state.pin, {"rise": [], "fall": [], "rise_all": [], "fall_all": []})
+    for deck in decks:
+        data = edges[deck.stem]
+        entry = found.setdefault(deck.state.pin, {"rise": [], "fall": [], "rise_all": [], "fall_all": []})
         for way in ("rise", "fall"):
             entry[way].append(data["charge"][way][i][j])
             entry[f"{way}_all"] += [value for row in data["charge"][way] for value in row]

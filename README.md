@@ -14,11 +14,12 @@ With the environment in place (`. .venv/bin/activate`), the two commands are:
 
 ```
 make             # the rule table, the SITE and every slice, into build/
-make test        # characterisation, pytest, then signoff run on signoff/bitloom.toml, signoff/kitref.toml
-                 # and the drawn checks of signoff/cases.toml
+make test        # in stages: characterisation, centres, pytest, then signoff run on signoff/bitloom.toml,
+                 # signoff/kitref.toml and the drawn checks of signoff/cases.toml; each stage ends with a
+                 # line of its wall and CPU seconds and its ngspice points
 ```
 
-`make views` builds and characterises every slice and copies the generated rule table, layout Tcl, LEF, Liberty, Verilog specify blocks, datasheets and kit comparison into their committed folders. The `bit-loom` command works from any folder, reading the template, rule table and Verilog models of the project it is installed from, and takes the kit from `$PDK_ROOT` or `--pdk-root`.
+`make views` builds and characterises every slice and copies the generated rule table, layout Tcl, LEF, Liberty, Verilog specify blocks, datasheets with their pictures and the kit comparison into their committed folders. The `bit-loom` command works from any folder, reading the template, rule table and Verilog models of the project it is installed from, and takes the kit from `$PDK_ROOT` or `--pdk-root`.
 
 ```
 bit-loom build cells/bl_ha_1.cdl     # one slice: Tcl, GDS and LEF under build/, with its order and routing
@@ -35,7 +36,22 @@ bit-loom compare                     # area, delay and energy against the kit's 
 
 `bit-loom build` takes several netlists and goes on past one it refuses. Each refusal is one line on standard error, and the command exits 1 once all are done. An interrupt ends it with exit 130. A build that fails or is interrupted leaves none of that cell's views under `build/`, earlier ones included. The build log gives the state of each ordering step (proven, at its limit, or no order), the split series stacks and the routing tracks against the slice's channel.
 
-Characterisation runs ngspice on the netlists that `signoff extract` writes (`make extract`), so `make views` or `make test` is the usual way in. `doc/characterisation.md` describes the runs and the grid, and `doc/layout_generator.md` the ordering, placement and routing.
+## Characterisation
+
+Characterisation runs ngspice on the netlists that `signoff extract` writes, so the steps go in this order. Each make target runs the ones before it when called alone.
+
+```
+make cells         # layout, GDS and LEF of every slice
+make extract       # signoff extract: the netlists that the characteriser simulates, into build/extracted/
+make lib           # bit-loom characterise: build/lib/bitloom_CORNER.lib
+make kitref        # the kit's cells through the same runs: build/lib/kitref_CORNER.lib
+make verilog       # specify blocks from the Liberty
+make datasheets    # datasheets with their layout pictures and delay plots, into build/datasheets/
+make compare       # the kit comparison, into build/doc/
+make centres       # every table cell's centre simulated afresh and compared with the Liberty
+```
+
+The ngspice workers follow the cores that the process may run on (`taskset` narrows them), and `JOBS=N` or `--jobs N` sets them. Runs of ten or more decks print a line at every tenth, and each run ends with its points, its time and the time a point in one worker. `make splice SPLICE=bl_inv_1` characterises the named cells alone and writes copies of the committed Liberty with those cells replaced into `build/lib/`. `doc/characterisation.md` describes the runs, the grid and the CI budget, and `doc/layout_generator.md` the ordering, placement and routing.
 
 ## Tools
 
@@ -43,12 +59,12 @@ Characterisation runs ngspice on the netlists that `signoff extract` writes (`ma
 |---|---|
 | Magic 8.3 with the kit's magicrc | painting the layout and writing the GDS |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models and spec rows |
-| KLayout (Python module `klayout`) | reading GDS for the LEF writer |
+| KLayout (Python module `klayout`, pinned) | reading GDS for the LEF writer, drawing the datasheets' layout pictures |
 | ngspice with the kit's PSP OSDI models | sizing benches and characterisation |
 | networkx (PyPI, pinned) | the diffusion graphs, their Euler trails and the channel-connected components |
 | OR-Tools CP-SAT (PyPI `ortools`, pinned) | the gate order of each component and of the row |
 | `liberty-parser` (PyPI) | reading Liberty back for specify blocks, datasheets and the kit comparison |
-| matplotlib (PyPI) | the datasheets' delay plots |
+| matplotlib and Pillow (PyPI, pinned) | the datasheets' delay plots and pictures, which are committed and rebuilt byte for byte |
 | IHP SG13G2 open PDK under `$PDK_ROOT/ihp-sg13g2` | rules, models, magicrc |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending` with its reason, and nothing is released while that list holds a row.
