@@ -4,12 +4,23 @@ from pathlib import Path
 from .errors import BitLoomError
 from .characterise.liberty import (LibertyError, cell_group, entry, find, power_tables, read_library, text,
                                    timing_tables)
-from .paths import shown
+from .paths import BUILD, shown
 
 # The tables of a datasheet: one input slew and five loads of the grid
 SLEW_NS = 0.0966
 LOADS_PF = (0.001, 0.008, 0.0234, 0.0648, 0.18)
-PLOT_SLEWS_NS = (0.0186, 0.174, 0.6408, 2.5074)
+
+# Layout picture
+PIXELS_PER_UM = 60
+MARGIN_UM = 2.0             # frame shown right of the slice's own shapes
+LEAST_WINDOW_UM = 12.0      # reaches the first VDD strap
+SWATCH = (24, 16)           # legend swatch in pixels
+TEXT_DATATYPE = 25
+
+# Matplotlib writes its version into a PNG unless told not to, and a rebuilt picture must
+# match the committed one byte for byte.
+PNG_METADATA = {"Software": None}
+DPI = 100
 
 LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", re.MULTILINE | re.DOTALL)
 LEF_WORD = re.compile(r"^\s*(DIRECTION|USE)\s+(\w+)\s*;", re.MULTILINE)
@@ -18,6 +29,22 @@ ROLES = {"POWER": "supply", "GROUND": "ground", "ANALOG": "analog", "SIGNAL": "s
 
 class DatasheetError(BitLoomError):
     pass
+
+
+class MissingInputError(BitLoomError):
+    pass
+
+
+def require(path, command, target=None, build=BUILD):
+    """Fails on a missing input, naming what makes it: the make target when it belongs in build/,
+    else the command with its build folder."""
+    if Path(path).is_file():
+        return
+    if Path(build).resolve() == BUILD.resolve():
+        remedy = f"make {target}" if target else command
+    else:
+        remedy = f"{command} --build {shown(build)}" + (f" (make {target} for build/)" if target else "")
+    raise MissingInputError(f"{shown(path)} is missing: run {remedy}")
 
 
 def _lef_pins(path):
@@ -47,8 +74,9 @@ def _groups(libraries, cell):
 def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
     """A one-page datasheet of a slice, from its Liberty at each corner and its LEF.
 
-    libraries maps a corner to its Liberty; size is (width, height, used width) in um.
-    pictures, when given, is (gds, layer properties) and draws the layout and a delay plot beside it.
+    libraries maps a corner to its Liberty; size is (width, height, used width) in um. pictures, when
+    given, is (gds, layer properties, right end of the slice's own shapes in um) and draws the layout
+    and a delay plot beside the datasheet.
     """
     groups = _groups(libraries, cell)
     first = next(iter(groups.values()))
@@ -75,6 +103,15 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
         lines.append(f"| {name} | {direction} | {role} | " + " | ".join(values) + " |")
     lines += ["", "| width (um) | height (um) | area (um2) | used width (um) |", "|---|---|---|---|",
               f"| {width:.2f} | {height:.2f} | {width * height:.1f} | {used:.2f} |", ""]
+    if pictures:
+        gds, properties, reach = pictures
+        window = _window(reach)
+        lines += [f"![Layout of {cell}, x from 0 to {window:.2f} um]({cell}_layout.png)", ""]
+        if used:
+            lines += [f"The picture shows the left {window:.2f} um of the slice, with its devices and wiring "
+                      "and the frame beside them. The rest of the slice holds the frame alone.", ""]
+        else:
+            lines += [f"The slice has no devices, and the picture shows the left {window:.2f} um of its frame.", ""]
 
     # TIMING AND ENERGY
     for corner, group in groups.items():
@@ -105,6 +142,11 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
                       "| arc | figure | " + " | ".join(f"{load * 1e3:g} fF" for load in LOADS_PF) + " |",
                       "|---|---|" + "---|" * len(LOADS_PF)] + rows + [""]
 
+    if pictures and outputs:
+        lines += [f"![Delay of {cell} against load at input slew {SLEW_NS * 1e3:g} ps]({cell}_delay.png)", "",
+                  "The plot gives every arc of each output at the same input slew, solid for a rising "
+                  "output and dashed for a falling one.", ""]
+
     # LEAKAGE
     states = {}
     for corner, group in groups.items():
@@ -119,53 +161,231 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
               + ", made by `bit-loom characterise signoff/bitloom.toml` (ngspice on the netlist that `signoff extract` "
               "writes). The timing rows are the tables' own entries. The energy of an output edge is internal "
               "energy, the load's own C V2 left out, as defined in doc/characterisation.md, so a falling output "
-              "can show a small negative value. `make datasheets` also draws the layout and a delay plot into "
-              "build/datasheets/."]
+              "can show a small negative value."]
+    if pictures and outputs:
+        lines[-1] += (" The pictures beside this file are drawn by the same command, the layout by KLayout "
+                      "from the slice's GDS with the kit's layer properties and the delay plot from the "
+                      "same Liberty.")
+    elif pictures:
+        lines[-1] += (" The layout picture beside this file is drawn by the same command, by KLayout from "
+                      "the slice's GDS with the kit's layer properties.")
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     if pictures and outputs:
-        _delay_plot(groups, outputs, out.with_name(f"{cell}_delay.png"))
+        write_figure(delay_figure(groups, outputs, cell), out.with_name(f"{cell}_delay.png"))
     if pictures:
-        _layout_picture(*pictures, out.with_name(f"{cell}_layout.png"))
+        _layout_picture(gds, properties, window, out.with_name(f"{cell}_layout.png"))
     return out
 
 
-def _delay_plot(groups, outputs, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plot
+def write_figure(figure, path):
+    figure.savefig(path, dpi=DPI, metadata=PNG_METADATA)
 
-    figure, axes = plot.subplots(1, len(groups), figsize=(5 * len(groups), 3.6), squeeze=False)
-    for axis, (corner, group) in zip(axes[0], groups.items()):
-        for pin in outputs:
+
+# DELAY PLOT
+
+def delay_figure(groups, outputs, cell):
+    """Delay against load at SLEW_NS: a row of panels for each output, a column for each corner."""
+    import matplotlib.style
+    from matplotlib.figure import Figure
+    from matplotlib.lines import Line2D
+
+    # The project's own look, whatever the user's matplotlibrc says
+    with matplotlib.style.context("default"):
+        figure = Figure(figsize=(4.2 * len(groups) + 2.0, 2.9 * len(outputs)), layout="constrained")
+        axes = figure.subplots(len(outputs), len(groups), squeeze=False, sharex=True, sharey="row")
+        colours = matplotlib.rcParams["axes.prop_cycle"].by_key()["color"]
+        for row, pin in enumerate(outputs):
             output = str(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                related = text(timing["related_pin"])
-                tables = timing_tables(group, output, related, corner, text(timing["when"] or ""))
-                for way, style in (("rise", "-"), ("fall", "--")):
-                    slews, loads, values = tables[(way, "delay")]
-                    for slew in PLOT_SLEWS_NS:
-                        i = min(range(len(slews)), key=lambda k: abs(slews[k] - slew))
-                        axis.plot([load * 1e3 for load in loads], [value * 1e3 for value in values[i]], style,
-                                  marker=".", label=f"{related} to {output} {way}, {slews[i] * 1e3:g} ps")
-        axis.set_title(corner)
-        axis.set_xlabel("load (fF)")
-        axis.set_ylabel("delay (ps)")
-        axis.grid(True, linewidth=0.3)
-    axes[0][-1].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plot.close(figure)
+            arcs = []
+            for column, (corner, group) in enumerate(groups.items()):
+                axis = axes[row][column]
+                for number, timing in enumerate(pin.get_groups("timing")):
+                    related = text(timing["related_pin"])
+                    when = text(timing["when"] or "")
+                    if column == 0:
+                        arcs.append(f"from {related}" + (f" when {when}" if when else ""))
+                    where = f"{corner}: {cell} {related} to {output}"
+                    try:
+                        tables = timing_tables(group, output, related, where, when)
+                    except LibertyError as error:
+                        raise DatasheetError(str(error)) from None
+                    for way, style in (("rise", "-"), ("fall", "--")):
+                        slews, loads, values = tables[(way, "delay")]
+                        index = _slew_index(slews, where)
+                        axis.plot([load * 1e3 for load in loads], [value * 1e3 for value in values[index]],
+                                  style, color=colours[number % len(colours)], marker=".", markersize=4,
+                                  linewidth=1.2)
+                axis.set_title(f"{output} at {corner}", fontsize=10)
+                axis.grid(True, linewidth=0.3)
+                if column == 0:
+                    axis.set_ylabel("delay (ps)")
+                if row == len(outputs) - 1:
+                    axis.set_xlabel("load (fF)")
+            handles = [Line2D([], [], color=colours[number % len(colours)], label=arc)
+                       for number, arc in enumerate(arcs)]
+            handles += [Line2D([], [], color="black", linestyle="-", label="output rise"),
+                        Line2D([], [], color="black", linestyle="--", label="output fall")]
+            axes[row][-1].legend(handles=handles, loc="upper left", bbox_to_anchor=(1.03, 1.0), fontsize=8,
+                                 title=output, title_fontsize=9, frameon=False)
+        figure.suptitle(f"{cell} delay at input slew {SLEW_NS * 1e3:g} ps", fontsize=11)
+    return figure
 
 
-def _layout_picture(gds, properties, path):
+def _slew_index(slews, where):
+    for index, slew in enumerate(slews):
+        if abs(slew - SLEW_NS) < 1e-9:
+            return index
+    raise DatasheetError(f"{where}: the slew index has no point {SLEW_NS:g}")
+
+
+# LAYOUT PICTURE
+
+def _window(reach):
+    """Right edge of the layout picture: the slice's own shapes and some frame beyond them."""
+    return max(reach + MARGIN_UM, LEAST_WINDOW_UM)
+
+
+def _pixels(view, box, width, height):
+    import numpy
+
+    # KLayout's buffer is two 32-bit sizes, then BGRA pixels from the top row down
+    raw = view.get_pixels_with_options(width, height, 1, 1, 0, box).to_bytes()
+    return numpy.frombuffer(raw, numpy.uint8, offset=8).reshape(height, width, 4)[:, :, 2::-1]
+
+
+def _view():
     import klayout.lay as lay
 
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    view.set_config("background-color", "#000000")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    return view
+
+
+def _present_layers(view, top, box):
+    """(name, layer, datatype) of every layer with a shape other than text in the box, in the kit's order."""
+    import klayout.db as db
+
+    layout = top.layout()
+    present = []
+    nodes = view.begin_layers()
+    while not nodes.at_end():
+        node = nodes.current()
+        nodes.next()
+        index = node.layer_index()
+        if index < 0 or not node.visible:
+            continue
+        shapes = top.begin_shapes_rec_touching(index, box)
+        shapes.shape_flags = db.Shapes.SAll & ~db.Shapes.STexts
+        if not shapes.at_end():
+            info = layout.get_info(index)
+            present.append((node.name.removesuffix(".drawing"), info.layer, info.datatype))
+    return present
+
+
+def _labels(top, box):
+    """Text labels inside the box. A label outside it whose shape reaches in, such as a rail's,
+    goes to the box's left edge."""
+    import klayout.db as db
+
+    layout = top.layout()
+    labels = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        texts = top.begin_shapes_rec(index)
+        texts.shape_flags = db.Shapes.STexts
+        while not texts.at_end():
+            label = texts.shape().dtext.transformed(texts.dtrans())
+            texts.next()
+            x, y = label.x, label.y
+            if box.contains(db.DPoint(x, y)):
+                labels.append((label.string, x, y, "center"))
+            elif _reaches_in(top, info.layer, x, y, box):
+                labels.append((label.string, box.left + 0.2, y, "left"))
+    return sorted(set(labels))
+
+
+def _reaches_in(top, layer, x, y, box):
+    import klayout.db as db
+
+    layout = top.layout()
+    spot = db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer != layer or info.datatype == TEXT_DATATYPE:
+            continue
+        shapes = top.begin_shapes_rec_touching(index, spot)
+        while not shapes.at_end():
+            if shapes.shape().dbbox().transformed(shapes.dtrans()).overlaps(box):
+                return True
+            shapes.next()
+    return False
+
+
+def _swatches(layers, properties):
+    """One small picture of each layer's fill, drawn by KLayout from the same layer properties."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell("swatches")
+    for number, (_, layer, datatype) in enumerate(layers):
+        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(0, 2 * number, 1.5, 2 * number + 1))
+    view = _view()
+    view.show_layout(layout, False)
     view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 2000, 200)
+    width, height = SWATCH
+    return [_pixels(view, db.DBox(0, 2 * number, 1.5, 2 * number + 1), width, height)
+            for number in range(len(layers))]
+
+
+def _layout_picture(gds, properties, window, path):
+    """The left part of the slice as KLayout draws it, with pin labels, axes in um and a layer legend."""
+    import klayout.db as db
+    import matplotlib.style
+    from matplotlib.figure import Figure
+
+    view = _view()
+    view.load_layout(str(gds), False)
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    top = view.cellview(0).layout().top_cell()
+    bounds = top.dbbox()
+    width = round(window * PIXELS_PER_UM)
+    height = round(bounds.height() * PIXELS_PER_UM)
+    box = db.DBox(0, bounds.bottom, width / PIXELS_PER_UM, bounds.bottom + height / PIXELS_PER_UM)
+    image = _pixels(view, box, width, height)
+    layers = _present_layers(view, top, box)
+    swatches = _swatches(layers, properties)
+
+    # Pixel layout of the figure: the picture and its axes, then the legend column
+    left, bottom, top_margin, gap, legend = 56, 44, 12, 24, 150
+    pitch = SWATCH[1] + 8
+    figure_width = left + width + gap + legend
+    figure_height = max(bottom + height + top_margin, bottom + len(layers) * pitch + top_margin)
+    with matplotlib.style.context("default"):
+        figure = Figure(figsize=(figure_width / DPI, figure_height / DPI), dpi=DPI)
+        # The picture is placed pixel for pixel, so that nothing is resampled, and the axes lie over it
+        figure.figimage(image, left, bottom, origin="upper", zorder=-1)
+        axis = figure.add_axes((left / figure_width, bottom / figure_height,
+                                width / figure_width, height / figure_height))
+        axis.set_xlim(box.left, box.right)
+        axis.set_ylim(box.bottom, box.top)
+        axis.patch.set_visible(False)
+        axis.set_xlabel("x (um)")
+        axis.set_ylabel("y (um)")
+        for name, x, y, align in _labels(top, box):
+            axis.text(x, y, name, ha=align, va="center", fontsize=10, color="black",
+                      bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "edgecolor": "none",
+                            "alpha": 0.85})
+        x = left + width + gap
+        for number, ((name, _, _), swatch) in enumerate(zip(layers, swatches)):
+            y = figure_height - top_margin - (number + 1) * pitch
+            figure.figimage(swatch, x, y, origin="upper")
+            figure.text((x + SWATCH[0] + 6) / figure_width, (y + SWATCH[1] / 2) / figure_height, name,
+                        va="center", fontsize=9)
+        write_figure(figure, path)
