@@ -93,7 +93,8 @@ views: all characterise
 # TESTS
 # Each stage prints its wall and CPU time and its ngspice points, and takes what the stages
 # before it made as they are (-o).
-test: all
+test: $(VENV)/installed
+	$(STAGE) build $(MAKE) all
 	$(STAGE) characterise $(MAKE) characterise -o cells
 	$(STAGE) centres $(MAKE) centres -o lib -o kitref
 	$(STAGE) pytest $(MAKE) pytest

@@ -17,9 +17,10 @@ UNDEFINED = re.compile(r"^Error: &(\w+): no such variable")
 FIELD = re.compile(r"(\w+)=(\S*)")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 FAILED = re.compile(r"^\s*(?:meas\s+\w+\s+(\w+)\b.*failed!|Error: measure\s+(\w+))", re.IGNORECASE | re.MULTILINE)
-ERROR = re.compile(r"^\s*(?:error|fatal)\b.*|.*(?:simulation\(s\) aborted|timestep too small|"
-                   r"could not find|unknown model|no such vector|no such variable).*",
-                   re.IGNORECASE | re.MULTILINE)
+# A leading .* would make the search quadratic in a log's length, so the match is widened
+# to its line afterwards.
+ERROR = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find|"
+                   r"unknown model|no such vector|no such variable", re.IGNORECASE | re.MULTILINE)
 
 
 class RunError(BitLoomError):
@@ -154,7 +155,9 @@ def parse(deck, log):
     if failed and deck.kind != "arc":
         raise RunError(f"{deck.name}: measure {', '.join(sorted(failed))} failed")
     for error in ERROR.finditer(log):
-        line = error.group(0).strip()
+        start = log.rfind("\n", 0, error.start()) + 1
+        end = log.find("\n", error.end())
+        line = log[start:end if end >= 0 else len(log)].strip()
         undefined = UNDEFINED.match(line)
         if not (undefined and undefined.group(1) in failed) and not FAILED.match(line):
             raise RunError(f"{deck.name}: {line}")
