@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1, H4 and H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,16 @@ Before design work began, the bit-loom architecture note went through a design r
      - high
      - A split stack is a cost in the objective, counted with the breaks, and the build log names each one. Ordering is done per channel-connected component and then along the row.
      - ``test_flip_flop_orders_with_its_split_stacks_named`` (``tests/cases/tff_reset.cdl``, where one of x5, x6 and y3 must split) and ``test_stacks_that_can_stay_whole_are_not_split`` (mirror adder, NAND3) in ``tests/test_order.py``; ``mux4`` (six split stacks, named in its build log) passes drc, lvs, pex and lef in ``signoff/cases.toml``. The flip-flop case orders but does not route, and is listed (``cases:drc:tff_reset``).
+   * - H2
+     - The CI took 24 minutes on two cores for three slices and three kit cells. As the characteriser stood, the full adder (8 to 16 minutes), the counter bit with the kit's flip-flop (17.5), the buffers and XOR (3) and the adder bench (4.4) bring it to 54 to 61 minutes, before centres on the new cells (14 to 20) and the lookahead group at one side state per arc (58 to 87).
+     - high
+     - One deck for each input and held state, measuring every output that the edge switches (the half adder needs four decks a corner for its six side states). reltol 1e-4 with chgtol 1e-16 and a step of 1/50 of the run, half the Newton iterations of the earlier setting. Workers follow the processor affinity. The search of each ngspice log for error lines, quadratic in the log's length, is linear. Fault builds are scoped (H3). A budget table of every planned cell and bench, with a plain statement where it passes 45 minutes. No check, grid point or corner is cut.
+     - The budget table in ``doc/characterisation.md``, the wall and CPU time and ngspice points that every CI stage prints, and the 2-core CI runs named in that document.
+   * - H3
+     - The half_load fault patches the deck writer that every cell uses. Recharacterising the whole library for it costs 22 to 30 minutes on two cores, and copying one cell's Liberty over ``lib/`` drops the other cells, whose arcs items then fail, so an empty patch would be caught too.
+     - high
+     - ``make splice SPLICE=bl_inv_1`` characterises bl_inv_1 alone and writes copies of the committed Liberty with that cell replaced. The fault names ``arcs:bl_inv_1/typ_1p20V_25C/delay/A-Y/rise``. The rule fault rebuilds bl_inv_1 alone and names ``drc:bl_inv_1``.
+     - The faults check of ``signoff run signoff/bitloom.toml`` (half_load caught by that item, 25.45 ps in the table against 34.24 ps in ngspice at 18.6 ps and 8 fF), ``test_half_load_build_with_an_empty_patch_is_not_caught`` in ``tests/test_faults.py`` (the fault's own build with no patch passes signoff's rebuilt check and keeps all three cells), and the splice cases of ``tests/test_characterise.py``.
    * - H4
      - With ``ortools>=9.8`` and a fresh environment in every CI, an order stopped at a conflict limit moves with a new solver release, and the rebuilt check fails on a landing that changed nothing.
      - medium

@@ -165,9 +165,11 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
             per_state = {}
             for state in arc.states:
                 deck = swept.get((corner.name, of_state[state]))
-                if deck is not None:
-                    figures = edges.setdefault(deck.stem, _edges(deck, values[deck.stem], corner.vdd, slews, loads))
-                    per_state[state.name] = figures["outputs"][state.output]
+                if deck is None:
+                    continue
+                if deck.stem not in edges:
+                    edges[deck.stem] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
+                per_state[state.name] = edges[deck.stem]["outputs"][state.output]
             result.arcs.append(ArcResult(arc, _worst(per_state, "rise"), _worst(per_state, "fall")))
         result.capacitance = _capacitance(cell, [swept[key] for key in swept if key[0] == corner.name
                                                  and key[1].cell == cell.name], edges, slews, loads)

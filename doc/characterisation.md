@@ -11,14 +11,29 @@ The timing and power views of every slice come from our own ngspice runs on the 
 | corners | typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C), read from the locked limits |
 | thresholds | 50 % for delay, 20 % to 80 % for slew, as the kit's Liberty |
 | driver | a straight ramp whose 20 % to 80 % time is the table's slew (the full ramp is the slew / 0.6) |
-| simulator | gear integration, reltol 1e-5, a step of at most 1/200 of the run |
-| workers | one per core, each with its own folder under `build/characterise/` and one ngspice thread |
+| simulator | gear integration, reltol 1e-4 with chgtol 1e-16, a step of at most 1/50 of the run |
+| workers | one per core that the process may run on (`taskset` narrows them), or `--jobs N` (`make JOBS=N`); each has its own folder under `build/characterise/` and one ngspice thread |
 
-Each deck drives one input and holds every other input of the cell, the inputs that the watched output's function does not read at 0. It loads the models once and sweeps its points in a control loop. An arc with one held state gets one deck over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre). Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). The output must be within 2 % of the supply of its rail at the end of each window. Points where it is not, or where a measure failed because the output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
+A deck drives one input with every other input of the cell held, and measures every output that the input switches in that state. For the half adder, A with B high switches S and CO, so one deck gives the S arc under `when B` and the CO arc, and the six side states of the cell need four decks. Every output of a deck is loaded with the point's load, as `signoff` loads every output in its own arc runs. An input that an output's function does not read is held at 0 for that output's arcs. A deck loads the models once and sweeps its points in a control loop.
 
-The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. Against a run with reltol 1e-6 and 5000 steps, this setting moved delays by at most 0.15 %, slews by 0.53 % and energies by 0.10 fJ on the kit's `sg13g2_xor2_1` at the slow corner (9 points from 18.6 ps to 2.51 ns and 1 to 300 fF, every arc), and it takes about 0.25 s a point against 0.42 s for a limit of 1/1000.
+An arc with one held state gets its deck swept over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre), taken from the full sweep where a state's deck is swept anyway. Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). Every output must be within 2 % of the supply of its rail at the end of each window. Points where one is not, or where a measure failed because an output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
 
-The ports VDDA and VBIAS cross each slice on TopMetal1 and touch no device. They are biased at 1.2 V (VDDA, the corner's supply) and 0.6 V (VBIAS), the `bias` of `signoff/bitloom.toml`, and appear in the Liberty as pins with a direction only.
+`bit-loom characterise --cell CELL --splice lib` (`make splice SPLICE=CELL`) characterises the named cells alone and writes copies of the committed Liberty files into `build/lib/` with exactly those cell groups replaced and every other line kept. The half_load fault builds with it, so that it recharacterises bl_inv_1 alone while the other cells keep their committed tables.
+
+### Simulator settings
+
+The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. The settings were chosen on six decks of 99 points (bl_inv_1 from A, and bl_ha_1 from A with B high to S and to CO, at both corners) against a converged reference run (reltol 1e-6, a step of 1/2000 of the run, which a run at reltol 1e-7 and 1/10000 matched within 0.1 %). Nearly all of a point's time is the transient, and 91 % of that is the evaluation of the PSP devices; loading the models takes 0.2 to 0.4 s a deck and the measures about 6 ms a point. The Newton iterations are given against the earlier setting, because they count the work exactly where CPU seconds vary by 20 % from run to run on a shared machine.
+
+| setting | iterations | delay, most off the reference | slew, most off | energy, most off |
+|---|---|---|---|---|
+| reltol 1e-5, chgtol 1e-16, step 1/200 (until this change) | 1.00 | 0.17 % | 0.58 % | 0.37 fJ |
+| reltol 1e-4, chgtol 1e-16, step 1/50 (now) | 0.48 to 0.50 | 0.97 % | 2.3 % (3.0 ps) | 1.6 fJ |
+| reltol 1e-4, default chgtol, step 1/200 | 0.35 to 0.49 | 7.2 % | 46 % | 2.4 fJ |
+| reltol 1e-4, trtol 0.5, chgtol 1e-16, no step limit | 0.84 to 0.93 | 0.13 % | 0.45 % | 0.32 fJ |
+| trapezoidal integration, reltol 1e-4, chgtol 1e-16, step 1/200 | 0.50 to 0.59 | 1.6 % | 2.7 % | 20 fJ |
+| reltol 1e-5 with settling windows fitted to the load (0.2 ns, 12 ns per pF, 1.5 ramps) | 0.94 | 1.5 % | 0.56 % | 18 fJ |
+
+The default chgtol of 1e-14 C is larger than the charge on nodes of a few fF, which is where its large errors come from. Trapezoidal integration rings on the energy integrals. Shorter windows end some slow-corner edges at large loads up to 1.1 % of the supply off the rail, inside the 2 % settling test, so the next edge starts from the wrong level, and they save little because the step limit shrinks with the run. The setting now in use halves the work for at most 2.3 % on a slew and 0.97 % on a delay, well inside the 5 % or 2 ps to which `signoff run` holds the tables. A test holds the inverter's delays at 1.263 ns and 23.4 fF, the point of the grid where the two settings differ most (0.84 % at the slow corner), within 1 % of a deck with the earlier setting. The accuracy checks before and after the change are given under Run time.
 
 ## Figures
 
@@ -26,7 +41,7 @@ The ports VDDA and VBIAS cross each slice on TopMetal1 and touch no device. They
 |---|---|
 | delay, slew | per output edge, from the input edge that causes it |
 | side state | every held state of the other inputs in which the pin switches the output is screened, and the states that can be the slowest are swept. Each table entry takes the slowest swept state at that point, with that state's slew and energy. An arc whose states differ in sense is split into one timing group per sense, each with its `when` |
-| internal energy | the energy drawn from all supply and bias sources over the edge's window, less the leakage over the window and, when the output rises, less the load's C V². On a falling output the charge that the input edge couples through the gate returns to VDD, so fall_power can be slightly negative at small loads. The sum of rise_power and fall_power is the energy of a full cycle beyond the load's C V². Where one input edge switches several outputs (S and CO of a half adder), the event's energy is divided equally among them, so that a power tool adding up the outputs counts it once |
+| internal energy | the energy drawn from all supply and bias sources over the edge's window, less the leakage over the window and, when the output rises, less the load's C V². On a falling output the charge that the input edge couples through the gate returns to VDD, so fall_power can be slightly negative at small loads. The sum of rise_power and fall_power is the energy of a full cycle beyond the load's C V². Where one input edge switches several outputs (S and CO of a half adder), the C V² of every rising output is taken off and the rest is divided equally among them, so that a power tool adding up the outputs counts it once |
 | pin capacitance | the charge drawn from the input source over the edge's window divided by the supply. The value is taken at 96.6 ps and 1 fF, the worst held state, and the range covers the whole grid |
 | leakage | the power from all sources, inputs included, at the operating point of every input state. A high input feeds the gate leakage, which is counted as the cell's own |
 
@@ -39,22 +54,62 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 | slew (ns) | 0.0186, 0.035, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | load (pF) | 0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above, `make centres` gives at most 3.2 % over the 320 centres of each corner (bl_inv_1, a rise delay at 1.885 ns and 6 fF) and at most 2.8 % for the kit's `sg13g2_inv_1`. Every CI run repeats it.
+The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.2 % over the 2240 centres of each corner of our cells (bl_inv_1, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise slew at 73.3 ps and 3 fF, slow corner). Every CI run repeats it.
 
 Cells with several side states do not all meet 5 % on this grid yet. `bit-loom centres` on a scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` found 3 of 3520 centres over 5 % at the typical corner and 4 at the slow one, all of them slews of `sg13g2_mux2_1`. The worst is its rise slew from A1 at 1.885 ns and 11.5 fF, 7.9 % under ngspice. Each entry takes the slew of the swept state that is slowest in delay at that point, and that state changes across the table. Before the states were screened, every state was swept and `sg13g2_a21oi_1` missed too (11.7 %, its fall slew from B1 at 0.95 ns and 1.5 fF). A Liberty of the same three cells from the earlier run passed every check of `signoff run` in a kind models configuration (arcs at grid points, between them and at bends, reference medians of 2.4 % and 2.1 %). `bl_ha_1` is not affected, since each of its arcs has one side state for each `when` condition. The miss stands in `signoff/pending` and is to be settled before `bl_fa_1`, the next slice with side states.
 
 ## Run time
 
-`bit-loom characterise` prints the number of ngspice points of a run, its time and the ngspice time per point, and CI prints both configurations. On the 8-core development machine, in the `make views` run that brought `bl_ha_1` in, `make lib` (bl_inv_1 and bl_ha_1) gave 1400 points in 57.9 s (247 ms of ngspice a point, the model loading included) and `make kitref` (the kit's inv_1, xor2_1 and and2_1) 1436 points in 35.6 s (164 ms a point). With the inverter alone the two had been 204 points in 6.4 s and 202 points in 6.2 s. The scratch configuration of `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` ran 2737 points in 122 s on 8 workers, 300 ms a point, because those cells hold five to six times as many devices as an inverter.
+`bit-loom characterise` and `bit-loom centres` print a line at every tenth of the decks of each pool run (decks done, points, seconds), and at the end the points, the time and the time a point that one worker spends in ngspice, wall and CPU. The pool has one worker for each core that the process may run on, so under `taskset -c 0,1` it has two. It used to take the machine's core count, eight, which put four ngspice processes on each core and made the printed time a point 3.7 times too high. A deck runs its points one after another, so the pool is only busy when there are many decks, and the last decks of a run often leave a core idle.
 
-A deck runs its points one after another on one core, so the pool is only busy when there are many decks. The grid of 99 points costs about 25 s of one core for each swept state of a small gate at one corner.
+Reading an ngspice log cost as much as simulating it for a small cell, because the search for error lines began with `.*` and took time quadratic in the log's length (1.3 s for the 195 kB log of a 99-point inverter deck). The search is linear now.
 
-The whole library of the plan, projected from these times, with 0.5 s a point for the 28-transistor adder (a 99-point deck of a stand-in adder at the same settings) and screening at its best, needs per corner:
+### Before and after
 
-| cells | points | time a point | core time |
-|---|---|---|---|
-| bl_inv_1, bl_buf_2, bl_buf_8 | 297 | 0.06 to 0.2 s | 0.6 min |
-| bl_xor2_1, bl_ha_1 | 990 | 0.3 s | 5 min |
-| bl_fa_1 | 981 to 1872 | 0.5 s | 8 to 16 min |
+Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is the 2-core run that set off this work (24 minutes, three slices and three kit cells), and after is the run of commit 4e0255f. The CI log gives every stage's wall and CPU seconds and the ngspice points that it printed. During the after run's first six minutes (its benchmarks and build) OpenROAD's flow ran on two other cores of the machine, and the benchmarks took 104 s against 82 s in a quiet run of b504f65.
 
-That is 27 to 43 core-minutes for both corners. The kit reference adds about 4 core-minutes for `sg13g2_inv_1` and `sg13g2_xor2_1`. The two flip-flops (`bl_tcnt_1` and the kit's `sg13g2_dfrbp_1`) are not built, and at 0.5 s a point with about 400 delay points and 650 constraint runs a corner they would add about 35 core-minutes. Without `bl_cla4_1` the total is 66 to 82 core-minutes, 33 to 41 minutes on 2 cores, against the plan's 27. `bl_cla4_1` has 541 held states a corner, and screening them alone would take about 135 core-minutes, so its states must be cut by its structure (listed in `signoff/pending`).
+| stage | before | after, wall | after, CPU | ngspice points |
+|---|---|---|---|---|
+| python environment | 72 s | 68 s | | |
+| build benchmarks | not run then | 104 s | | |
+| build | 22 s | 41 s | 42 s | |
+| characterise (our cells and the kit's, Verilog, datasheets, comparison) | 389 s (259 s and 130 s) | 159 s | 285 s | 2438 (1400 and 1436 before) |
+| centres | about 319 s (201 s and 118 s) | 125 s | 235 s | 1966 |
+| pytest | 112 s | 183 s | 200 s | not printed |
+| signoff bitloom | about 423 s in all, 346 s of it the fault runs | 124 s, 45 s of it the fault runs | 206 s | not printed |
+| signoff kitref | | 12 s | 21 s | not printed |
+| signoff cases | | 25 s | 42 s | not printed |
+| whole run | 24 min | 14.0 min | 20.0 min | |
+
+| figure | before | after |
+|---|---|---|
+| time a point in a worker, our cells | 370 ms (two cores over 1400 points) | 131 ms (130 ms of CPU) |
+| time a point in a worker, kit cells | 181 ms | 89 ms (88 ms of CPU) |
+| kit reference medians, typical and slow | 2.54 % and 2.10 % | 2.35 % and 1.96 % |
+| worst centre, our cells, typical and slow | 3.1 % and 2.9 % under ngspice | 3.2 % and 3.1 % under ngspice |
+| worst centre, kit cells, typical and slow | 2.7 % and 2.8 % under ngspice | 3.0 % under and 3.2 % over ngspice |
+| signoff arcs, liberty, logic and reference | pass | pass |
+| second simulations (`tests/test_second_simulation.py`) | pass | pass |
+
+pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 and after from commit 4e0255f, both on the 8-core machine. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
+
+### Budget
+
+The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 4e0255f). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
+
+| item | core-minutes | basis |
+|---|---|---|
+| today's CI: build, characterisation, centres, pytest and three signoff runs | 17.2 | measured, the CPU time of the stages above; the whole run took 14.0 minutes on two cores |
+| bl_fa_1 with its carry chain bench | 13 to 23 | estimated: 28 transistors at 0.29 s a point, 12 pin decks a corner screened at 5 points and 6 to 12 of them swept (1324 to 2512 points), centres 1096 to 2056 points, signoff 1.1, the bench 0.2 |
+| bl_tcnt_1 and `sg13g2_dfrbp_1` with the ripple counter bench | 30 | estimated: about 400 delay points and 650 constraint runs a corner for each flip-flop (the plan's count) at 0.3 s, centres of the four delay decks of each, signoff 2.2, the bench 0.5 |
+| bl_buf_2 and bl_buf_8 | 3.1 | estimated: one arc each, 366 points at 0.05 s and 0.1 s, signoff 1.1 each |
+| bl_xor2_1 | 4.2 | estimated from the kit's `sg13g2_xor2_1` measured here: 1448 points at 0.13 s with centres, signoff 1.1 |
+| bl_tiehi, bl_tielo and bl_fill | 2.4 | estimated: no arcs; leakage and signoff of a slice, 0.8 each |
+| bl_cla4_1 with 9 pin decks | 46 | estimated: about 80 transistors at 0.81 s a point, 1782 points and 1440 centres, signoff 2; it holds only if its held states are cut to one a pin by the cell's structure |
+| the block flow (OpenROAD and signoff routed) | 12 | estimated from the flow's own `gcd` on ihp-sg13g2, which took 9.4 core-minutes here (6.4 minutes on two cores), with 2 for the block's drc and lvs |
+| cocotb vectors on the gate-level and routed netlists | 1 | estimated: 512 vectors twice in Icarus |
+| adder bench at two corners | 4.4 | estimated: the design review's 8.8 core-minutes at the earlier simulator setting, halved |
+| noise bench at two corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adder bench's |
+| all | 137 to 147 | |
+
+Today's CI is measured and the rest adds 120 to 130 core-minutes, 60 to 65 minutes on two cores, so the whole CI comes to 74 to 79 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to 51 to 56 minutes, still past 45. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
