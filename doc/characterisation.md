@@ -14,7 +14,7 @@ The timing and power views of every slice come from our own ngspice runs on the 
 | simulator | gear integration, reltol 1e-4 with chgtol 1e-16, a step of at most 1/50 of the run |
 | workers | one per core that the process may run on (`taskset` narrows them), or `--jobs N` (`make JOBS=N`); each has its own folder under `build/characterise/` and one ngspice thread |
 
-A deck drives one input with every other input of the cell held, and measures every output that the input switches in that state. For the half adder, A with B high switches S and CO, so one deck gives the S arc under `when B` and the CO arc, and the six side states of the cell need four decks. Every output of a deck is loaded with the point's load, as `signoff` loads every output in its own arc runs. An input that an output's function does not read is held at 0 for that output's arcs. A deck loads the models once and sweeps its points in a control loop.
+A deck drives one input with every other input of the cell held, and measures every output that the input switches in that state. For the half adder, A with B high switches S and CO, so one deck gives the S arc under `when B` and the CO arc, and the six side states of the cell need four decks. Every output of a deck is loaded with the point's load, as `signoff` loads every output in its own arc runs. This matters where outputs share a node. In bl_ha_1 the NAND node X drives both the CO inverter and the S stage, and the inverter's gate-drain capacitance couples the CO edge back onto X. An unloaded CO switches fast and slows X most, so the S delays under `when B` came out up to 4.3 % higher when CO was left unloaded, as the earlier decks did. An input that an output's function does not read is held at 0 for that output's arcs. A deck loads the models once and sweeps its points in a control loop.
 
 An arc with one held state gets its deck swept over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre), taken from the full sweep where a state's deck is swept anyway. Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). Every output must be within 2 % of the supply of its rail at the end of each window. Points where one is not, or where a measure failed because an output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
 
@@ -66,40 +66,40 @@ Reading an ngspice log cost as much as simulating it for a small cell, because t
 
 ### Before and after
 
-Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is the 2-core run that set off this work (24 minutes, three slices and three kit cells), and after is the run of commit 4e0255f. The CI log gives every stage's wall and CPU seconds and the ngspice points that it printed. During the after run's first six minutes (its benchmarks and build) OpenROAD's flow ran on two other cores of the machine, and the benchmarks took 104 s against 82 s in a quiet run of b504f65.
+Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is the 2-core run that set off this work (24 minutes, three slices and three kit cells), and after is the run of commit 369b2af. The CI log gives every stage's wall and CPU seconds and the ngspice points that it printed.
 
 | stage | before | after, wall | after, CPU | ngspice points |
 |---|---|---|---|---|
-| python environment | 72 s | 68 s | | |
-| build benchmarks | not run then | 104 s | | |
-| build | 22 s | 41 s | 42 s | |
-| characterise (our cells and the kit's, Verilog, datasheets, comparison) | 389 s (259 s and 130 s) | 159 s | 285 s | 2438 (1400 and 1436 before) |
-| centres | about 319 s (201 s and 118 s) | 125 s | 235 s | 1966 |
-| pytest | 112 s | 183 s | 200 s | not printed |
-| signoff bitloom | about 423 s in all, 346 s of it the fault runs | 124 s, 45 s of it the fault runs | 206 s | not printed |
-| signoff kitref | | 12 s | 21 s | not printed |
-| signoff cases | | 25 s | 42 s | not printed |
-| whole run | 24 min | 14.0 min | 20.0 min | |
+| python environment | 72 s | 74 s | | |
+| build benchmarks | not run then | 101 s | | |
+| build | 22 s | 44 s | 44 s | |
+| characterise (our cells and the kit's, Verilog, datasheets, comparison) | 389 s (259 s and 130 s) | 161 s | 294 s | 2438 (1400 and 1436 before) |
+| centres | about 319 s (201 s and 118 s) | 114 s | 218 s | 1966 |
+| pytest | 112 s | 179 s | 198 s | not printed |
+| signoff bitloom | about 423 s in all, 346 s of it the fault runs | 104 s, 37 s of it the fault runs | 179 s | not printed |
+| signoff kitref | | 12 s | 22 s | not printed |
+| signoff cases | | 27 s | 45 s | not printed |
+| whole run | 24 min | 13.6 min | 19.6 min | |
 
 | figure | before | after |
 |---|---|---|
-| time a point in a worker, our cells | 370 ms (two cores over 1400 points) | 131 ms (130 ms of CPU) |
-| time a point in a worker, kit cells | 181 ms | 89 ms (88 ms of CPU) |
+| time a point in a worker, our cells | 370 ms (two cores over 1400 points) | 144 ms (142 ms of CPU) |
+| time a point in a worker, kit cells | 181 ms | 87 ms (86 ms of CPU) |
 | kit reference medians, typical and slow | 2.54 % and 2.10 % | 2.35 % and 1.96 % |
 | worst centre, our cells, typical and slow | 3.1 % and 2.9 % under ngspice | 3.2 % and 3.1 % under ngspice |
 | worst centre, kit cells, typical and slow | 2.7 % and 2.8 % under ngspice | 3.0 % under and 3.2 % over ngspice |
 | signoff arcs, liberty, logic and reference | pass | pass |
 | second simulations (`tests/test_second_simulation.py`) | pass | pass |
 
-pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 and after from commit 4e0255f, both on the 8-core machine. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
+pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 on the 8-core machine, and after from the 2-core CI run of commit 369b2af. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
 
 ### Budget
 
-The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 4e0255f). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
+The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 369b2af). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
 
 | item | core-minutes | basis |
 |---|---|---|
-| today's CI: build, characterisation, centres, pytest and three signoff runs | 17.2 | measured, the CPU time of the stages above; the whole run took 14.0 minutes on two cores |
+| today's CI: build, characterisation, centres, pytest and three signoff runs | 16.7 | measured, the CPU time of the stages above; the whole run took 13.6 minutes on two cores |
 | bl_fa_1 with its carry chain bench | 13 to 23 | estimated: 28 transistors at 0.29 s a point, 12 pin decks a corner screened at 5 points and 6 to 12 of them swept (1324 to 2512 points), centres 1096 to 2056 points, signoff 1.1, the bench 0.2 |
 | bl_tcnt_1 and `sg13g2_dfrbp_1` with the ripple counter bench | 30 | estimated: about 400 delay points and 650 constraint runs a corner for each flip-flop (the plan's count) at 0.3 s, centres of the four delay decks of each, signoff 2.2, the bench 0.5 |
 | bl_buf_2 and bl_buf_8 | 3.1 | estimated: one arc each, 366 points at 0.05 s and 0.1 s, signoff 1.1 each |
