@@ -251,8 +251,9 @@ def _centres(args, library, corners, kit):
         liberty = library.liberty(corner, args.build)
         found, run = centres(library, corner, kit, liberty, args.build, jobs=jobs, write=_progress_line)
         over = [miss for miss in found if abs(miss.error) > LIMIT]
+        figures = _run_figures(run, jobs) if run else "no cell with a timing table"
         print(f"centres {library.name} {corner.name}: {len(found)} table cell centres, "
-              f"{len(over)} over {LIMIT:.0%}; {_run_figures(run, jobs)}")
+              f"{len(over)} over {LIMIT:.0%}; {figures}")
         for miss in found[:5]:
             print(f"  {miss.error:+.1%} {miss.cell} {miss.arc} {miss.table} at slew {miss.slew:.4g} ns, "
                   f"load {miss.load:.4g} pF: table {miss.table_ns * 1e3:.2f} ps, "
@@ -273,7 +274,8 @@ def _slice_size(cell, template):
 
 def _datasheets(args, template):
     from .characterise.library import configured_corners
-    from .datasheet import require, write_datasheet
+    from .datasheet import write_datasheet
+    from .paths import require
     name, corners = configured_corners(args.config)
     libraries = {corner.name: args.build / "lib" / f"{name}_{corner.name}.lib" for corner in corners}
     for path in libraries.values():
@@ -298,7 +300,7 @@ def _datasheets(args, template):
 def _compare(args, template):
     from .characterise.library import configured_corners, kit_liberty as kit_liberty_of
     from .compare import PAIRS, area_rows, compare, write_report
-    from .datasheet import require
+    from .paths import require
     kit = kit_root(args.pdk_root)
     name, corners = configured_corners(args.config)
     reference, _ = configured_corners(args.kitref)

@@ -4,7 +4,7 @@ from pathlib import Path
 from .errors import BitLoomError
 from .characterise.liberty import (LibertyError, cell_group, entry, find, power_tables, read_library, text,
                                    timing_tables)
-from .paths import BUILD, shown
+from .paths import shown
 
 # The tables of a datasheet: one input slew and five loads of the grid
 SLEW_NS = 0.0966
@@ -29,22 +29,6 @@ ROLES = {"POWER": "supply", "GROUND": "ground", "ANALOG": "analog", "SIGNAL": "s
 
 class DatasheetError(BitLoomError):
     pass
-
-
-class MissingInputError(BitLoomError):
-    pass
-
-
-def require(path, command, target=None, build=BUILD):
-    """Fails on a missing input, naming what makes it: the make target when it belongs in build/,
-    else the command with its build folder."""
-    if Path(path).is_file():
-        return
-    if Path(build).resolve() == BUILD.resolve():
-        remedy = f"make {target}" if target else command
-    else:
-        remedy = f"{command} --build {shown(build)}" + (f" (make {target} for build/)" if target else "")
-    raise MissingInputError(f"{shown(path)} is missing: run {remedy}")
 
 
 def _lef_pins(path):

@@ -19,6 +19,10 @@ class PathError(BitLoomError):
     pass
 
 
+class MissingInputError(PathError):
+    pass
+
+
 def kit_root(pdk_root=None):
     """The kit's folder under PDK_ROOT, from --pdk-root or else the environment."""
     value = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
@@ -37,3 +41,15 @@ def shown(path):
         return path.resolve().relative_to(ROOT).as_posix()
     except ValueError:
         return path.as_posix()
+
+
+def require(path, command, target=None, build=BUILD):
+    """Fails on a missing input, naming what makes it: the make target when it belongs in build/,
+    else the command with its build folder."""
+    if Path(path).is_file():
+        return
+    if Path(build).resolve() == BUILD.resolve():
+        remedy = f"make {target}" if target else command
+    else:
+        remedy = f"{command} --build {shown(build)}" + (f" (make {target} for build/)" if target else "")
+    raise MissingInputError(f"{shown(path)} is missing: run {remedy}")

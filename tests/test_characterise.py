@@ -5,16 +5,19 @@ import sys
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, ArcError, PinState, arcs, pin_states, slowest
+from bit_loom.characterise.centres import centres
 from bit_loom.characterise.deck import Deck, arc_deck, leakage_deck
 from bit_loom.characterise.function import Function, FunctionError
-from bit_loom.characterise.library import CellSpec, Corner, LibraryError, load_library, volts
+from bit_loom.characterise.library import CellSpec, Corner, Library, LibraryError, load_library, volts
 from bit_loom.characterise.liberty import (LibertyError, cell_group, cell_span, interpolate, power_tables,
                                            read_library, splice, timing_tables, write_liberty)
 from bit_loom.characterise.pool import Progress, RunError, parse, run_decks
 from bit_loom.characterise.run import (ArcResult, CellResult, Tables, _edges, screen, screening_points,
                                        unsettled)
+from bit_loom.paths import MissingInputError
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CASES = Path("tests/cases")
@@ -354,6 +357,13 @@ def test_missing_netlist_fails(tmp_path):
         load_library("signoff/bitloom.toml", Path("/kit"), build=tmp_path)
 
 
+def test_centres_without_a_liberty_name_the_command_that_makes_it(tmp_path):
+    library = Library("bitloom", Path("signoff/bitloom.toml"), [TYPICAL], [spec()])
+    with pytest.raises(MissingInputError, match=r"none\.lib is missing: run bit-loom characterise signoff/bitloom\.toml "
+                                                 r"--build"):
+        centres(library, TYPICAL, Path("/kit"), tmp_path / "lib" / "none.lib", tmp_path)
+
+
 def test_port_with_no_bias_fails(tmp_path):
     extracted = tmp_path / "extracted"
     extracted.mkdir()
@@ -380,11 +390,6 @@ def fake_result(delay=0.05):
                                "fall_range": (0.003, 0.0033)}},
                         [({"A": 0}, 40.0), ({"A": 1}, 90.0)], slews, loads)
     return result, slews, loads
-
-
-def read_library_text(text):
-    from liberty.parser import parse_liberty
-    return parse_liberty(text)
 
 
 def test_liberty_reads_back(tmp_path):
@@ -424,7 +429,7 @@ def test_splice_replaces_exactly_that_cell(tmp_path):
     new_start, new_end = cell_span(spliced, "bl_inv_1")
     assert spliced[:new_start] == committed[:start] and spliced[new_end:] == committed[end:]
     assert spliced[new_start:new_end] == new[slice(*cell_span(new, "bl_inv_1"))]
-    assert timing_tables(cell_group(read_library_text(spliced), "bl_inv_1"), "Y", "A")[("rise", "delay")][2][0][0] \
+    assert timing_tables(cell_group(parse_liberty(spliced), "bl_inv_1"), "Y", "A")[("rise", "delay")][2][0][0] \
         == pytest.approx(0.5)
     for cell in ("bl_ha_1", "bl_tap"):
         assert spliced[slice(*cell_span(spliced, cell))] == committed[slice(*cell_span(committed, cell))]

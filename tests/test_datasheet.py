@@ -5,7 +5,8 @@ import sys
 import pytest
 
 from bit_loom.characterise.liberty import cell_group, read_library, text, timing_tables
-from bit_loom.datasheet import SLEW_NS, MissingInputError, delay_figure, require
+from bit_loom.datasheet import SLEW_NS, delay_figure
+from bit_loom.paths import MissingInputError, require
 from bit_loom.paths import BUILD, ROOT
 from test_cli import bit_loom, one_line_error
 

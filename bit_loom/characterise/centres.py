@@ -1,8 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
+from ..paths import require
 from .arcs import arcs
-from .liberty import LibertyError, cell_group, interpolate, read_library, timing_tables
+from .liberty import cell_group, interpolate, read_library, timing_tables
 from .run import characterise
 
 # A table read between its points must agree with ngspice to this share.
@@ -34,8 +34,7 @@ def centres(library, corner, kit, liberty, build, jobs=None, cells=None, slews=N
     The sweep runs at the midpoints of the Liberty's own index, or at the given slews and loads.
     Returns the comparisons, largest error first, and the run.
     """
-    if not Path(liberty).is_file():
-        raise LibertyError(f"{liberty} is missing: run make lib, or bit-loom characterise {library.config}")
+    require(liberty, f"bit-loom characterise {library.config}", build=build)
     parsed = read_library(liberty)
     chosen = [cell.name for cell in library.cells if cell.functions and (cells is None or cell.name in cells)]
     found = []

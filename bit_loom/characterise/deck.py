@@ -19,14 +19,12 @@ OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SEED = 1
 
 
-
 @dataclass(frozen=True)
 class Settings:
-    """Simulator options of a deck, and the step limit as a share of each point's whole run
-    (steps = 200 holds a step to 1/200 of it; None leaves the step to the simulator)."""
+    """Simulator options of a deck, and its step limit as a share of each point's whole run."""
 
     options: str
-    steps: int = None
+    steps: int
 
 
 # The settings of every deck, and those of the characteriser before they were eased, which
@@ -34,16 +32,12 @@ class Settings:
 SETTINGS = Settings(".option method=gear reltol=1e-4 chgtol=1e-16", 50)
 REFERENCE = Settings(".option method=gear reltol=1e-5 chgtol=1e-16", 200)
 
-# The first step and the print step of each run, as a share of it
-PRINT_STEPS = 200
-
 # Time after each edge for the output to settle: a fixed part, a part per pF of load and
 # two ramps. Every window is checked for a settled output, and the points that have not
 # settled run again with longer windows.
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 25.0
 START_NS = 0.05
-
 
 
 class DeckError(BitLoomError):
@@ -167,12 +161,11 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
         "  let tstop = tc + 10p",
         # a limit set by the ramp would force tiny steps over the long settling of a large
         # load, so any limit is a share of the whole run; the ramp's corners are breakpoints
-        f"  let tstep = tc / {PRINT_STEPS}",
-        f"  let tmax = tc / {settings.steps}" if settings.steps else "  let tmax = tstop",
+        f"  let tmax = tc / {settings.steps}",
         "  let load = loads[j]",
         *(f"  alter cload_{output} = $&load" for output, _ in outputs),
         f"  alter @v{pin}[pwl] = [ 0 0 $&ta 0 $&ra {vdd:g} $&tb {vdd:g} $&rb 0 ]",
-        "  tran $&tstep $&tstop 0 $&tmax",
+        "  tran $&tmax $&tstop 0 $&tmax",
         f"  {psup}",
     ]
     lines += [f"  {line}" for line in measures]

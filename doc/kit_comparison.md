@@ -24,8 +24,8 @@ Each cell drives 4 copies of its own input capacitance, with the input slews tha
 | slice arc | kit arc | corner | load (fF) | delay (ps) | kit cell (ps) | kit's tables (ps) | delay ratio | energy (fJ) | kit cell (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bl_inv_1 A to Y | sg13g2_inv_1 A to Y | typ_1p20V_25C | 14.61 / 12.37 | 64.7 | 61.6 | 61.4 | 1.05 | 2.33 | 1.71 | 1.36 |
-| bl_ha_1 A to S | sg13g2_xor2_1 A to X | typ_1p20V_25C | 27.75 / 19.60 | 223.6 | 195.4 | 234.8 | 1.14 | 10.91 | 7.34 | 1.49 |
+| bl_ha_1 A to S | sg13g2_xor2_1 A to X | typ_1p20V_25C | 27.75 / 19.60 | 223.6 | 195.4 | 234.8 | 1.14 | 10.91 | 7.33 | 1.49 |
 | bl_ha_1 A to CO | sg13g2_and2_1 A to X | typ_1p20V_25C | 27.75 / 11.36 | 165.2 | 97.9 | 99.6 | 1.69 | 10.91 | 5.79 | 1.88 |
-| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | slow_1p08V_125C | 14.06 / 11.89 | 103.3 | 97.2 | 96.7 | 1.06 | 1.96 | 1.42 | 1.38 |
-| bl_ha_1 A to S | sg13g2_xor2_1 A to X | slow_1p08V_125C | 26.84 / 18.77 | 359.9 | 309.4 | 362.0 | 1.16 | 8.90 | 5.93 | 1.50 |
-| bl_ha_1 A to CO | sg13g2_and2_1 A to X | slow_1p08V_125C | 26.84 / 10.98 | 263.6 | 156.5 | 158.0 | 1.68 | 8.90 | 4.69 | 1.90 |
+| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | slow_1p08V_125C | 14.06 / 11.89 | 103.2 | 97.3 | 96.7 | 1.06 | 1.96 | 1.42 | 1.37 |
+| bl_ha_1 A to S | sg13g2_xor2_1 A to X | slow_1p08V_125C | 26.84 / 18.77 | 359.8 | 309.5 | 362.0 | 1.16 | 8.90 | 5.93 | 1.50 |
+| bl_ha_1 A to CO | sg13g2_and2_1 A to X | slow_1p08V_125C | 26.84 / 10.97 | 263.6 | 156.5 | 158.0 | 1.68 | 8.90 | 4.69 | 1.90 |

@@ -32,81 +32,81 @@ At typ_1p20V_25C, input slew 96.6 ps:
 |---|---|---|---|---|---|---|
 | A to CO | delay, rise (ps) | 88.0 | 107.1 | 142.4 | 232.5 | 479.9 |
 | A to CO | delay, fall (ps) | 106.1 | 128.9 | 167.5 | 259.8 | 513.4 |
-| A to CO | slew, rise (ps) | 18.5 | 38.6 | 85.2 | 213.7 | 572.1 |
+| A to CO | slew, rise (ps) | 18.5 | 38.6 | 85.2 | 213.5 | 572.1 |
 | A to CO | slew, fall (ps) | 21.4 | 42.0 | 85.2 | 205.4 | 548.9 |
-| A to CO | energy, rise (fJ) | 8.45 | 8.64 | 8.80 | 8.89 | 9.10 |
-| A to CO | energy, fall (fJ) | 12.60 | 12.78 | 12.97 | 13.12 | 13.27 |
+| A to CO | energy, rise (fJ) | 8.45 | 8.63 | 8.80 | 8.90 | 9.10 |
+| A to CO | energy, fall (fJ) | 12.59 | 12.78 | 12.98 | 13.12 | 13.27 |
 | B to CO | delay, rise (ps) | 91.1 | 110.1 | 145.4 | 235.5 | 482.7 |
-| B to CO | delay, fall (ps) | 114.5 | 137.5 | 176.4 | 269.2 | 522.8 |
-| B to CO | slew, rise (ps) | 17.9 | 38.4 | 85.2 | 213.5 | 573.9 |
-| B to CO | slew, fall (ps) | 22.0 | 42.5 | 85.7 | 206.1 | 549.7 |
-| B to CO | energy, rise (fJ) | 9.03 | 9.23 | 9.40 | 9.48 | 9.66 |
-| B to CO | energy, fall (fJ) | 14.56 | 14.74 | 14.94 | 15.12 | 15.29 |
-| A to S when !B | delay, rise (ps) | 98.1 | 117.3 | 152.0 | 241.6 | 488.8 |
-| A to S when !B | delay, fall (ps) | 107.4 | 129.6 | 167.2 | 259.5 | 513.6 |
-| A to S when !B | slew, rise (ps) | 19.2 | 39.1 | 85.3 | 214.3 | 576.0 |
-| A to S when !B | slew, fall (ps) | 21.9 | 42.1 | 84.8 | 206.9 | 552.1 |
+| B to CO | delay, fall (ps) | 114.5 | 137.5 | 176.4 | 269.3 | 522.8 |
+| B to CO | slew, rise (ps) | 17.9 | 38.4 | 85.2 | 213.3 | 573.9 |
+| B to CO | slew, fall (ps) | 22.0 | 42.4 | 85.6 | 205.4 | 549.7 |
+| B to CO | energy, rise (fJ) | 9.03 | 9.23 | 9.40 | 9.49 | 9.66 |
+| B to CO | energy, fall (fJ) | 14.56 | 14.74 | 14.94 | 15.11 | 15.29 |
+| A to S when !B | delay, rise (ps) | 98.1 | 117.3 | 152.0 | 241.4 | 488.8 |
+| A to S when !B | delay, fall (ps) | 107.4 | 129.7 | 167.2 | 259.4 | 513.6 |
+| A to S when !B | slew, rise (ps) | 19.2 | 39.2 | 85.3 | 214.6 | 576.0 |
+| A to S when !B | slew, fall (ps) | 21.9 | 42.1 | 84.9 | 206.4 | 552.1 |
 | A to S when !B | energy, rise (fJ) | 4.65 | 4.84 | 4.97 | 5.05 | 4.82 |
 | A to S when !B | energy, fall (fJ) | 15.30 | 15.51 | 15.70 | 15.84 | 15.92 |
-| A to S when B | delay, rise (ps) | 150.7 | 168.4 | 202.3 | 291.4 | 538.5 |
+| A to S when B | delay, rise (ps) | 150.7 | 168.3 | 202.3 | 291.4 | 538.5 |
 | A to S when B | delay, fall (ps) | 166.8 | 188.4 | 224.8 | 316.6 | 570.2 |
 | A to S when B | slew, rise (ps) | 18.7 | 38.4 | 84.4 | 213.6 | 574.8 |
-| A to S when B | slew, fall (ps) | 22.8 | 42.7 | 85.6 | 207.0 | 552.2 |
-| A to S when B | energy, rise (fJ) | 12.60 | 12.78 | 12.97 | 13.12 | 13.27 |
-| A to S when B | energy, fall (fJ) | 8.45 | 8.64 | 8.80 | 8.89 | 9.10 |
-| B to S when !A | delay, rise (ps) | 90.6 | 109.2 | 143.6 | 232.8 | 479.9 |
-| B to S when !A | delay, fall (ps) | 104.2 | 126.3 | 163.7 | 255.8 | 509.5 |
-| B to S when !A | slew, rise (ps) | 18.6 | 38.3 | 84.7 | 214.0 | 576.8 |
-| B to S when !A | slew, fall (ps) | 22.1 | 42.2 | 85.0 | 206.0 | 550.8 |
-| B to S when !A | energy, rise (fJ) | 3.10 | 3.26 | 3.36 | 3.35 | 3.17 |
+| A to S when B | slew, fall (ps) | 22.8 | 42.7 | 85.6 | 207.7 | 552.2 |
+| A to S when B | energy, rise (fJ) | 12.59 | 12.78 | 12.98 | 13.12 | 13.27 |
+| A to S when B | energy, fall (fJ) | 8.45 | 8.63 | 8.80 | 8.90 | 9.10 |
+| B to S when !A | delay, rise (ps) | 90.6 | 109.3 | 143.6 | 233.0 | 479.9 |
+| B to S when !A | delay, fall (ps) | 104.2 | 126.3 | 163.7 | 255.9 | 509.5 |
+| B to S when !A | slew, rise (ps) | 18.6 | 38.5 | 84.8 | 213.4 | 576.8 |
+| B to S when !A | slew, fall (ps) | 22.1 | 42.1 | 84.8 | 206.5 | 550.8 |
+| B to S when !A | energy, rise (fJ) | 3.10 | 3.26 | 3.36 | 3.33 | 3.17 |
 | B to S when !A | energy, fall (fJ) | 13.27 | 13.44 | 13.61 | 13.74 | 13.81 |
-| B to S when A | delay, rise (ps) | 162.3 | 180.4 | 214.7 | 304.1 | 551.9 |
+| B to S when A | delay, rise (ps) | 162.3 | 180.4 | 214.7 | 304.2 | 551.9 |
 | B to S when A | delay, fall (ps) | 169.5 | 191.2 | 227.5 | 319.3 | 572.7 |
-| B to S when A | slew, rise (ps) | 19.7 | 39.3 | 85.1 | 214.0 | 574.3 |
-| B to S when A | slew, fall (ps) | 22.9 | 42.7 | 85.6 | 207.7 | 550.4 |
-| B to S when A | energy, rise (fJ) | 14.56 | 14.74 | 14.94 | 15.12 | 15.29 |
-| B to S when A | energy, fall (fJ) | 9.03 | 9.23 | 9.40 | 9.48 | 9.66 |
+| B to S when A | slew, rise (ps) | 19.7 | 39.3 | 85.1 | 213.9 | 574.3 |
+| B to S when A | slew, fall (ps) | 22.9 | 42.8 | 85.6 | 207.3 | 550.4 |
+| B to S when A | energy, rise (fJ) | 14.56 | 14.74 | 14.94 | 15.11 | 15.29 |
+| B to S when A | energy, fall (fJ) | 9.03 | 9.23 | 9.40 | 9.49 | 9.66 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
 | A to CO | delay, rise (ps) | 122.7 | 152.3 | 207.6 | 349.3 | 737.6 |
-| A to CO | delay, fall (ps) | 147.9 | 184.3 | 247.5 | 401.4 | 824.8 |
-| A to CO | slew, rise (ps) | 28.1 | 60.2 | 132.8 | 330.7 | 890.3 |
-| A to CO | slew, fall (ps) | 34.5 | 68.3 | 140.1 | 339.4 | 911.8 |
+| A to CO | delay, fall (ps) | 147.9 | 184.2 | 247.5 | 401.4 | 824.8 |
+| A to CO | slew, rise (ps) | 28.1 | 60.0 | 132.8 | 331.7 | 890.3 |
+| A to CO | slew, fall (ps) | 34.5 | 68.3 | 140.1 | 339.7 | 911.8 |
 | A to CO | energy, rise (fJ) | 7.08 | 7.25 | 7.38 | 7.45 | 7.60 |
 | A to CO | energy, fall (fJ) | 10.23 | 10.40 | 10.54 | 10.64 | 10.79 |
 | B to CO | delay, rise (ps) | 130.9 | 160.5 | 215.9 | 357.5 | 745.4 |
-| B to CO | delay, fall (ps) | 160.8 | 197.6 | 261.3 | 416.1 | 840.0 |
-| B to CO | slew, rise (ps) | 28.0 | 60.0 | 132.8 | 331.7 | 889.6 |
-| B to CO | slew, fall (ps) | 35.6 | 69.0 | 141.2 | 340.1 | 910.7 |
-| B to CO | energy, rise (fJ) | 7.54 | 7.72 | 7.85 | 7.93 | 8.05 |
+| B to CO | delay, fall (ps) | 160.8 | 197.6 | 261.4 | 416.1 | 840.0 |
+| B to CO | slew, rise (ps) | 28.0 | 60.0 | 132.9 | 330.6 | 889.6 |
+| B to CO | slew, fall (ps) | 35.6 | 69.0 | 141.1 | 340.3 | 910.7 |
+| B to CO | energy, rise (fJ) | 7.54 | 7.72 | 7.85 | 7.92 | 8.05 |
 | B to CO | energy, fall (fJ) | 11.73 | 11.89 | 12.06 | 12.21 | 12.35 |
 | A to S when !B | delay, rise (ps) | 138.7 | 168.8 | 223.3 | 364.4 | 753.6 |
-| A to S when !B | delay, fall (ps) | 158.8 | 194.7 | 256.4 | 410.2 | 833.8 |
-| A to S when !B | slew, rise (ps) | 30.8 | 61.6 | 132.7 | 332.3 | 888.0 |
-| A to S when !B | slew, fall (ps) | 35.6 | 68.6 | 140.1 | 342.4 | 916.0 |
-| A to S when !B | energy, rise (fJ) | 4.23 | 4.41 | 4.53 | 4.63 | 4.50 |
+| A to S when !B | delay, fall (ps) | 158.8 | 194.6 | 256.3 | 410.2 | 833.8 |
+| A to S when !B | slew, rise (ps) | 30.8 | 61.5 | 132.7 | 331.8 | 888.0 |
+| A to S when !B | slew, fall (ps) | 35.7 | 68.6 | 140.2 | 342.5 | 916.0 |
+| A to S when !B | energy, rise (fJ) | 4.23 | 4.41 | 4.53 | 4.62 | 4.50 |
 | A to S when !B | energy, fall (fJ) | 12.28 | 12.47 | 12.62 | 12.72 | 12.78 |
-| A to S when B | delay, rise (ps) | 222.6 | 250.4 | 303.7 | 443.8 | 832.7 |
-| A to S when B | delay, fall (ps) | 250.5 | 285.6 | 345.6 | 498.8 | 922.5 |
-| A to S when B | slew, rise (ps) | 30.0 | 60.5 | 131.8 | 331.1 | 892.4 |
-| A to S when B | slew, fall (ps) | 37.5 | 69.8 | 140.9 | 344.3 | 914.8 |
+| A to S when B | delay, rise (ps) | 222.6 | 250.3 | 303.7 | 444.0 | 832.7 |
+| A to S when B | delay, fall (ps) | 250.5 | 285.6 | 345.6 | 498.6 | 922.5 |
+| A to S when B | slew, rise (ps) | 30.0 | 60.5 | 131.9 | 331.4 | 892.4 |
+| A to S when B | slew, fall (ps) | 37.5 | 69.8 | 140.8 | 343.5 | 914.8 |
 | A to S when B | energy, rise (fJ) | 10.23 | 10.40 | 10.54 | 10.64 | 10.79 |
 | A to S when B | energy, fall (fJ) | 7.08 | 7.25 | 7.38 | 7.45 | 7.60 |
 | B to S when !A | delay, rise (ps) | 126.7 | 155.9 | 209.7 | 349.9 | 740.4 |
-| B to S when !A | delay, fall (ps) | 149.5 | 185.2 | 246.6 | 400.2 | 824.0 |
-| B to S when !A | slew, rise (ps) | 29.0 | 60.2 | 131.8 | 331.7 | 891.3 |
-| B to S when !A | slew, fall (ps) | 35.8 | 68.6 | 140.2 | 343.0 | 916.6 |
-| B to S when !A | energy, rise (fJ) | 2.83 | 2.98 | 3.04 | 3.03 | 2.97 |
+| B to S when !A | delay, fall (ps) | 149.5 | 185.2 | 246.7 | 400.2 | 824.0 |
+| B to S when !A | slew, rise (ps) | 29.1 | 60.2 | 131.8 | 331.7 | 891.3 |
+| B to S when !A | slew, fall (ps) | 35.8 | 68.6 | 139.9 | 343.0 | 916.6 |
+| B to S when !A | energy, rise (fJ) | 2.83 | 2.98 | 3.05 | 3.03 | 2.97 |
 | B to S when !A | energy, fall (fJ) | 10.74 | 10.90 | 11.03 | 11.12 | 11.16 |
-| B to S when A | delay, rise (ps) | 239.2 | 267.6 | 321.5 | 462.5 | 852.4 |
-| B to S when A | delay, fall (ps) | 259.1 | 294.1 | 354.1 | 507.3 | 931.2 |
-| B to S when A | slew, rise (ps) | 31.5 | 61.8 | 133.0 | 331.5 | 889.2 |
-| B to S when A | slew, fall (ps) | 37.5 | 69.7 | 141.3 | 343.6 | 915.8 |
+| B to S when A | delay, rise (ps) | 239.3 | 267.6 | 321.5 | 462.5 | 852.4 |
+| B to S when A | delay, fall (ps) | 259.0 | 294.1 | 354.0 | 507.3 | 931.2 |
+| B to S when A | slew, rise (ps) | 31.6 | 61.9 | 132.7 | 331.4 | 889.2 |
+| B to S when A | slew, fall (ps) | 37.5 | 69.7 | 141.2 | 344.3 | 915.8 |
 | B to S when A | energy, rise (fJ) | 11.73 | 11.89 | 12.06 | 12.21 | 12.35 |
-| B to S when A | energy, fall (fJ) | 7.54 | 7.72 | 7.85 | 7.93 | 8.05 |
+| B to S when A | energy, fall (fJ) | 7.54 | 7.72 | 7.85 | 7.92 | 8.05 |
 
 ![Delay of bl_ha_1 against load at input slew 96.6 ps](bl_ha_1_delay.png)
 

@@ -27,22 +27,22 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 38.4 | 65.5 | 101.0 | 190.1 | 437.6 |
-| A to Y | delay, fall (ps) | 43.8 | 69.6 | 104.9 | 195.8 | 448.9 |
-| A to Y | slew, rise (ps) | 29.7 | 46.1 | 84.2 | 211.0 | 573.4 |
-| A to Y | slew, fall (ps) | 27.2 | 42.1 | 80.2 | 202.4 | 548.6 |
-| A to Y | energy, rise (fJ) | 4.69 | 4.71 | 4.71 | 4.69 | 4.58 |
+| A to Y | delay, rise (ps) | 38.4 | 65.4 | 101.0 | 190.1 | 437.6 |
+| A to Y | delay, fall (ps) | 43.8 | 69.6 | 104.8 | 196.0 | 448.9 |
+| A to Y | slew, rise (ps) | 29.4 | 46.0 | 84.4 | 211.1 | 573.4 |
+| A to Y | slew, fall (ps) | 27.2 | 42.1 | 80.1 | 202.4 | 548.6 |
+| A to Y | energy, rise (fJ) | 4.69 | 4.70 | 4.72 | 4.70 | 4.58 |
 | A to Y | energy, fall (fJ) | -0.35 | -0.28 | -0.12 | 0.03 | 0.12 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 53.8 | 84.9 | 137.4 | 277.3 | 665.9 |
-| A to Y | delay, fall (ps) | 59.2 | 90.3 | 147.2 | 300.3 | 724.0 |
-| A to Y | slew, rise (ps) | 34.8 | 58.1 | 127.2 | 328.7 | 888.8 |
-| A to Y | slew, fall (ps) | 32.7 | 57.5 | 129.6 | 336.3 | 909.5 |
-| A to Y | energy, rise (fJ) | 3.70 | 3.77 | 3.86 | 3.90 | 3.71 |
+| A to Y | delay, rise (ps) | 53.8 | 84.9 | 137.3 | 277.4 | 665.9 |
+| A to Y | delay, fall (ps) | 59.2 | 90.3 | 147.2 | 300.5 | 724.0 |
+| A to Y | slew, rise (ps) | 34.8 | 58.0 | 126.5 | 328.3 | 888.8 |
+| A to Y | slew, fall (ps) | 32.7 | 57.6 | 129.5 | 336.2 | 909.5 |
+| A to Y | energy, rise (fJ) | 3.70 | 3.77 | 3.85 | 3.86 | 3.71 |
 | A to Y | energy, fall (fJ) | -0.13 | -0.00 | 0.14 | 0.23 | 0.28 |
 
 ![Delay of bl_inv_1 against load at input slew 96.6 ps](bl_inv_1_delay.png)
