@@ -206,7 +206,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - The half_load fault patches the deck writer that every cell uses. Recharacterising the whole library for it costs 22 to 30 minutes on two cores, and copying one cell's Liberty over ``lib/`` drops the other cells, whose arcs items then fail, so an empty patch would be caught too.
      - high
      - ``make splice SPLICE=bl_inv_1`` characterises bl_inv_1 alone and writes copies of the committed Liberty with that cell replaced. The fault names ``arcs:bl_inv_1/typ_1p20V_25C/delay/A-Y/rise``. The rule fault rebuilds bl_inv_1 alone and names ``drc:bl_inv_1``.
-     - The faults check of ``signoff run signoff/bitloom.toml`` (half_load caught by that item, 25.45 ps in the table against 34.24 ps in ngspice at 18.6 ps and 8 fF), ``test_half_load_build_with_an_empty_patch_is_not_caught`` in ``tests/test_faults.py`` (the fault's own build with no patch passes signoff's rebuilt check and keeps all three cells), and the splice cases of ``tests/test_characterise.py``.
+     - The faults check of ``signoff run signoff/bitloom.toml`` (in the 2-core CI run of 3da1096, half_load was caught by that item, 25.44 ps in the table against 34.24 ps in ngspice at 18.6 ps and 8 fF), ``test_half_load_build_with_an_empty_patch_is_not_caught`` in ``tests/test_faults.py`` (the fault's own build with no patch passes signoff's rebuilt check and keeps all three cells), and the splice cases of ``tests/test_characterise.py``.
    * - H4
      - With ``ortools>=9.8`` and a fresh environment in every CI, an order stopped at a conflict limit moves with a new solver release, and the rebuilt check fails on a landing that changed nothing.
      - medium

@@ -22,7 +22,7 @@ An arc with one held state gets its deck swept over the whole grid. An arc with 
 
 ### Simulator settings
 
-The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. The settings were chosen on six decks of 99 points (bl_inv_1 from A, and bl_ha_1 from A with B high to S and to CO, at both corners) against a converged reference run (reltol 1e-6, a step of 1/2000 of the run, which a run at reltol 1e-7 and 1/10000 matched within 0.1 %). Nearly all of a point's time is the transient, and 91 % of that is the evaluation of the PSP devices; loading the models takes 0.2 to 0.4 s a deck and the measures about 6 ms a point. The Newton iterations are given against the earlier setting, because they count the work exactly where CPU seconds vary by 20 % from run to run on a shared machine.
+The step limit is a share of the whole run and not of the ramp, because a limit set by a fast ramp forces tiny steps over the long settling of a large load. The ramp's corners are breakpoints of the simulator. The settings were chosen on six decks of 99 points as f066408 wrote them (bl_inv_1 from A, and bl_ha_1 from A with B high to S and to CO, at both corners), run with each setting in turn against a converged reference run (reltol 1e-6, a step of 1/2000 of the run, which a run at reltol 1e-7 and 1/10000 matched within 0.1 %). Nearly all of a point's time is the transient, and 91 % of that is the evaluation of the PSP devices; loading the models takes 0.2 to 0.4 s a deck and the measures about 6 ms a point. The Newton iterations are given against the earlier setting, because they count the work exactly where CPU seconds vary by 20 % from run to run on a shared machine.
 
 | setting | iterations | delay, most off the reference | slew, most off | energy, most off |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 | slew (ns) | 0.0186, 0.035, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | load (pF) | 0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.2 % over the 2240 centres of each corner of our cells (bl_inv_1, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise slew at 73.3 ps and 3 fF, slow corner). Every CI run repeats it.
+The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.2 % over the 2240 centres of each corner of our cells (bl_inv_1, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise delay at 0.952 ns and 11.5 fF, slow corner), in the 2-core CI run of 3da1096. Every CI run repeats it.
 
 Cells with several side states do not all meet 5 % on this grid yet. `bit-loom centres` on a scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` found 3 of 3520 centres over 5 % at the typical corner and 4 at the slow one, all of them slews of `sg13g2_mux2_1`. The worst is its rise slew from A1 at 1.885 ns and 11.5 fF, 7.9 % under ngspice. Each entry takes the slew of the swept state that is slowest in delay at that point, and that state changes across the table. Before the states were screened, every state was swept and `sg13g2_a21oi_1` missed too (11.7 %, its fall slew from B1 at 0.95 ns and 1.5 fF). A Liberty of the same three cells from the earlier run passed every check of `signoff run` in a kind models configuration (arcs at grid points, between them and at bends, reference medians of 2.4 % and 2.1 %). `bl_ha_1` is not affected, since each of its arcs has one side state for each `when` condition. The miss stands in `signoff/pending` and is to be settled before `bl_fa_1`, the next slice with side states.
 
@@ -66,40 +66,40 @@ Reading an ngspice log cost as much as simulating it for a small cell, because t
 
 ### Before and after
 
-Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is the 2-core run that set off this work (24 minutes, three slices and three kit cells), and after is the run of commit 369b2af. The CI log gives every stage's wall and CPU seconds and the ngspice points that it printed.
+Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is the 2-core run that set off this work (24 minutes, three slices and three kit cells), and after is the run of commit 3da1096. The CI log gives every stage's wall and CPU seconds and the ngspice points that it printed.
 
 | stage | before | after, wall | after, CPU | ngspice points |
 |---|---|---|---|---|
-| python environment | 72 s | 74 s | | |
-| build benchmarks | not run then | 101 s | | |
-| build | 22 s | 44 s | 44 s | |
-| characterise (our cells and the kit's, Verilog, datasheets, comparison) | 389 s (259 s and 130 s) | 161 s | 294 s | 2438 (1400 and 1436 before) |
-| centres | about 319 s (201 s and 118 s) | 114 s | 218 s | 1966 |
-| pytest | 112 s | 179 s | 198 s | not printed |
-| signoff bitloom | about 423 s in all, 346 s of it the fault runs | 104 s, 37 s of it the fault runs | 179 s | not printed |
+| python environment | 72 s | 78 s | | |
+| build benchmarks | not run then | 93 s | | |
+| build | 22 s | 41 s | 41 s | |
+| characterise (our cells and the kit's, Verilog, datasheets, comparison) | 389 s (259 s and 130 s) | 154 s | 288 s | 2438 (1400 and 1436 before) |
+| centres | about 319 s (201 s and 118 s) | 93 s | 179 s | 1966 |
+| pytest | 112 s | 180 s | 198 s | not printed |
+| signoff bitloom | about 423 s in all, 346 s of it the fault runs | 110 s, 37 s of it the fault runs | 194 s | not printed |
 | signoff kitref | | 12 s | 22 s | not printed |
-| signoff cases | | 27 s | 45 s | not printed |
-| whole run | 24 min | 13.6 min | 19.6 min | |
+| signoff cases | | 25 s | 40 s | not printed |
+| whole run | 24 min | 13.1 min | 18.9 min | |
 
 | figure | before | after |
 |---|---|---|
-| time a point in a worker, our cells | 370 ms (two cores over 1400 points) | 144 ms (142 ms of CPU) |
-| time a point in a worker, kit cells | 181 ms | 87 ms (86 ms of CPU) |
-| kit reference medians, typical and slow | 2.54 % and 2.10 % | 2.35 % and 1.96 % |
+| time a point in a worker, our cells | 370 ms (two cores over 1400 points) | 151 ms (150 ms of CPU) |
+| time a point in a worker, kit cells | 181 ms | 80 ms (79 ms of CPU) |
+| kit reference medians, typical and slow | 2.54 % and 2.10 % | 2.35 % and 1.95 % |
 | worst centre, our cells, typical and slow | 3.1 % and 2.9 % under ngspice | 3.2 % and 3.1 % under ngspice |
-| worst centre, kit cells, typical and slow | 2.7 % and 2.8 % under ngspice | 3.0 % under and 3.2 % over ngspice |
+| worst centre, kit cells, typical and slow | 2.7 % and 2.8 % under ngspice | 3.0 % and 3.2 % under ngspice |
 | signoff arcs, liberty, logic and reference | pass | pass |
 | second simulations (`tests/test_second_simulation.py`) | pass | pass |
 
-pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 on the 8-core machine, and after from the 2-core CI run of commit 369b2af. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
+pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 on the 8-core machine, and after from the 2-core CI run of commit 3da1096. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
 
 ### Budget
 
-The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 369b2af). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
+The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 93ff85b on the 8-core machine). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
 
 | item | core-minutes | basis |
 |---|---|---|
-| today's CI: build, characterisation, centres, pytest and three signoff runs | 16.7 | measured, the CPU time of the stages above; the whole run took 13.6 minutes on two cores |
+| today's CI: build, characterisation, centres, pytest and three signoff runs | 16.0 | measured, the CPU time of the stages above; the whole run took 13.1 minutes on two cores |
 | bl_fa_1 with its carry chain bench | 13 to 23 | estimated: 28 transistors at 0.29 s a point, 12 pin decks a corner screened at 5 points and 6 to 12 of them swept (1324 to 2512 points), centres 1096 to 2056 points, signoff 1.1, the bench 0.2 |
 | bl_tcnt_1 and `sg13g2_dfrbp_1` with the ripple counter bench | 30 | estimated: about 400 delay points and 650 constraint runs a corner for each flip-flop (the plan's count) at 0.3 s, centres of the four delay decks of each, signoff 2.2, the bench 0.5 |
 | bl_buf_2 and bl_buf_8 | 3.1 | estimated: one arc each, 366 points at 0.05 s and 0.1 s, signoff 1.1 each |
@@ -110,6 +110,6 @@ The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row
 | cocotb vectors on the gate-level and routed netlists | 1 | estimated: 512 vectors twice in Icarus |
 | adder bench at two corners | 4.4 | estimated: the design review's 8.8 core-minutes at the earlier simulator setting, halved |
 | noise bench at two corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adder bench's |
-| all | 137 to 147 | |
+| all | 136 to 146 | |
 
-Today's CI is measured and the rest adds 120 to 130 core-minutes, 60 to 65 minutes on two cores, so the whole CI comes to 74 to 79 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to 51 to 56 minutes, still past 45. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
+Today's CI is measured and the rest adds 120 to 130 core-minutes, 60 to 65 minutes on two cores, so the whole CI comes to 73 to 78 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to 50 to 55 minutes, still past 45. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
