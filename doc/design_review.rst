@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. F1 came up when the full adder was characterised. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ Before design work began, the bit-loom architecture note went through a design r
    * - N4
      - The kit's ``sg13g2_inv_1`` tables read from a 5 by 5 subset of their own points miss the full table by up to 15.4 % (A to Y rise at 0.329 ns and 23.4 fF), and 26 of 96 points off the subset miss both 5 % and 2 ps. The reference configuration's between-point check would fail, and our own tables would be 10 to 15 % off between points.
      - medium
-     - Tables of 9 slews by 11 loads: the kit's 7 by 7 points with slews of 35 and 50 ps and loads of 2, 4, 8 and 15 fF added where ``bit-loom centres`` found misses (``doc/characterisation.md``, section Grid). Slews of cells with several side states still miss at a few centres, listed as ``plan:characterise:side_state_slews``.
+     - Tables of 9 slews by 11 loads: the kit's 7 by 7 points with slews of 35 and 50 ps and loads of 2, 4, 8 and 15 fF added where ``bit-loom centres`` found misses (``doc/characterisation.md``, section Grid). Slews of cells with several side states missed at a few centres until each state got its own timing group (F1).
      - ``make centres`` in every CI run (320 centres a corner for ``bl_inv_1`` and ``sg13g2_inv_1``, worst 3.2 %), the centre case of ``tests/test_second_simulation.py``, and arcs and reference of ``signoff run signoff/kitref.toml``.
    * - C1
      - One full-grid deck for every held side state gives 572 decks and 56,628 points a corner for the planned cells, 541 of the decks for ``bl_cla4_1``. A 99-point deck of a 28-transistor adder takes 0.50 s a point, so the library needs at least 922 core-minutes for both corners against a CI budget of 60 minutes on 2 cores.
      - high
-     - An arc with several held states is screened in every state at the four corners and the centre of its table, and only the fewest states that come within 2 % of the slowest at every screening point are swept. This brings ``bl_fa_1`` from 1782 to about 980 points a corner. ``bl_cla4_1`` still needs 2705 screening points a corner, which its cell must reduce (listed).
-     - The screening cases of ``tests/test_characterise.py`` (unequal delays in both orders, a covering state, mismatched points). ``plan:characterise:cla4_states`` in ``signoff/pending``.
+     - One deck for each pin state measures every output that the edge switches (H2). An arc with several held states was screened at the four corners and the centre of its table, and only the states that could be the slowest were swept, until F1 replaced the screening. ``bl_cla4_1``'s 541 held states a corner must be reduced by its cell (listed).
+     - ``plan:characterise:cla4_states`` in ``signoff/pending``, and F1.
    * - C2
      - Each arc deck charged all the energy of an input edge to its own output. On a stand-in half adder (the kit's ``sg13g2_xor2_1`` and ``sg13g2_and2_1``) at the typical corner, 96.6 ps and 23.4 fF with B high, A falling summed to 38.80 fJ in the Liberty against 19.75 fJ from one simulation of the event with both outputs loaded.
      - high
@@ -237,3 +237,8 @@ Before design work began, the bit-loom architecture note went through a design r
      - medium
      - The note states the tie rule as coded (mirror images by device names, other ties by the pinned solver's search on models built in name order) and how transmission gates pair. The plan's sentences stand outside this repository and stay open (``plan:doc:ordering_plan``).
      - ``doc/layout_generator.md``; ``test_mirror_image_with_the_first_names_is_kept`` and ``test_equal_cost_orders_give_one_result_on_every_run`` in ``tests/test_order.py``.
+   * - F1
+     - The first Liberty of ``bl_fa_1`` took each table entry from the slowest of the arc's held states, with that state's slew. Where the slowest state changed across a table its slews bent, and ``make centres`` found 4 of 5120 centres over 5 % at the typical corner, all rise slews of CI to S under ``when (!A&!B)|(A&B)`` (worst 5.7 % at 0.952 ns and 1.5 fF). The CO slew of the carry chain differed by up to 8.6 % between the two held states of CI to CO, which the Liberty could not show. The screening kept all 24 pin decks of the cell, so it saved nothing.
+     - high
+     - Every held state of a pin that switches an output in several is a timing group of its own, with the ``when`` of that state, and the screening is gone. The Liberty of ``bl_inv_1``, ``bl_ha_1`` and the kit cells is unchanged, since each of their arcs already had one state.
+     - ``make centres`` in every CI run (no centre over 5 % in 8000 a corner, ``bl_fa_1`` at most 3.4 %), ``test_full_adder_arcs_each_hold_one_state_under_its_own_when`` and ``test_pin_with_several_held_states_gets_a_group_for_each`` in ``tests/test_characterise.py``, and the arcs check of ``signoff run signoff/bitloom.toml``.

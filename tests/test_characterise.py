@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, ArcError, PinState, arcs, pin_states, slowest
+from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, PinState, arcs, pin_states
 from bit_loom.characterise.centres import centres
 from bit_loom.characterise.deck import Deck, arc_deck, leakage_deck
 from bit_loom.characterise.function import Function, FunctionError
@@ -15,8 +15,7 @@ from bit_loom.characterise.library import CellSpec, Corner, Library, LibraryErro
 from bit_loom.characterise.liberty import (LibertyError, cell_group, cell_span, interpolate, power_tables,
                                            read_library, splice, timing_tables, write_liberty)
 from bit_loom.characterise.pool import Progress, RunError, parse, run_decks
-from bit_loom.characterise.run import (ArcResult, CellResult, Tables, _edges, screen, screening_points,
-                                       unsettled)
+from bit_loom.characterise.run import ArcResult, CellResult, Tables, _edges, unsettled
 from bit_loom.paths import MissingInputError
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -59,7 +58,7 @@ def test_garbled_function_fails(text):
 def test_inverter_has_one_negative_arc():
     (arc,) = arcs("inv", functions(Y="!A"))
     assert (arc.pin, arc.output, arc.sense, arc.when) == ("A", "Y", NEGATIVE, "")
-    assert [state.held for state in arc.states] == [()]
+    assert arc.state.held == ()
 
 
 def test_xor_splits_by_sense_with_when():
@@ -69,11 +68,24 @@ def test_xor_splits_by_sense_with_when():
     assert found[("B", POSITIVE)].when == "!A"
 
 
-def test_unate_arc_keeps_every_sensitising_state():
-    found = {arc.pin: arc for arc in arcs("aoi", functions(Y="!((A1&A2)|B1)"))}
-    held = [dict(state.held) for state in found["B1"].states]
-    assert held == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
-    assert found["B1"].when == "" and found["B1"].sense == NEGATIVE
+def test_pin_with_several_held_states_gets_a_group_for_each():
+    found = [arc for arc in arcs("aoi", functions(Y="!((A1&A2)|B1)")) if arc.pin == "B1"]
+    assert [dict(arc.state.held) for arc in found] == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    assert [arc.when for arc in found] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert {arc.sense for arc in found} == {NEGATIVE}
+
+
+def test_full_adder_arcs_each_hold_one_state_under_its_own_when():
+    cell = functions(CO="(A&B)|(A&CI)|(B&CI)", S="A^B^CI")
+    found = arcs("fa", cell, ["A", "B", "CI"])
+    assert len(found) == 18  # S from each input in 4 states, CO in 2
+    for arc in found:
+        when = Function(arc.when)
+        others = [pin for pin in ("A", "B", "CI") if pin != arc.pin]
+        admitted = [held for held in cell[arc.output].states(others) if when(held)]
+        assert admitted == [dict(arc.state.held)], arc
+    carry = [arc.when for arc in found if (arc.pin, arc.output) == ("CI", "CO")]
+    assert carry == ["!A&B", "A&!B"]
 
 
 def test_half_adder_pin_deck_measures_every_output_its_edge_switches():
@@ -95,45 +107,6 @@ def test_inputs_that_a_function_does_not_read_are_held_low():
     deck = arc_deck(spec("cla", ("CI", "G0", "G1", "P0", "C1", "G", "VDD", "VSS"), C1="G0|P0&CI", G="G0&G1"),
                     of_state[state], TYPICAL, Path("/kit"), slews=[0.1], loads=[0.001])
     assert "vg1 g1 0 0" in deck.text and "vp0 p0 0 1.2" in deck.text
-
-
-@pytest.mark.parametrize("order", [("slow_first", "fast_first"), ("fast_first", "slow_first")])
-def test_slowest_picks_the_greater_delay_in_either_order(order):
-    # each state is slower at one of the two points
-    tables = {"slow_first": [[0.30, 0.10]], "fast_first": [[0.20, 0.40]]}
-    chosen = slowest({name: tables[name] for name in order})
-    assert chosen == [["slow_first", "fast_first"]]
-
-
-@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
-def test_screening_keeps_the_states_that_cover_the_slowest(order):
-    # a is slowest at one point, b at the other; c comes within 2 % of neither
-    point, other = ((0, 0), "rise"), ((1, 1), "fall")
-    delays = {"a": {point: 1.000, other: 0.500}, "b": {point: 0.800, other: 0.600},
-              "c": {point: 0.979, other: 0.587}}
-    assert set(screen({name: delays[name] for name in order})) == {"a", "b"}
-
-    # c within 2 % at both points now covers them alone
-    delays["c"] = {point: 0.981, other: 0.589}
-    assert screen({name: delays[name] for name in order}) == ["c"]
-
-
-def test_screening_needs_the_same_points_in_every_state():
-    with pytest.raises(ArcError, match="same points"):
-        screen({"a": {((0, 0), "rise"): 1.0}, "b": {((0, 1), "rise"): 1.0}})
-    with pytest.raises(ArcError):
-        screen({})
-
-
-def test_screening_points_are_the_corners_and_centre():
-    assert screening_points(range(9), range(11)) == [(0, 0), (0, 10), (8, 0), (8, 10), (4, 5)]
-
-
-def test_slowest_refuses_unequal_shapes_and_no_state():
-    with pytest.raises(ArcError, match="another shape"):
-        slowest({"a": [[1.0, 2.0]], "b": [[1.0]]})
-    with pytest.raises(ArcError):
-        slowest({})
 
 
 # NGSPICE OUTPUT
@@ -357,6 +330,18 @@ def test_missing_netlist_fails(tmp_path):
         load_library("signoff/bitloom.toml", Path("/kit"), build=tmp_path)
 
 
+def test_relative_build_folder_gives_netlists_the_workers_can_reach(tmp_path, monkeypatch):
+    # the decks run in folders of their own, so a netlist path relative to the caller breaks them
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    for cell in ("bl_inv_1", "bl_ha_1", "bl_fa_1", "bl_tap"):
+        ports = {"bl_inv_1": "A Y", "bl_ha_1": "A B CO S", "bl_fa_1": "A B CI S CO", "bl_tap": ""}[cell]
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} {ports} VDD VSS VDDA VBIAS\n.ends\n")
+    monkeypatch.chdir(tmp_path)
+    library = load_library(Path(__file__).parents[1] / "signoff/bitloom.toml", Path("/kit"), build=Path("build"))
+    assert all(cell.netlist.is_absolute() and cell.netlist.is_file() for cell in library.cells)
+
+
 def test_centres_without_a_liberty_name_the_command_that_makes_it(tmp_path):
     library = Library("bitloom", Path("signoff/bitloom.toml"), [TYPICAL], [spec()])
     with pytest.raises(MissingInputError, match=r"none\.lib is missing: run bit-loom characterise signoff/bitloom\.toml "
@@ -382,7 +367,7 @@ def fake_result(delay=0.05):
 
     def tables(offset):
         return Tables([[delay + offset, delay + 0.01 + offset], [delay + 0.02 + offset, delay + 0.04 + offset]],
-                      [[0.03, 0.06], [0.05, 0.08]], [[0.002, 0.0021], [0.0025, 0.003]], [[""] * 2] * 2)
+                      [[0.03, 0.06], [0.05, 0.08]], [[0.002, 0.0021], [0.0025, 0.003]])
 
     (arc,) = arcs("inv", cell.functions)
     result = CellResult(cell, TYPICAL, [ArcResult(arc, tables(0.0), tables(0.005))],

@@ -193,28 +193,6 @@ def test_weak_stack_settles_in_longer_windows(kit, tmp_path):
         assert 1.0 < arc.fall.delay[0][0] < 20.0
 
 
-# SIDE STATES
-
-def test_screened_states_match_every_state_swept(kit, tmp_path, monkeypatch):
-    typical = Corner("typ_1p20V_25C", "tt", 1.2, 25)
-    cell = CellSpec("aoi21", ["A1", "A2", "B1", "Y", "VDD", "VSS"], {"Y": Function("!((A1&A2)|B1)")},
-                    (CASES / "aoi21.spice").resolve(), 1.0, {"VDD": "vdd", "VSS": "0"})
-    library = Library("aoi", Path("aoi.toml"), [typical], [cell])
-    grid = {"slews": [0.0186, 0.3294, 2.5074], "loads": [0.001, 0.0234, 0.3]}
-    screened = characterise(library, [typical], kit, build=tmp_path / "screened", jobs=4, **grid)
-    monkeypatch.setattr("bit_loom.characterise.run.screen", lambda delays, margin=0: list(delays))
-    every = characterise(library, [typical], kit, build=tmp_path / "every", jobs=4, **grid)
-
-    # B1 has three held states, and the edge midpoints of the table are no screening points
-    (arc,) = [arc for arc in screened.results[typical.name][0].arcs if arc.arc.pin == "B1"]
-    (full,) = [arc for arc in every.results[typical.name][0].arcs if arc.arc.pin == "B1"]
-    assert len(arc.arc.states) == 3
-    for way in ("rise", "fall"):
-        for row, full_row in zip(getattr(arc, way).delay, getattr(full, way).delay):
-            assert row == pytest.approx(full_row, rel=0.02)
-    assert screened.transient_points[typical.name] < every.transient_points[typical.name]
-
-
 # KIT COMPARISON
 
 def chain_delays(library, name, kit, corner, folder):

@@ -103,7 +103,7 @@ def xor_liberty(tmp_path):
     results = []
     # each arc gets its own delay and energy, 10 to 40 ps and 1 to 4 fJ
     for number, arc in enumerate(arcs("xor", cell.functions), start=1):
-        tables = Tables([[0.01 * number] * 2] * 2, [[0.03] * 2] * 2, [[0.001 * number] * 2] * 2, [[""] * 2] * 2)
+        tables = Tables([[0.01 * number] * 2] * 2, [[0.03] * 2] * 2, [[0.001 * number] * 2] * 2)
         results.append(ArcResult(arc, tables, tables))
     result = CellResult(cell, TYPICAL, results,
                         {pin: {"rise": 0.001, "fall": 0.001, "rise_range": (0.001, 0.001),

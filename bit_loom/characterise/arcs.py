@@ -1,13 +1,9 @@
+from collections import Counter
 from dataclasses import dataclass
 
-from ..errors import BitLoomError
 from .function import condition
 
 POSITIVE, NEGATIVE = "positive_unate", "negative_unate"
-
-
-class ArcError(BitLoomError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -53,13 +49,16 @@ class PinState:
 
 @dataclass(frozen=True)
 class Arc:
-    """One Liberty timing group: its states share a sense, and the tables take the slowest."""
+    """One Liberty timing group, from one held state of the other inputs.
+
+    A pin that switches an output in several held states gets a group for each, under a `when`
+    of that state, so that every table is one state's and reads smoothly between its points."""
 
     cell: str
     pin: str
     output: str
     sense: str
-    states: tuple  # SideState
+    state: SideState
     when: str
 
 
@@ -98,32 +97,9 @@ def pin_states(cell, functions, inputs=None):
 
 
 def arcs(cell, functions, inputs=None):
-    """Side states grouped into timing arcs, one per pin, output and sense."""
+    """One timing arc for each side state; a pin's only state for an output needs no `when`."""
     states = side_states(cell, functions, inputs)
-    groups = {}
-    for state in states:
-        groups.setdefault((state.pin, state.output, state.sense), []).append(state)
-    result = []
-    for (pin, output, sense), members in groups.items():
-        senses = {state.sense for state in states if (state.pin, state.output) == (pin, output)}
-        when = condition([dict(state.held) for state in members]) if len(senses) > 1 else ""
-        result.append(Arc(cell, pin, output, sense, tuple(members), when))
-    return result
-
-
-def slowest(delays):
-    """For each grid point, the state whose delay is the greatest.
-
-    delays maps a state's name to its table (a list of rows). Returns a table of names.
-    """
-    if not delays:
-        raise ArcError("no side state to choose from")
-    names = list(delays)
-    shape = [len(row) for row in delays[names[0]]]
-    for name in names:
-        if [len(row) for row in delays[name]] != shape:
-            raise ArcError(f"state {name} has a table of another shape")
-    chosen = []
-    for row in range(len(shape)):
-        chosen.append([max(names, key=lambda name: delays[name][row][column]) for column in range(shape[row])])
-    return chosen
+    count = Counter((state.pin, state.output) for state in states)
+    return [Arc(cell, state.pin, state.output, state.sense, state,
+                condition([dict(state.held)]) if count[state.pin, state.output] > 1 else "")
+            for state in states]

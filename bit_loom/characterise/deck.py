@@ -54,7 +54,6 @@ class Deck:
     state: object = None  # PinState of an arc deck
     corner: object = None
     cell: object = None
-    purpose: str = ""
 
     @property
     def fields(self):
@@ -107,14 +106,13 @@ def _instance(cell):
     return f"xdut {' '.join(nodes)} {cell.name}"
 
 
-def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1, purpose="",
+def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1,
              settings=SETTINGS):
     """One deck for one pin state: both edges of the pin at each grid point, in one control loop,
     measuring every output that the pin switches, each loaded with the point's load.
 
     points lists (slew index, load index) pairs, the whole grid by default. settle_scale
-    lengthens every window, for points whose output had not settled. purpose names a deck
-    that runs only some points for a reason (screening).
+    lengthens every window, for points whose output had not settled.
     """
     vdd = corner.vdd
     points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
@@ -180,13 +178,10 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     ]
     stem = f"{corner.name}_{state.name}".replace(".", "_").replace("-", "_")
     name = f"{state.name} at {corner.name}"
-    if purpose:
-        stem += f"_{purpose}"
-        name += f", {purpose}"
     if settle_scale != 1:
         stem += f"_settle{settle_scale:g}"
         name += f", windows {settle_scale:g} times longer"
-    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell, purpose)
+    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell)
 
 
 def leakage_deck(cell, corner, kit):

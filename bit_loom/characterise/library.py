@@ -158,7 +158,7 @@ def load_library(config, kit, root=ROOT, build=BUILD, functions=FUNCTIONS):
 
     for cell in defaults.get("cells", []):
         entry = {**defaults, **entries.get(cell, {})}
-        netlist = Path(build) / "extracted" / f"{cell}.spice"
+        netlist = Path(build).resolve() / "extracted" / f"{cell}.spice"
         ports = _netlist_ports(netlist, cell, config)
         bias = {**SUPPLY_DEFAULTS, **entry.get("bias", {})}
         bias = {port: value for port, value in bias.items() if port in ports}

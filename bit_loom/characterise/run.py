@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import BUILD
-from .arcs import NEGATIVE, POSITIVE, ArcError, arcs, pin_states, slowest
+from .arcs import NEGATIVE, POSITIVE, arcs, pin_states
 from .deck import arc_deck, leakage_deck, node
 from .grid import LOADS_PF, SLEWS_NS
 from .measure import field as measured
@@ -12,10 +12,6 @@ from .pool import Progress, RunError, Times, run_decks
 # Pin capacitance is reported at the grid point nearest this one; its range covers the whole grid.
 CAPACITANCE_SLEW_NS = 0.0966
 CAPACITANCE_LOAD_PF = 0.001
-
-# The swept states must come within this share of the slowest state's delay at every
-# screening point. What holds at the table's corners and centre is taken to hold between.
-SCREEN_MARGIN = 0.02
 
 # An output is settled within this share of the supply of its rail at the end of a window.
 # A point that has not settled runs again with windows twice, four and eight times as long.
@@ -30,7 +26,6 @@ class Tables:
     delay: list
     slew: list
     energy: list
-    states: list  # the side state that each entry was taken from
 
 
 @dataclass
@@ -66,111 +61,42 @@ class Run:
         return sum(self.transient_points.values()) + sum(self.operating_points.values())
 
 
-def screening_points(slews, loads):
-    """The four corners of a table and its centre."""
-    last_slew, last_load = len(slews) - 1, len(loads) - 1
-    points = [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew // 2, last_load // 2)]
-    return list(dict.fromkeys(points))
-
-
-def screen(delays, margin=SCREEN_MARGIN):
-    """The fewest states that come within margin of the slowest at every screening point and
-    output edge, picked greedily (the state covering the most points first, ties in input order).
-
-    delays maps a state's name to {(point, output edge): delay}. Returns names in input order.
-    """
-    if not delays:
-        raise ArcError("no side state to screen")
-    names = list(delays)
-    keys = set(delays[names[0]])
-    if any(set(table) != keys for table in delays.values()):
-        raise ArcError("screened states were not run at the same points")
-    slowest_delay = {key: max(table[key] for table in delays.values()) for key in keys}
-
-    def covered(name, open_keys):
-        return {key for key in open_keys if delays[name][key] >= slowest_delay[key] * (1 - margin)}
-
-    kept, open_keys = set(), set(keys)
-    while open_keys:
-        best = max(names, key=lambda name: (len(covered(name, open_keys)), -names.index(name)))
-        kept.add(best)
-        open_keys -= covered(best, open_keys)
-    return [name for name in names if name in kept]
-
-
 def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None,
                  write=None):
     """Every cell of the library at the given corners, from fresh ngspice runs on one pool.
 
-    A deck drives one pin in one state of the other inputs and measures every output that the
-    pin switches there. The pin states of arcs with one side state are swept over the whole
-    grid at once. An arc with several is first run at the screening points in every state,
-    and then swept in the states that screen() keeps. write, when given, takes progress lines.
+    A deck drives one pin in one state of the other inputs, sweeps the grid and measures every
+    output that the pin switches there; each arc takes its tables from the deck of its state.
+    write, when given, takes progress lines.
     """
     start = time.monotonic()
     chosen = [cell for cell in library.cells if cell.name in cells] if cells is not None else library.cells
     folder = Path(build) / "characterise" / library.name
     counted = Counts(corners)
     plans = []
-    swept, screened = {}, {}
+    swept = {}
     for corner in corners:
         for cell in chosen:
             cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
             of_state = pin_states(cell.name, cell.functions, cell.inputs)
             plans.append((corner, cell, cell_arcs, of_state))
             for arc in cell_arcs:
-                for state in arc.states:
-                    key = (corner.name, of_state[state])
-                    if len(arc.states) == 1:
-                        swept.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads))
-            for arc in cell_arcs:
-                for state in arc.states:
-                    key = (corner.name, of_state[state])
-                    if len(arc.states) > 1 and key not in swept:
-                        screened.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads,
-                                                          screening_points(slews, loads), purpose="screening"))
+                swept.setdefault((corner.name, of_state[arc.state]),
+                                 arc_deck(cell, of_state[arc.state], corner, kit, slews, loads))
     leakages = {(corner.name, cell.name): leakage_deck(cell, corner, kit) for corner in corners for cell in chosen}
-    first = list(swept.values()) + list(leakages.values()) + list(screened.values())
-    values, times = _run(first, folder, kit, jobs, slews, loads, counted, _progress(library, "first decks", write))
-
-    # full sweeps of the states that can be the slowest
-    second = {}
-    for corner, cell, cell_arcs, of_state in plans:
-        for arc in cell_arcs:
-            if len(arc.states) == 1:
-                continue
-            delays = {}
-            for state in arc.states:
-                key = (corner.name, of_state[state])
-                deck = swept.get(key) or screened[key]
-                figures = _edges(deck, values[deck.stem], corner.vdd, slews, loads)["outputs"][state.output]
-                delays[state.name] = {((i, j), way): figures[way]["delay"][i][j]
-                                      for i, j in screening_points(slews, loads) for way in ("rise", "fall")}
-            kept = screen(delays)
-            for state in arc.states:
-                key = (corner.name, of_state[state])
-                if state.name in kept and key not in swept:
-                    second.setdefault(key, arc_deck(cell, of_state[state], corner, kit, slews, loads))
-    more, more_times = _run(list(second.values()), folder, kit, jobs, slews, loads, counted,
-                            _progress(library, "screened states", write))
-    values.update(more)
-    times.update(more_times)
-    swept.update(second)
+    values, times = _run(list(swept.values()) + list(leakages.values()), folder, kit, jobs, slews, loads, counted,
+                         _progress(library, "decks", write))
 
     results = {corner.name: [] for corner in corners}
     for corner, cell, cell_arcs, of_state in plans:
         result = CellResult(cell, corner, slews=tuple(slews), loads=tuple(loads))
         edges = {}
         for arc in cell_arcs:
-            per_state = {}
-            for state in arc.states:
-                deck = swept.get((corner.name, of_state[state]))
-                if deck is None:
-                    continue
-                if deck.stem not in edges:
-                    edges[deck.stem] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
-                per_state[state.name] = edges[deck.stem]["outputs"][state.output]
-            result.arcs.append(ArcResult(arc, _worst(per_state, "rise"), _worst(per_state, "fall")))
+            deck = swept[(corner.name, of_state[arc.state])]
+            if deck.stem not in edges:
+                edges[deck.stem] = _edges(deck, values[deck.stem], corner.vdd, slews, loads)
+            figures = edges[deck.stem]["outputs"][arc.output]
+            result.arcs.append(ArcResult(arc, Tables(**figures["rise"]), Tables(**figures["fall"])))
         result.capacitance = _capacitance(cell, [swept[key] for key in swept if key[0] == corner.name
                                                  and key[1].cell == cell.name], edges, slews, loads)
         leakage = values[leakages[(corner.name, cell.name)].stem]
@@ -189,7 +115,7 @@ def _progress(library, stage, write):
 
 
 class Counts:
-    """Decks and points run at each corner, retries and screening included."""
+    """Decks and points run at each corner, retries included."""
 
     def __init__(self, corners):
         self.decks = {corner.name: 0 for corner in corners}
@@ -217,7 +143,7 @@ def _run(decks, folder, kit, jobs, slews, loads, counted, progress=None):
                 late = unsettled(deck, values[deck.stem])
                 if late:
                     again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, slews, loads,
-                                                 late, 2 ** attempt, deck.purpose)))
+                                                 late, 2 ** attempt)))
         if not again:
             break
         more, more_times = run_decks([retry for _, retry in again], folder, kit, jobs)
@@ -296,15 +222,6 @@ def _edges(deck, points, vdd, slews, loads):
                 raise RunError(f"{where}: input charge of the wrong sign ({point[f'charge_{tag}']:.4g} C)")
             charge[input_way][i][j] = capacitance * 1e12
     return {"outputs": out, "charge": charge}
-
-
-def _worst(per_state, way):
-    """The slowest state's delay at each point, with that state's slew and energy."""
-    names = list(per_state)
-    chosen = slowest({name: per_state[name][way]["delay"] for name in names})
-    pick = {name: [[per_state[state][way][name][i][j] for j, state in enumerate(row)]
-                   for i, row in enumerate(chosen)] for name in ("delay", "slew", "energy")}
-    return Tables(pick["delay"], pick["slew"], pick["energy"], chosen)
 
 
 def _capacitance(cell, decks, edges, slews, loads):

@@ -16,7 +16,7 @@ The timing and power views of every slice come from our own ngspice runs on the 
 
 A deck drives one input with every other input of the cell held, and measures every output that the input switches in that state. For the half adder, A with B high switches S and CO, so one deck gives the S arc under `when B` and the CO arc, and the six side states of the cell need four decks. Every output of a deck is loaded with the point's load, as `signoff` loads every output in its own arc runs. This matters where outputs share a node. In bl_ha_1 the NAND node X drives both the CO inverter and the S stage, and the inverter's gate-drain capacitance couples the CO edge back onto X. An unloaded CO switches fast and slows X most, so the S delays under `when B` came out up to 4.3 % higher when CO was left unloaded, as the earlier decks did. An input that an output's function does not read is held at 0 for that output's arcs. A deck loads the models once and sweeps its points in a control loop.
 
-An arc with one held state gets its deck swept over the whole grid. An arc with several is first run in every state at five screening points (the four corners of the table and its centre), taken from the full sweep where a state's deck is swept anyway. Then the fewest states that together come within 2 % of the slowest delay at every screening point and output edge are swept over the whole grid. What holds at the corners and the centre of a table is taken to hold between them. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). Every output must be within 2 % of the supply of its rail at the end of each window. Points where one is not, or where a measure failed because an output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
+Every pin state's deck is swept over the whole grid. A pin that switches an output in several held states of the other inputs gets one timing group for each, under a `when` of that state, so that each table holds one state's figures. The full adder's S from A has four groups (`!B&!CI`, `B&CI`, `!B&CI` and `B&!CI`), and its CO from A two. A pin with one such state has no `when`. At each point the input rises and later falls, and each edge gets a window of the ramp plus a settling time (0.5 ns, 25 ns per pF of load and two ramps). Every output must be within 2 % of the supply of its rail at the end of each window. Points where one is not, or where a measure failed because an output had not yet crossed its threshold, run again with windows two, four and eight times as long. A point that still fails after that stops the run with the deck's name and the point's slew and load. A deck whose output is missing, cut short or garbled, or in which ngspice reports an error, fails with its name, and nothing is written.
 
 `bit-loom characterise --cell CELL --splice lib` (`make splice SPLICE=CELL`) characterises the named cells alone and writes copies of the committed Liberty files into `build/lib/` with exactly those cell groups replaced and every other line kept. The half_load fault builds with it, so that it recharacterises bl_inv_1 alone while the other cells keep their committed tables.
 
@@ -40,7 +40,7 @@ The default chgtol of 1e-14 C is larger than the charge on nodes of a few fF, wh
 | figure | taken as |
 |---|---|
 | delay, slew | per output edge, from the input edge that causes it |
-| side state | every held state of the other inputs in which the pin switches the output is screened, and the states that can be the slowest are swept. Each table entry takes the slowest swept state at that point, with that state's slew and energy. An arc whose states differ in sense is split into one timing group per sense, each with its `when` |
+| side state | every held state of the other inputs in which the pin switches the output is swept, and each is a timing group of its own with the `when` of that state. A pin with one such state has no `when` |
 | internal energy | the energy drawn from all supply and bias sources over the edge's window, less the leakage over the window and, when the output rises, less the load's C V². On a falling output the charge that the input edge couples through the gate returns to VDD, so fall_power can be slightly negative at small loads. The sum of rise_power and fall_power is the energy of a full cycle beyond the load's C V². Where one input edge switches several outputs (S and CO of a half adder), the C V² of every rising output is taken off and the rest is divided equally among them, so that a power tool adding up the outputs counts it once |
 | pin capacitance | the charge drawn from the input source over the edge's window divided by the supply. The value is taken at 96.6 ps and 1 fF, the worst held state, and the range covers the whole grid |
 | leakage | the power from all sources, inputs included, at the operating point of every input state. A high input feeds the gate leakage, which is counted as the cell's own |
@@ -56,7 +56,7 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 
 The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.2 % over the 2240 centres of each corner of our cells (bl_inv_1, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise delay at 0.952 ns and 11.5 fF, slow corner), in the 2-core CI run of 3da1096. Every CI run repeats it.
 
-Cells with several side states do not all meet 5 % on this grid yet. `bit-loom centres` on a scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` found 3 of 3520 centres over 5 % at the typical corner and 4 at the slow one, all of them slews of `sg13g2_mux2_1`. The worst is its rise slew from A1 at 1.885 ns and 11.5 fF, 7.9 % under ngspice. Each entry takes the slew of the swept state that is slowest in delay at that point, and that state changes across the table. Before the states were screened, every state was swept and `sg13g2_a21oi_1` missed too (11.7 %, its fall slew from B1 at 0.95 ns and 1.5 fF). A Liberty of the same three cells from the earlier run passed every check of `signoff run` in a kind models configuration (arcs at grid points, between them and at bends, reference medians of 2.4 % and 2.1 %). `bl_ha_1` is not affected, since each of its arcs has one side state for each `when` condition. The miss stands in `signoff/pending` and is to be settled before `bl_fa_1`, the next slice with side states.
+Until the full adder, an arc took at each grid point the slowest of its held states, with that state's slew and energy, and only the states that could be the slowest were swept. Where the slowest state changed across a table, the slews bent there, and the first Liberty of `bl_fa_1` in that form missed 5 % at 4 of its 5120 centres at the typical corner, all of them rise slews of CI to S under `when (!A&!B)|(A&B)` (worst 5.7 %, at 0.952 ns and 1.5 fF). A scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` had missed in the same way (7.9 %, a rise slew of `sg13g2_mux2_1` from A1). The screening of states had saved nothing on the full adder, whose 24 pin decks were all swept. With one group for each held state, `make centres` finds no centre over 5 % in 8000 a corner, and the worst of `bl_fa_1` is 3.4 % (a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner). The kit's three cells in the same scratch configuration, run again in the same way, have no centre over 5 % in 4800 a corner either (worst 3.1 %, a fall slew of `sg13g2_a21oi_1` from B1 at 73 ps and 1.5 fF, slow corner).
 
 ## Run time
 
