@@ -299,7 +299,7 @@ def _datasheets(args, template):
 
 def _compare(args, template):
     from .characterise.library import configured_corners, kit_liberty as kit_liberty_of
-    from .compare import PAIRS, area_rows, compare, write_report
+    from .compare import ADDER_SLICE, PAIRS, adder_rows, area_rows, compare, write_report
     from .paths import require
     kit = kit_root(args.pdk_root)
     name, corners = configured_corners(args.config)
@@ -319,17 +319,25 @@ def _compare(args, template):
         width, height, used, _ = _slice_size(pair.slice, template)
         slices[pair.slice] = (width * height, used, height)
     areas = area_rows(slices, kit_liberty[names[0]])
+    width, height, used, _ = _slice_size(ADDER_SLICE, template)
+    mapping, adders = adder_rows(names, ours, kit_liberty, (width * height, used, height), args.build / "adders",
+                                 kit.parent)
     sources = [
         ("slices", f"`bit-loom characterise {args.config}`, giving lib/{name}_CORNER.lib"),
         ("kit cells", f"`bit-loom characterise {args.kitref}`, giving build/lib/{reference}_CORNER.lib, "
                       f"held to the kit's tables by `signoff run {args.kitref}`"),
         ("used width", "`bit-loom build`, the slice's own shapes less its frame"),
+        ("4-bit adders", "Yosys and OpenSTA on benches/adders, by the commands listed with their table"),
     ]
-    out = write_report(args.build / "doc" / "kit_comparison.md", rows, areas, sources)
+    out = write_report(args.build / "doc" / "kit_comparison.md", rows, areas, sources, (mapping, adders))
     print(f"compare: wrote {shown(out)}")
     for row in rows:
         print(f"  {row.ours} against {row.kit} at {row.corner}: delay ratio {row.delay_ratio:.2f}, "
               f"energy ratio {row.energy_ratio:.2f}")
+    print(f"  rca4 mapped onto {sum(mapping.cells.values())} kit cells in {mapping.seconds:.1f} s")
+    for row in adders:
+        print(f"  rca4 at {row.corner}: CI to CO3 ratio {row.carry_ratio:.2f}, CI to S3 ratio {row.sum_ratio:.2f}, "
+              f"timed in {row.ours.seconds + row.kit.seconds:.1f} s")
     return 0
 
 

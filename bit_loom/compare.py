@@ -6,10 +6,14 @@ from .characterise.arcs import POSITIVE
 from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_cell,
                                    read_library, text, timing_tables)
 from .paths import shown
+from .ripple import BEHAVIOURAL, STRUCTURAL, SYNTHESIS, TIMING, synthesise, time_adder
 
 FANOUT = 4
 ITERATIONS = 20
 START_SLEW_NS = 0.0966
+ADDER_SLICE = "bl_fa_1"
+ADDER_BITS = 4
+MAPPING_CORNER = "typ_1p20V_25C"
 
 
 class CompareError(BitLoomError):
@@ -168,7 +172,89 @@ def area_rows(slices, kit_liberty_path, pairs=PAIRS):
     return rows
 
 
-def write_report(path, rows, areas, sources):
+@dataclass
+class AdderRow:
+    corner: str
+    ours: object  # ripple.Timing
+    kit: object
+    used_um2: float
+    slice_um2: float
+    kit_um2: float
+
+    @property
+    def carry_ratio(self):
+        return self.ours.carry.time_ns / self.kit.carry.time_ns
+
+    @property
+    def sum_ratio(self):
+        return self.ours.sum.time_ns / self.kit.sum.time_ns
+
+
+def adder_rows(corners, ours, kit_liberty, slice_size, build, pdk_root=None):
+    """The kit's mapping of the 4-bit adder and a row for each corner against four bl_fa_1.
+
+    slice_size is bl_fa_1's (area um2, used width um, height um); build is the adders' output folder."""
+    if MAPPING_CORNER not in kit_liberty:
+        raise CompareError(f"no kit Liberty of {MAPPING_CORNER} to map the adder with")
+    build = Path(build)
+    area, used_width, height = slice_size
+    mapping = synthesise(kit_liberty[MAPPING_CORNER], build, pdk_root)
+    rows = []
+    for corner in corners:
+        try:
+            read_cell(ours[corner], ADDER_SLICE)
+        except LibertyError as error:
+            raise CompareError(f"{error}; the adder needs it") from None
+        our_timing = time_adder(ours[corner], STRUCTURAL, build / f"rca4_bitloom_{corner}.sta", pdk_root)
+        kit_timing = time_adder(kit_liberty[corner], mapping.netlist, build / f"rca4_kit_{corner}.sta", pdk_root)
+        rows.append(AdderRow(corner, our_timing, kit_timing, ADDER_BITS * used_width * height, ADDER_BITS * area,
+                             mapping.area_um2))
+    return mapping, rows
+
+
+def adder_lines(mapping, rows):
+    cells = ", ".join(f"{count} {cell}" for cell, count in sorted(mapping.cells.items()))
+    lines = [
+        "",
+        "## 4-bit ripple-carry adder",
+        "",
+        f"We compare a 4-bit ripple-carry adder of four {ADDER_SLICE}, each CO driving the next slice's CI "
+        f"({shown(STRUCTURAL)}), with the same adder written behaviourally ({shown(BEHAVIOURAL)}) and mapped "
+        f"by Yosys onto the kit's standard cells with the kit's {MAPPING_CORNER} Liberty ({shown(SYNTHESIS)}). "
+        f"OpenSTA times both designs with {shown(TIMING)} at each corner, each with its own Liberty "
+        "(build/lib/bitloom_CORNER.lib for the slices, which the rebuilt check holds equal to lib/, and the "
+        "kit's sg13g2_stdcell_CORNER.lib for its cells).",
+        "",
+        "- Every input has a transition of 0.0966 ns and every output a load of 0.0234 pF, the kit's second "
+        "slew and load index, which the specify blocks in verilog/ also use. The same values are used for "
+        "both designs.",
+        "- Nets carry no wire capacitance in either design, so a slice's CO is loaded by the next CI alone.",
+        "- A delay is the later of the output's rise and fall, from either edge of CI.",
+        f"- The used area is {ADDER_BITS} times the used width of {ADDER_SLICE} times the slice height, and "
+        f"the slice area is {ADDER_BITS} full slices. The kit area is the sum of the mapped cells' areas in "
+        "the kit's Liberty.",
+        "",
+        f"The kit's mapping has {sum(mapping.cells.values())} cells: {cells}.",
+        "",
+        "| design | corner | CI to CO3, ours / kit (ps) | ratio | CI to S3, ours / kit (ps) | ratio "
+        "| area, used / slice / kit (um2) | used / kit | slice / kit |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| rca4 | {row.corner} | {row.ours.carry.time_ns * 1e3:.1f} / {row.kit.carry.time_ns * 1e3:.1f} "
+            f"| {row.carry_ratio:.2f} | {row.ours.sum.time_ns * 1e3:.1f} / {row.kit.sum.time_ns * 1e3:.1f} "
+            f"| {row.sum_ratio:.2f} | {row.used_um2:.2f} / {row.slice_um2:.1f} / {row.kit_um2:.2f} "
+            f"| {row.used_um2 / row.kit_um2:.2f} | {row.slice_um2 / row.kit_um2:.1f} |")
+    lines += ["", "These commands made the figures, run by `bit-loom compare` from the project's root:", "", "```",
+              mapping.command]
+    for row in rows:
+        lines += [row.ours.command, row.kit.command]
+    lines.append("```")
+    return lines
+
+
+def write_report(path, rows, areas, sources, adder=None):
     lines = [
         "# Kit comparison",
         "",
@@ -222,6 +308,8 @@ def write_report(path, rows, areas, sources):
             f"{row.kit_stage.load_pf * 1e3:.2f} | {row.stage.delay_ns * 1e3:.1f} "
             f"| {row.kit_stage.delay_ns * 1e3:.1f} | {row.kit_own.delay_ns * 1e3:.1f} | {row.delay_ratio:.2f} "
             f"| {row.stage.energy_pj * 1e3:.2f} | {row.kit_stage.energy_pj * 1e3:.2f} | {row.energy_ratio:.2f} |")
+    if adder is not None:
+        lines += adder_lines(*adder)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
