@@ -1,12 +1,12 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BITLOOM = $(PYTHON) -m bit_loom.cli
-CELLS = bl_inv_1 bl_ha_1 bl_tap
+CELLS = bl_inv_1 bl_ha_1 bl_fa_1 bl_tap
 KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
 CASES = nand2 nor2 nand3 nor3 aoi21 oai21 aoi221 nand2_long_gate mirror_adder mux4 tff_nand nand2_2_chain
 # Cases that do not build yet. They are built all the same, past their failure, and each stands in
 # signoff/pending, so that signoff judges every case and fails on one that is not listed.
-CASE_MISSES = tff_reset cla_group
+CASE_MISSES = tff_reset cla_group fa_lone_fingers
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 # ngspice workers: by default one per core that make may run on
 JOBS ?=

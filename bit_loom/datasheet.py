@@ -184,6 +184,10 @@ def delay_figure(groups, outputs, cell):
         for row, pin in enumerate(outputs):
             output = str(pin.args[0])
             arcs = []
+            # more arcs than the default cycle has colours (the full adder's S has 12) take 20 colours
+            palette = colours
+            if len(pin.get_groups("timing")) > len(colours):
+                palette = [matplotlib.colormaps["tab20"](number) for number in range(20)]
             for column, (corner, group) in enumerate(groups.items()):
                 axis = axes[row][column]
                 for number, timing in enumerate(pin.get_groups("timing")):
@@ -200,7 +204,7 @@ def delay_figure(groups, outputs, cell):
                         slews, loads, values = tables[(way, "delay")]
                         index = _slew_index(slews, where)
                         axis.plot([load * 1e3 for load in loads], [value * 1e3 for value in values[index]],
-                                  style, color=colours[number % len(colours)], marker=".", markersize=4,
+                                  style, color=palette[number % len(palette)], marker=".", markersize=4,
                                   linewidth=1.2)
                 axis.set_title(f"{output} at {corner}", fontsize=10)
                 axis.grid(True, linewidth=0.3)
@@ -208,7 +212,7 @@ def delay_figure(groups, outputs, cell):
                     axis.set_ylabel("delay (ps)")
                 if row == len(outputs) - 1:
                     axis.set_xlabel("load (fF)")
-            handles = [Line2D([], [], color=colours[number % len(colours)], label=arc)
+            handles = [Line2D([], [], color=palette[number % len(palette)], label=arc)
                        for number, arc in enumerate(arcs)]
             handles += [Line2D([], [], color="black", linestyle="-", label="output rise"),
                         Line2D([], [], color="black", linestyle="--", label="output fall")]

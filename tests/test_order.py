@@ -88,6 +88,26 @@ def test_half_adder_components(template):
         ["MN0", "MN1", "MP0", "MP1"], ["MN2", "MP2"], ["MN3", "MN4", "MN5", "MP3", "MP4", "MP5"], ["MN6", "MP6"]]
 
 
+# FULL ADDER
+
+# Worked out from the netlist, each folded device counting once per finger. The NMOS graph has
+# edges n1-VSS (A twice, B twice), X-n1 (CI twice), n2-VSS (A), X-n2 (B), CO-VSS (X twice),
+# n3-VSS (A, B, CI), Z-n3 (X), n4-VSS (A), n5-n4 (B), Z-n5 (CI) and S-VSS (Z). VSS has degree
+# 12, n1 6, n3 4, and n2, n4, n5, Z and CO 2, so X (3) and S (1) are its only odd vertices and
+# one trail from X to S covers the row. The PMOS graph is its mirror on VDD, p1 to p5, with the
+# same two odd vertices. Neither row needs a break, and the order puts every gate column over
+# both rows, so the mirror stages, though not duals, lose nothing to their shape.
+FULL_ADDER_BREAKS = {"n": 0, "p": 0}
+
+
+def test_full_adder_break_count_is_the_hand_count(template):
+    order = order_of("cells/bl_fa_1.cdl", template)
+    assert order.breaks == FULL_ADDER_BREAKS
+    assert order.bounds == FULL_ADDER_BREAKS
+    assert all(step.status == PROVEN for step in order.steps)
+    assert all(slot.n and slot.p for slot in order.slots)
+
+
 # DETERMINISM
 
 SCRIPT = """
@@ -99,7 +119,8 @@ print(order_devices(read_cdl(sys.argv[1]), load_template()).describe())
 """
 
 
-@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl", "tests/cases/tff_nand.cdl"])
+@pytest.mark.parametrize("name", ["tests/cases/nand2.cdl", "cells/bl_ha_1.cdl", "cells/bl_fa_1.cdl",
+                                  "tests/cases/tff_nand.cdl"])
 def test_equal_cost_orders_give_one_result_on_every_run(name):
     # NAND2 has two mirror orders of equal cost; hash seeds change the order of Python's sets
     results = set()

@@ -21,6 +21,7 @@ def load(script):
 # the benches' own scripts
 bench = load("run_inv_ratio")
 half_adder = load("run_ha_size")
+full_adder = load("run_fa_size")
 
 CIN_DECK = SIZING / "inv_cin_ac.sp"
 CURRENT_DECK = SIZING / "inv_on_current.sp"
@@ -116,6 +117,9 @@ INVERTER_ARGUMENTS = ["--corners", "tt", "--wn", "0.74", "--wp", "1.45", "1.45",
 # the candidate in doc/sizing.md and cells/bl_ha_1.cdl
 CHOSEN_HALF_ADDER = ("n3", "o4", "i1")
 HALF_ADDER_ARGUMENTS = ["--corners", "tt", "--nand", "n3", "--oai", "o4", "--inverter", "i1", "--jobs", "1"]
+# the candidate in doc/sizing.md and cells/bl_fa_1.cdl
+CHOSEN_FULL_ADDER = ("c14", "i3", "s3")
+FULL_ADDER_ARGUMENTS = ["--corners", "tt", "--carry", "c14", "--inverter", "i3", "--sum", "s3", "--jobs", "1"]
 
 
 def garble(line):
@@ -131,7 +135,8 @@ def remove(line):
     (bench, INVERTER_ARGUMENTS, "fall_slew", remove),
     (half_adder, HALF_ADDER_ARGUMENTS, "b_s_rise_a1", garble),
     (half_adder, HALF_ADDER_ARGUMENTS, "a_co_fall_slew", remove),
-], ids=["inverter garbled", "inverter missing", "half adder garbled", "half adder missing"])
+    (full_adder, FULL_ADDER_ARGUMENTS, "q_co_fall", garble),
+], ids=["inverter garbled", "inverter missing", "half adder garbled", "half adder missing", "full adder garbled"])
 def test_broken_measure_fails_the_run(kit, tmp_path, monkeypatch, capsys, runner, arguments, measure, damage):
     # copy with one measure broken
     deck = (ROOT / runner.DECK).read_text()
@@ -213,3 +218,77 @@ def test_slice_netlist_is_the_bench_at_the_chosen_widths():
 
 def test_selection_without_a_passing_candidate():
     assert half_adder.choose({"heavy": half_adder.figures(half_adder_measures(cin_b_a1=9e-15))}) is None
+
+
+# FULL ADDER SELECTION
+
+def full_adder_measures(**changes):
+    values = dict.fromkeys(full_adder.CARRY_ARCS, 600e-12)
+    values.update(dict.fromkeys(full_adder.SUM_ARCS, 800e-12))
+    values.update(dict.fromkeys(full_adder.SLEWS, 100e-12))
+    values.update(dict.fromkeys(full_adder.CAPACITANCES, 10e-15))
+    values.update(changes)
+    return values
+
+
+def test_every_full_adder_candidate_fits_the_rows():
+    for candidate in itertools.product(full_adder.CARRY, full_adder.CARRY_INVERTER, full_adder.SUM):
+        widths, counts = full_adder.parameters(candidate)
+        for parameter, width in widths.items():
+            row = parameter[1]
+            group = parameter[3:]
+            count = counts.get(f"ng{row}_{group}", 1)
+            assert 0.15 <= width / count <= full_adder.ROW_LIMIT[row], f"{full_adder.name(candidate)} {parameter}"
+
+
+def test_folded_group_takes_the_fingers_of_its_wider_row():
+    widths, counts = full_adder.parameters(CHOSEN_FULL_ADDER)
+    assert (widths["wn_carry_ci"], widths["wp_carry_ci"]) == (1.60, 3.00)
+    assert counts["ngn_carry_ci"] == counts["ngp_carry_ci"] == 2
+    assert counts["ngn_carry_g"] == counts["ngp_carry_g"] == 1
+
+
+@pytest.mark.parametrize("measure, inside, outside, reason", [
+    ("p_co_rise_slew", 124.9e-12, 125.1e-12, "CO rise/fall"),
+    ("q_co_fall_slew", 124.9e-12, 125.1e-12, "CO rise/fall"),
+    ("p_s_rise_slew", 124.9e-12, 125.1e-12, "S rise/fall"),
+    ("p_s_fall_slew", 124.9e-12, 125.1e-12, "S rise/fall"),
+    ("cin_a", 12.41e-15, 12.43e-15, "Cin A"),
+    ("cin_b", 12.41e-15, 12.43e-15, "Cin B"),
+])
+def test_full_adder_value_past_a_limit_is_refused(measure, inside, outside, reason):
+    assert full_adder.refusals(full_adder.figures(full_adder_measures(**{measure: inside}))) == []
+    assert full_adder.refusals(full_adder.figures(full_adder_measures(**{measure: outside}))) == [reason]
+
+
+@pytest.mark.parametrize("other", [
+    full_adder_measures(q_co_fall=650e-12),
+    full_adder_measures(p_co_rise=590e-12, cin_a=13e-15),
+    full_adder_measures(q_co_rise=590e-12, q_co_rise_slew=130e-12),
+], ids=["slower", "faster with heavy input", "faster with unequal slews"])
+@pytest.mark.parametrize("order", [1, -1], ids=["chosen first", "chosen second"])
+def test_full_adder_selection_takes_the_fastest_carry_within_limits(other, order):
+    chosen = full_adder_measures(p_co_fall=620e-12)
+    points = {label: full_adder.figures(values) for label, values in [("chosen", chosen), ("other", other)][::order]}
+    assert full_adder.choose(points) == "chosen"
+
+
+def test_full_adder_netlist_is_the_bench_at_the_chosen_widths():
+    widths, counts = full_adder.parameters(CHOSEN_FULL_ADDER)
+    deck = (ROOT / full_adder.DECK).read_text()
+    start = deck.index(".subckt full_adder")
+    bench_devices = {}
+    for line in deck[start:deck.index(".ends", start)].splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xm"):
+            width = f"{widths[fields[6][3:-1]]:.2f}u"
+            fingers = fields[8][3:]
+            fingers = str(counts[fingers[1:-1]]) if fingers.startswith("{") else fingers
+            bench_devices[fields[0][1:].upper()] = ([net.upper() for net in fields[1:5]], fields[5], width, fingers)
+
+    cell_devices = {}
+    for line in (ROOT / "cells/bl_fa_1.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            cell_devices[fields[0]] = ([net.upper() for net in fields[1:5]], fields[5], fields[6][2:], fields[8][3:])
+    assert cell_devices == bench_devices

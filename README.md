@@ -34,6 +34,8 @@ bit-loom datasheet bl_inv_1          # datasheet, layout picture and delay plot,
 bit-loom compare                     # area, delay and energy against the kit's cells, into build/doc/
 ```
 
+The slices are bl_inv_1, bl_ha_1 (half adder), bl_fa_1 (mirror full adder) and bl_tap. `benches/adders/carry4.sp` times the carry through four extracted bl_fa_1, and `signoff run` holds it to its spec row.
+
 `bit-loom build` takes several netlists and goes on past one it refuses. Each refusal is one line on standard error, and the command exits 1 once all are done. An interrupt ends it with exit 130. A build that fails or is interrupted leaves none of that cell's views under `build/`, earlier ones included. The build log gives the state of each ordering step (proven, at its limit, or no order), the split series stacks and the routing tracks against the slice's channel.
 
 ## Characterisation
@@ -60,7 +62,9 @@ The ngspice workers follow the cores that the process may run on (`taskset` narr
 | Magic 8.3 with the kit's magicrc | painting the layout and writing the GDS |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models and spec rows |
 | KLayout (Python module `klayout`, pinned) | reading GDS for the LEF writer, drawing the datasheets' layout pictures |
-| ngspice with the kit's PSP OSDI models | sizing benches and characterisation |
+| ngspice with the kit's PSP OSDI models | sizing benches, characterisation and the carry chain bench |
+| Yosys and OpenSTA (`sta`) | the kit comparison's 4-bit adder, mapped onto the kit's cells and timed against ours |
+| Icarus Verilog | the full adder's Verilog model against a Python model on all 8 vectors |
 | networkx (PyPI, pinned) | the diffusion graphs, their Euler trails and the channel-connected components |
 | OR-Tools CP-SAT (PyPI `ortools`, pinned) | the gate order of each component and of the row |
 | `liberty-parser` (PyPI) | reading Liberty back for specify blocks, datasheets and the kit comparison |

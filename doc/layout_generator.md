@@ -121,13 +121,15 @@ From one `make cells` and one `make cases` on the 8-core development machine, wi
 | aoi221 | 10 | 1 | 6 | 0, 1 | 0 | 3 | 6 | 6.30 | 0.75 |
 | bl_ha_1 | 14 | 4 | 8 | 1, 0 | 0 | 4 | 7 | 8.30 | 0.93 |
 | mirror_adder | 28 | 4 | 15 | 1, 1 | 0 | 6 | 8 | 15.30 | 2.04 |
+| bl_fa_1 | 28 (36 fingers) | 4 | 18 | 0, 0 | 0 | 6 | 10 | 18.30 | 4.11 |
+| fa_lone_fingers | 28 (33 fingers) | 4 | 18 | 0, 0 | 0 | 6 | no route for CI | | |
 | mux4 | 28 | 5 | 20 | 6, 0 | 6 | 6 | 10 | 20.30 | 3.54 |
 | tff_nand | 38 | 8 | 26 | 3, 7 | 1 | 7 | 10 | 26.30 | 5.50 |
 | nand2_2_chain | 80 | 10 | 40 | 0, 0 | 0 | 4 | 8 | 40.30 | 7.90 |
 | tff_reset | 38 | 8 | | | | 8 at the least | refused | | |
 | cla_group | 80 | 14 | at least 46 | | | | refused | | |
 
-The half adder's one break is the least its NMOS graph allows (four odd vertices), and its PMOS graph has a single trail, as worked out in `tests/test_order.py`. The gap slot of the NMOS break holds no gate, and the PMOS diffusion runs through it on VDD.
+The half adder's one break is the least its NMOS graph allows (four odd vertices), and its PMOS graph has a single trail, as worked out in `tests/test_order.py`. The rows of bl_fa_1 and fa_lone_fingers were added with the full adder, from its own build and `make cases` (`doc/sizing.md` gives the full adder's order). The gap slot of the NMOS break holds no gate, and the PMOS diffusion runs through it on VDD.
 
 A dual series-parallel gate does not always come out as one unbroken strip. Each network of `tests/cases/aoi221.cdl` has a single Euler trail, but the PMOS trail must run B, A, A, B, C by its gates and no NMOS trail follows that order, so the cell needs one break in a common gate order. The solver keeps all four stacks whole and takes the break in the PMOS row.
 

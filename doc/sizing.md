@@ -1,8 +1,8 @@
 # Device sizing
 
-Every bit-loom cell is a slice one pixel column (55 um) wide and 5.04 um tall, with one NMOS row and one PMOS row. Each device is a single finger of sg13_lv_nmos or sg13_lv_pmos at L = 0.13 um, so an NMOS is at most 1.30 um wide and a PMOS at most 1.50 um. Widths are rounded to 0.01 um.
+Every bit-loom cell is a slice one pixel column (55 um) wide and 5.04 um tall, with one NMOS row and one PMOS row. Each device is sg13_lv_nmos or sg13_lv_pmos at L = 0.13 um. One finger of an NMOS is at most 1.30 um wide and one of a PMOS at most 1.50 um, and a wider device is folded into fingers along the row. Widths are rounded to 0.01 um.
 
-The figures below come from the schematic with no layout parasitics. Drain and source areas are the model's own estimate for an unlaid device. The figures of the extracted slice are in its datasheet, `doc/datasheets/bl_inv_1.md`.
+The figures below come from the schematic with no layout parasitics. Drain and source areas are the model's own estimate for an unlaid device. The figures of each extracted slice are in its datasheet in `doc/datasheets/`.
 
 ## bl_inv_1
 
@@ -206,3 +206,175 @@ The runner chooses n3-o4-i1. Its worst delay at ss is 317.6 ps, from B to S with
 Only the input capacitance refused candidates. The faster n3-o3-i1 (314.2 ps) and its i2 twin load B with 8.61 fF. At ss the S and CO rise/fall ratios lay between 0.90 and 0.99 with i1 and between 1.17 and 1.23 with i2, all within the limits. The nearest passing candidates are within 1 % of the choice, n3-o4-i2 at 1.9 ps and n3-o6-i1 at 2.5 ps slower. Of these, i1 also keeps the output edges balanced, where the i2 outputs rise about 20 % slower than they fall. The largest NAND, n3, is the fastest with every OAI and inverter option, and its NMOS stack stands at the row limit.
 
 The X devices of the OAI matter and are given their own widths. With the NAND at n3, widening the X NMOS from 0.80 um (o2) to 1.20 um (o4) saves 9.5 ps at ss, and 1.30 um (o6) gives 2.5 ps of that back. With the small NAND n1 the same step costs 14.2 ps, because the weaker NAND then drives the larger X load. The X PMOS alone pulls Y up when X falls. At n3 a wider one (o5 against o2, 1.10 um against 0.75 um) costs 14.0 ps through its load on X, and a narrower one (o7 against o6, 0.55 um against 0.75 um) costs 35.2 ps. The option o8, which moves width from the A and B PMOS to their NMOS and narrows the X PMOS to 0.65 um, is 23.2 ps slower than o6.
+
+## bl_fa_1
+
+The full adder slice gives S = A ^ B ^ CI and CO = maj(A, B, CI) from 28 devices in the mirror form of Addition on Silicon (lecture slides, section on the symmetric full adder). A carry stage drives X = !CO, a sum stage drives Z = !S from X and the three inputs, and two inverters drive CO from X and S from Z. The carry stage conducts to VSS through the A-B stack when A and B are both high, or through CI over A or B in parallel. The sum stage conducts through X over A, B or CI in parallel, or through the stack of A, B and CI. Each PMOS network has the same shape as its NMOS network, with the same gates, which is what makes the stage a mirror rather than a complementary dual.
+
+| port | use |
+|------|-----|
+| A, B | inputs |
+| CI | carry in |
+| S | sum, A ^ B ^ CI |
+| CO | carry out, maj(A, B, CI) |
+| VDD, VSS | supply |
+| VDDA, VBIAS | carried through the slice, no device connected |
+
+| device | stage | drain | gate | source | W (um) | fingers |
+|--------|-------|-------|------|--------|-------:|--------:|
+| MN0, MN1 | carry, under CI | n1 | A, B | VSS | 1.60 | 2 |
+| MN2 | carry, CI | X | CI | n1 | 1.60 | 2 |
+| MN3 | carry, A-B stack | n2 | A | VSS | 0.60 | 1 |
+| MN4 | carry, A-B stack | X | B | n2 | 0.60 | 1 |
+| MP0, MP1 | carry, under CI | p1 | A, B | VDD | 3.00 | 2 |
+| MP2 | carry, CI | X | CI | p1 | 3.00 | 2 |
+| MP3 | carry, A-B stack | p2 | A | VDD | 1.00 | 1 |
+| MP4 | carry, A-B stack | X | B | p2 | 1.00 | 1 |
+| MN5 | CO inverter | CO | X | VSS | 1.50 | 2 |
+| MP5 | CO inverter | CO | X | VDD | 3.00 | 2 |
+| MN6 to MN8 | sum, over X | n3 | A, B, CI | VSS | 0.30 | 1 |
+| MN9 | sum, X | Z | X | n3 | 0.30 | 1 |
+| MN10, MN11, MN12 | sum, stack of three | n4, n5, Z | A, B, CI | VSS, n4, n5 | 0.45 | 1 |
+| MP6 to MP8 | sum, over X | p3 | A, B, CI | VDD | 0.50 | 1 |
+| MP9 | sum, X | Z | X | p3 | 0.50 | 1 |
+| MP10, MP11, MP12 | sum, stack of three | p4, p5, Z | A, B, CI | VDD, p4, p5 | 0.70 | 1 |
+| MN13 | S inverter | S | Z | VSS | 0.74 | 1 |
+| MP13 | S inverter | S | Z | VDD | 1.45 | 1 |
+
+The width of a folded device is the sum of its fingers. The netlist is `cells/bl_fa_1.cdl`.
+
+### Ordering
+
+The generator orders each channel-connected component on its own and then the components along the row (`doc/layout_generator.md`). The mirror stages need nothing of their own there. Since the PMOS network of a mirror stage has the NMOS network's shape and gates, an Euler trail through one row's diffusion graph gives the same gate sequence in the other, so a common order exists wherever each row has a single trail. Folding counts each finger as an edge of the graph. In the NMOS graph of the cell VSS has degree 12, n1 6 and n3 4, and X (3) and S (1) are the only odd vertices, so one trail from X to S covers the row. The PMOS graph is its mirror on VDD. The order has no diffusion break in either row, 18 slots of gates over both rows, and needs 6 of the channel's 7 tracks. The used width is 18.30 um, and `bit-loom build cells/bl_fa_1.cdl` takes about 4 s. `test_full_adder_break_count_is_the_hand_count` in `tests/test_order.py` holds the count.
+
+The NMOS of the ripple branch (MN0 to MN2) is folded into two fingers like the PMOS above it, although 1.60 um would not need it. In an earlier candidate of one NMOS finger under two PMOS fingers, three PMOS fingers stood alone in their gate columns, and the router found no route for CI after 200 net orders. That netlist is kept as `tests/cases/fa_lone_fingers.cdl` and listed in `signoff/pending`.
+
+### Bench
+
+The deck is `benches/sizing/fa_size.sp`. Its full adder is the netlist above, with one width parameter for each group of devices: the A and B devices under CI, the CI devices, the A-B stack, the CO inverter, the sum stage's devices over X, its stack of three, and the S inverter. Two chains of four slices are driven from a 100 ps ramp at CI through two shaping bl_inv_1 stages, each at a fanout of four. In chain p every slice has A = 1 and B = 0, and in chain q A = 0 and B = 1, so the carry ripples through all four and every sum is the inverse of its carry in. CO of each slice drives CI of the next, and CO3 drives the CI of a fifth slice, so every carry sees the load of one CI. Each S drives four bl_inv_1. CI rises at 0.2 ns and falls at 3.2 ns.
+
+The figures are the CI to CO3 delay of both edges in both chains, the CI to S3 delay, the slews of CO3 and S3, and the input capacitance of CI, A and B. The capacitance of CI is taken in chain p. Two further slices take an A edge and a B edge with CI at 1 and the other input at 0, where both outputs switch. Delays are taken from 50 % of the input to 50 % of the output and slews from 20 % to 80 %. The input capacitance is the charge drawn through the input over its rise and its fall, divided by twice the supply. The simulator step is held to 10 ps, which moved no delay by more than 0.5 ps and no slew by more than 0.7 ps against a 1 ps step (c1-i1-s1 at ss).
+
+### Candidates
+
+The runner `benches/sizing/run_fa_size.py` builds each candidate from one option for the carry stage, one for the CO inverter and one for the sum stage, named as in c14-i3-s3. The S inverter stays at the size of bl_inv_1. A device wider than its row's single finger (1.30 um NMOS, 1.50 um PMOS) is folded, and each carry-stage NMOS takes as many fingers as its PMOS.
+
+| option | stage | Wn, Wp (um) | CI Wn, Wp (um) | A-B stack Wn, Wp (um) |
+|--------|-------|------------:|---------------:|----------------------:|
+| c1 | carry | 0.60, 1.00 | 0.60, 1.00 | 0.60, 1.00 |
+| c2 | carry | 0.90, 1.50 | 0.90, 1.50 | 0.90, 1.50 |
+| c3 | carry | 1.30, 1.50 | 1.30, 1.50 | 1.30, 1.50 |
+| c4 | carry | 0.90, 1.50 | 1.30, 2.60 | 0.90, 1.50 |
+| c5 | carry | 1.30, 2.60 | 1.30, 2.60 | 1.30, 2.60 |
+| c6 | carry | 1.30, 2.60 | 2.60, 3.00 | 1.30, 2.60 |
+| c7 | carry | 1.30, 2.60 | 1.30, 2.60 | 0.60, 1.00 |
+| c8 | carry | 1.30, 3.00 | 1.30, 3.00 | 0.60, 1.00 |
+| c9 | carry | 1.00, 2.20 | 1.30, 2.60 | 0.60, 1.00 |
+| c10 | carry | 1.30, 2.60 | 1.30, 3.00 | 0.90, 1.50 |
+| c11 | carry | 1.30, 3.00 | 1.30, 1.50 | 0.60, 1.00 |
+| c12 | carry | 1.30, 2.60 | 1.30, 1.50 | 0.60, 1.00 |
+| c13 | carry | 1.00, 2.20 | 1.30, 1.50 | 0.60, 1.00 |
+| c14 | carry | 1.60, 3.00 | 1.60, 3.00 | 0.60, 1.00 |
+| c15 | carry | 2.00, 3.00 | 2.00, 3.00 | 0.60, 1.00 |
+| c16 | carry | 1.30, 3.00 | 2.00, 3.00 | 0.60, 1.00 |
+| i1 | CO inverter | 0.74, 1.45 | | |
+| i2 | CO inverter | 1.10, 2.20 | | |
+| i3 | CO inverter | 1.50, 3.00 | | |
+| i4 | CO inverter | 2.20, 4.40 | | |
+| s1 | sum | 0.60, 1.00 (stack of three 0.80, 1.20) | | |
+| s2 | sum | 0.40, 0.70 (stack of three 0.60, 0.90) | | |
+| s3 | sum | 0.30, 0.50 (stack of three 0.45, 0.70) | | |
+
+The first column of widths is that of the A and B devices under CI in the carry stage, and of the devices over X in the sum stage.
+
+The runner chooses at ss. The rise/fall slew ratio of CO3 and of S3 must lie within 0.80 to 1.25, as for the half adder, and the input capacitance of A and of B must not exceed 12.42 fF, three times that of bl_inv_1, because each of them drives eight gates where the half adder's drive four. Of the candidates that pass, the one with the smallest worst CI to CO3 delay over both chains and edges is chosen.
+
+The tables below were produced by these two commands, each running the corners ss and tt as the inverter bench does, in one folder per run under `build/sizing/fa_size/`.
+
+```
+python3 benches/sizing/run_fa_size.py --carry c1 c2 c3 c4 c5 c6 --sum s1 s2 --jobs 3
+python3 benches/sizing/run_fa_size.py --carry c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 --inverter i2 i3 --sum s2 s3 --jobs 3
+```
+
+The first runs the 48 candidates of c1 to c6, every CO inverter and s1 and s2 (96 runs, 655 s on three threads). The second splits the carry stage into its ripple branch and its A-B stack and narrows the sum stage (40 candidates, 80 runs, 371 s).
+
+### Results
+
+Worst CI to CO3 delay in ps at ss, 1.08 V, 125 C, from the first command. A refused candidate names the limits it exceeds.
+
+| carry, sum | i1 | i2 | i3 | i4 |
+|---|---:|---:|---:|---:|
+| c1, s1 | 1052.2 | 1049.5 | 1101.8 | 1221.1 |
+| c1, s2 | 956.8 | 968.3 | 1029.2 | 1155.7 |
+| c2, s1 | 961.7 (Cin A, Cin B) | 927.5 (CO rise/fall, Cin A, Cin B) | 946.7 (Cin A, Cin B) | 1015.7 (Cin A, Cin B) |
+| c2, s2 | 884.7 | 863.6 | 890.4 | 965.7 |
+| c3, s1 | 1048.9 (CO rise/fall, Cin A, Cin B) | 1016.2 (CO rise/fall, Cin A, Cin B) | 1030.7 (CO rise/fall, Cin A, Cin B) | 1095.8 (CO rise/fall, Cin A, Cin B) |
+| c3, s2 | 973.9 (CO rise/fall, Cin A, Cin B) | 952.1 (CO rise/fall, Cin A, Cin B) | 974.3 (CO rise/fall, Cin A, Cin B) | 1045.7 (CO rise/fall, Cin A, Cin B) |
+| c4, s1 | 905.8 (Cin A, Cin B) | 858.5 (Cin A, Cin B) | 860.1 (Cin A, Cin B) | 906.3 (Cin A, Cin B) |
+| c4, s2 | 838.5 | 801.4 | 811.8 | 863.7 |
+| c5, s1 | 809.3 (Cin A, Cin B) | 752.6 (Cin A, Cin B) | 736.6 (Cin A, Cin B) | 756.0 (Cin A, Cin B) |
+| c5, s2 | 750.9 (Cin A, Cin B) | 703.3 (Cin A, Cin B) | 694.6 (Cin A, Cin B) | 720.9 (Cin A, Cin B) |
+| c6, s1 | 892.2 (Cin A, Cin B) | 819.2 (Cin A, Cin B) | 791.2 (Cin A, Cin B) | 799.5 (Cin A, Cin B) |
+| c6, s2 | 835.8 (Cin A, Cin B) | 772.0 (Cin A, Cin B) | 750.5 (Cin A, Cin B) | 764.1 (Cin A, Cin B) |
+
+From the second command:
+
+| carry, sum | i2 | i3 |
+|---|---:|---:|
+| c7, s2 | 636.4 | 633.3 |
+| c7, s3 | 606.9 | 608.5 |
+| c8, s2 | 631.3 | 636.3 |
+| c8, s3 | 605.9 | 614.1 |
+| c9, s2 | 666.4 | 676.9 |
+| c9, s3 | 637.4 | 653.0 |
+| c10, s2 | 670.1 (Cin A, Cin B) | 673.7 (Cin A, Cin B) |
+| c10, s3 | 644.5 | 651.4 |
+| c11, s2 | 718.3 | 727.3 |
+| c11, s3 | 684.3 | 698.5 |
+| c12, s2 | 738.2 (CO rise/fall) | 749.7 (CO rise/fall) |
+| c12, s3 | 703.3 (CO rise/fall) | 720.1 (CO rise/fall) |
+| c13, s2 | 766.4 | 781.7 |
+| c13, s3 | 730.3 | 751.1 |
+| c14, s2 | 625.0 (Cin A, Cin B) | 614.3 (Cin A, Cin B) |
+| c14, s3 | 597.7 | **590.8** |
+| c15, s2 | 646.5 (Cin A, Cin B) | 632.9 (Cin A, Cin B) |
+| c15, s3 | 619.2 (Cin A, Cin B) | 609.5 (Cin A, Cin B) |
+| c16, s2 | 648.0 | 634.8 |
+| c16, s3 | 620.7 | 611.3 |
+
+The chosen candidate and its neighbours in full, from the second command:
+
+| candidate | corner | CI to CO3 ps | CO3 rise ps | CO3 fall ps | CI to S3 ps | CO rise/fall slew | S rise/fall slew | Cin CI fF | Cin A fF | Cin B fF |
+|-----------|--------|-------------:|------------:|------------:|------------:|------------------:|-----------------:|----------:|---------:|---------:|
+| **c14-i3-s3** | ss | **590.8** | 547.1 | 590.8 | 803.8 | 0.89 | 0.95 | 9.46 | 11.83 | 11.86 |
+| c14-i2-s3 | ss | 597.7 | 546.7 | 597.7 | 795.2 | 0.89 | 0.95 | 9.46 | 11.83 | 11.86 |
+| c8-i2-s3 | ss | 605.9 | 605.9 | 581.4 | 855.6 | 0.95 | 0.95 | 8.91 | 11.32 | 11.34 |
+| c16-i3-s3 | ss | 611.3 | 560.4 | 611.3 | 816.3 | 0.92 | 0.95 | 10.20 | 11.33 | 11.35 |
+| **c14-i3-s3** | tt | **378.3** | 348.4 | 378.3 | 510.4 | 0.92 | 0.97 | 10.02 | 12.61 | 12.57 |
+| c14-i2-s3 | tt | 379.5 | 349.5 | 379.5 | 505.4 | 0.93 | 0.97 | 10.02 | 12.61 | 12.57 |
+| c8-i2-s3 | tt | 384.4 | 384.4 | 369.1 | 542.3 | 0.99 | 0.97 | 9.44 | 12.05 | 12.02 |
+| c16-i3-s3 | tt | 391.5 | 356.6 | 391.5 | 518.1 | 0.93 | 0.97 | 10.78 | 12.06 | 12.03 |
+
+The figures of c14-i3-s3:
+
+| measure | ss ps | tt ps |
+|---------|------:|------:|
+| CI to CO3, chain p, rise | 547.1 | 348.4 |
+| CI to CO3, chain p, fall | 590.8 | 377.6 |
+| CI to CO3, chain q, rise | 534.0 | 340.1 |
+| CI to CO3, chain q, fall | 590.4 | 378.3 |
+| CI to S3, chain p, S3 rise | 775.2 | 490.4 |
+| CI to S3, chain p, S3 fall | 797.4 | 509.0 |
+| CI to S3, chain q, S3 rise | 789.9 | 500.7 |
+| CI to S3, chain q, S3 fall | 803.8 | 510.4 |
+| CO3 slew, chain p, rise and fall | 39.0, 46.0 | 26.7, 30.3 |
+| S3 slew, chain p, rise and fall | 151.7, 159.3 | 99.5, 102.2 |
+| CI0 slew, rise and fall | 144.6, 144.4 | 97.8, 93.0 |
+
+### Choice
+
+The runner chooses c14-i3-s3, whose carry ripples through four slices in 590.8 ps at ss, 148 ps a slice, against 1052.2 ps for the draft sizing c1-i1-s1. At tt it takes 378.3 ps. The falling carry is the slower edge, and its delays in the two chains lie within 0.1 %, so it does not matter whether A or B conducts under CI.
+
+The carry stage's PMOS sets the ripple. X rises through two PMOS in series, CI over A or B, while it falls through two NMOS, and at equal widths the falling carry was the slow edge in every candidate. Widening the CI PMOS to two fingers (c4 against c2) gains 46 to 109 ps with every CO inverter and sum stage. Widening the A-B stack with it (c5) gains more but loads A and B past the limit, so the second command keeps the stack small (0.60 um and 1.00 um), since it is off whenever the carry ripples and only adds capacitance to X. The sum stage loads X and CI, and narrowing it (s1 to s2 to s3) gains 23 to 95 ps on the carry. The cost is on S, whose CI to S3 delay at ss is 804 ps, and on the sum arcs of the Liberty. A single-finger CI PMOS (c11 to c13) is 78 to 116 ps slower than the same candidate with two fingers (c8, c7 and c9), and an NMOS of 2.00 um in the ripple branch (c15, c16) adds more load on CI and on the carry before it than it saves. The CO inverter i3 is 7 ps faster than i2 with c14 and 8 ps slower with c8, so its choice is within the bench's own spread.
+
+With the chosen widths A and B present 11.83 fF and 11.86 fF at ss and CI 9.46 fF in the schematic. The extracted slice's Liberty gives 15.4 fF, 14.9 fF and 11.5 fF at the slow corner, because the wiring of a 28-device cell adds its own capacitance. The carry chain bench on the extracted slices (`benches/adders/carry4.sp`, signoff's spec row carry4_ci_co3) takes 751 ps at the slow corner and 465 ps at the typical one, 27 % and 23 % over this schematic bench. The study's picosecond figures (The 4-bit adder: a study of ripple-carry and carry-lookahead adders, chapter 3) come from another process and are not compared.
