@@ -195,6 +195,15 @@ def bench_deck(source, kit, corner, netlists, where="carry4"):
     lines = source.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise CarryError(f"{where}: the first line must be a title")
+
+    # a continued card is read whole, so that an instance's cell is its last word
+    cards = lines[:1]
+    for line in lines[1:]:
+        if line.lstrip().startswith("+") and len(cards) > 1:
+            cards[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            cards.append(line)
+    lines = cards
     title = lines[0].strip().lstrip("*").strip()
     body, used, inside = [], [], False
     for line in lines[1:]:

@@ -206,6 +206,14 @@ def test_deck_takes_the_corner_and_our_netlists(tmp_path):
         bench_deck(source, kit, corner, netlists)
 
 
+def test_instance_continued_on_a_second_line_names_its_cell(tmp_path):
+    netlists = {"bl_fa_1": tmp_path / "bl_fa_1.spice"}
+    netlists["bl_fa_1"].write_text("")
+    source = "* title\nx1 a b c s co\n+ vdd vss vdda vbias bl_fa_1\nx2 a y vdd vss vdda vbias\n+ bl_inv_1\n.end\n"
+    with pytest.raises(CarryError, match="no netlist of bl_inv_1"):
+        bench_deck(source, Path("/kit"), Corner("typ_1p20V_25C", "tt", 1.2, 25), netlists)
+
+
 def test_ngspice_error_of_a_real_run_fails(tmp_path):
     deck = tmp_path / "carry4.sp"
     deck.write_text(DECK.read_text().replace("vvbias vbias 0 0.6", "vvbias vbias 0 {bias}"))

@@ -54,7 +54,7 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 | slew (ns) | 0.0186, 0.035, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | load (pF) | 0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
-The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.2 % over the 2240 centres of each corner of our cells (bl_inv_1, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise delay at 0.952 ns and 11.5 fF, slow corner), in the 2-core CI run of 3da1096. Every CI run repeats it.
+The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.4 % over the 8000 centres of each corner of our cells (`bl_fa_1`, a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner, and 3.2 % for `bl_inv_1`, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise delay at 0.952 ns and 11.5 fF, slow corner), in the 2-core CI run of e742a30. Every CI run repeats it.
 
 Until the full adder, an arc took at each grid point the slowest of its held states, with that state's slew and energy, and only the states that could be the slowest were swept. Where the slowest state changed across a table, the slews bent there, and the first Liberty of `bl_fa_1` in that form missed 5 % at 4 of its 5120 centres at the typical corner, all of them rise slews of CI to S under `when (!A&!B)|(A&B)` (worst 5.7 %, at 0.952 ns and 1.5 fF). A scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` had missed in the same way (7.9 %, a rise slew of `sg13g2_mux2_1` from A1). The screening of states had saved nothing on the full adder, whose 24 pin decks were all swept. With one group for each held state, `make centres` finds no centre over 5 % in 8000 a corner, and the worst of `bl_fa_1` is 3.4 % (a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner). The kit's three cells in the same scratch configuration, run again in the same way, have no centre over 5 % in 4800 a corner either (worst 3.1 %, a fall slew of `sg13g2_a21oi_1` from B1 at 73 ps and 1.5 fF, slow corner).
 
@@ -93,14 +93,33 @@ Each row is a stage of `taskset -c 0,1 bash .ci/run` on a clean clone. Before is
 
 pytest has grown since the run before by the ordering cases and by the tests of this change. The accuracy rows before come from `make test` on a clone of f066408 on the 8-core machine, and after from the 2-core CI run of commit 3da1096. The kit reference medians are those of `signoff run signoff/kitref.toml`, and every worst centre is a rise delay or slew of an inverter at the slowest or a fast input slew and a small load, where the tables bend most.
 
+### With the full adder
+
+The 2-core run of commit e742a30, which adds `bl_fa_1`, its carry chain bench and its kit comparison, took 34.4 minutes against 13.1 for 3da1096.
+
+| stage | 3da1096, wall | e742a30, wall | e742a30, CPU | ngspice points |
+|---|---|---|---|---|
+| python environment | 78 s | 76 s | | |
+| build benchmarks | 93 s | 123 s | | |
+| build | 41 s | 85 s | 83 s | |
+| characterise | 154 s | 656 s | 1244 s | 4853 (3419 ours, 1434 kit) |
+| centres | 93 s | 571 s | 1086 s | 3912 |
+| pytest | 180 s | 277 s | 286 s | not printed |
+| signoff bitloom | 110 s | 235 s | 422 s | not printed |
+| signoff kitref | 12 s | 13 s | 22 s | not printed |
+| signoff cases | 25 s | 28 s | 45 s | not printed |
+| whole run | 13.1 min | 34.4 min | 53.1 min | |
+
+A point of `bl_fa_1` takes 316 ms of CPU in a worker, against the 290 ms that the budget's fit gave for 28 transistors. Its 12 pin decks a corner are all swept (2376 points) and its centres take 1920 more. The carry chain bench runs three times, at both corners in `signoff run` and at the typical corner in pytest, about a core-minute each. The build stage grew by the listed case `fa_lone_fingers`, whose router gives up after 36 s.
+
 ### Budget
 
-The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 93ff85b on the 8-core machine). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of today's signoff bitloom stage without its faults.
+The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 93ff85b on the 8-core machine). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of the signoff bitloom stage of 3da1096 without its faults.
 
 | item | core-minutes | basis |
 |---|---|---|
-| today's CI: build, characterisation, centres, pytest and three signoff runs | 16.0 | measured, the CPU time of the stages above; the whole run took 13.1 minutes on two cores |
-| bl_fa_1 with its carry chain bench | 13 to 23 | estimated: 28 transistors at 0.29 s a point, 12 pin decks a corner screened at 5 points and 6 to 12 of them swept (1324 to 2512 points), centres 1096 to 2056 points, signoff 1.1, the bench 0.2 |
+| today's CI: build, characterisation, centres, pytest and three signoff runs | 53.1 | measured, the CPU time of the stages of e742a30 above; the whole run took 34.4 minutes on two cores |
+| of which bl_fa_1 with its carry chain bench and kit comparison | 37 | measured, the stages' CPU of e742a30 less that of 3da1096: characterisation 16, centres 15, signoff 3.8, pytest 1.5, build 0.7; estimated at 13 to 23 before it was built |
 | bl_tcnt_1 and `sg13g2_dfrbp_1` with the ripple counter bench | 30 | estimated: about 400 delay points and 650 constraint runs a corner for each flip-flop (the plan's count) at 0.3 s, centres of the four delay decks of each, signoff 2.2, the bench 0.5 |
 | bl_buf_2 and bl_buf_8 | 3.1 | estimated: one arc each, 366 points at 0.05 s and 0.1 s, signoff 1.1 each |
 | bl_xor2_1 | 4.2 | estimated from the kit's `sg13g2_xor2_1` measured here: 1448 points at 0.13 s with centres, signoff 1.1 |
@@ -110,6 +129,6 @@ The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row
 | cocotb vectors on the gate-level and routed netlists | 1 | estimated: 512 vectors twice in Icarus |
 | adder bench at two corners | 4.4 | estimated: the design review's 8.8 core-minutes at the earlier simulator setting, halved |
 | noise bench at two corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adder bench's |
-| all | 136 to 146 | |
+| all | 160 | |
 
-Today's CI is measured and the rest adds 120 to 130 core-minutes, 60 to 65 minutes on two cores, so the whole CI comes to 73 to 78 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to 50 to 55 minutes, still past 45. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
+Today's CI is measured and the rest adds 107 core-minutes, 54 minutes on two cores, so the whole CI comes to about 88 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to about 65 minutes, still past both. The full adder came in at 37 core-minutes against an estimate of 13 to 23, so the estimates of the cells not yet built may be low as well. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
