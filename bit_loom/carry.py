@@ -7,8 +7,9 @@ from pathlib import Path
 
 from .characterise.deck import header, spiceinit
 from .characterise.function import Function
-from .characterise.liberty import find, interpolate, read_cell, read_table, text
+from .characterise.liberty import LibertyError, find, interpolate, read_cell, text, timing_tables
 from .characterise.library import load_library
+from .characterise.pool import ERROR, FAILED, NUMBER
 from .errors import BitLoomError
 from .paths import BUILD, ROOT, shown
 
@@ -26,19 +27,16 @@ MINUTES = 10  # time-out of one run
 SETTLED = 0.02
 
 # The Liberty sum may differ from the bench by these shares of the bench's delay and CO3 slew.
-# On bl_fa_1 every case of the sum lies 0.4 % to 4.0 % under the bench at both corners, and in the
-# draft of the tests one doubled arc of the four adds 26 to 28 %, so 10 % keeps clear of both. CO3's
-# slew agrees within 7.2 %, and 20 % still catches a halved or doubled transition table.
+# On bl_fa_1 (the bench at both corners on e742a30) every case of the sum lies 0.4 % to 4.0 %
+# under it, and in the draft of the tests one doubled arc of the four adds 26 to 28 %, so 10 %
+# keeps clear of both. CO3's slew agrees within 7.2 %, and 20 % still catches a halved or
+# doubled transition table.
 TOLERANCE = 0.10
 SLEW_TOLERANCE = 0.20
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 PATTERN_LINE = re.compile(r"^carry4 pattern (\S+) delays (\S+) (\S+) inputs (\S+) (\S+) outputs (\S+) (\S+) "
                           r"settled (\S+) (\S+)\s*$")
-ERROR = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find|"
-                   r"unknown model|no such vector|no such variable|undefined parameter", re.IGNORECASE)
-FAILED_MEASURE = re.compile(r"^\s*(?:meas\s+\w+\s+(\w+)\b.*failed|error: measure\s+(\w+))", re.IGNORECASE)
 INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
 DROPPED = re.compile(r"^\.(?:lib|include|inc)\b", re.IGNORECASE)
 OWN_CORNER = re.compile(r"^\.(?:temp\b|(?:param|csparam)\b.*\bvdd\s*=)", re.IGNORECASE)
@@ -121,7 +119,7 @@ def read_output(log, where="carry4"):
 
     # errors void every figure
     for line in lines:
-        failed = FAILED_MEASURE.match(line)
+        failed = FAILED.match(line)
         if failed:
             raise CarryError(f"{where}: measure {failed.group(1) or failed.group(2)} failed, so "
                              f"{', '.join(FIGURES)} are void: {line.strip()}")
@@ -313,14 +311,12 @@ def liberty_sum(cell, edge, pattern, slew_ps, where="Liberty"):
     slew, total = slew_ps / 1000, 0.0
     for position in range(SLICES):
         group = carry_timing(cell, levels(pattern, position), where)
-        tables = {}
-        for name in (f"cell_{kind}", f"{kind}_transition"):
-            table = find(group, name)
-            if table is None:
-                raise CarryError(f"{where}: CO from CI has no {name}")
-            tables[name] = read_table(table, f"{where}: CO from CI, {name}")
-        total += interpolate(tables[f"cell_{kind}"], slew, load)
-        slew = interpolate(tables[f"{kind}_transition"], slew, load)
+        try:
+            tables = timing_tables(cell, "CO", "CI", where, text(group["when"] or ""))
+        except LibertyError as error:
+            raise CarryError(str(error)) from None
+        total += interpolate(tables[(kind, "delay")], slew, load)
+        slew = interpolate(tables[(kind, "slew")], slew, load)
     return Case(edge, pattern, total * 1000, slew_ps, slew * 1000)
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.liberty import LibertyError, read_cell
+from .characterise.pool import NUMBER
 from .errors import BitLoomError
 from .paths import ROOT, shown
 
@@ -225,11 +226,7 @@ def worst(*arrivals):
     """The latest of the arrivals; the first of equal ones."""
     if not arrivals:
         raise RippleError("no arrival to take the worst of")
-    latest = arrivals[0]
-    for arrival in arrivals[1:]:
-        if arrival.time_ns > latest.time_ns:
-            latest = arrival
-    return latest
+    return max(arrivals, key=lambda arrival: arrival.time_ns)
 
 
 def parse_paths(text, where="sta report"):
@@ -308,10 +305,9 @@ def _path(lines, end, edge, where):
 
 
 def _float(value, where, number):
-    try:
-        return float(value)
-    except ValueError:
-        raise RippleError(f"{where}:{number}: {value!r} is not a number") from None
+    if not NUMBER.match(value):
+        raise RippleError(f"{where}:{number}: {value!r} is not a number")
+    return float(value)
 
 
 def _int(value, where, number):

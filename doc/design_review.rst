@@ -238,7 +238,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - The note states the tie rule as coded (mirror images by device names, other ties by the pinned solver's search on models built in name order) and how transmission gates pair. The plan's sentences stand outside this repository and stay open (``plan:doc:ordering_plan``).
      - ``doc/layout_generator.md``; ``test_mirror_image_with_the_first_names_is_kept`` and ``test_equal_cost_orders_give_one_result_on_every_run`` in ``tests/test_order.py``.
    * - F1
-     - The first Liberty of ``bl_fa_1`` took each table entry from the slowest of the arc's held states, with that state's slew. Where the slowest state changed across a table its slews bent, and ``make centres`` found 4 of 5120 centres over 5 % at the typical corner, all rise slews of CI to S under ``when (!A&!B)|(A&B)`` (worst 5.7 % at 0.952 ns and 1.5 fF). The CO slew of the carry chain differed by up to 8.6 % between the two held states of CI to CO, which the Liberty could not show. The screening kept all 24 pin decks of the cell, so it saved nothing.
+     - The first Liberty of ``bl_fa_1`` took each table entry from the slowest of the arc's held states, with that state's slew. Where the slowest state changed across a table its slews bent, and the first ``make centres`` of the cell, on the 8-core machine before e742a30, found 4 of 5120 centres over 5 % at the typical corner, all rise slews of CI to S under ``when (!A&!B)|(A&B)`` (worst 5.7 % at 0.952 ns and 1.5 fF). The CO slew of the carry chain differed by up to 8.6 % between the two held states of CI to CO, which the Liberty could not show. The screening kept all 24 pin decks of the cell, so it saved nothing.
      - high
      - Every held state of a pin that switches an output in several is a timing group of its own, with the ``when`` of that state, and the screening is gone. The Liberty of ``bl_inv_1``, ``bl_ha_1`` and the kit cells is unchanged, since each of their arcs already had one state.
      - ``make centres`` in every CI run (no centre over 5 % in 8000 a corner, ``bl_fa_1`` at most 3.4 %), ``test_full_adder_arcs_each_hold_one_state_under_its_own_when`` and ``test_pin_with_several_held_states_gets_a_group_for_each`` in ``tests/test_characterise.py``, and the arcs check of ``signoff run signoff/bitloom.toml``.

@@ -20,7 +20,7 @@ FAILED = re.compile(r"^\s*(?:meas\s+\w+\s+(\w+)\b.*failed!|Error: measure\s+(\w+
 # A leading .* would make the search quadratic in a log's length, so the match is widened
 # to its line afterwards.
 ERROR = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find|"
-                   r"unknown model|no such vector|no such variable", re.IGNORECASE | re.MULTILINE)
+                   r"unknown model|no such vector|no such variable|undefined parameter", re.IGNORECASE | re.MULTILINE)
 
 
 class RunError(BitLoomError):

@@ -56,7 +56,7 @@ Every table has 9 input slews and 11 loads. They are the kit's 7 by 7 index poin
 
 The added points come from simulating the centre of every table cell and comparing it with the table read there (`bit-loom centres`). In its first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %. The worst was a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice, and every miss lay below 15.7 fF or at the 57.6 ps slew. The delay of an inverter grows quickly with a small load when its input is slow, so the low end of the load index needs short steps. With the grid above and the simulator settings now in use, `make centres` gives at most 3.4 % over the 8000 centres of each corner of our cells (`bl_fa_1`, a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner, and 3.2 % for `bl_inv_1`, a rise delay at 1.885 ns and 3 fF, typical corner) and at most 3.2 % for the kit's cells (`sg13g2_inv_1`, a rise delay at 0.952 ns and 11.5 fF, slow corner), in the 2-core CI run of e742a30. Every CI run repeats it.
 
-Until the full adder, an arc took at each grid point the slowest of its held states, with that state's slew and energy, and only the states that could be the slowest were swept. Where the slowest state changed across a table, the slews bent there, and the first Liberty of `bl_fa_1` in that form missed 5 % at 4 of its 5120 centres at the typical corner, all of them rise slews of CI to S under `when (!A&!B)|(A&B)` (worst 5.7 %, at 0.952 ns and 1.5 fF). A scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` had missed in the same way (7.9 %, a rise slew of `sg13g2_mux2_1` from A1). The screening of states had saved nothing on the full adder, whose 24 pin decks were all swept. With one group for each held state, `make centres` finds no centre over 5 % in 8000 a corner, and the worst of `bl_fa_1` is 3.4 % (a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner). The kit's three cells in the same scratch configuration, run again in the same way, have no centre over 5 % in 4800 a corner either (worst 3.1 %, a fall slew of `sg13g2_a21oi_1` from B1 at 73 ps and 1.5 fF, slow corner).
+Until the full adder, an arc took at each grid point the slowest of its held states, with that state's slew and energy, and only the states that could be the slowest were swept. Where the slowest state changed across a table, the slews bent there, and in the first `make centres` of `bl_fa_1` in that form, on the 8-core machine before e742a30, its Liberty missed 5 % at 4 of its 5120 centres at the typical corner, all of them rise slews of CI to S under `when (!A&!B)|(A&B)` (worst 5.7 %, at 0.952 ns and 1.5 fF). A scratch configuration of the kit's `sg13g2_xor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1` had missed in the same way (7.9 %, a rise slew of `sg13g2_mux2_1` from A1). The screening of states had saved nothing on the full adder, whose 24 pin decks were all swept. With one group for each held state, `make centres` finds no centre over 5 % in 8000 a corner, and the worst of `bl_fa_1` is 3.4 % (a fall slew of CI to S at 0.485 ns and 1.5 fF, slow corner). The kit's three cells in the same scratch configuration, run again with `bit-loom characterise` and `bit-loom centres` after the change on the 8-core machine, have no centre over 5 % in 4800 a corner either (worst 3.1 %, a fall slew of `sg13g2_a21oi_1` from B1 at 73 ps and 1.5 fF, slow corner).
 
 ## Run time
 

@@ -375,6 +375,6 @@ The figures of c14-i3-s3:
 
 The runner chooses c14-i3-s3, whose carry ripples through four slices in 590.8 ps at ss, 148 ps a slice, against 1052.2 ps for the draft sizing c1-i1-s1. At tt it takes 378.3 ps. The falling carry is the slower edge, and its delays in the two chains lie within 0.1 %, so it does not matter whether A or B conducts under CI.
 
-The carry stage's PMOS sets the ripple. X rises through two PMOS in series, CI over A or B, while it falls through two NMOS, and at equal widths the falling carry was the slow edge in every candidate. Widening the CI PMOS to two fingers (c4 against c2) gains 46 to 109 ps with every CO inverter and sum stage. Widening the A-B stack with it (c5) gains more but loads A and B past the limit, so the second command keeps the stack small (0.60 um and 1.00 um), since it is off whenever the carry ripples and only adds capacitance to X. The stack does pull X up when A or B falls with CI high, and there the extracted slice's CO falls 315 ps after A at typ and 23.4 fF, against 149 ps after CI, so the A and B arcs to CO of a slice are the slower ones. The sum stage loads X and CI, and narrowing it (s1 to s2 to s3) gains 23 to 95 ps on the carry. The cost is on S, whose CI to S3 delay at ss is 804 ps, and on the sum arcs of the Liberty. A single-finger CI PMOS (c11 to c13) is 78 to 116 ps slower than the same candidate with two fingers (c8, c7 and c9), and an NMOS of 2.00 um in the ripple branch (c15, c16) adds more load on CI and on the carry before it than it saves. The CO inverter i3 is 7 ps faster than i2 with c14 and 8 ps slower with c8, so its choice is within the bench's own spread.
+The carry stage's PMOS sets the ripple. X rises through two PMOS in series, CI over A or B, while it falls through two NMOS, and at equal widths the falling carry was the slow edge in every candidate. Widening the CI PMOS to two fingers (c4 against c2) gains 46 to 109 ps with every CO inverter and sum stage. Widening the A-B stack with it (c5) gains more but loads A and B past the limit, so the second command keeps the stack small (0.60 um and 1.00 um), since it is off whenever the carry ripples and only adds capacitance to X. The stack does pull X up when A or B falls with CI high, and there the extracted slice's CO falls 315 ps after A at typ and 23.4 fF, against 149 ps after CI (its datasheet, from the Liberty of e742a30), so the A and B arcs to CO of a slice are the slower ones. The sum stage loads X and CI, and narrowing it (s1 to s2 to s3) gains 23 to 95 ps on the carry. The cost is on S, whose CI to S3 delay at ss is 804 ps, and on the sum arcs of the Liberty. A single-finger CI PMOS (c11 to c13) is 78 to 116 ps slower than the same candidate with two fingers (c8, c7 and c9), and an NMOS of 2.00 um in the ripple branch (c15, c16) adds more load on CI and on the carry before it than it saves. The CO inverter i3 is 7 ps faster than i2 with c14 and 8 ps slower with c8, so its choice is within the bench's own spread.
 
-With the chosen widths A and B present 11.83 fF and 11.86 fF at ss and CI 9.46 fF in the schematic. The extracted slice's Liberty gives 15.4 fF, 14.9 fF and 11.5 fF at the slow corner, because the wiring of a 28-device cell adds its own capacitance. The carry chain bench on the extracted slices (`benches/adders/carry4.sp`, signoff's spec row carry4_ci_co3) takes 751 ps at the slow corner and 465 ps at the typical one, 27 % and 23 % over this schematic bench. The study's picosecond figures (The 4-bit adder: a study of ripple-carry and carry-lookahead adders, chapter 3) come from another process and are not compared.
+With the chosen widths A and B present 11.83 fF and 11.86 fF at ss and CI 9.46 fF in the schematic. The extracted slice's Liberty of commit e742a30 gives 15.4 fF, 14.9 fF and 11.5 fF at the slow corner, because the wiring of a 28-device cell adds its own capacitance. The carry chain bench on the extracted slices (`benches/adders/carry4.sp`, signoff's spec row carry4_ci_co3, in the 2-core CI run of e742a30) takes 751 ps at the slow corner and 465 ps at the typical one, 27 % and 23 % over this schematic bench. The study's picosecond figures (The 4-bit adder: a study of ripple-carry and carry-lookahead adders, chapter 3) come from another process and are not compared.
