@@ -177,6 +177,13 @@ def read_cdl(path):
     subckt = None
     start = None
     ended = False
+    spelled = {}  # net in lower case: its first spelling
+
+    def same_net(net, number):
+        # SPICE, Magic and netgen read names in any case as one net, and the router would not
+        first = spelled.setdefault(net.lower(), net)
+        if first != net:
+            raise NetlistError(path, number, f"net {net} differs from net {first} only in case")
 
     for number, line in logical_lines(path, text):
         tokens = re.sub(r"\s*=\s*", "=", line).split()
@@ -187,6 +194,8 @@ def read_cdl(path):
                 raise NetlistError(path, number, f"second .subckt in file (first is {subckt.name})")
             subckt = parse_subckt(path, number, tokens)
             start = number
+            for port in subckt.ports:
+                same_net(port, number)
         elif card == ".ends":
             if subckt is None or ended:
                 raise NetlistError(path, number, ".ends without an open .subckt")
@@ -205,6 +214,8 @@ def read_cdl(path):
             device = parse_device(path, number, tokens)
             if any(other.name == device.name for other in subckt.devices):
                 raise NetlistError(path, number, f"duplicate device {device.name}")
+            for net in (device.drain, device.gate, device.source, device.bulk):
+                same_net(net, number)
             subckt.devices.append(device)
         else:
             raise NetlistError(path, number, f"unsupported element {tokens[0]}")

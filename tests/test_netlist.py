@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from bit_loom.netlist import NetlistError, check_connections, read_cdl
@@ -114,3 +116,19 @@ def test_connections_refuse_an_undriven_gate_net_and_warn_of_a_lone_drain(tmp_pa
         check_connections(cell, ["VDD", "VSS"])
     cell.devices.pop()
     assert check_connections(cell, ["VDD", "VSS"]) == ["net n2 is on one diffusion terminal of MN1 and nothing else"]
+
+
+def test_nets_that_differ_only_in_case_are_refused():
+    # the sizing bench of the lookahead case merged such a pair, and the router kept them apart
+    with pytest.raises(NetlistError, match="net p1 differs from net P1 only in case") as raised:
+        read_cdl(Path("tests/cases/case_clash.cdl"))
+    assert raised.value.line == 3
+
+
+@pytest.mark.parametrize("text, line", [
+    (".subckt c A a VSS\n.ends\n", 1),
+    (".subckt c A VSS\nMN0 A A vss VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n", 2),
+], ids=["two ports", "a supply"])
+def test_port_spelt_in_two_cases_is_refused(tmp_path, text, line):
+    error = error_of(tmp_path, text)
+    assert error.line == line and "only in case" in error.what
