@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 BITLOOM = $(PYTHON) -m bit_loom.cli
 CELLS = bl_inv_1 bl_ha_1 bl_fa_1 bl_tap
 KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
-CASES = nand2 nor2 nand3 nor3 aoi21 oai21 aoi221 nand2_long_gate mirror_adder mux4 tff_nand nand2_2_chain
+CASES = nand2 nor2 nand3 nor3 aoi21 oai21 aoi221 nand2_long_gate mirror_adder mux4 tff_nand nand2_2_chain cla2
 # Cases that do not build yet. They are built all the same, past their failure, and each stands in
 # signoff/pending, so that signoff judges every case and fails on one that is not listed.
 CASE_MISSES = tff_reset cla_group fa_lone_fingers
@@ -16,7 +16,7 @@ STAGE = bash .ci/stage
 LAYOUTS = $(CELLS:%=build/layout/%.tcl)
 
 .PHONY: all rules site cells cases views template extract lib kitref splice verilog datasheets compare characterise \
-	centres test pytest signoff signoff-bitloom signoff-kitref signoff-cases clean
+	centres grid-study test pytest signoff signoff-bitloom signoff-kitref signoff-cases clean
 
 all: $(VENV)/installed rules site cells cases
 
@@ -52,11 +52,11 @@ extract: cells
 	signoff extract signoff/bitloom.toml $(CELLS)
 	signoff extract signoff/kitref.toml $(KIT_CELLS)
 
+# Our library and the kit's cells on one pool, longest decks first
 lib: extract
-	$(BITLOOM) characterise signoff/bitloom.toml $(JOBS_OPTION)
+	$(BITLOOM) characterise signoff/bitloom.toml signoff/kitref.toml $(JOBS_OPTION)
 
-kitref: extract
-	$(BITLOOM) characterise signoff/kitref.toml $(JOBS_OPTION)
+kitref: lib
 
 # The cells of SPLICE characterised afresh and spliced into copies of the committed Liberty, in
 # build/lib; the other cells are left as committed.
@@ -74,9 +74,21 @@ compare: lib kitref
 
 characterise: lib kitref verilog datasheets compare
 
-centres: lib kitref
-	$(BITLOOM) centres signoff/bitloom.toml $(JOBS_OPTION)
-	$(BITLOOM) centres signoff/kitref.toml $(JOBS_OPTION)
+centres: lib
+	$(BITLOOM) centres signoff/bitloom.toml signoff/kitref.toml $(JOBS_OPTION)
+
+# A candidate grid of the centres study (doc/characterisation.md, Grid): both libraries
+# characterised on GRID and every table cell centre simulated, in build/grids/NAME. It takes
+# the netlists of make extract as they are.
+GRID_NAME = $(basename $(notdir $(GRID)))
+grid-study:
+	mkdir -p build/grids/$(GRID_NAME)
+	ln -sfn ../../extracted build/grids/$(GRID_NAME)/extracted
+	$(BITLOOM) characterise signoff/bitloom.toml signoff/kitref.toml --grid $(GRID) --build build/grids/$(GRID_NAME) \
+		$(JOBS_OPTION) > build/grids/$(GRID_NAME)/characterise.txt
+	-$(BITLOOM) centres signoff/bitloom.toml signoff/kitref.toml --build build/grids/$(GRID_NAME) $(JOBS_OPTION) \
+		> build/grids/$(GRID_NAME)/centres.txt
+	grep '^centres' build/grids/$(GRID_NAME)/centres.txt
 
 # COMMITTED VIEWS
 views: all characterise
@@ -96,21 +108,24 @@ views: all characterise
 test: $(VENV)/installed
 	$(STAGE) build $(MAKE) all
 	$(STAGE) characterise $(MAKE) characterise -o cells
-	$(STAGE) centres $(MAKE) centres -o lib -o kitref
+	$(STAGE) centres $(MAKE) centres -o lib
 	$(STAGE) pytest $(MAKE) pytest
 	$(STAGE) "signoff bitloom" $(MAKE) signoff-bitloom
 	$(STAGE) "signoff kitref" $(MAKE) signoff-kitref
 	$(STAGE) "signoff cases" $(MAKE) signoff-cases
 
+# One test worker for each ngspice worker (tests/conftest.py)
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(or $(JOBS),auto)
 
 signoff: signoff-bitloom signoff-kitref signoff-cases
 
+# The carry chain's Liberty sum is checked against the carry4 logs of this run, so that the bench
+# runs once. The check runs after a failed run too, and the target then fails.
 signoff-bitloom:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
-	signoff run signoff/bitloom.toml
+	signoff run signoff/bitloom.toml; status=$$?; $(PYTHON) -m bit_loom.carry && exit $$status
 
 signoff-kitref:
 	signoff run signoff/kitref.toml

@@ -1,14 +1,16 @@
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise.deck import header, spiceinit
 from .characterise.function import Function
 from .characterise.liberty import LibertyError, find, interpolate, read_cell, text, timing_tables
-from .characterise.library import load_library
+from .characterise.library import configured_corners, load_library
 from .characterise.pool import ERROR, FAILED, NUMBER
 from .errors import BitLoomError
 from .paths import BUILD, ROOT, shown
@@ -22,6 +24,9 @@ RISE, FALL = 1, 0
 EDGES = {RISE: "rise", FALL: "fall"}
 FIGURES = ("ci_co3_ps", "worst_edge", "worst_pattern", "ci_slew_ps")
 MINUTES = 10  # time-out of one run
+
+# signoff run leaves the bench's log of each corner in CORNER/run.log under here
+SIGNOFF_RUNS = BUILD / "signoff" / "bitloom" / "spec" / "carry4"
 
 # CO3 lies within this share of vdd of its rail at the end of each window
 SETTLED = 0.02
@@ -40,6 +45,8 @@ PATTERN_LINE = re.compile(r"^carry4 pattern (\S+) delays (\S+) (\S+) inputs (\S+
 INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
 DROPPED = re.compile(r"^\.(?:lib|include|inc)\b", re.IGNORECASE)
 OWN_CORNER = re.compile(r"^\.(?:temp\b|(?:param|csparam)\b.*\bvdd\s*=)", re.IGNORECASE)
+DONE = re.compile(r"^ngspice\S* done\s*$")
+ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 
 class CarryError(BitLoomError):
@@ -125,6 +132,15 @@ def read_output(log, where="carry4"):
                              f"{', '.join(FIGURES)} are void: {line.strip()}")
         if ERROR.search(line):
             raise CarryError(f"{where}: ngspice error, so {', '.join(FIGURES)} are void: {line.strip()}")
+
+    # ngspice's closing line follows the figures, so a log without it was cut short
+    last = -1
+    for index, line in enumerate(lines):
+        match = FIGURE.match(line)
+        if line.startswith("carry4 pattern") or match and match.group(1) in FIGURES:
+            last = index
+    if not any(DONE.match(line) for line in lines[last + 1:]):
+        raise CarryError(f"{where}: no 'ngspice done' line after the figures, so the log is cut short")
 
     # printed figures
     found = {name: [] for name in FIGURES}
@@ -336,3 +352,81 @@ def compare(bench, cell, tolerance=TOLERANCE, slew_tolerance=SLEW_TOLERANCE, whe
             f"({far.slew_error:+.1%})" +
             "".join(f"; {row.bench.name} {row.error:+.1%}, {row.slew_error:+.1%}" for row in outside[1:]), outside)
     return rows
+
+
+# THE SIGNOFF RUN
+def farthest(rows, error=lambda row: row.error):
+    """The agreement farthest off the bench; of equal ones the first."""
+    if not rows:
+        raise CarryError("no agreement to choose from")
+    return max(rows, key=lambda row: abs(error(row)))
+
+
+def check_signoff_run(log, liberty, corner):
+    """The Liberty sum against the bench's log of one corner of the last signoff run: the bench and
+    the agreements, or CarryError for a log that is missing, cut short, garbled or of another
+    corner, and for a sum off the bench."""
+    where = shown(log)
+    try:
+        output = Path(log).read_text()
+    except FileNotFoundError:
+        raise CarryError(f"{where} is missing: run signoff run {shown(CONFIG)}") from None
+    except OSError as error:
+        raise CarryError(f"{where}: {error.strerror}") from None
+    bench = read_output(output, where)
+
+    # the two corners differ in temperature, so a log of the other one is caught here; ngspice
+    # prints it with six decimals
+    temperatures = ANALYSIS.findall(output)
+    wrong = [value for value in temperatures if value != f"{corner.temp:.6f}"]
+    if not temperatures:
+        raise CarryError(f"{where}: no 'Doing analysis at TEMP' line")
+    if wrong:
+        raise CarryError(f"{where}: the bench ran at {', '.join(sorted(set(wrong)))} C, not at the "
+                         f"{corner.temp:g} C of {corner.name}")
+
+    try:
+        cell = adder_cell(liberty)
+    except LibertyError as error:
+        raise CarryError(str(error)) from None
+    return bench, compare(bench, cell, where=f"{shown(liberty)} against {where}")
+
+
+def summary(corner, bench, rows):
+    delay, slew = farthest(rows), farthest(rows, lambda row: row.slew_error)
+    (own,) = [row for row in rows if (row.bench.edge, row.bench.pattern) == (bench.worst.edge, bench.worst.pattern)]
+    return (f"carry4 at {corner.name}: {len(rows)} cases of the Liberty sum within {TOLERANCE:.0%} of the bench "
+            f"in delay (farthest {delay.error:+.1%}, {delay.bench.name}) and {SLEW_TOLERANCE:.0%} in CO3 slew "
+            f"(farthest {slew.slew_error:+.1%}, {slew.bench.name}); worst {bench.worst.delay_ps:.1f} ps on the bench "
+            f"({bench.worst.name}), {own.liberty.delay_ps:.1f} ps in the Liberty")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bit_loom.carry",
+                                     description="The Liberty sum along the carry chain against the carry4 bench "
+                                                 "of the last signoff run, at every corner of the configuration.")
+    parser.add_argument("--runs", type=Path, default=SIGNOFF_RUNS, help="the bench's folder in the signoff run")
+    parser.add_argument("--liberty", type=Path, default=ROOT / "lib", help="folder of the Liberty files")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of the library")
+    args = parser.parse_args(argv)
+    try:
+        name, corners = configured_corners(args.config)
+    except BitLoomError as error:
+        print(f"carry4: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for corner in corners:
+        liberty = args.liberty / f"{name}_{corner.name}.lib"
+        try:
+            bench, rows = check_signoff_run(args.runs / corner.name / "run.log", liberty, corner)
+        except BitLoomError as error:
+            print(f"carry4 at {corner.name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(summary(corner, bench, rows))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

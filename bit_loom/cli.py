@@ -6,7 +6,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from .errors import BitLoomError
-from .paths import BUILD, ROOT, RULE_TABLE, TEMPLATE, VERILOG, kit_root, shown
+from .paths import BUILD, FUNCTIONS, GRID, ROOT, RULE_TABLE, TEMPLATE, VERILOG, kit_root, shown
 
 # The solver, plotting, Liberty and KLayout packages take seconds to import, so each command
 # imports what it uses inside its own function, and --help, template, site and rules start fast.
@@ -57,16 +57,20 @@ def _parser():
                        help="where --extract writes")
 
     run_options = argparse.ArgumentParser(add_help=False)
-    run_options.add_argument("config", nargs="?", type=Path, default=CONFIG, help="signoff configuration")
+    run_options.add_argument("config", nargs="*", type=Path, default=[CONFIG],
+                             help="signoff configurations, all run on one pool")
     run_options.add_argument("--corner", action="append", help="only this corner (again for more)")
     run_options.add_argument("--jobs", type=_workers,
                              help="ngspice workers (default: one per core that the process may use)")
     run_options.add_argument("--build", type=Path, default=BUILD, help="output folder")
+    run_options.add_argument("--functions", type=Path, default=FUNCTIONS,
+                             help="Liberty function of each output of our own cells")
+    run_options.add_argument("--cell", action="append", help="only this cell (again for more)")
 
     characterise = commands.add_parser("characterise", parents=[run_options, kit_options],
                                        help="Liberty of every cell of a configuration, from ngspice on the "
                                             "extracted netlists")
-    characterise.add_argument("--cell", action="append", help="only this cell (again for more)")
+    characterise.add_argument("--grid", type=Path, default=GRID, help="index points of the tables")
     characterise.add_argument("--splice", type=Path, metavar="FOLDER",
                               help="write a copy of FOLDER's Liberty of each corner with these cells replaced")
     commands.add_parser("centres", parents=[run_options, kit_options],
@@ -188,36 +192,48 @@ def _build(args, template):
 
 def _characterise(args):
     from .characterise.library import load_library
-    from .characterise.liberty import write_liberty
-    from .characterise.pool import workers
-    from .characterise.run import characterise
     kit = kit_root(args.pdk_root)
-    library = load_library(args.config, kit, build=args.build)
-    corners = [library.corner(name) for name in args.corner] if args.corner else library.corners
-    if args.command == "centres":
-        return _centres(args, library, corners, kit)
-
+    libraries = [load_library(config, kit, build=args.build, functions=args.functions) for config in args.config]
+    named = [library.name for library in libraries]
+    if len(set(named)) != len(named):
+        raise BitLoomError(f"two configurations name one library: {' '.join(named)}")
+    corners = {library.name: [library.corner(name) for name in args.corner] if args.corner else library.corners
+               for library in libraries}
     cells = args.cell
     if cells:
-        unknown = [cell for cell in cells if cell not in [spec.name for spec in library.cells]]
+        listed = {spec.name for library in libraries for spec in library.cells}
+        unknown = [cell for cell in cells if cell not in listed]
         if unknown:
-            raise BitLoomError(f"{args.config} lists no cell {', '.join(unknown)}")
-    elif args.splice:
+            raise BitLoomError(f"{', '.join(map(str, args.config))} list no cell {', '.join(unknown)}")
+        libraries = [library for library in libraries if any(spec.name in cells for spec in library.cells)]
+    if args.command == "centres":
+        return _centres(args, libraries, corners, kit)
+
+    from .characterise.grid import load_grid
+    from .characterise.liberty import write_liberty
+    from .characterise.pool import workers
+    from .characterise.run import Part, characterise_parts
+    if args.splice and not cells:
         raise BitLoomError("--splice needs the cells to replace (--cell)")
+    grid = load_grid(args.grid)
     jobs = args.jobs or workers()
-    run = characterise(library, corners, kit, build=args.build, jobs=jobs, cells=cells, write=_progress_line)
-    for corner in corners:
-        results = run.results[corner.name]
-        path = write_liberty(library.liberty(corner, args.build), library.name, corner, results,
-                             results[0].slews, results[0].loads, "the netlists of signoff extract")
-        made = f"wrote {shown(path)}"
-        if args.splice:
-            into = _splice(path, args.splice / path.name, cells)
-            made += f", a copy of {shown(into)} with {', '.join(cells)} replaced"
-        print(f"characterise {library.name} {corner.name}: {run.decks[corner.name]} decks, "
-              f"{run.transient_points[corner.name]} transient and {run.operating_points[corner.name]} "
-              f"operating points; {made}")
-    print(f"characterise {library.name}: {_run_figures(run, jobs)}")
+    parts = [Part(library, corners[library.name], grid.slews, grid.loads, cells) for library in libraries]
+    runs = characterise_parts(parts, kit, args.build, jobs, _progress_line)
+    for library, run in zip(libraries, runs):
+        for corner in corners[library.name]:
+            results = run.results[corner.name]
+            path = write_liberty(library.liberty(corner, args.build), library.name, corner, results,
+                                 grid.slews, grid.loads, "the netlists of signoff extract")
+            made = f"wrote {shown(path)}"
+            if args.splice:
+                replaced = [result.cell.name for result in results]
+                into = _splice(path, args.splice / path.name, replaced)
+                made += f", a copy of {shown(into)} with {', '.join(replaced)} replaced"
+            print(f"characterise {library.name} {corner.name}: {run.decks[corner.name]} decks, "
+                  f"{run.transient_points[corner.name]} transient and {run.operating_points[corner.name]} "
+                  f"operating points; {made}")
+        _cell_figures(f"characterise {library.name}", run)
+    print(f"characterise {', '.join(library.name for library in libraries)}: {_pool_figures(runs[0].pool)}")
     return 0
 
 
@@ -235,31 +251,41 @@ def _progress_line(line):
     print(line, flush=True)
 
 
-def _run_figures(run, jobs):
-    """Points, time and the time a point that one worker spends in ngspice, wall and CPU."""
-    return (f"{run.points} ngspice points in {run.seconds:.1f} s on {jobs} workers, "
-            f"{1000 * run.ngspice_seconds / run.points:.0f} ms a point in a worker "
-            f"({1000 * run.ngspice_cpu / run.points:.0f} ms of CPU)")
+def _pool_figures(pool):
+    """Points, time, the time a point that one worker spends in ngspice, wall and CPU, and the
+    share of the workers' time spent in ngspice."""
+    return (f"{pool.points} ngspice points in {pool.seconds:.1f} s on {pool.jobs} workers, "
+            f"{1000 * pool.ngspice_seconds / pool.points:.0f} ms a point in a worker "
+            f"({1000 * pool.ngspice_cpu / pool.points:.0f} ms of CPU), busy {pool.busy:.0%}")
 
 
-def _centres(args, library, corners, kit):
+def _cell_figures(label, run):
+    """Each cell's transient points and ngspice CPU time at all corners of the run, for the budget."""
+    for cell, (points, cpu) in sorted(run.cells.items()):
+        each = f", {1000 * cpu / points:.0f} ms a transient point" if points else ""
+        print(f"{label} {cell}: {points} transient points, {cpu:.1f} s of ngspice CPU{each}")
+
+
+def _centres(args, libraries, corners, kit):
     from .characterise.centres import LIMIT, centres
     from .characterise.pool import workers
     jobs = args.jobs or workers()
+    sets = [(library, corner) for library in libraries for corner in corners[library.name]]
+    found, pool, runs = centres(sets, kit, args.build, jobs=jobs, cells=args.cell, write=_progress_line)
     status = 0
-    for corner in corners:
-        liberty = library.liberty(corner, args.build)
-        found, run = centres(library, corner, kit, liberty, args.build, jobs=jobs, write=_progress_line)
-        over = [miss for miss in found if abs(miss.error) > LIMIT]
-        figures = _run_figures(run, jobs) if run else "no cell with a timing table"
-        print(f"centres {library.name} {corner.name}: {len(found)} table cell centres, "
-              f"{len(over)} over {LIMIT:.0%}; {figures}")
-        for miss in found[:5]:
+    for compared in found:
+        print(f"centres {compared.library} {compared.corner}: {len(compared.found)} table cell centres, "
+              f"{len(compared.over)} over {LIMIT:.0%}" + ("" if compared.found else "; no cell with a timing table"))
+        for miss in compared.found[:5]:
             print(f"  {miss.error:+.1%} {miss.cell} {miss.arc} {miss.table} at slew {miss.slew:.4g} ns, "
                   f"load {miss.load:.4g} pF: table {miss.table_ns * 1e3:.2f} ps, "
                   f"ngspice {miss.ngspice_ns * 1e3:.2f} ps")
-        if over:
+        if compared.over:
             status = 1
+    for run in runs:
+        _cell_figures(f"centres {', '.join(run.results)}", run)
+    names = ", ".join(library.name for library in libraries)
+    print(f"centres {names}: {_pool_figures(pool) if pool else 'no cell with a timing table'}")
     return status
 
 

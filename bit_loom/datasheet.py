@@ -2,11 +2,11 @@ import re
 from pathlib import Path
 
 from .errors import BitLoomError
-from .characterise.liberty import (LibertyError, cell_group, entry, find, power_tables, read_library, text,
+from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_library, text,
                                    timing_tables)
 from .paths import shown
 
-# The tables of a datasheet: one input slew and five loads of the grid
+# The tables of a datasheet: one input slew and five loads, read as a timer reads them
 SLEW_NS = 0.0966
 LOADS_PF = (0.001, 0.008, 0.0234, 0.0648, 0.18)
 
@@ -117,10 +117,10 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
                                           ("slew, rise (ps)", ("rise", "slew"), 1e3),
                                           ("slew, fall (ps)", ("fall", "slew"), 1e3)):
                     rows.append(f"| {arc} | {label} | " + " | ".join(
-                        f"{entry(tables[key], SLEW_NS, load, where) * scale:.1f}" for load in LOADS_PF) + " |")
+                        f"{interpolate(tables[key], SLEW_NS, load, where) * scale:.1f}" for load in LOADS_PF) + " |")
                 for way in ("rise", "fall"):
                     rows.append(f"| {arc} | energy, {way} (fJ) | " + " | ".join(
-                        f"{entry(power[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
+                        f"{interpolate(power[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
         if rows:
             lines += [f"At {corner}, input slew {SLEW_NS * 1e3:g} ps:", "",
                       "| arc | figure | " + " | ".join(f"{load * 1e3:g} fF" for load in LOADS_PF) + " |",
@@ -201,9 +201,10 @@ def delay_figure(groups, outputs, cell):
                     except LibertyError as error:
                         raise DatasheetError(str(error)) from None
                     for way, style in (("rise", "-"), ("fall", "--")):
-                        slews, loads, values = tables[(way, "delay")]
-                        index = _slew_index(slews, where)
-                        axis.plot([load * 1e3 for load in loads], [value * 1e3 for value in values[index]],
+                        table = tables[(way, "delay")]
+                        loads = table[1]
+                        delays = [interpolate(table, SLEW_NS, load, where) for load in loads]
+                        axis.plot([load * 1e3 for load in loads], [delay * 1e3 for delay in delays],
                                   style, color=palette[number % len(palette)], marker=".", markersize=4,
                                   linewidth=1.2)
                 axis.set_title(f"{output} at {corner}", fontsize=10)
@@ -220,13 +221,6 @@ def delay_figure(groups, outputs, cell):
                                  title=output, title_fontsize=9, frameon=False)
         figure.suptitle(f"{cell} delay at input slew {SLEW_NS * 1e3:g} ps", fontsize=11)
     return figure
-
-
-def _slew_index(slews, where):
-    for index, slew in enumerate(slews):
-        if abs(slew - SLEW_NS) < 1e-9:
-            return index
-    raise DatasheetError(f"{where}: the slew index has no point {SLEW_NS:g}")
 
 
 # LAYOUT PICTURE

@@ -10,6 +10,8 @@ KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 
 TEMPLATE = ROOT / "template" / "slice.toml"
+GRID = ROOT / "template" / "grid.toml"
+FUNCTIONS = ROOT / "cells" / "functions.toml"
 RULE_TABLE = ROOT / "rules" / "sg13g2.toml"
 BUILD = ROOT / "build"
 VERILOG = ROOT / "verilog"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. F1 came up when the full adder was characterised. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. F1 came up when the full adder was characterised, and L1 to L7 are from the review after the full adder. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ Before design work began, the bit-loom architecture note went through a design r
    * - N4
      - The kit's ``sg13g2_inv_1`` tables read from a 5 by 5 subset of their own points miss the full table by up to 15.4 % (A to Y rise at 0.329 ns and 23.4 fF), and 26 of 96 points off the subset miss both 5 % and 2 ps. The reference configuration's between-point check would fail, and our own tables would be 10 to 15 % off between points.
      - medium
-     - Tables of 9 slews by 11 loads: the kit's 7 by 7 points with slews of 35 and 50 ps and loads of 2, 4, 8 and 15 fF added where ``bit-loom centres`` found misses (``doc/characterisation.md``, section Grid). Slews of cells with several side states missed at a few centres until each state got its own timing group (F1).
-     - ``make centres`` in every CI run (320 centres a corner for ``bl_inv_1`` and ``sg13g2_inv_1``, worst 3.2 %), the centre case of ``tests/test_second_simulation.py``, and arcs and reference of ``signoff run signoff/kitref.toml``.
+     - Tables of 9 slews by 11 loads, the kit's 7 by 7 points with points added where ``bit-loom centres`` found misses, and since the review after the full adder 8 slews by 7 loads chosen by the centres study (L3, ``doc/characterisation.md``, section Grid). Slews of cells with several side states missed at a few centres until each state got its own timing group (F1).
+     - ``make centres`` in every CI run, over every cell of both configurations at both corners, the centre case of ``tests/test_second_simulation.py``, and arcs and reference of ``signoff run signoff/kitref.toml``.
    * - C1
      - One full-grid deck for every held side state gives 572 decks and 56,628 points a corner for the planned cells, 541 of the decks for ``bl_cla4_1``. A 99-point deck of a 28-transistor adder takes 0.50 s a point, so the library needs at least 922 core-minutes for both corners against a CI budget of 60 minutes on 2 cores.
      - high
-     - One deck for each pin state measures every output that the edge switches (H2). An arc with several held states was screened at the four corners and the centre of its table, and only the states that could be the slowest were swept, until F1 replaced the screening. ``bl_cla4_1``'s 541 held states a corner must be reduced by its cell (listed).
-     - ``plan:characterise:cla4_states`` in ``signoff/pending``, and F1.
+     - One deck for each pin state measures every output that the edge switches (H2). An arc with several held states was screened at the four corners and the centre of its table, and only the states that could be the slowest were swept, until F1 replaced the screening. The 4-bit lookahead cell with its 541 held states a corner was replaced by two slices of the 2-bit group (L2).
+     - F1 and L2.
    * - C2
      - Each arc deck charged all the energy of an input edge to its own output. On a stand-in half adder (the kit's ``sg13g2_xor2_1`` and ``sg13g2_and2_1``) at the typical corner, 96.6 ps and 23.4 fF with B high, A falling summed to 38.80 fJ in the Liberty against 19.75 fJ from one simulation of the event with both outputs loaded.
      - high
@@ -242,3 +242,38 @@ Before design work began, the bit-loom architecture note went through a design r
      - high
      - Every held state of a pin that switches an output in several is a timing group of its own, with the ``when`` of that state, and the screening is gone. The Liberty of ``bl_inv_1``, ``bl_ha_1`` and the kit cells is unchanged, since each of their arcs already had one state.
      - ``make centres`` in every CI run (no centre over 5 % in 8000 a corner, ``bl_fa_1`` at most 3.4 %), ``test_full_adder_arcs_each_hold_one_state_under_its_own_when`` and ``test_pin_with_several_held_states_gets_a_group_for_each`` in ``tests/test_characterise.py``, and the arcs check of ``signoff run signoff/bitloom.toml``.
+   * - L1
+     - The flat 4-bit lookahead form, one inverting complex gate per carry from the nine inputs (48 or 56 devices), has G0, P0 and C0 driving all four carry gates, and the generator proves at least 10 routing tracks against the channel's 7. Fingered sizings also need 44 to 53 slots against 43.
+     - high
+     - The 4-bit group is two slices of a 2-bit group cell, ``bl_cla2_1`` (C1 = G0 + P0 C0, C2 = G1 + P1 G0 + P1 P0 C0), in the two-level form.
+     - ``tests/cases/cla2.cdl``, the 2-bit group at its own sizing (``doc/sizing.md``): 20 devices in 13 slots, its order 5 of the channel's 7 tracks, built in ``make cases`` and passing drc, lvs, pex and lef in ``signoff run signoff/cases.toml``. The cell's own build and sign-off are open (``plan:cell:bl_cla2_1``).
+   * - L2
+     - The characteriser counts each output's held states over its own function's inputs: a lookahead cell of nine inputs has C1 5, C2 21, C3 85 and C4 341, 452 a corner and about 44,700 transient points, where the budget counted 9 decks.
+     - high
+     - ``bl_cla2_1`` has 5 inputs and 26 held states a corner, is characterised once and used twice.
+     - The scratch characterisation of ``cla2`` (26 decks a corner) and the lookahead row of the budget table in ``doc/characterisation.md``, costed from it.
+   * - L3
+     - The Python environment and the build benchmarks add about 3.3 minutes of wall time that no CPU figure counts, and 100 core-minutes at 85 % use on 2 cores is 61.8 minutes in all. By the budget table's figures, with an 8 by 8 grid, everything but the lookahead cell came to about 91 core-minutes.
+     - high
+     - ``make test`` is held to 90 core-minutes with the uncounted stages' wall time in the table, every planned cell costed from its deck count, the levers named with their savings, and a shortfall stated in ``signoff/pending``. The table is taken from a run with nothing else on the machine. The levers: the smallest grid that passes the centres study (8 by 7, 56 points where there were 99), one pool over both configurations and corners, no bench run twice, pytest on every core, and the simulator settings study carried on.
+     - The budget table in ``doc/characterisation.md`` from the 2-core CI run named there, and ``plan:budget:ci_2core`` in ``signoff/pending``.
+   * - L4
+     - For G1 to C4 through C2, the 11 held states of P1, G0, P0 and C0 reach C4 only through C2 and would form one class under a rule that merges states by a buffered node's value, but G1 fall to C4 fall is 394.5 ps in the fastest and 499.7 ps in the slowest at tt, so a table taken on one member is about 20 % fast.
+     - high
+     - No node-level class rule. With the 2-bit cell every held state keeps its own timing group, as F1 made the rule for every cell.
+     - ``test_pin_with_several_held_states_gets_a_group_for_each`` in ``tests/test_characterise.py`` and the centres of ``cla2`` in its scratch characterisation (none over 5 %). signoff's arcs check on ``bl_cla2_1`` is open with the cell (``plan:cell:bl_cla2_1``).
+   * - L5
+     - Transmission-gate latches with one local clock pair, RESET_B on both latches and the XOR on the slave nodes is the shape of ``tests/cases/tff_reset.cdl``, which the channel refuses at 8 tracks; a template of 5.46 um gives 8 tracks but costs 0.42 um of every slice.
+     - high
+     - Order probes of alternative topologies before the counter bit is built, the first that fits 7 tracks taken; a taller template only after its own review.
+     - Open: the probes and the sign-off of the counter bit (``plan:cell:bl_tcnt_1``); ``tff_reset`` stays a listed case (``cases:drc:tff_reset``).
+   * - L6
+     - With C2 a pin that also feeds C3 and C4 inside one slice, C0 to C4 with every P high and every G low, C4 at 5 fF, takes 298 ps with C2 at 5 fF and 382 ps at 30 fF (tt rise, +28 %), while the Liberty table is indexed by C4's load only.
+     - medium
+     - In the two-slice group C2 is a real net between the slices, whose load the STA sees.
+     - Open: the adders bench and the routed block's STA once the lookahead adder is built (``plan:bench:adders``, ``plan:block:column_demo``).
+   * - L7
+     - A single 4-bit cell kept pending until it fits never fits by L3, and a patch that swaps G3 and G0 in a CDL that builds no library cell cannot fail logic.
+     - medium
+     - The two-slice group is the design. Its fault swaps G1 and G0 in ``cells/bl_cla2_1.cdl``, and no row stands for a single 4-bit slice.
+     - Open: the fault entry when ``bl_cla2_1`` lands (``plan:fault:lookahead_g_swap``); ``signoff/pending`` names the 2-bit cell and its G1 and G0 swap.

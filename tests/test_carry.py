@@ -3,20 +3,24 @@ from pathlib import Path
 
 import pytest
 
-from bit_loom.carry import (ADDER, DECK, FALL, RISE, SLEW_TOLERANCE, TOLERANCE, Case, CarryError, CarryMismatch,
-                            adder_cell, bench_deck, compare, liberty_sum, read_output, run_bench, worst)
-from bit_loom.characterise.liberty import LibertyError
+from bit_loom.carry import (DECK, FALL, RISE, SLEW_TOLERANCE, TOLERANCE, Agreement, Case, CarryError, CarryMismatch,
+                            adder_cell, bench_deck, check_signoff_run, compare, farthest, liberty_sum, main,
+                            read_output, run_bench, worst)
 from bit_loom.characterise.library import Corner
 from bit_loom.errors import BitLoomError
-from bit_loom.paths import BUILD, kit_root
+from bit_loom.paths import kit_root
 
-LIBERTY = Path("lib/bitloom_typ_1p20V_25C.lib")
 CORNER = "typ_1p20V_25C"
+TYPICAL = Corner(CORNER, "tt", 1.2, 25)
+SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
 
 # A run of the bench on a draft of bl_fa_1 (ngspice's progress lines left out) and the CI and
 # CO pins of that draft's Liberty, both from the same extracted netlist
 DRAFT_LOG = Path("tests/cases/carry4_typ.out")
 DRAFT_LIBERTY = Path("tests/cases/bl_fa_1_carry_typ.lib")
+
+# The bench's log at the slow corner as signoff run left it in the 2-core CI run of a7c805f
+SIGNOFF_LOG = Path("tests/cases/carry4_slow.out")
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +37,7 @@ def draft(draft_log):
 
 @pytest.mark.parametrize("line, name", [
     ("ci_co3_ps = ", "ci_co3_ps"), ("worst_pattern = ", "worst_pattern"), ("ci_slew_ps = ", "ci_slew_ps"),
-    ("carry4 pattern 11 ", "pattern 11"),
+    ("carry4 pattern 11 ", "pattern 11"), ("ngspice-45 done", "cut short"),
 ])
 def test_missing_line_fails(draft_log, line, name):
     kept = [text for text in draft_log.splitlines() if not text.startswith(line)]
@@ -66,6 +70,14 @@ def test_ngspice_error_voids_every_figure(draft_log, line):
     lines = draft_log.splitlines()
     with pytest.raises(CarryError, match="ci_co3_ps"):
         read_output("\n".join(lines[:40] + [line] + lines[40:]))
+
+
+@pytest.mark.parametrize("end", ["ci_slew_ps = 8.225580e+01\n", "ci_slew_ps = 8.2255", "carry4 pattern 7 delays 6.21",
+                                 "Note: No compatibility mode selected!\n"])
+def test_log_cut_short_fails(draft_log, end):
+    cut = draft_log[:draft_log.index(end) + len(end)]
+    with pytest.raises(CarryError, match="cut short"):
+        read_output(cut)
 
 
 def test_printed_worst_must_be_the_slowest_pattern_line(draft_log):
@@ -226,17 +238,96 @@ def test_missing_netlist_fails(tmp_path):
         run_bench(CORNER, kit_root(), tmp_path / "run", build=tmp_path)
 
 
-# THE BENCH AGAINST THE COMMITTED LIBERTY
+# THE SIGNOFF RUN AGAINST THE LIBERTY
 
-def test_chain_against_the_committed_liberty(tmp_path):
-    netlist = BUILD / "extracted" / f"{ADDER}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"build/extracted/{ADDER}.spice is missing: run make extract")
-    try:
-        cell = adder_cell(LIBERTY)
-    except LibertyError as error:
-        pytest.fail(f"{error}: the committed Liberty has no {ADDER} yet; run make lib and copy "
-                    f"build/lib/bitloom_*.lib to lib/ (make views)")
+def signoff_runs(folder, logs):
+    """A bench folder as signoff run leaves it, with a run.log for each corner."""
+    for corner, log in logs.items():
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "run.log").write_text(log)
+    return folder
 
-    bench = run_bench(CORNER, kit_root(), tmp_path)
-    compare(bench, cell, where=str(LIBERTY))
+
+def hot(log):
+    """The draft's log as if it had run at the slow corner."""
+    assert log.count("TEMP = 25.000000") == 16
+    return log.replace("TEMP = 25.000000", "TEMP = 125.000000")
+
+
+def test_signoff_log_is_read():
+    bench = read_output(SIGNOFF_LOG.read_text())
+    assert (bench.worst.edge, bench.worst.pattern) == (FALL, 6)
+    assert bench.worst.delay_ps == pytest.approx(750.5, abs=0.1)
+    assert len(bench.cases) == 32
+
+
+def test_signoff_run_agrees_with_its_liberty(draft_log, tmp_path):
+    runs = signoff_runs(tmp_path, {CORNER: draft_log})
+    bench, rows = check_signoff_run(runs / CORNER / "run.log", DRAFT_LIBERTY, TYPICAL)
+    assert (bench.worst.edge, bench.worst.pattern) == (FALL, 0)
+    assert len(rows) == 32
+
+
+def test_missing_signoff_run_fails(tmp_path):
+    with pytest.raises(CarryError, match=r"run\.log is missing: run signoff run signoff/bitloom\.toml"):
+        check_signoff_run(tmp_path / CORNER / "run.log", DRAFT_LIBERTY, TYPICAL)
+
+
+@pytest.mark.parametrize("log, corner", [(DRAFT_LOG, SLOW), (SIGNOFF_LOG, TYPICAL)], ids=["typical log", "slow log"])
+def test_log_of_the_other_corner_fails(tmp_path, log, corner):
+    runs = signoff_runs(tmp_path, {corner.name: log.read_text()})
+    with pytest.raises(CarryError, match=f"not at the {corner.temp:g} C of {corner.name}"):
+        check_signoff_run(runs / corner.name / "run.log", DRAFT_LIBERTY, corner)
+
+
+def test_log_without_its_temperature_fails(draft_log, tmp_path):
+    kept = [line for line in draft_log.splitlines() if not line.startswith("Doing analysis")]
+    runs = signoff_runs(tmp_path, {CORNER: "\n".join(kept)})
+    with pytest.raises(CarryError, match="no 'Doing analysis at TEMP' line"):
+        check_signoff_run(runs / CORNER / "run.log", DRAFT_LIBERTY, TYPICAL)
+
+
+def test_liberty_without_the_adder_fails(draft_log, tmp_path):
+    runs = signoff_runs(tmp_path, {CORNER: draft_log})
+    with pytest.raises(CarryError, match="bl_fa_1"):
+        check_signoff_run(runs / CORNER / "run.log", Path("tests/cases/fo4_inverter.lib"), TYPICAL)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["farther first", "farther second"])
+def test_farthest_takes_the_largest_error_of_either_sign(draft, order):
+    case = draft.cases[0]
+    under, over = (Agreement(case, Case(case.edge, case.pattern, case.delay_ps * factor, case.slew_ps,
+                                        case.output_ps * (2 - factor))) for factor in (0.95, 1.03))
+    assert farthest([under, over][::order]) == under
+    assert farthest([under, over][::order], lambda row: row.slew_error) == under
+
+
+def liberty_folder(folder):
+    folder.mkdir()
+    for corner in (TYPICAL, SLOW):
+        (folder / f"bitloom_{corner.name}.lib").write_text(DRAFT_LIBERTY.read_text())
+    return folder
+
+
+def test_check_of_both_corners(draft_log, tmp_path, capsys):
+    # the draft's log and Liberty stand in for both corners
+    runs = signoff_runs(tmp_path / "runs", {CORNER: draft_log, SLOW.name: hot(draft_log)})
+    assert main(["--runs", str(runs), "--liberty", str(liberty_folder(tmp_path / "lib"))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in lines] == [f"carry4 at {CORNER}", f"carry4 at {SLOW.name}"]
+    assert "worst 728.5 ps on the bench (fall, pattern 0)" in lines[0]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda log: None, "run.log is missing"),
+    (lambda log: log[:log.index("ci_co3_ps")], "cut short"),
+    (lambda log: log.replace("ci_co3_ps = 7.285260e+02", "ci_co3_ps = 7.285.260e+02"), "figure ci_co3_ps is '7.285.260e+02'"),
+], ids=["missing", "cut short", "garbled"])
+def test_check_fails_on_one_bad_corner(draft_log, tmp_path, capsys, damage, message):
+    slow = damage(hot(draft_log))
+    runs = signoff_runs(tmp_path / "runs", {CORNER: draft_log} | ({SLOW.name: slow} if slow else {}))
+    assert main(["--runs", str(runs), "--liberty", str(liberty_folder(tmp_path / "lib"))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.startswith(f"carry4 at {CORNER}: 32 cases")
+    (error,) = captured.err.splitlines()
+    assert error.startswith(f"carry4 at {SLOW.name}: ") and message in error

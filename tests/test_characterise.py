@@ -8,15 +8,17 @@ import pytest
 from liberty.parser import parse_liberty
 
 from bit_loom.characterise.arcs import NEGATIVE, POSITIVE, PinState, arcs, pin_states
-from bit_loom.characterise.centres import centres
+from bit_loom.characterise.centres import LIMIT, Centres, Miss, centres
 from bit_loom.characterise.deck import Deck, arc_deck, leakage_deck
 from bit_loom.characterise.function import Function, FunctionError
+from bit_loom.characterise.grid import GridError, load_grid
 from bit_loom.characterise.library import CellSpec, Corner, Library, LibraryError, load_library, volts
 from bit_loom.characterise.liberty import (LibertyError, cell_group, cell_span, interpolate, power_tables,
                                            read_library, splice, timing_tables, write_liberty)
-from bit_loom.characterise.pool import Progress, RunError, parse, run_decks
+from bit_loom.characterise.pool import Progress, RunError, longest_first, parse, run_decks
 from bit_loom.characterise.run import ArcResult, CellResult, Tables, _edges, unsettled
-from bit_loom.paths import MissingInputError
+from bit_loom.cli import main
+from bit_loom.paths import GRID, MissingInputError
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CASES = Path("tests/cases")
@@ -197,11 +199,15 @@ def test_crash_in_a_worker_stops_the_run(monkeypatch, tmp_path):
 
 
 def test_workers_follow_the_processor_affinity():
-    two = sorted(os.sched_getaffinity(0))[:2]
-    assert len(two) == 2, "the test needs two cores"
-    done = subprocess.run([sys.executable, "-c", "from bit_loom.characterise.pool import workers; print(workers())"],
-                          capture_output=True, text=True, preexec_fn=lambda: os.sched_setaffinity(0, two))
-    assert done.stdout.split() == ["2"], done.stderr
+    # the child narrows its own affinity, because a preexec_fn is unsafe in a threaded process
+    # such as a pytest-xdist worker
+    cores = sorted(os.sched_getaffinity(0))
+    assert len(cores) > 1, "the test needs two cores"
+    one = cores[0]
+    script = (f"import os; os.sched_setaffinity(0, {{{one}}}); "
+              "from bit_loom.characterise.pool import workers; print(workers())")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert done.stdout.split() == ["1"], done.stderr
 
 
 def test_progress_lines_at_every_tenth_of_the_decks(monkeypatch, tmp_path):
@@ -223,6 +229,40 @@ def test_few_decks_give_a_line_each(tmp_path):
     for deck in [small_deck()] * 3:
         progress.add(deck)
     assert [line.split(",")[0] for line in lines] == [f"centres test: {done} of 3 decks" for done in (1, 2, 3)]
+
+
+def named_deck(name, points, devices=2, kind="arc"):
+    deck = small_deck(points=tuple((0, j) for j in range(points)))
+    deck.name = deck.stem = name
+    deck.kind = kind
+    deck.cell = spec()
+    deck.cell.devices = devices
+    return deck
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["short first", "long first"])
+def test_pool_takes_the_longest_deck_first(monkeypatch, tmp_path, order):
+    taken = []
+
+    def simulate(deck, place):
+        taken.append(deck.name)
+        return "\n".join(point_line(i, j) for i, j in deck.points), 0.1
+    monkeypatch.setattr("bit_loom.characterise.pool.simulate", simulate)
+    decks = [named_deck("short", 2), named_deck("long", 3)][::order]
+    run_decks(decks, tmp_path, Path("/kit"), jobs=1)
+    assert taken == ["long", "short"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["small cell first", "large cell first"])
+def test_longest_first_weighs_points_by_the_cell_size(order):
+    # 3 points of a 2-transistor cell against 2 points of a 14-transistor cell
+    decks = [named_deck("inverter", 3, devices=2), named_deck("adder", 2, devices=14)][::order]
+    assert [deck.name for deck in longest_first(decks)] == ["adder", "inverter"]
+
+
+def test_operating_point_decks_go_last():
+    decks = [named_deck("leakage", 16, devices=36, kind="leakage"), named_deck("arc", 1)]
+    assert [deck.name for deck in longest_first(decks)] == ["arc", "leakage"]
 
 
 # FIGURES FROM ONE POINT
@@ -344,9 +384,9 @@ def test_relative_build_folder_gives_netlists_the_workers_can_reach(tmp_path, mo
 
 def test_centres_without_a_liberty_name_the_command_that_makes_it(tmp_path):
     library = Library("bitloom", Path("signoff/bitloom.toml"), [TYPICAL], [spec()])
-    with pytest.raises(MissingInputError, match=r"none\.lib is missing: run bit-loom characterise signoff/bitloom\.toml "
-                                                 r"--build"):
-        centres(library, TYPICAL, Path("/kit"), tmp_path / "lib" / "none.lib", tmp_path)
+    with pytest.raises(MissingInputError, match=r"bitloom_typ_1p20V_25C\.lib is missing: run bit-loom characterise "
+                                                 r"signoff/bitloom\.toml --build"):
+        centres([(library, TYPICAL)], Path("/kit"), tmp_path)
 
 
 def test_port_with_no_bias_fails(tmp_path):
@@ -443,3 +483,75 @@ def test_interpolation_is_bilinear():
     assert interpolate(table, 0.15, 0.5) == pytest.approx(0.75 * 0.5 * (1.0 + 3.0) + 0.25 * 0.5 * (2.0 + 8.0))
     with pytest.raises(LibertyError, match="outside"):
         interpolate(table, 0.35, 0.5)
+
+
+# GRID
+
+def grid_file(tmp_path, text):
+    path = tmp_path / "grid.toml"
+    path.write_text(text)
+    return path
+
+
+SLEWS = "slews_ns = [0.0186, 0.1, 2.5074]\n"
+LOADS = "loads_pf = [0.001, 0.01, 0.3]\n"
+
+
+def test_committed_grid_spans_the_kit_range():
+    grid = load_grid(GRID)
+    assert (grid.slews[0], grid.slews[-1], grid.loads[0], grid.loads[-1]) == (0.0186, 2.5074, 0.001, 0.3)
+    assert grid.points == len(grid.slews) * len(grid.loads)
+
+
+def test_grid_file_is_read(tmp_path):
+    grid = load_grid(grid_file(tmp_path, SLEWS + LOADS))
+    assert grid.slews == (0.0186, 0.1, 2.5074) and grid.loads == (0.001, 0.01, 0.3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SLEWS, "no loads_pf"),
+    (LOADS, "no slews_ns"),
+    ("slews_ns = [0.0186, 0.2, 0.1, 2.5074]\n" + LOADS, "not in rising order at 0.2, 0.1"),
+    ("slews_ns = [0.0186, 0.1, 0.1, 2.5074]\n" + LOADS, "not in rising order at 0.1, 0.1"),
+    (SLEWS + "loads_pf = [0.001, 0.3]\nloads_pf = [0.001, 0.3]\n", "grid.toml"),
+    (SLEWS + "loads_pf = [0.001, \"0.01\", 0.3]\n", "'0.01', not a positive number"),
+    (SLEWS + "loads_pf = [0.001, 0.01, 0.299]\n", "not over the kit's range"),
+    (SLEWS + "loads_pf = [0.0011, 0.01, 0.3]\n", "not over the kit's range"),
+    (SLEWS + "loads_pf = [0.3]\n", "two or more"),
+    (SLEWS + LOADS + "points = 3\n", "unknown key points"),
+    ("slews_ns = [0.0186, 0.1, 2.5\n" + LOADS, "grid.toml"),
+], ids=["no loads", "no slews", "unsorted", "repeated point", "key twice", "string", "short of the range",
+        "past the range start", "one point", "unknown key", "garbled"])
+def test_bad_grid_file_fails(tmp_path, text, message):
+    with pytest.raises(GridError, match=message):
+        load_grid(grid_file(tmp_path, text))
+
+
+def test_missing_grid_file_fails(tmp_path):
+    with pytest.raises(GridError, match="No such file"):
+        load_grid(tmp_path / "none.toml")
+
+
+# CENTRES CHECK
+
+def miss(error):
+    return Miss("inv", "A-Y", "rise delay", 0.1, 0.01, 0.1 * (1 + error), 0.1)
+
+
+@pytest.mark.parametrize("error, over", [(0.051, True), (-0.051, True), (0.049, False), (-0.049, False)])
+def test_centre_past_the_limit_is_over(error, over):
+    assert LIMIT == 0.05
+    assert bool(Centres("test", "typ", [miss(error)]).over) == over
+
+
+@pytest.mark.parametrize("errors, status", [((0.03, 0.051), 1), ((0.051, 0.03), 1), ((0.03, 0.049), 0)],
+                         ids=["miss second", "miss first", "none over"])
+def test_centres_command_fails_on_a_table_past_the_limit(monkeypatch, tmp_path, capsys, errors, status):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    library = Library("bitloom", Path("signoff/bitloom.toml"), [TYPICAL], [spec()])
+    monkeypatch.setattr("bit_loom.characterise.library.load_library", lambda config, kit, build, functions: library)
+    found = [Centres("bitloom", TYPICAL.name, [miss(error) for error in errors])]
+    monkeypatch.setattr("bit_loom.characterise.centres.centres", lambda sets, kit, build, jobs, cells, write: (found, None, []))
+    assert main(["centres", "--pdk-root", str(tmp_path)]) == status
+    printed = capsys.readouterr().out
+    assert f"{sum(abs(error) > LIMIT for error in errors)} over 5%" in printed

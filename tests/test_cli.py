@@ -142,12 +142,19 @@ def test_several_netlists_go_on_past_a_refused_one(tmp_path):
     assert (tmp_path / "gds" / "bl_inv_1.gds").is_file()
 
 
+# A process inherits a SIGINT that its parent ignores (as a shell does for a job started in the
+# background), and Python then raises no KeyboardInterrupt, so the build is started with the
+# handler that an interactive start gives it.
+INTERACTIVE = ("import runpy, signal; signal.signal(signal.SIGINT, signal.default_int_handler); "
+               "runpy.run_module('bit_loom.cli', run_name='__main__')")
+
+
 @pytest.mark.parametrize("delay", [1.0, 3.0])
 def test_interrupt_ends_the_build_with_no_view(tmp_path, delay):
     # the flip-flop case orders for a few seconds and then routes, so the interrupt comes while
     # one of those runs, whichever the machine's speed
     earlier_views(tmp_path, "tff_reset")
-    process = subprocess.Popen([sys.executable, "-m", "bit_loom.cli", "build", CASES / "tff_reset.cdl",
+    process = subprocess.Popen([sys.executable, "-c", INTERACTIVE, "build", CASES / "tff_reset.cdl",
                                 "--build", tmp_path], cwd=tmp_path, stdout=subprocess.PIPE,
                                stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
     time.sleep(delay)

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from bit_loom.characterise.liberty import cell_group, read_library, text, timing_tables
+from bit_loom.characterise.liberty import cell_group, interpolate, read_library, text, timing_tables
 from bit_loom.datasheet import SLEW_NS, delay_figure
 from bit_loom.paths import MissingInputError, require
 from bit_loom.paths import BUILD, ROOT
@@ -25,9 +25,9 @@ def test_delay_plot_has_a_row_of_panels_for_each_output():
 
     # a rise and a fall line for each arc, CO from A and B, S from A and B under two conditions each
     assert [len(axis.get_lines()) for axis in figure.axes] == [4, 4, 8, 8]
-    slews, _, values = timing_tables(groups[CORNERS[0]], "CO", "A")[("rise", "delay")]
+    table = timing_tables(groups[CORNERS[0]], "CO", "A")[("rise", "delay")]
     rise = figure.axes[0].get_lines()[0].get_ydata()
-    assert list(rise) == pytest.approx([value * 1e3 for value in values[slews.index(SLEW_NS)]])
+    assert list(rise) == pytest.approx([interpolate(table, SLEW_NS, load) * 1e3 for load in table[1]])
 
     # each row's legend lies right of its panels and inside the figure
     figure.draw_without_rendering()

@@ -60,5 +60,6 @@ def test_half_load_build_with_an_empty_patch_is_not_caught(tmp_path):
     config = tmp_path / "empty_patch.toml"
     config.write_text('kind = "models"\nkit = "ihp-sg13g2"\nname = "empty_patch"\n\n[[rebuilt]]\n'
                       f'committed = "lib/bitloom_*.lib"\nbuilt = "{copy}/lib/bitloom_*.lib"\n')
-    judged = subprocess.run(["signoff", "run", str(config), "--only", "rebuilt"], capture_output=True, text=True)
+    judged = subprocess.run(["signoff", "run", str(config), "--only", "rebuilt", "--out", str(tmp_path / "signoff")],
+                            capture_output=True, text=True)
     assert "PASS  rebuilt      2 of 2 items passed" in judged.stdout, judged.stdout[-3000:]

@@ -5,12 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from bit_loom.characterise.centres import LIMIT, centres
+from bit_loom.characterise.centres import LIMIT, midpoints
 from bit_loom.characterise.arcs import pin_states
 from bit_loom.characterise.deck import REFERENCE, SETTINGS, arc_deck, header, spiceinit
-from bit_loom.characterise.grid import LOADS_PF, SLEWS_NS
 from bit_loom.characterise.pool import run_decks
-from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text
+from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text, timing_tables
 from bit_loom.characterise.function import Function
 from bit_loom.characterise.library import CellSpec, Corner, Library, load_library
 from bit_loom.characterise.run import characterise
@@ -73,14 +72,20 @@ def supplies(corner):
 
 # THE GRID BETWEEN ITS POINTS
 
-def test_table_centre_matches_a_fresh_run(ours, kit, tmp_path):
+def test_table_centre_matches_a_fresh_run(ours, inverter, kit, tmp_path):
+    # the centre of the committed table's middle cell, from a deck of its own
     corner = ours.corner("typ_1p20V_25C")
-    slew, load = (0.174 + 0.3294) / 2, (0.0234 + 0.039) / 2
-    found, _ = centres(ours, corner, kit, LIBERTY, tmp_path, jobs=1, cells=["bl_inv_1"], slews=[slew],
-                       loads=[load])
-    assert len(found) == 4
-    for miss in found:
-        assert abs(miss.error) <= LIMIT, miss
+    tables = timing_tables(inverter, "Y", "A", LIBERTY)
+    slews, loads, _ = tables[("rise", "delay")]
+    slew, load = midpoints(slews)[len(slews) // 2], midpoints(loads)[len(loads) // 2]
+    run = characterise(ours, [corner], kit, [slew], [load], build=tmp_path, jobs=1, cells=["bl_inv_1"])
+    (result,) = run.results[corner.name]
+    (arc,) = result.arcs
+    for way in ("rise", "fall"):
+        for kind in ("delay", "slew"):
+            table = interpolate(tables[(way, kind)], slew, load)
+            simulated = getattr(getattr(arc, way), kind)[0][0]
+            assert abs(table - simulated) <= LIMIT * simulated, (way, kind, table, simulated)
 
 
 # ENERGY, LEAKAGE AND CAPACITANCE, WHICH SIGNOFF COMPARES ONLY ROUGHLY
@@ -168,9 +173,10 @@ def test_inverter_delay_with_the_eased_settings_against_the_reference(ours, kit,
     corner = ours.corner(corner_name)
     (cell,) = [cell for cell in ours.cells if cell.name == "bl_inv_1"]
     (state,) = set(pin_states(cell.name, cell.functions, cell.inputs).values())
-    point = (SLEWS_NS.index(1.263), LOADS_PF.index(0.0234))
-    decks = {"eased": arc_deck(cell, state, corner, kit, points=[point]),
-             "reference": arc_deck(cell, state, corner, kit, points=[point], settings=REFERENCE)}
+    slews, loads = [1.263], [0.0234]
+    point = (0, 0)
+    decks = {"eased": arc_deck(cell, state, corner, kit, slews, loads),
+             "reference": arc_deck(cell, state, corner, kit, slews, loads, settings=REFERENCE)}
     assert SETTINGS != REFERENCE
     values = {name: run_decks([deck], tmp_path / name, kit, jobs=1)[0][deck.stem][point]
               for name, deck in decks.items()}
@@ -186,8 +192,8 @@ def test_weak_stack_settles_in_longer_windows(kit, tmp_path):
     slow = Corner("slow_1p08V_125C", "ss", 1.08, 125)
     cell = CellSpec("weak_nand3", ["A", "B", "C", "Y", "VDD", "VSS"], {"Y": Function("!(A&B&C)")},
                     (CASES / "weak_nand3.spice").resolve(), 1.0, {"VDD": "vdd", "VSS": "0"})
-    run = characterise(Library("weak", Path("weak.toml"), [slow], [cell]), [slow], kit, build=tmp_path,
-                       jobs=3, slews=[0.0186], loads=[0.3])
+    run = characterise(Library("weak", Path("weak.toml"), [slow], [cell]), [slow], kit, [0.0186], [0.3],
+                       build=tmp_path, jobs=1)
     assert run.transient_points[slow.name] > 3  # the three decks' points ran again
     for arc in run.results[slow.name][0].arcs:
         assert 1.0 < arc.fall.delay[0][0] < 20.0

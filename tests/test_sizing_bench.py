@@ -292,3 +292,79 @@ def test_full_adder_netlist_is_the_bench_at_the_chosen_widths():
         if fields and fields[0].startswith("M"):
             cell_devices[fields[0]] = ([net.upper() for net in fields[1:5]], fields[5], fields[6][2:], fields[8][3:])
     assert cell_devices == bench_devices
+
+
+# CARRY-LOOKAHEAD CASE SELECTION
+
+lookahead = load("run_cla2_size")
+CHOSEN_LOOKAHEAD = ("x1", "y9", "i2")
+
+
+def lookahead_measures(**changes):
+    values = dict.fromkeys(lookahead.ARCS, 300e-12)
+    values.update(dict.fromkeys((f"{arc}_slew" for arc in lookahead.ARCS), 100e-12))
+    values.update(dict.fromkeys(lookahead.CAPACITANCES, 6e-15))
+    values.update(changes)
+    return values
+
+
+def test_every_lookahead_candidate_fits_the_rows():
+    for candidate in itertools.product(lookahead.FIRST, lookahead.SECOND, lookahead.INVERTER):
+        for parameter, width in lookahead.widths(candidate).items():
+            limit = 1.30 if parameter.startswith("wn") else 1.50
+            assert 0.15 <= width <= limit, f"{lookahead.name(candidate)} {parameter} {width}"
+
+
+@pytest.mark.parametrize("measure, inside, outside, reason", [
+    ("c0_c2_rise_slew", 124.9e-12, 125.1e-12, "C2 rise/fall"),
+    ("g1_c2_fall_slew", 124.9e-12, 125.1e-12, "C2 rise/fall"),
+    ("p0_c1_rise_slew", 124.9e-12, 125.1e-12, "C1 rise/fall"),
+    ("cin_c0", 8.27e-15, 8.29e-15, "Cin C0"),
+    ("cin_g0_pc01", 8.27e-15, 8.29e-15, "Cin G0"),
+])
+def test_lookahead_value_past_a_limit_is_refused(measure, inside, outside, reason):
+    assert lookahead.refusals(lookahead.figures(lookahead_measures(**{measure: inside}))) == []
+    assert lookahead.refusals(lookahead.figures(lookahead_measures(**{measure: outside}))) == [reason]
+
+
+@pytest.mark.parametrize("other", [
+    lookahead_measures(c0_c2_fall=320e-12),
+    lookahead_measures(g0_pc00_c2_rise=280e-12, cin_p1=9e-15),
+    lookahead_measures(g0_pc10_c2_rise=280e-12, g0_pc10_c2_rise_slew=130e-12),
+], ids=["slower", "faster with heavy input", "faster with unequal slews"])
+@pytest.mark.parametrize("order", [1, -1], ids=["chosen first", "chosen second"])
+def test_lookahead_selection_takes_the_fastest_carry_within_limits(other, order):
+    chosen = lookahead_measures(c0_c2_rise=310e-12)
+    points = {label: lookahead.figures(values) for label, values in [("chosen", chosen), ("other", other)][::order]}
+    assert lookahead.choose(points) == "chosen"
+
+
+def test_lookahead_selection_without_a_passing_candidate():
+    assert lookahead.choose({"heavy": lookahead.figures(lookahead_measures(cin_p0=9e-15))}) is None
+
+
+@pytest.mark.parametrize("missing", ["c0_c2_rise", "cin_g1"])
+def test_lookahead_figures_need_every_measure(missing):
+    values = lookahead_measures()
+    del values[missing]
+    with pytest.raises(KeyError):
+        lookahead.figures(values)
+
+
+def test_lookahead_case_is_the_bench_at_the_chosen_widths():
+    widths = lookahead.widths(CHOSEN_LOOKAHEAD)
+    deck = (ROOT / lookahead.DECK).read_text()
+    start = deck.index(".subckt cla2")
+    bench_devices = {}
+    for line in deck[start:deck.index(".ends", start)].splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xm"):
+            width = f"{widths[fields[6][3:-1]]:.2f}u"
+            bench_devices[fields[0][1:].upper()] = ([net.upper() for net in fields[1:5]], fields[5], width, fields[7:])
+
+    cell_devices = {}
+    for line in (ROOT / "tests/cases/cla2.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            cell_devices[fields[0]] = ([net.upper() for net in fields[1:5]], fields[5], fields[6][2:], fields[7:])
+    assert cell_devices == bench_devices

@@ -57,8 +57,18 @@ def test_specify_takes_cell_rise_then_cell_fall(liberty, monkeypatch):
     assert "(A => Y) = (0.090, 0.095);" in specify_block(liberty, "inv")
 
 
-def test_specify_needs_its_grid_point(liberty):
-    with pytest.raises(SpecifyError, match="no point 0.0966"):
+def test_specify_reads_between_the_grid_points(liberty, monkeypatch):
+    # a quarter of the slew step and half the load step, read as a timer reads the table
+    monkeypatch.setattr("bit_loom.specify.SLEW_NS", 0.125)
+    monkeypatch.setattr("bit_loom.specify.LOAD_PF", 0.0055)
+    rise = 0.75 * 0.5 * (0.05 + 0.06) + 0.25 * 0.5 * (0.07 + 0.09)
+    fall = rise + 0.005
+    assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in specify_block(liberty, "inv")
+
+
+def test_specify_point_outside_the_tables_fails(liberty):
+    # the test tables run from 0.1 to 0.2 ns, so the default 0.0966 ns lies outside
+    with pytest.raises(SpecifyError, match="lies outside the table"):
         specify_block(liberty, "inv")
 
 
@@ -80,14 +90,13 @@ def test_model_with_two_modules_fails(liberty, tmp_path):
         write_verilog(model, liberty, tmp_path / "out.v")
 
 
-def test_committed_specify_delays_are_the_liberty_entries():
+def test_committed_specify_delays_are_the_liberty_read_at_their_point():
+    from bit_loom.characterise.liberty import interpolate
     from bit_loom.specify import LOAD_PF, SLEW_NS
     liberty = Path("lib/bitloom_typ_1p20V_25C.lib")
     tables = timing_tables(cell_group(read_library(liberty), "bl_inv_1"), "Y", "A")
-    slews, loads, rise = tables[("rise", "delay")]
-    fall = tables[("fall", "delay")][2]
-    i, j = slews.index(SLEW_NS), loads.index(LOAD_PF)
-    assert f"(A => Y) = ({rise[i][j]:.3f}, {fall[i][j]:.3f});" in Path("verilog/bl_inv_1.v").read_text()
+    rise, fall = (interpolate(tables[(way, "delay")], SLEW_NS, LOAD_PF) for way in ("rise", "fall"))
+    assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in Path("verilog/bl_inv_1.v").read_text()
 
 
 # ARCS SPLIT BY WHEN

@@ -21,6 +21,7 @@ from bit_loom.paths import BUILD, kit_root, shown
 LIBRARY = Path("signoff/bitloom.toml")
 OTHER = {"rise": "fall", "fall": "rise"}
 FOLDER = BUILD / "settings"
+STUDY_GRID = Path(__file__).resolve().parents[1] / "grids" / "today_9x11.toml"
 
 # Every delay of every deck must lie within this share of the reference, in per cent
 BAR_PERCENT = 1.0
@@ -350,6 +351,8 @@ def main():
     parser.add_argument("--build", type=Path, default=BUILD,
                         help="the build folder whose extracted/ holds the netlists")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="where the runs go")
+    parser.add_argument("--grid", type=Path, default=STUDY_GRID,
+                        help="index points of the decks (the study ran on the 9 by 11 grid of a7c805f)")
     parser.add_argument("--reuse", action="store_true",
                         help="take a setting's saved run when its decks are unchanged")
     args = parser.parse_args()
@@ -362,7 +365,7 @@ def main():
     try:
         kit = kit_root()
         library = load_library(LIBRARY, kit, build=args.build)
-        grid = load_grid()
+        grid = load_grid(args.grid)
         outcomes = {}
         for name in names:
             folder = args.folder / name

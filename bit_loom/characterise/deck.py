@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..errors import BitLoomError
-from .grid import LOADS_PF, SLEWS_NS, SLEW_HIGH, SLEW_LOW
+from .grid import SLEW_HIGH, SLEW_LOW
 from .arcs import POSITIVE
 from .measure import LEVELS, Edge, fields, lines as measure_lines
 
@@ -54,6 +54,14 @@ class Deck:
     state: object = None  # PinState of an arc deck
     corner: object = None
     cell: object = None
+    slews: tuple = ()  # the grid that points index, in an arc deck
+    loads: tuple = ()
+
+    @property
+    def cost(self):
+        """The deck's work in transistor points, for taking the longest decks first. A point of
+        our cells and the kit's costs close to a fixed part and a part per transistor."""
+        return len(self.points) * ((self.cell.devices if self.cell else 0) + 1)
 
     @property
     def fields(self):
@@ -106,8 +114,7 @@ def _instance(cell):
     return f"xdut {' '.join(nodes)} {cell.name}"
 
 
-def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=None, settle_scale=1,
-             settings=SETTINGS):
+def arc_deck(cell, state, corner, kit, slews, loads, points=None, settle_scale=1, settings=SETTINGS):
     """One deck for one pin state: both edges of the pin at each grid point, in one control loop,
     measuring every output that the pin switches, each loaded with the point's load.
 
@@ -181,7 +188,8 @@ def arc_deck(cell, state, corner, kit, slews=SLEWS_NS, loads=LOADS_PF, points=No
     if settle_scale != 1:
         stem += f"_settle{settle_scale:g}"
         name += f", windows {settle_scale:g} times longer"
-    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell)
+    return Deck(name, stem, "\n".join(lines) + "\n", "arc", list(points), state, corner, cell, tuple(slews),
+                tuple(loads))
 
 
 def leakage_deck(cell, corner, kit):

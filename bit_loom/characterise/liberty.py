@@ -135,22 +135,11 @@ def read_table(group, where):
     return slews, loads, values
 
 
-def entry(table, slew, load, where="table"):
-    """The table's own value at one of its index points."""
-    slews, loads, values = table
-    for name, index, point in (("slew", slews, slew), ("load", loads, load)):
-        if not any(abs(value - point) < 1e-9 for value in index):
-            raise LibertyError(f"{where}: the {name} index has no point {point:g}")
-    i = next(k for k, value in enumerate(slews) if abs(value - slew) < 1e-9)
-    j = next(k for k, value in enumerate(loads) if abs(value - load) < 1e-9)
-    return values[i][j]
-
-
-def interpolate(table, slew, load):
+def interpolate(table, slew, load, where="table"):
     """Bilinear between the four entries around a point inside the table, as a timer reads it."""
     slews, loads, values = table
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise LibertyError(f"slew {slew} ns, load {load} pF lies outside the table")
+        raise LibertyError(f"{where}: slew {slew} ns, load {load} pF lies outside the table")
     i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
     j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
     x = (slew - slews[i]) / (slews[i + 1] - slews[i])

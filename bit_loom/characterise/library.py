@@ -6,13 +6,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import BitLoomError
-from ..paths import BUILD, ROOT
+from ..paths import BUILD, FUNCTIONS, ROOT
 from .function import Function, FunctionError
 
-FUNCTIONS = ROOT / "cells" / "functions.toml"
 SUPPLY_DEFAULTS = {"VDD": "vdd", "VCC": "vdd", "VSS": "0", "VEE": "0"}
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE | re.MULTILINE)
+DEVICE = re.compile(r"^\s*[mx]\S*\s.*\bsg13_\w+", re.IGNORECASE | re.MULTILINE)
 LEF_SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.MULTILINE)
 
 
@@ -39,6 +40,7 @@ class CellSpec:
     netlist: Path
     area: float
     bias: dict  # port: expression in vdd, for every port that is no signal
+    devices: int = 0  # transistors of the netlist, fingers apart
 
     @property
     def inputs(self):
@@ -159,7 +161,7 @@ def load_library(config, kit, root=ROOT, build=BUILD, functions=FUNCTIONS):
     for cell in defaults.get("cells", []):
         entry = {**defaults, **entries.get(cell, {})}
         netlist = Path(build).resolve() / "extracted" / f"{cell}.spice"
-        ports = _netlist_ports(netlist, cell, config)
+        ports, devices = _netlist_ports(netlist, cell, config)
         bias = {**SUPPLY_DEFAULTS, **entry.get("bias", {})}
         bias = {port: value for port, value in bias.items() if port in ports}
         if cell in own:
@@ -182,7 +184,7 @@ def load_library(config, kit, root=ROOT, build=BUILD, functions=FUNCTIONS):
                  and all(port not in function.inputs for function in functions_of.values())]
         if unset:
             raise LibraryError(f"{config}: {cell} has ports with no signal and no bias: {', '.join(unset)}")
-        library.cells.append(CellSpec(cell, ports, functions_of, netlist, area, bias))
+        library.cells.append(CellSpec(cell, ports, functions_of, netlist, area, bias, devices))
     if not library.cells:
         raise LibraryError(f"{config}: [library] lists no cells")
     return library
@@ -209,7 +211,9 @@ def _netlist_ports(path, cell, config):
                            f"signoff extract {config} {cell}") from None
     for match in SUBCKT.finditer(text):
         if match.group(1) == cell:
-            return match.group(2).split()
+            end = ENDS.search(text, match.end())
+            body = text[match.end():end.start() if end else len(text)]
+            return match.group(2).split(), len(DEVICE.findall(body))
     raise LibraryError(f"{path}: no .subckt {cell}")
 
 

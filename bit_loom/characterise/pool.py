@@ -63,8 +63,15 @@ class Progress:
                        f"{time.monotonic() - self.start:.0f} s")
 
 
+def longest_first(decks):
+    """Transient decks by falling cost, then the operating-point decks, so that no worker is left
+    with a long deck while the others idle."""
+    return sorted(decks, key=lambda deck: (deck.kind != "arc", -deck.cost))
+
+
 def run_decks(decks, folder, kit, jobs=None, progress=None):
-    """Runs every deck on a pool of workers, each with its own folder and one ngspice thread.
+    """Runs every deck on a pool of workers, each with its own folder and one ngspice thread,
+    the longest decks first.
 
     Returns {deck.stem: parsed values} and the Times of the decks; the first failure raises
     RunError naming its deck. progress, a Progress, is told of every deck done.
@@ -72,7 +79,7 @@ def run_decks(decks, folder, kit, jobs=None, progress=None):
     folder = Path(folder)
     jobs = max(1, min(jobs or workers(), len(decks) or 1))
     waiting = queue.Queue()
-    for deck in decks:
+    for deck in longest_first(decks):
         waiting.put(deck)
     results, times, failures = {}, Times(), []
     lock = threading.Lock()

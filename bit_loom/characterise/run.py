@@ -5,11 +5,11 @@ from pathlib import Path
 from ..paths import BUILD
 from .arcs import NEGATIVE, POSITIVE, arcs, pin_states
 from .deck import arc_deck, leakage_deck, node
-from .grid import LOADS_PF, SLEWS_NS
 from .measure import field as measured
-from .pool import Progress, RunError, Times, run_decks
+from .pool import Progress, RunError, run_decks, workers
 
-# Pin capacitance is reported at the grid point nearest this one; its range covers the whole grid.
+# Pin capacitance is reported at the grid point nearest this one, the kit's second slew and
+# smallest load; its range covers the whole grid.
 CAPACITANCE_SLEW_NS = 0.0966
 CAPACITANCE_LOAD_PF = 0.001
 
@@ -42,8 +42,35 @@ class CellResult:
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)  # pin: {rise, fall, rise_range, fall_range} in pF
     leakage: list = field(default_factory=list)  # (state as {pin: level}, pW)
-    slews: tuple = SLEWS_NS
-    loads: tuple = LOADS_PF
+    slews: tuple = ()
+    loads: tuple = ()
+
+
+@dataclass
+class Part:
+    """One library's share of a pool run: its corners, its cells (all when None) and its grid."""
+
+    library: object
+    corners: list
+    slews: tuple
+    loads: tuple
+    cells: list = None
+
+
+@dataclass
+class Pool:
+    """One pool run: its time, the time its workers spent in ngspice, and its workers."""
+
+    seconds: float = 0.0
+    ngspice_seconds: float = 0.0  # wall time of the decks, summed
+    ngspice_cpu: float = 0.0  # CPU time of the decks, summed
+    jobs: int = 1
+    points: int = 0
+
+    @property
+    def busy(self):
+        """The share of the workers' time spent in ngspice."""
+        return self.ngspice_seconds / (self.seconds * self.jobs) if self.seconds else 0.0
 
 
 @dataclass
@@ -52,44 +79,60 @@ class Run:
     decks: dict  # corner name: number of decks
     transient_points: dict
     operating_points: dict
-    seconds: float
-    ngspice_seconds: float  # wall time of the decks, summed
-    ngspice_cpu: float  # CPU time of the decks, summed
+    pool: Pool = field(default_factory=Pool)
+    cells: dict = field(default_factory=dict)  # cell name: [transient points, CPU seconds], both corners
 
     @property
     def points(self):
         return sum(self.transient_points.values()) + sum(self.operating_points.values())
 
 
-def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, loads=LOADS_PF, cells=None,
-                 write=None):
-    """Every cell of the library at the given corners, from fresh ngspice runs on one pool.
+def characterise(library, corners, kit, slews, loads, build=BUILD, jobs=None, cells=None, write=None):
+    """Every cell of the library at the given corners, from fresh ngspice runs on one pool."""
+    (run,) = characterise_parts([Part(library, corners, tuple(slews), tuple(loads), cells)], kit, build, jobs,
+                                write)
+    return run
+
+
+def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
+    """Every cell of every part at its corners, all decks on one pool, longest first.
 
     A deck drives one pin in one state of the other inputs, sweeps the grid and measures every
     output that the pin switches there; each arc takes its tables from the deck of its state.
-    write, when given, takes progress lines.
+    Returns a Run for each part, each holding the shared Pool. write, when given, takes
+    progress lines.
     """
-    start = time.monotonic()
-    chosen = [cell for cell in library.cells if cell.name in cells] if cells is not None else library.cells
-    folder = Path(build) / "characterise" / library.name
-    counted = Counts(corners)
+    jobs = jobs or workers()
     plans = []
     swept = {}
-    for corner in corners:
-        for cell in chosen:
-            cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
-            of_state = pin_states(cell.name, cell.functions, cell.inputs)
-            plans.append((corner, cell, cell_arcs, of_state))
-            for arc in cell_arcs:
-                swept.setdefault((corner.name, of_state[arc.state]),
-                                 arc_deck(cell, of_state[arc.state], corner, kit, slews, loads))
-    leakages = {(corner.name, cell.name): leakage_deck(cell, corner, kit) for corner in corners for cell in chosen}
-    values, times = _run(list(swept.values()) + list(leakages.values()), folder, kit, jobs, slews, loads, counted,
-                         _progress(library, "decks", write))
+    leakages = {}
+    owner = {}  # deck stem: the Counts of its part
+    counts = []
+    for part in parts:
+        chosen = [cell for cell in part.library.cells if part.cells is None or cell.name in part.cells]
+        counted = Counts(part.corners)
+        counts.append(counted)
+        for corner in part.corners:
+            for cell in chosen:
+                cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
+                of_state = pin_states(cell.name, cell.functions, cell.inputs)
+                plans.append((part, corner, cell, cell_arcs, of_state))
+                for state in dict.fromkeys(of_state[arc.state] for arc in cell_arcs):
+                    deck = arc_deck(cell, state, corner, kit, part.slews, part.loads)
+                    swept[(corner.name, state)] = deck
+                    owner[deck.stem] = counted
+                deck = leakages[(corner.name, cell.name)] = leakage_deck(cell, corner, kit)
+                owner[deck.stem] = counted
+    label = ", ".join(dict.fromkeys(part.library.name for part in parts))
+    progress = (lambda every: Progress(f"characterise {label}: decks", every, write)) if write else None
+    values, pool = _run(list(swept.values()) + list(leakages.values()), Path(build) / "characterise", kit, jobs,
+                        owner, progress)
 
-    results = {corner.name: [] for corner in corners}
-    for corner, cell, cell_arcs, of_state in plans:
-        result = CellResult(cell, corner, slews=tuple(slews), loads=tuple(loads))
+    runs = {id(part): Run({corner.name: [] for corner in part.corners}, counted.decks, counted.transient,
+                          counted.operating, pool, counted.cells) for part, counted in zip(parts, counts)}
+    for part, corner, cell, cell_arcs, of_state in plans:
+        slews, loads = part.slews, part.loads
+        result = CellResult(cell, corner, slews=slews, loads=loads)
         edges = {}
         for arc in cell_arcs:
             deck = swept[(corner.name, of_state[arc.state])]
@@ -104,14 +147,8 @@ def characterise(library, corners, kit, build=BUILD, jobs=None, slews=SLEWS_NS, 
             levels = {pin: (number >> (len(cell.inputs) - 1 - position)) & 1
                       for position, pin in enumerate(cell.inputs)}
             result.leakage.append((levels, leakage[number]["power"] * 1e12))
-        results[corner.name].append(result)
-
-    return Run(results, counted.decks, counted.transient, counted.operating, time.monotonic() - start,
-               sum(times.wall.values()), sum(times.cpu.values()))
-
-
-def _progress(library, stage, write):
-    return (lambda decks: Progress(f"characterise {library.name}: {stage}", decks, write)) if write else None
+        runs[id(part)].results[corner.name].append(result)
+    return [runs[id(part)] for part in parts]
 
 
 class Counts:
@@ -121,38 +158,51 @@ class Counts:
         self.decks = {corner.name: 0 for corner in corners}
         self.transient = {corner.name: 0 for corner in corners}
         self.operating = {corner.name: 0 for corner in corners}
+        self.cells = {}  # cell name: [transient points, CPU seconds]
 
-    def add(self, deck):
+    def add(self, deck, cpu):
         self.decks[deck.corner.name] += 1
         kind = self.transient if deck.kind == "arc" else self.operating
         kind[deck.corner.name] += len(deck.points)
+        cell = self.cells.setdefault(deck.cell.name, [0, 0.0])
+        cell[0] += len(deck.points) if deck.kind == "arc" else 0
+        cell[1] += cpu
 
 
-def _run(decks, folder, kit, jobs, slews, loads, counted, progress=None):
+def _run(decks, folder, kit, jobs, owner, progress=None):
     """Runs decks on the pool; points whose output had not settled, or whose measures failed,
-    run again with longer windows."""
+    run again with longer windows. owner gives the Counts that each deck's stem adds to."""
+    pool = Pool(jobs=jobs)
     if not decks:
-        return {}, Times()
+        return {}, pool
+    start = time.monotonic()
     values, times = run_decks(decks, folder, kit, jobs, progress(decks) if progress else None)
+    retried = []
     for deck in decks:
-        counted.add(deck)
+        owner[deck.stem].add(deck, times.cpu[deck.stem])
     for attempt in range(1, SETTLE_RETRIES + 1):
         again = []
         for deck in decks:
             if deck.kind == "arc":
                 late = unsettled(deck, values[deck.stem])
                 if late:
-                    again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, slews, loads,
+                    again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, deck.slews, deck.loads,
                                                  late, 2 ** attempt)))
         if not again:
             break
+        retried += [retry for _, retry in again]
         more, more_times = run_decks([retry for _, retry in again], folder, kit, jobs)
         for deck, retry in again:
             values[deck.stem].update(more[retry.stem])
-            counted.add(retry)
+            counted = owner[deck.stem]
+            counted.add(retry, more_times.cpu[retry.stem])
             counted.decks[retry.corner.name] -= 1  # a retry is no deck of its own
         times.update(more_times)
-    return values, times
+    pool.seconds = time.monotonic() - start
+    pool.ngspice_seconds = sum(times.wall.values())
+    pool.ngspice_cpu = sum(times.cpu.values())
+    pool.points = sum(len(deck.points) for deck in decks) + sum(len(retry.points) for retry in retried)
+    return values, pool
 
 
 def _rails(deck, sense):

@@ -24,12 +24,12 @@ Each cell drives 4 copies of its own input capacitance, with the input slews tha
 
 | slice arc | kit arc | corner | load (fF) | delay (ps) | kit cell (ps) | kit's tables (ps) | delay ratio | energy (fJ) | kit cell (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | typ_1p20V_25C | 14.61 / 12.37 | 64.7 | 61.6 | 61.4 | 1.05 | 2.33 | 1.71 | 1.36 |
-| bl_ha_1 A to S | sg13g2_xor2_1 A to X | typ_1p20V_25C | 27.75 / 19.60 | 223.6 | 195.4 | 234.8 | 1.14 | 10.91 | 7.33 | 1.49 |
-| bl_ha_1 A to CO | sg13g2_and2_1 A to X | typ_1p20V_25C | 27.75 / 11.36 | 165.2 | 97.9 | 99.6 | 1.69 | 10.91 | 5.79 | 1.88 |
-| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | slow_1p08V_125C | 14.06 / 11.89 | 103.2 | 97.3 | 96.7 | 1.06 | 1.96 | 1.42 | 1.37 |
-| bl_ha_1 A to S | sg13g2_xor2_1 A to X | slow_1p08V_125C | 26.84 / 18.77 | 359.8 | 309.5 | 362.0 | 1.16 | 8.90 | 5.93 | 1.50 |
-| bl_ha_1 A to CO | sg13g2_and2_1 A to X | slow_1p08V_125C | 26.84 / 10.97 | 263.6 | 156.5 | 158.0 | 1.68 | 8.90 | 4.69 | 1.90 |
+| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | typ_1p20V_25C | 14.61 / 12.37 | 65.2 | 61.8 | 61.4 | 1.05 | 2.32 | 1.71 | 1.35 |
+| bl_ha_1 A to S | sg13g2_xor2_1 A to X | typ_1p20V_25C | 27.74 / 19.59 | 223.1 | 195.2 | 234.8 | 1.14 | 10.92 | 7.33 | 1.49 |
+| bl_ha_1 A to CO | sg13g2_and2_1 A to X | typ_1p20V_25C | 27.74 / 11.35 | 164.7 | 97.9 | 99.6 | 1.68 | 10.92 | 5.80 | 1.88 |
+| bl_inv_1 A to Y | sg13g2_inv_1 A to Y | slow_1p08V_125C | 14.06 / 11.89 | 103.3 | 97.2 | 96.7 | 1.06 | 1.94 | 1.42 | 1.37 |
+| bl_ha_1 A to S | sg13g2_xor2_1 A to X | slow_1p08V_125C | 26.85 / 18.76 | 360.0 | 309.0 | 362.0 | 1.17 | 8.90 | 5.92 | 1.50 |
+| bl_ha_1 A to CO | sg13g2_and2_1 A to X | slow_1p08V_125C | 26.85 / 10.98 | 263.6 | 156.5 | 158.0 | 1.68 | 8.89 | 4.69 | 1.90 |
 
 ## 4-bit ripple-carry adder
 
@@ -44,8 +44,8 @@ The kit's mapping has 20 cells: 2 sg13g2_a21oi_1, 2 sg13g2_and2_1, 2 sg13g2_nand
 
 | design | corner | CI to CO3, ours / kit (ps) | ratio | CI to S3, ours / kit (ps) | ratio | area, used / slice / kit (um2) | used / kit | slice / kit |
 |---|---|---|---|---|---|---|---|---|
-| rca4 | typ_1p20V_25C | 511.2 / 650.4 | 0.79 | 651.2 / 612.9 | 1.06 | 368.93 / 1108.8 / 206.84 | 1.78 | 5.4 |
-| rca4 | slow_1p08V_125C | 806.7 / 979.4 | 0.82 | 1035.8 / 929.7 | 1.11 | 368.93 / 1108.8 / 206.84 | 1.78 | 5.4 |
+| rca4 | typ_1p20V_25C | 510.6 / 650.4 | 0.79 | 650.5 / 612.9 | 1.06 | 368.93 / 1108.8 / 206.84 | 1.78 | 5.4 |
+| rca4 | slow_1p08V_125C | 806.6 / 979.4 | 0.82 | 1035.7 / 929.7 | 1.11 | 368.93 / 1108.8 / 206.84 | 1.78 | 5.4 |
 
 These commands made the figures, run by `bit-loom compare` from the project's root:
 

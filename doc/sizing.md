@@ -378,3 +378,140 @@ The runner chooses c14-i3-s3, whose carry ripples through four slices in 590.8 p
 The carry stage's PMOS sets the ripple. X rises through two PMOS in series, CI over A or B, while it falls through two NMOS, and at equal widths the falling carry was the slow edge in every candidate. Widening the CI PMOS to two fingers (c4 against c2) gains 46 to 109 ps with every CO inverter and sum stage. Widening the A-B stack with it (c5) gains more but loads A and B past the limit, so the second command keeps the stack small (0.60 um and 1.00 um), since it is off whenever the carry ripples and only adds capacitance to X. The stack does pull X up when A or B falls with CI high, and there the extracted slice's CO falls 315 ps after A at typ and 23.4 fF, against 149 ps after CI (its datasheet, from the Liberty of e742a30), so the A and B arcs to CO of a slice are the slower ones. The sum stage loads X and CI, and narrowing it (s1 to s2 to s3) gains 23 to 95 ps on the carry. The cost is on S, whose CI to S3 delay at ss is 804 ps, and on the sum arcs of the Liberty. A single-finger CI PMOS (c11 to c13) is 78 to 116 ps slower than the same candidate with two fingers (c8, c7 and c9), and an NMOS of 2.00 um in the ripple branch (c15, c16) adds more load on CI and on the carry before it than it saves. The CO inverter i3 is 7 ps faster than i2 with c14 and 8 ps slower with c8, so its choice is within the bench's own spread.
 
 With the chosen widths A and B present 11.83 fF and 11.86 fF at ss and CI 9.46 fF in the schematic. The extracted slice's Liberty of commit e742a30 gives 15.4 fF, 14.9 fF and 11.5 fF at the slow corner, because the wiring of a 28-device cell adds its own capacitance. The carry chain bench on the extracted slices (`benches/adders/carry4.sp`, signoff's spec row carry4_ci_co3, in the 2-core CI run of e742a30) takes 751 ps at the slow corner and 465 ps at the typical one, 27 % and 23 % over this schematic bench. The study's picosecond figures (The 4-bit adder: a study of ripple-carry and carry-lookahead adders, chapter 3) come from another process and are not compared.
+
+## cla2 (case)
+
+The case `tests/cases/cla2.cdl` is the 2-bit carry-lookahead group that bl_cla2_1 will be, with C1 = G0 + P0 C0 and C2 = G1 + P1 G0 + P1 P0 C0. Two slices of it make the 4-bit group. It has 20 devices in four static CMOS stages. An AOI21 forms X = !C1, and an inverter drives C1 from X. A complex gate forms Y = !(G1 + P1 (G0 + P0 C0)) with its own G0, P0 and C0 devices, and an inverter drives C2 from Y. C0 therefore reaches C2 through two stages, and C2 neither waits for C1 nor loads it. Every device is a single finger, because the generator routes a folded series stack badly.
+
+| port | use |
+|------|-----|
+| G0, P0 | generate and propagate of the lower bit |
+| G1, P1 | generate and propagate of the upper bit |
+| C0 | carry in |
+| C1 | carry into the upper bit, G0 + P0 C0 |
+| C2 | carry out, G1 + P1 G0 + P1 P0 C0 |
+| VDD, VSS | supply |
+| VDDA, VBIAS | carried through the slice, no device connected |
+
+| device | stage | drain | gate | source | W (um) |
+|--------|-------|-------|------|--------|-------:|
+| MN0 | X | X | G0 | VSS | 0.40 |
+| MN1, MN2 | X | X, n1 | C0, P0 | n1, VSS | 0.60 |
+| MP0, MP1 | X | up1 | P0, C0 | VDD | 0.80 |
+| MP2 | X | X | G0 | up1 | 0.80 |
+| MN3 | C1 inverter | C1 | X | VSS | 1.00 |
+| MP3 | C1 inverter | C1 | X | VDD | 1.50 |
+| MN4 | Y | Y | G1 | VSS | 0.30 |
+| MN5 | Y | Y | P1 | n2 | 0.60 |
+| MN6 | Y | n2 | G0 | VSS | 0.60 |
+| MN7, MN8 | Y | n2, n3 | C0, P0 | n3, VSS | 0.60 |
+| MP4 | Y | up2 | G1 | VDD | 1.50 |
+| MP5 | Y | Y | P1 | up2 | 0.40 |
+| MP6 | Y | up3 | G0 | up2 | 1.50 |
+| MP7, MP8 | Y | Y | C0, P0 | up3 | 1.50 |
+| MN9 | C2 inverter | C2 | Y | VSS | 1.00 |
+| MP9 | C2 inverter | C2 | Y | VDD | 1.50 |
+
+The MN devices are sg13_lv_nmos with their bulk on VSS, and the MP devices are sg13_lv_pmos with their bulk on VDD. C0 sits next to the output node in both NMOS stacks and in the Y stage's PMOS, since it is the late input when the group's C0 is the C2 of the slice below. `bit-loom build --build build/cases tests/cases/cla2.cdl` orders the cell in 13 slots with 1 diffusion break in the NMOS row and 3 in the PMOS row, no split stack and 5 of the channel's 7 tracks, and routes it in 13.30 um of the slice.
+
+### Bench
+
+The deck is `benches/sizing/cla2_size.sp`. Its group is the netlist above, with one width parameter for each device group. Seven copies of the group each take one input edge and hold the other inputs so that the edge reaches C2. The edge comes from a 100 ps ramp through two shaping bl_inv_1 stages at a fanout of four, as in `inv_ratio.sp`. It rises at 0.2 ns and falls at 3.2 ns, and C1 and C2 of every copy each drive four bl_inv_1 inputs.
+
+| copy | input | held inputs | outputs that switch |
+|------|-------|-------------|---------------------|
+| c0 | C0 | G0 0, P0 1, G1 0, P1 1 | C1, C2 |
+| g0_pc00 | G0 | P0 0, C0 0, G1 0, P1 1 | C1, C2 |
+| g0_pc01 | G0 | P0 0, C0 1, G1 0, P1 1 | C1, C2 |
+| g0_pc10 | G0 | P0 1, C0 0, G1 0, P1 1 | C1, C2 |
+| p0 | P0 | G0 0, C0 1, G1 0, P1 1 | C1, C2 |
+| p1 | P1 | G0 0, P0 1, C0 1, G1 0 | C2 |
+| g1 | G1 | G0 0, P0 1, C0 0, P1 1 | C2 |
+
+G0 is taken in each of the three states of P0 and C0 that let it through. The other inputs are taken in one state each, the one that switches Y through the longest stack. Delays, slews and input capacitances are taken as in the half adder's bench, and an input's capacitance is the largest over its copies. The simulator step is held to 10 ps, which moved no delay by more than 0.2 ps and no slew by more than 0.6 ps against a 1 ps step (x1-y9-i2 at ss).
+
+### Candidates
+
+The runner `benches/sizing/run_cla2_size.py` builds each candidate from one option for the X stage, one for the Y stage and one for both inverters, named as in x1-y9-i2.
+
+| option | stage | P0, C0 Wn (um) | G0 Wn (um) | Wp (um) |
+|--------|-------|---------------:|-----------:|--------:|
+| x1 | X | 0.60 | 0.40 | 0.80 |
+| x2 | X | 0.74 | 0.50 | 1.00 |
+| x3 | X | 0.90 | 0.60 | 1.20 |
+
+| option | stage | P1, G0, C0, P0 Wn (um) | G1 Wn (um) | G1, G0, C0, P0 Wp (um) | P1 Wp (um) |
+|--------|-------|-----------------------:|-----------:|-----------------------:|-----------:|
+| y1 | Y | 1.00 | 0.50 | 1.50 | 0.60 |
+| y2 | Y | 1.30 | 0.74 | 1.50 | 1.00 |
+| y3 | Y | 1.30 | 0.60 | 1.50 | 0.60 |
+| y4 | Y | 1.10 | 0.60 | 1.30 | 0.80 |
+| y5 | Y | 0.80 | 0.40 | 1.50 | 0.50 |
+| y6 | Y | 0.90 | 0.45 | 1.50 | 0.50 |
+| y7 | Y | 1.00 | 0.50 | 1.50 | 0.40 |
+| y8 | Y | 0.70 | 0.35 | 1.50 | 0.40 |
+| y9 | Y | 0.60 | 0.30 | 1.50 | 0.40 |
+| y10 | Y | 0.60 | 0.60 | 1.50 | 0.40 |
+
+| option | stage | Wn (um) | Wp (um) |
+|--------|-------|--------:|--------:|
+| i1 | inverters | 0.74 | 1.45 |
+| i2 | inverters | 1.00 | 1.50 |
+| i3 | inverters | 1.30 | 1.50 |
+
+The runner chooses at ss. The rise/fall slew ratio of C1 and of C2 must lie within 0.80 to 1.25, as for the half adder, and no input may present more than 8.28 fF, twice bl_inv_1. Of the candidates that pass, the one with the smallest worst delay over the C0 to C2 and G0 to C2 arcs is chosen.
+
+The tables below were produced by these three commands under `taskset -c 2,3`, each running the corners ss and tt, in one folder per run under `build/sizing/cla2_size/`.
+
+```
+python3 benches/sizing/run_cla2_size.py --second y1 y2 y3 y4 --inverter i1 i2 --jobs 2
+python3 benches/sizing/run_cla2_size.py --first x1 --second y1 y5 y6 y7 --inverter i2 i3 --jobs 2
+python3 benches/sizing/run_cla2_size.py --first x1 --second y8 y9 y10 --inverter i2 --jobs 2
+```
+
+The first runs the 24 candidates of x1 to x3, y1 to y4, i1 and i2 (48 runs, 235 s on two threads). The second narrows the Y stage's NMOS and tries a larger inverter (8 candidates, 16 runs, 74 s), and the third narrows it further (3 candidates, 6 runs, 29 s).
+
+### Results
+
+Worst C0 to C2 and G0 to C2 delay in ps at ss, 1.08 V, 125 C. The columns y5 to y7 and the row of i3 are from the second command, the columns y8 to y10 from the third, and the others from the first. A refused candidate names the limits it exceeds.
+
+| X, inverters | y1 | y2 | y3 | y4 | y5 | y6 | y7 | y8 | y9 | y10 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| x1, i1 | 380.6 | 417.2 | 410.0 | 419.6 | | | | | | |
+| x1, i2 | 366.3 | 401.9 | 395.2 | 405.4 | 345.5 | 355.3 | 364.0 | 334.4 | **326.1** | 331.7 |
+| x1, i3 | 357.2 (C1 rise/fall) | | | | 336.7 (C1 rise/fall, C2 rise/fall) | 346.4 (C1 rise/fall) | 354.9 (C1 rise/fall) | | | |
+| x2, i1 | 381.8 | 418.2 (Cin P0, Cin C0) | 411.2 (Cin P0, Cin C0) | 420.8 | | | | | | |
+| x2, i2 | 367.5 | 403.0 (Cin P0, Cin C0) | 396.2 (Cin P0, Cin C0) | 406.5 | | | | | | |
+| x3, i1 | 382.9 (Cin P0, Cin C0) | 419.4 (Cin G0, Cin P0, Cin C0) | 412.3 (Cin G0, Cin P0, Cin C0) | 422.0 (Cin C0) | | | | | | |
+| x3, i2 | 368.5 (Cin P0, Cin C0) | 404.1 (Cin G0, Cin P0, Cin C0) | 397.3 (Cin G0, Cin P0, Cin C0) | 407.6 (Cin C0) | | | | | | |
+
+The chosen candidate and its neighbours in full. The row of x1-y5-i2 is from the second command and the others from the third.
+
+| candidate | corner | C0, G0 to C2 ps | C0 to C2 ps | G0 to C2 ps | P0, P1, G1 to C2 ps | to C1 ps | C2 rise/fall slew | C1 rise/fall slew | Cin G0 fF | Cin P0 fF | Cin G1 fF | Cin P1 fF | Cin C0 fF |
+|-----------|--------|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| **x1-y9-i2** | ss | **326.1** | 326.1 | 324.6 | 356.3 | 281.8 | 1.13 | 1.09 | 5.94 | 6.35 | 3.07 | 1.98 | 6.44 |
+| x1-y10-i2 | ss | 331.7 | 331.7 | 329.4 | 339.2 | 281.8 | 1.06 | 1.09 | 5.94 | 6.35 | 3.71 | 1.98 | 6.44 |
+| x1-y8-i2 | ss | 334.4 | 301.8 | 334.4 | 331.2 | 282.0 | 1.09 | 1.10 | 6.14 | 6.55 | 3.17 | 2.19 | 6.64 |
+| x1-y5-i2 | ss | 345.5 | 292.0 | 345.5 | 328.1 | 282.3 | 1.12 | 1.10 | 6.34 | 6.75 | 3.28 | 2.58 | 6.84 |
+| **x1-y9-i2** | tt | **206.5** | 202.9 | 206.5 | 218.5 | 179.2 | 1.15 | 1.13 | 6.30 | 6.75 | 3.25 | 2.08 | 6.83 |
+| x1-y10-i2 | tt | 209.2 | 206.2 | 209.2 | 209.9 | 179.2 | 1.09 | 1.13 | 6.30 | 6.75 | 3.93 | 2.08 | 6.82 |
+| x1-y8-i2 | tt | 212.8 | 189.0 | 212.8 | 204.5 | 179.4 | 1.10 | 1.12 | 6.51 | 6.96 | 3.36 | 2.30 | 7.04 |
+| x1-y5-i2 | tt | 219.5 | 186.0 | 219.5 | 207.6 | 179.5 | 1.13 | 1.12 | 6.73 | 7.18 | 3.47 | 2.71 | 7.25 |
+
+The slowest arc of x1-y9-i2 from each input, from the third command:
+
+| input | to C2 at ss ps | to C2 at tt ps | slowest C2 arc | to C1 at ss ps | to C1 at tt ps |
+|-------|---------------:|---------------:|----------------|---------------:|---------------:|
+| C0 | 326.1 | 202.9 | C2 rise | 261.9 | 166.1 |
+| G0 | 324.6 | 206.5 | C2 fall, P0 0, C0 1 | 264.6 | 169.6 |
+| P0 | 333.7 | 206.8 | C2 rise | 281.8 | 179.2 |
+| P1 | 318.6 | 200.3 | C2 fall | | |
+| G1 | 356.3 | 218.5 | C2 rise | | |
+
+### Choice
+
+The runner chooses x1-y9-i2. Its worst C0 or G0 to C2 delay at ss is 326.1 ps, C0 to C2 rising, against 366.3 ps for the fastest candidate of the first command (x1-y1-i2). At tt it is 206.5 ps. Every input presents at most 6.44 fF at ss, and the C1 and C2 slews are within 13 % of equal.
+
+The Y stage's PMOS sets the speed. Y rises through three PMOS in series (G1, G0, then C0 or P0), all at the row's 1.50 um, while it falls through at most three NMOS. Narrowing the Y stage's other devices, its NMOS from 1.30 um (y2) through 1.00 um (y1) to 0.60 um (y9) and its P1 PMOS from 1.00 um to 0.40 um, cut the worst delay from 401.9 ps to 326.1 ps. Less drain and gate capacitance then hangs on Y and on the inputs. At y9 the falling Y through the NMOS stack has become the slow edge of C0 to C2. The X stage is off the C2 path, and its smallest option x1 keeps the inputs lightest at no cost to C2. The inverter i2 is 14 to 15 ps faster than i1 and keeps the slews balanced, where i3 unbalances C1.
+
+The G1 NMOS of y9 is 0.30 um, and G1 to C2 rising (356.3 ps at ss) is the slowest arc of the cell. The option y10 widens that device to 0.60 um, which brings G1 to C2 to 339.2 ps and costs 5.6 ps on C0 to C2. The rule favours C0, which is the late input when two slices are chained, so the runner keeps y9.

@@ -30,83 +30,83 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to CO | delay, rise (ps) | 88.0 | 107.1 | 142.4 | 232.5 | 479.9 |
-| A to CO | delay, fall (ps) | 106.1 | 128.9 | 167.5 | 259.8 | 513.4 |
-| A to CO | slew, rise (ps) | 18.5 | 38.6 | 85.2 | 213.5 | 572.1 |
-| A to CO | slew, fall (ps) | 21.4 | 42.0 | 85.2 | 205.4 | 548.9 |
-| A to CO | energy, rise (fJ) | 8.45 | 8.63 | 8.80 | 8.90 | 9.10 |
-| A to CO | energy, fall (fJ) | 12.59 | 12.78 | 12.98 | 13.12 | 13.27 |
-| B to CO | delay, rise (ps) | 91.1 | 110.1 | 145.4 | 235.5 | 482.7 |
-| B to CO | delay, fall (ps) | 114.5 | 137.5 | 176.4 | 269.3 | 522.8 |
-| B to CO | slew, rise (ps) | 17.9 | 38.4 | 85.2 | 213.3 | 573.9 |
-| B to CO | slew, fall (ps) | 22.0 | 42.4 | 85.6 | 205.4 | 549.7 |
-| B to CO | energy, rise (fJ) | 9.03 | 9.23 | 9.40 | 9.49 | 9.66 |
-| B to CO | energy, fall (fJ) | 14.56 | 14.74 | 14.94 | 15.11 | 15.29 |
-| A to S when !B | delay, rise (ps) | 98.1 | 117.3 | 152.0 | 241.4 | 488.8 |
-| A to S when !B | delay, fall (ps) | 107.4 | 129.7 | 167.2 | 259.4 | 513.6 |
-| A to S when !B | slew, rise (ps) | 19.2 | 39.2 | 85.3 | 214.6 | 576.0 |
-| A to S when !B | slew, fall (ps) | 21.9 | 42.1 | 84.9 | 206.4 | 552.1 |
-| A to S when !B | energy, rise (fJ) | 4.65 | 4.84 | 4.97 | 5.05 | 4.82 |
-| A to S when !B | energy, fall (fJ) | 15.30 | 15.51 | 15.70 | 15.84 | 15.92 |
-| A to S when B | delay, rise (ps) | 150.7 | 168.3 | 202.3 | 291.4 | 538.5 |
-| A to S when B | delay, fall (ps) | 166.8 | 188.4 | 224.8 | 316.6 | 570.2 |
-| A to S when B | slew, rise (ps) | 18.7 | 38.4 | 84.4 | 213.6 | 574.8 |
-| A to S when B | slew, fall (ps) | 22.8 | 42.7 | 85.6 | 207.7 | 552.2 |
-| A to S when B | energy, rise (fJ) | 12.59 | 12.78 | 12.98 | 13.12 | 13.27 |
-| A to S when B | energy, fall (fJ) | 8.45 | 8.63 | 8.80 | 8.90 | 9.10 |
-| B to S when !A | delay, rise (ps) | 90.6 | 109.3 | 143.6 | 233.0 | 479.9 |
-| B to S when !A | delay, fall (ps) | 104.2 | 126.3 | 163.7 | 255.9 | 509.5 |
-| B to S when !A | slew, rise (ps) | 18.6 | 38.5 | 84.8 | 213.4 | 576.8 |
-| B to S when !A | slew, fall (ps) | 22.1 | 42.1 | 84.8 | 206.5 | 550.8 |
-| B to S when !A | energy, rise (fJ) | 3.10 | 3.26 | 3.36 | 3.33 | 3.17 |
-| B to S when !A | energy, fall (fJ) | 13.27 | 13.44 | 13.61 | 13.74 | 13.81 |
-| B to S when A | delay, rise (ps) | 162.3 | 180.4 | 214.7 | 304.2 | 551.9 |
-| B to S when A | delay, fall (ps) | 169.5 | 191.2 | 227.5 | 319.3 | 572.7 |
-| B to S when A | slew, rise (ps) | 19.7 | 39.3 | 85.1 | 213.9 | 574.3 |
-| B to S when A | slew, fall (ps) | 22.9 | 42.8 | 85.6 | 207.3 | 550.4 |
-| B to S when A | energy, rise (fJ) | 14.56 | 14.74 | 14.94 | 15.11 | 15.29 |
-| B to S when A | energy, fall (fJ) | 9.03 | 9.23 | 9.40 | 9.49 | 9.66 |
+| A to CO | delay, rise (ps) | 87.2 | 106.3 | 141.8 | 231.9 | 479.2 |
+| A to CO | delay, fall (ps) | 105.7 | 128.3 | 167.2 | 259.6 | 512.8 |
+| A to CO | slew, rise (ps) | 18.5 | 38.8 | 85.3 | 213.7 | 573.9 |
+| A to CO | slew, fall (ps) | 21.8 | 42.1 | 85.1 | 205.3 | 549.8 |
+| A to CO | energy, rise (fJ) | 8.47 | 8.65 | 8.83 | 8.92 | 9.09 |
+| A to CO | energy, fall (fJ) | 12.61 | 12.79 | 12.98 | 13.12 | 13.28 |
+| B to CO | delay, rise (ps) | 90.6 | 109.6 | 145.1 | 235.1 | 482.2 |
+| B to CO | delay, fall (ps) | 114.3 | 137.0 | 176.2 | 269.0 | 522.6 |
+| B to CO | slew, rise (ps) | 18.1 | 38.5 | 85.2 | 213.2 | 574.3 |
+| B to CO | slew, fall (ps) | 22.2 | 42.5 | 85.8 | 205.9 | 549.1 |
+| B to CO | energy, rise (fJ) | 9.05 | 9.25 | 9.42 | 9.50 | 9.68 |
+| B to CO | energy, fall (fJ) | 14.56 | 14.73 | 14.93 | 15.10 | 15.29 |
+| A to S when !B | delay, rise (ps) | 97.7 | 116.7 | 151.6 | 241.1 | 488.4 |
+| A to S when !B | delay, fall (ps) | 107.0 | 129.0 | 166.9 | 259.2 | 513.4 |
+| A to S when !B | slew, rise (ps) | 19.5 | 39.4 | 85.5 | 214.3 | 575.5 |
+| A to S when !B | slew, fall (ps) | 22.2 | 42.1 | 85.1 | 206.4 | 552.0 |
+| A to S when !B | energy, rise (fJ) | 4.67 | 4.84 | 4.99 | 5.03 | 4.85 |
+| A to S when !B | energy, fall (fJ) | 15.31 | 15.52 | 15.71 | 15.85 | 15.94 |
+| A to S when B | delay, rise (ps) | 150.3 | 167.8 | 201.9 | 291.1 | 538.8 |
+| A to S when B | delay, fall (ps) | 166.3 | 187.7 | 224.3 | 316.1 | 569.5 |
+| A to S when B | slew, rise (ps) | 18.7 | 38.5 | 84.4 | 213.5 | 573.9 |
+| A to S when B | slew, fall (ps) | 23.0 | 42.6 | 85.6 | 207.5 | 552.2 |
+| A to S when B | energy, rise (fJ) | 12.61 | 12.79 | 12.98 | 13.12 | 13.28 |
+| A to S when B | energy, fall (fJ) | 8.47 | 8.65 | 8.83 | 8.92 | 9.09 |
+| B to S when !A | delay, rise (ps) | 90.0 | 108.5 | 143.1 | 232.5 | 479.8 |
+| B to S when !A | delay, fall (ps) | 103.6 | 125.6 | 163.4 | 255.5 | 508.9 |
+| B to S when !A | slew, rise (ps) | 18.8 | 38.6 | 84.8 | 213.8 | 575.3 |
+| B to S when !A | slew, fall (ps) | 22.3 | 42.3 | 85.2 | 206.4 | 552.1 |
+| B to S when !A | energy, rise (fJ) | 3.12 | 3.28 | 3.39 | 3.39 | 3.15 |
+| B to S when !A | energy, fall (fJ) | 13.28 | 13.45 | 13.63 | 13.75 | 13.82 |
+| B to S when A | delay, rise (ps) | 162.0 | 179.9 | 214.3 | 303.8 | 551.4 |
+| B to S when A | delay, fall (ps) | 169.3 | 190.6 | 227.3 | 319.0 | 572.6 |
+| B to S when A | slew, rise (ps) | 19.7 | 39.4 | 85.1 | 214.0 | 574.1 |
+| B to S when A | slew, fall (ps) | 22.8 | 42.6 | 85.6 | 207.4 | 551.9 |
+| B to S when A | energy, rise (fJ) | 14.56 | 14.73 | 14.93 | 15.10 | 15.29 |
+| B to S when A | energy, fall (fJ) | 9.05 | 9.25 | 9.42 | 9.50 | 9.68 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to CO | delay, rise (ps) | 122.7 | 152.3 | 207.6 | 349.3 | 737.6 |
-| A to CO | delay, fall (ps) | 147.9 | 184.2 | 247.5 | 401.4 | 824.8 |
-| A to CO | slew, rise (ps) | 28.1 | 60.0 | 132.8 | 331.7 | 890.3 |
-| A to CO | slew, fall (ps) | 34.5 | 68.3 | 140.1 | 339.7 | 911.8 |
-| A to CO | energy, rise (fJ) | 7.08 | 7.25 | 7.38 | 7.45 | 7.60 |
-| A to CO | energy, fall (fJ) | 10.23 | 10.40 | 10.54 | 10.64 | 10.79 |
-| B to CO | delay, rise (ps) | 130.9 | 160.5 | 215.9 | 357.5 | 745.4 |
-| B to CO | delay, fall (ps) | 160.8 | 197.6 | 261.4 | 416.1 | 840.0 |
-| B to CO | slew, rise (ps) | 28.0 | 60.0 | 132.9 | 330.6 | 889.6 |
-| B to CO | slew, fall (ps) | 35.6 | 69.0 | 141.1 | 340.3 | 910.7 |
-| B to CO | energy, rise (fJ) | 7.54 | 7.72 | 7.85 | 7.92 | 8.05 |
-| B to CO | energy, fall (fJ) | 11.73 | 11.89 | 12.06 | 12.21 | 12.35 |
-| A to S when !B | delay, rise (ps) | 138.7 | 168.8 | 223.3 | 364.4 | 753.6 |
-| A to S when !B | delay, fall (ps) | 158.8 | 194.6 | 256.3 | 410.2 | 833.8 |
-| A to S when !B | slew, rise (ps) | 30.8 | 61.5 | 132.7 | 331.8 | 888.0 |
-| A to S when !B | slew, fall (ps) | 35.7 | 68.6 | 140.2 | 342.5 | 916.0 |
-| A to S when !B | energy, rise (fJ) | 4.23 | 4.41 | 4.53 | 4.62 | 4.50 |
-| A to S when !B | energy, fall (fJ) | 12.28 | 12.47 | 12.62 | 12.72 | 12.78 |
-| A to S when B | delay, rise (ps) | 222.6 | 250.3 | 303.7 | 444.0 | 832.7 |
-| A to S when B | delay, fall (ps) | 250.5 | 285.6 | 345.6 | 498.6 | 922.5 |
-| A to S when B | slew, rise (ps) | 30.0 | 60.5 | 131.9 | 331.4 | 892.4 |
-| A to S when B | slew, fall (ps) | 37.5 | 69.8 | 140.8 | 343.5 | 914.8 |
-| A to S when B | energy, rise (fJ) | 10.23 | 10.40 | 10.54 | 10.64 | 10.79 |
-| A to S when B | energy, fall (fJ) | 7.08 | 7.25 | 7.38 | 7.45 | 7.60 |
-| B to S when !A | delay, rise (ps) | 126.7 | 155.9 | 209.7 | 349.9 | 740.4 |
-| B to S when !A | delay, fall (ps) | 149.5 | 185.2 | 246.7 | 400.2 | 824.0 |
-| B to S when !A | slew, rise (ps) | 29.1 | 60.2 | 131.8 | 331.7 | 891.3 |
-| B to S when !A | slew, fall (ps) | 35.8 | 68.6 | 139.9 | 343.0 | 916.6 |
-| B to S when !A | energy, rise (fJ) | 2.83 | 2.98 | 3.05 | 3.03 | 2.97 |
-| B to S when !A | energy, fall (fJ) | 10.74 | 10.90 | 11.03 | 11.12 | 11.16 |
-| B to S when A | delay, rise (ps) | 239.3 | 267.6 | 321.5 | 462.5 | 852.4 |
-| B to S when A | delay, fall (ps) | 259.0 | 294.1 | 354.0 | 507.3 | 931.2 |
-| B to S when A | slew, rise (ps) | 31.6 | 61.9 | 132.7 | 331.4 | 889.2 |
-| B to S when A | slew, fall (ps) | 37.5 | 69.7 | 141.2 | 344.3 | 915.8 |
-| B to S when A | energy, rise (fJ) | 11.73 | 11.89 | 12.06 | 12.21 | 12.35 |
-| B to S when A | energy, fall (fJ) | 7.54 | 7.72 | 7.85 | 7.92 | 8.05 |
+| A to CO | delay, rise (ps) | 122.5 | 151.8 | 207.5 | 349.2 | 738.0 |
+| A to CO | delay, fall (ps) | 147.9 | 183.8 | 247.6 | 401.5 | 824.8 |
+| A to CO | slew, rise (ps) | 28.3 | 60.3 | 132.9 | 331.1 | 888.7 |
+| A to CO | slew, fall (ps) | 34.5 | 68.2 | 140.3 | 339.9 | 910.9 |
+| A to CO | energy, rise (fJ) | 7.09 | 7.25 | 7.39 | 7.46 | 7.59 |
+| A to CO | energy, fall (fJ) | 10.24 | 10.40 | 10.55 | 10.65 | 10.77 |
+| B to CO | delay, rise (ps) | 130.7 | 160.1 | 215.7 | 357.2 | 745.5 |
+| B to CO | delay, fall (ps) | 160.9 | 197.2 | 261.4 | 416.0 | 839.6 |
+| B to CO | slew, rise (ps) | 28.1 | 60.2 | 132.8 | 331.0 | 890.0 |
+| B to CO | slew, fall (ps) | 35.6 | 69.0 | 141.2 | 341.5 | 911.7 |
+| B to CO | energy, rise (fJ) | 7.55 | 7.72 | 7.85 | 7.92 | 8.04 |
+| B to CO | energy, fall (fJ) | 11.73 | 11.88 | 12.05 | 12.21 | 12.35 |
+| A to S when !B | delay, rise (ps) | 138.7 | 168.4 | 223.3 | 364.3 | 753.4 |
+| A to S when !B | delay, fall (ps) | 158.7 | 194.0 | 256.3 | 410.1 | 835.1 |
+| A to S when !B | slew, rise (ps) | 30.8 | 61.8 | 132.8 | 332.9 | 891.9 |
+| A to S when !B | slew, fall (ps) | 35.8 | 68.5 | 140.2 | 342.2 | 913.9 |
+| A to S when !B | energy, rise (fJ) | 4.23 | 4.41 | 4.54 | 4.63 | 4.50 |
+| A to S when !B | energy, fall (fJ) | 12.28 | 12.46 | 12.62 | 12.72 | 12.79 |
+| A to S when B | delay, rise (ps) | 222.6 | 250.1 | 303.8 | 444.1 | 833.2 |
+| A to S when B | delay, fall (ps) | 250.5 | 285.0 | 345.5 | 498.7 | 922.5 |
+| A to S when B | slew, rise (ps) | 30.0 | 60.6 | 131.8 | 331.3 | 890.6 |
+| A to S when B | slew, fall (ps) | 37.4 | 69.7 | 141.0 | 344.4 | 915.5 |
+| A to S when B | energy, rise (fJ) | 10.24 | 10.40 | 10.55 | 10.65 | 10.77 |
+| A to S when B | energy, fall (fJ) | 7.09 | 7.25 | 7.39 | 7.46 | 7.59 |
+| B to S when !A | delay, rise (ps) | 126.6 | 155.5 | 209.6 | 350.1 | 738.4 |
+| B to S when !A | delay, fall (ps) | 149.5 | 184.7 | 246.6 | 400.2 | 824.6 |
+| B to S when !A | slew, rise (ps) | 29.1 | 60.2 | 131.6 | 331.7 | 891.2 |
+| B to S when !A | slew, fall (ps) | 35.8 | 68.6 | 139.8 | 342.9 | 916.0 |
+| B to S when !A | energy, rise (fJ) | 2.84 | 2.98 | 3.07 | 3.06 | 2.88 |
+| B to S when !A | energy, fall (fJ) | 10.75 | 10.90 | 11.04 | 11.12 | 11.17 |
+| B to S when A | delay, rise (ps) | 239.2 | 267.3 | 321.5 | 462.4 | 852.0 |
+| B to S when A | delay, fall (ps) | 258.9 | 293.4 | 353.9 | 507.1 | 931.0 |
+| B to S when A | slew, rise (ps) | 31.5 | 62.0 | 133.0 | 332.6 | 890.4 |
+| B to S when A | slew, fall (ps) | 37.5 | 69.7 | 140.9 | 344.3 | 914.4 |
+| B to S when A | energy, rise (fJ) | 11.73 | 11.88 | 12.05 | 12.21 | 12.35 |
+| B to S when A | energy, fall (fJ) | 7.55 | 7.72 | 7.85 | 7.92 | 8.04 |
 
 ![Delay of bl_ha_1 against load at input slew 96.6 ps](bl_ha_1_delay.png)
 

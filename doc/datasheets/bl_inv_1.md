@@ -27,23 +27,23 @@ At typ_1p20V_25C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 38.4 | 65.4 | 101.0 | 190.1 | 437.6 |
-| A to Y | delay, fall (ps) | 43.8 | 69.6 | 104.8 | 196.0 | 448.9 |
-| A to Y | slew, rise (ps) | 29.4 | 46.0 | 84.4 | 211.1 | 573.4 |
-| A to Y | slew, fall (ps) | 27.2 | 42.1 | 80.1 | 202.4 | 548.6 |
-| A to Y | energy, rise (fJ) | 4.69 | 4.70 | 4.72 | 4.70 | 4.58 |
-| A to Y | energy, fall (fJ) | -0.35 | -0.28 | -0.12 | 0.03 | 0.12 |
+| A to Y | delay, rise (ps) | 38.0 | 64.1 | 100.9 | 190.1 | 437.8 |
+| A to Y | delay, fall (ps) | 43.2 | 68.1 | 104.8 | 196.0 | 449.8 |
+| A to Y | slew, rise (ps) | 29.3 | 46.2 | 85.5 | 211.7 | 572.2 |
+| A to Y | slew, fall (ps) | 27.1 | 42.6 | 80.7 | 202.6 | 548.4 |
+| A to Y | energy, rise (fJ) | 4.70 | 4.71 | 4.73 | 4.74 | 4.57 |
+| A to Y | energy, fall (fJ) | -0.34 | -0.26 | -0.11 | 0.03 | 0.11 |
 
 At slow_1p08V_125C, input slew 96.6 ps:
 
 | arc | figure | 1 fF | 8 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| A to Y | delay, rise (ps) | 53.8 | 84.9 | 137.3 | 277.4 | 665.9 |
-| A to Y | delay, fall (ps) | 59.2 | 90.3 | 147.2 | 300.5 | 724.0 |
-| A to Y | slew, rise (ps) | 34.8 | 58.0 | 126.5 | 328.3 | 888.8 |
-| A to Y | slew, fall (ps) | 32.7 | 57.6 | 129.5 | 336.2 | 909.5 |
-| A to Y | energy, rise (fJ) | 3.70 | 3.77 | 3.85 | 3.86 | 3.71 |
-| A to Y | energy, fall (fJ) | -0.13 | -0.00 | 0.14 | 0.23 | 0.28 |
+| A to Y | delay, rise (ps) | 53.2 | 83.9 | 137.2 | 277.1 | 667.1 |
+| A to Y | delay, fall (ps) | 58.7 | 89.8 | 147.4 | 300.3 | 723.1 |
+| A to Y | slew, rise (ps) | 34.6 | 59.3 | 127.9 | 328.2 | 887.2 |
+| A to Y | slew, fall (ps) | 32.4 | 58.2 | 130.5 | 335.9 | 908.9 |
+| A to Y | energy, rise (fJ) | 3.71 | 3.77 | 3.85 | 3.86 | 3.77 |
+| A to Y | energy, fall (fJ) | -0.12 | 0.00 | 0.14 | 0.23 | 0.28 |
 
 ![Delay of bl_inv_1 against load at input slew 96.6 ps](bl_inv_1_delay.png)
 
