@@ -35,7 +35,7 @@ bit-loom datasheet bl_inv_1          # datasheet, layout picture and delay plot,
 bit-loom compare                     # area, delay and energy against the kit's cells, into build/doc/
 ```
 
-The slices are bl_inv_1, bl_ha_1 (half adder), bl_fa_1 (mirror full adder) and bl_tap. `benches/adders/carry4.sp` times the carry through four extracted bl_fa_1, and `signoff run` holds it to its spec row.
+The slices are bl_inv_1, bl_ha_1 (half adder), bl_fa_1 (mirror full adder) and bl_tap. `benches/adders/carry4.sp` times the carry through four extracted bl_fa_1, and `signoff run` holds it to its spec row. Right after that run, `python -m bit_loom.carry` reads the bench's output at both corners from `build/signoff/bitloom/` and holds the Liberty sum along the chain to it, so the bench runs once a corner in a CI run.
 
 `bit-loom build` takes several netlists and goes on past one it refuses. Each refusal is one line on standard error, and the command exits 1 once all are done. An interrupt ends it with exit 130. A build that fails or is interrupted leaves none of that cell's views under `build/`, earlier ones included. The build log gives the state of each ordering step (proven, at its limit, or no order), the split series stacks and the routing tracks against the slice's channel.
 

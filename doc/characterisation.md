@@ -113,7 +113,7 @@ Until the full adder, an arc took at each grid point the slowest of its held sta
 
 ## Run time
 
-`bit-loom characterise` and `bit-loom centres` print a line at every tenth of the decks of each pool run (decks done, points, seconds), and at the end the points, the time and the time a point that one worker spends in ngspice, wall and CPU. The pool has one worker for each core that the process may run on, so under `taskset -c 0,1` it has two. It used to take the machine's core count, eight, which put four ngspice processes on each core and made the printed time a point 3.7 times too high. A deck runs its points one after another, so the pool is only busy when there are many decks, and the last decks of a run often leave a core idle.
+`bit-loom characterise` and `bit-loom centres` print a line at every tenth of the decks of each pool run (decks done, points, seconds), and at the end the points, the time and the time a point that one worker spends in ngspice, wall and CPU. The pool has one worker for each core that the process may run on, so under `taskset -c 0,1` it has two. It used to take the machine's core count, eight, which put four ngspice processes on each core and made the printed time a point 3.7 times too high. A deck runs its points one after another, so the pool is only busy when there are many decks. One pool therefore takes every deck of the configurations and corners named (`make lib` and `make centres` name both configurations), the longest first by their points times the transistors of their cell plus one, so that the decks left for the end are short. Each run also prints the share of the workers' time spent in ngspice, and for each cell its transient points and ngspice CPU time, from which the budget below takes its measured rows. `.ci/stage` prints each stage's CPU time as a share of the cores that it may use.
 
 Reading an ngspice log cost as much as simulating it for a small cell, because the search for error lines began with `.*` and took time quadratic in the log's length (1.3 s for the 195 kB log of a 99-point inverter deck). The search is linear now.
 
@@ -165,23 +165,67 @@ The 2-core run of commit e742a30, which adds `bl_fa_1`, its carry chain bench an
 
 A point of `bl_fa_1` takes 316 ms of CPU in a worker, against the 290 ms that the budget's fit gave for 28 transistors. Its 12 pin decks a corner are all swept (2376 points) and its centres take 1920 more. The carry chain bench runs three times, at both corners in `signoff run` and at the typical corner in pytest, about a core-minute each. The build stage grew by the listed case `fa_lone_fingers`, whose router gives up after 36 s.
 
+### On the grid of the centres study
+
+Before is `taskset -c 0,1 bash .ci/run` on a clean clone of a7c805f and after on a clean clone of 0cf1548, both with an empty HOME on this machine with nothing else running. The same commit a7c805f took 19.4 minutes and 32.4 core-minutes on the machine of the review after the full adder, so figures are only compared within one machine. Before, pytest failed its two interrupt tests, because the run was started with SIGINT ignored, and make test stopped there; its signoff stages were then run alone in the same clone. The cases stage printed 504 s of CPU for 29 s of wall time on two cores, which cannot be, so its CPU time is that of a second run of the stage (19 s of wall time). The tests now set their own SIGINT handler.
+
+| stage | before, wall | before, CPU | after, wall | after, CPU | busy share of 2 cores, after | ngspice points, before and after |
+|---|---|---|---|---|---|---|
+| python environment | 73 s | | 60 s | | | |
+| build benchmarks | 116 s | | 114 s | | | |
+| build | 72 s | 72 s | 74 s | 75 s | 51 % | |
+| characterise | 758 s | 1456 s | 390 s | 748 s | 96 % | 4853 and 2764 |
+| centres | 587 s | 1125 s | 256 s | 507 s | 99 % | 3912 and 2076 |
+| pytest | 299 s | 312 s | 131 s | 201 s | 77 % | |
+| signoff bitloom, with the carry check after it | 239 s | 436 s | 182 s | 336 s | 92 % | |
+| signoff kitref | 12 s | 21 s | 8 s | 15 s | 94 % | |
+| signoff cases | 29 s | 31 s | 18 s | 29 s | 81 % | |
+| whole run | 36.4 min | | 20.6 min | | | |
+| make test | 33.3 min | 57.5 core-minutes | 17.7 min | 31.9 core-minutes | 90 % | |
+
+The levers, each against the before run:
+
+| lever | saving |
+|---|---|
+| grid of 8 by 7 (56 points) for 9 by 11 (99) | characterise and centres together 2581 s of CPU down to 1255 s, 22 core-minutes; 43 % fewer points characterised and 47 % fewer centres |
+| one pool over both configurations and corners, longest decks first | characterise stayed at 96 % of the cores and centres went from 96 % to 99 %, about 8 s of wall time in the after run; it saves no CPU |
+| no bench run twice | the carry chain bench left pytest, where its test took 61.8 s in a `--durations` run of the suite before this change |
+| pytest on both cores | pytest 299 s of wall time down to 131 s, its CPU 312 s down to 201 s with the bench gone |
+| simulator settings | none taken (section Simulator settings); trtol 8 would have saved 3 % of the iterations |
+| the 2-bit lookahead cell for the 4-bit one | 26 held states a corner for 452 (review after the full adder, L2) |
+
+A transient point of our cells and the kit's costs about 11 ms of CPU for each transistor of the extracted netlist, fingers counted, plus 14 ms, on two cores in the after run: `bl_inv_1` 36 ms, `sg13g2_and2_1` 72 ms, `sg13g2_xor2_1` 109 ms, `bl_ha_1` 170 ms and `bl_fa_1` 413 ms. The same points cost about 15 % less with four or eight workers on this machine (358 ms for `bl_fa_1` in `make views`), so a figure taken there is scaled by 1.15.
+
 ### Budget
 
-The plan allows 45 minutes on two cores, so that the CI stays under 60. Each row is in core-minutes, the CPU time of the work. Measured rows come from the CI stages above. Estimated rows take CPU time a point from the cells measured now, which fits 10 ms a point for each transistor plus 10 ms (bl_inv_1 28 ms, `sg13g2_and2_1` 67 ms, `sg13g2_xor2_1` 85 ms, bl_ha_1 142 ms, in `characterise --cell` runs of commit 93ff85b on the 8-core machine). Centres run the same decks on the 8 by 10 midpoints of each table, 80 points a deck, and the signoff of a slice (drc, lvs, abutment, logic, arcs) costs about 1.1 core-minutes, the third of the signoff bitloom stage of 3da1096 without its faults.
+`make test` is held to 90 core-minutes for the whole first release, so that it ends in about 50 minutes on two cores at the 90 % use of the after run, with 3 minutes of wall time for the Python environment and the build benchmarks on top. Each row is in core-minutes, the CPU time of the work. Measured rows come from the after run above, and each cell's share from the lines that characterise and centres print for it. Estimated rows take each cell's deck and point count on the 8 by 7 grid (7 by 6 centres a table) and the cost a point above.
 
 | item | core-minutes | basis |
 |---|---|---|
-| today's CI: build, characterisation, centres, pytest and three signoff runs | 53.1 | measured, the CPU time of the stages of e742a30 above; the whole run took 34.4 minutes on two cores |
-| of which bl_fa_1 with its carry chain bench and kit comparison | 37 | measured, the stages' CPU of e742a30 less that of 3da1096: characterisation 16, centres 15, signoff 3.8, pytest 1.5, build 0.7; estimated at 13 to 23 before it was built |
-| bl_tcnt_1 and `sg13g2_dfrbp_1` with the ripple counter bench | 30 | estimated: about 400 delay points and 650 constraint runs a corner for each flip-flop (the plan's count) at 0.3 s, centres of the four delay decks of each, signoff 2.2, the bench 0.5 |
-| bl_buf_2 and bl_buf_8 | 3.1 | estimated: one arc each, 366 points at 0.05 s and 0.1 s, signoff 1.1 each |
-| bl_xor2_1 | 4.2 | estimated from the kit's `sg13g2_xor2_1` measured here: 1448 points at 0.13 s with centres, signoff 1.1 |
-| bl_tiehi, bl_tielo and bl_fill | 2.4 | estimated: no arcs; leakage and signoff of a slice, 0.8 each |
-| bl_cla4_1 with 9 pin decks | 46 | estimated: about 80 transistors at 0.81 s a point, 1782 points and 1440 centres, signoff 2; it holds only if its held states are cut to one a pin by the cell's structure |
-| the block flow (OpenROAD and signoff routed) | 12 | estimated from the flow's own `gcd` on ihp-sg13g2, which took 9.4 core-minutes here (6.4 minutes on two cores), with 2 for the block's drc and lvs |
-| cocotb vectors on the gate-level and routed netlists | 1 | estimated: 512 vectors twice in Icarus |
-| adder bench at two corners | 4.4 | estimated: the design review's 8.8 core-minutes at the earlier simulator setting, halved |
-| noise bench at two corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adder bench's |
-| all | 160 | |
+| build of every slice and case, with the listed misses | 1.3 | measured |
+| `bl_fa_1`, characterise and centres | 15.6 | measured, 1354 and 1012 points |
+| `bl_ha_1`, `bl_inv_1` and `bl_tap`, characterise and centres | 2.4 | measured |
+| the kit's `sg13g2_xor2_1`, `sg13g2_and2_1` and `sg13g2_inv_1` | 2.1 | measured |
+| Liberty, Verilog, datasheets and the kit comparison's Yosys and OpenSTA runs | 0.7 | measured, the characterise and centres stages less their ngspice time |
+| pytest | 3.4 | measured |
+| signoff of the library: four slices, the carry chain bench at both corners, three faults and the carry check | 5.6 | measured |
+| signoff of the kit reference and of the cases | 0.7 | measured |
+| measured, in all | 31.9 | the make test of the after run |
+| `bl_tcnt_1` with the ripple4 bench and the clock and reset fault | 24.7 | estimated: a corner has 3 delay decks (CLK from Q = 0 and Q = 1 with T high, RESET_B from Q = 1, 168 points), the clock's energy with T low (16), setup and hold of T for both edges at Q = 0 and Q = 1 on 3 by 3 tables with 8 runs a search (576), recovery and removal (144), three pulse widths at 3 slews (72) and the period from Q = 0 and Q = 1 (10 runs of 16 toggles each, counted as 4 points a run, 80); 2364 points at both corners with centres, at 498 ms for about 44 transistors, 19.6; signoff 1.1, the bench at both corners 3, the fault 1. A constraint run is counted as a whole point, though it holds one edge pair |
+| `sg13g2_dfrbp_1` in the kit reference | 15.3 | estimated the same way without the period: 2204 points at 410 ms for 36 transistors, 15.1, and its signoff 0.2 |
+| `bl_cla2_1` with its G1 and G0 fault | 18.8 | measured on the case `cla2`: 26 decks a corner, 2912 points and 2184 centres, 873 s of CPU with four workers on the busy 8-core machine, 16.7 on two cores; signoff 1.1, the fault 1 |
+| `bl_buf_2` and `bl_buf_8`, and the kit's `sg13g2_buf_2` and `sg13g2_buf_8` | 4.2 | estimated: one deck a corner each, 196 points with centres; ours at 80 and 256 ms for 6 and 22 transistors, the kit's at their 48 s of CPU in the scratch run of the grid study scaled by 1.15, 2.0 in all; signoff 1.1 for each of ours |
+| `bl_xor2_1` | 2.6 | estimated from `sg13g2_xor2_1` measured, 1.5, and signoff 1.1 |
+| `bl_tiehi`, `bl_tielo` and `bl_fill` | 3.3 | estimated: no arcs, signoff 1.1 each |
+| the block flow, OpenROAD, the KLayout merge, the supply check and signoff's routed check | 12 | estimated from the flow's own `gcd` on ihp-sg13g2, 9.4 core-minutes here, with 2 for the block's drc and lvs |
+| cocotb on the structural and the routed netlists | 1 | estimated: 512 and 256 vectors twice and the counter in Icarus |
+| the adders bench at both corners | 4.4 | estimated: the design review's 8.8 core-minutes at the earlier simulator setting, halved |
+| the counter_noise bench at both corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adders bench's |
+| the 30 generated cases, built and through signoff's drawn checks | 2.1 | estimated: 2 s a build, and the cases stage's 29 s for 13 built cases |
+| pytest's growth with the cells still to come | 3 | estimated: `bl_fa_1` added 1.5 |
+| estimated, in all | 95.4 | |
+| make test, in all | 127.3 | against 90 |
 
-Today's CI is measured and the rest adds 107 core-minutes, 54 minutes on two cores, so the whole CI comes to about 88 minutes on two cores. That is past the plan's 45 minutes and past the 60-minute limit. Without bl_cla4_1 it comes to about 65 minutes, still past both. The full adder came in at 37 core-minutes against an estimate of 13 to 23, so the estimates of the cells not yet built may be low as well. The two cores are not always both busy, because a cell's last decks often run alone, so these projections are the least it can take. No check, grid point or corner is cut for the budget. It can only be met by changing cells: bl_cla4_1 is the largest item and does not fit the slice as planned (`signoff/pending`), and the flip-flops come next. The shortfall stands in `signoff/pending` as `plan:budget:ci_2core`.
+The lookahead row comes from the case `cla2` (`tests/cases/cla2.cdl`, the 2-bit group at its own sizing in `doc/sizing.md`), characterised once outside CI in a scratch configuration of kind models with its extracted netlist and a functions file. It has 26 decks a corner, as L2 counts, and a leakage deck of 32 states. On the 9 by 11 grid its 5148 transient points took 1086 s of ngspice CPU (211 ms a point, two workers beside other runs), and on the 8 by 7 grid, in the scratch run of the grid study, its 2912 points and 2184 centres took 873 s (179 and 161 ms a point, four workers). No centre of it missed 5 % on either grid.
+
+The whole first release comes to about 127 core-minutes of `make test`, past the 90 of the plan by 37. At the after run's 90 % use of two cores that is 71 minutes, and 74 with the Python environment and the build benchmarks, past the 60-minute limit. The items that break it are the two flip-flops, `bl_tcnt_1` with its bench and fault (24.7) and the kit's `sg13g2_dfrbp_1` (15.3), and the lookahead cell (18.8), with the full adder measured at 15.6 of characterisation. Their cost is the transient points that their held states and constraint searches need, at 0.4 to 0.5 s a point, where 92 % of the time is in the PSP models. No check, grid point or corner was cut for the budget, and the shortfall stands in `signoff/pending` as `plan:budget:ci_2core`. What can close it is a change of cells or benches in the plan, such as constraint searches that start from a tighter bracket or a flip-flop anchor characterised outside CI, each with its own review.
