@@ -14,6 +14,7 @@ SIZING = Path("benches/sizing")
 def load(script):
     spec = importlib.util.spec_from_file_location(script, ROOT / SIZING / f"{script}.py")
     module = importlib.util.module_from_spec(spec)
+    sys.modules[script] = module  # as an import would, so that a runner can hand itself on
     spec.loader.exec_module(module)
     return module
 

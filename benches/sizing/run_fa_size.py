@@ -3,9 +3,7 @@ import importlib.util
 import itertools
 import math
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -202,34 +200,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     candidates = list(itertools.product(args.carry, args.inverter, args.sum))
-
-    # runs, one thread each
-    start = time.monotonic()
-    points = [(corner, candidate) for corner in args.corners for candidate in candidates]
-    try:
-        done = inv_ratio.run_pool(simulate, points, args.jobs, ROOT, DECK)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"run_fa_size: {error}", file=sys.stderr)
-        return 1
-    results = {(corner, label): values for corner, label, values in done}
-    summaries = {corner: {label: figures(values) for (run_corner, label), values in results.items()
-                          if run_corner == corner} for corner in args.corners}
-    chosen = choose(summaries[SELECTION_CORNER]) if SELECTION_CORNER in summaries else None
-
-    # tables
-    print("candidate widths in um")
-    print()
-    print("\n".join(width_table(candidates)))
-    print()
-    for corner in args.corners:
-        print("\n".join(summary_table(summaries[corner], corner, chosen)))
-        print()
-    if chosen:
-        print("\n".join(arc_table(results, args.corners, chosen)))
-        print()
-    print(f"chosen at {SELECTION_CORNER}: {chosen or 'none'}")
-    print(f"\n{len(points)} runs in {time.monotonic() - start:.1f} s")
-    return 0
+    return inv_ratio.sweep(sys.modules[__name__], candidates, args.corners, args.jobs)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 import argparse
 import importlib.util
 import itertools
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,7 +13,6 @@ spec = importlib.util.spec_from_file_location("run_inv_ratio", Path(__file__).wi
 inv_ratio = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(inv_ratio)
 CORNERS = inv_ratio.CORNERS
-BenchError = inv_ratio.BenchError
 
 # CANDIDATE STAGES
 # Widths in um. A two-device stack is given about twice the width of a parallel device
@@ -168,34 +165,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     candidates = list(itertools.product(args.nand, args.oai, args.inverter))
-
-    # runs, one thread each
-    start = time.monotonic()
-    points = [(corner, candidate) for corner in args.corners for candidate in candidates]
-    try:
-        done = inv_ratio.run_pool(simulate, points, args.jobs, ROOT, DECK)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"run_ha_size: {error}", file=sys.stderr)
-        return 1
-    results = {(corner, label): values for corner, label, values in done}
-    summaries = {corner: {label: figures(values) for (run_corner, label), values in results.items()
-                          if run_corner == corner} for corner in args.corners}
-    chosen = choose(summaries[SELECTION_CORNER]) if SELECTION_CORNER in summaries else None
-
-    # tables
-    print("candidate widths in um")
-    print()
-    print("\n".join(width_table(candidates)))
-    print()
-    for corner in args.corners:
-        print("\n".join(summary_table(summaries[corner], corner, chosen)))
-        print()
-    if chosen:
-        print("\n".join(arc_table(results, args.corners, chosen)))
-        print()
-    print(f"chosen at {SELECTION_CORNER}: {chosen or 'none'}")
-    print(f"\n{len(points)} runs in {time.monotonic() - start:.1f} s")
-    return 0
+    return inv_ratio.sweep(sys.modules[__name__], candidates, args.corners, args.jobs)
 
 
 if __name__ == "__main__":

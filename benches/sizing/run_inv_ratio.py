@@ -110,6 +110,40 @@ def run_pool(task, points, jobs, root, deck):
         pool.shutdown(cancel_futures=True)
 
 
+def sweep(bench, candidates, corners, jobs):
+    """Runs every candidate of a stage-width bench at the corners, prints its tables and the one
+    that bench.choose picks at bench.SELECTION_CORNER. bench is the runner's module, with its
+    simulate, figures, choose and table writers. Returns the exit status."""
+    script = Path(bench.__file__).stem
+    start = time.monotonic()
+    points = [(corner, candidate) for corner in corners for candidate in candidates]
+    try:
+        done = run_pool(bench.simulate, points, jobs, bench.ROOT, bench.DECK)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    results = {(corner, label): values for corner, label, values in done}
+    summaries = {corner: {label: bench.figures(values) for (run_corner, label), values in results.items()
+                          if run_corner == corner} for corner in corners}
+    selection = bench.SELECTION_CORNER
+    chosen = bench.choose(summaries[selection]) if selection in summaries else None
+
+    # tables
+    print("candidate widths in um")
+    print()
+    print("\n".join(bench.width_table(candidates)))
+    print()
+    for corner in corners:
+        print("\n".join(bench.summary_table(summaries[corner], corner, chosen)))
+        print()
+    if chosen:
+        print("\n".join(bench.arc_table(results, corners, chosen)))
+        print()
+    print(f"chosen at {selection}: {chosen or 'none'}")
+    print(f"\n{len(points)} runs in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def table(results, corner):
     rows = [
         f"corner {corner}, {CORNERS[corner][0]:.2f} V, {CORNERS[corner][1]} C",
