@@ -85,13 +85,13 @@ A candidate grid is a file in `benches/grids/`, written by `benches/grids/make_g
 | today_9x11, the grid before: the kit's 7 by 7 with 35 and 50 ps and 2, 4, 8 and 15 fF | 99 | -3.2 % | +3.4 % | -3.0 % | -3.2 % | none |
 | kit_7x7, the kit's own points | 49 | -13.8 % | -13.2 % | -13.8 % | -14.2 % | 159 |
 | log_7x7 | 49 | -5.6 % | -5.2 % | -5.3 % | -5.1 % | 12 |
-| bend_7x7, 7 slews at a constant ratio of the slew plus 2 ps, 7 loads of the load plus 1.5 fF | 49 | +5.4 % | -4.7 % | +5.0 % | -4.7 % | 2 |
+| bend_7x7, 7 slews at a constant ratio of the slew plus 2 ps, 7 loads of the load plus 1.5 fF | 49 | +4.9 % | -4.9 % | -4.5 % | -4.6 % | none |
 | log_7x8 | 56 | +5.2 % | -4.7 % | -4.6 % | -4.8 % | 1 |
 | log_8x7 | 56 | -4.8 % | -4.9 % | -4.8 % | -4.5 % | none |
 | bend_8x7, now in use | 56 | -4.3 % | -4.2 % | -4.0 % | -4.2 % | none |
 | log_8x8 | 64 | -4.1 % | -4.3 % | +4.1 % | +4.0 % | none |
 
-The today_9x11 figures are those of the 2-core run of a7c805f before this change, and bend_7x7 was run once the scan below had picked its offsets. Every worst centre of the candidates near the bar is a delay or slew of an inverter, `bl_inv_1` or `sg13g2_inv_1`, with a few slews of `bl_fa_1`. With a slow input the inverter's rise delay bends with the load, so a log-spaced table reads it low at 0.9 to 1.9 ns and 17 to 96 fF, and the smallest slews bend at 30 ps and 2 to 5 fF. The full adder's worst on the 7-slew grids is the rise slew of CO from B at 0.35 ns and 1.6 fF (log_7x8, +5.2 %).
+The today_9x11 figures are those of the 2-core run of a7c805f before this change, and bend_7x7 was run once the scan below had picked its offsets. Run again with trtol 8 (section Simulator settings), bend_7x7 misses at 2 centres, by up to 5.4 % (a rise slew of `bl_inv_1` at 31.2 ps and 2.5 fF, typical corner), and bend_8x7 holds at 4.6 %. Every worst centre of the candidates near the bar is a delay or slew of an inverter, `bl_inv_1` or `sg13g2_inv_1`, with a few slews of `bl_fa_1`. With a slow input the inverter's rise delay bends with the load, so a log-spaced table reads it low at 0.9 to 1.9 ns and 17 to 96 fF, and the smallest slews bend at 30 ps and 2 to 5 fF. The full adder's worst on the 7-slew grids is the rise slew of CO from B at 0.35 ns and 1.6 fF (log_7x8, +5.2 %).
 
 The offsets were chosen on the two inverters alone, whose tables bend most, with `benches/grids/scan_inverters.py`, which runs both inverters on every pair of offsets for given counts and prints the worst centre of each library and corner (20 s a grid on two cores).
 
@@ -103,9 +103,9 @@ The offsets were chosen on the two inverters alone, whose tables bend most, with
 | 7 by 8 | 0, 0.005 | 0, 0.001, 0.002 | 4.7 % to 5.4 % |
 | 8 by 7 | 0, 0.005, 0.01 | 0, 0.0005, 0.001, 0.002 | 4.3 % to 5.3 %; best 0.005 and 0.001 (bend_8x7) |
 
-We took bend_8x7. No grid of 49 points holds: bend_7x7, the best 7 by 7 of the scan, misses by 5.4 % at the typical corner on the full run, and the 7 by 7 scans never came below 4.9 % on the inverters alone. Of the 56-point grids, log_7x8 misses on the full adder, log_8x7 holds with 0.1 % to spare, and bend_8x7 holds with 0.7 %, as much as log_8x8 of 64 points. The margin matters because the later cells are characterised on the same grid, and a setting that holds the simulator's own bar (trtol 8, section Simulator settings) moved the worst centre of bend_8x7 from 4.3 % to 4.6 %.
+We took bend_8x7, which is not the smallest grid that holds. bend_7x7 of 49 points holds every centre today, but with 0.1 % to spare, and the 7 by 7 scans never came below 4.9 % on the inverters alone. A change of the simulator setting that holds the simulator's own bar, trtol 8, makes it miss by 5.4 %, so a change no larger than that would force the whole library and the kit reference to be characterised again on another grid, which this grid is chosen to avoid. Of the 56-point grids, log_7x8 misses on the full adder, log_8x7 holds with 0.1 % to spare, and bend_8x7 holds with 0.7 %, as much as log_8x8 of 64 points, and keeps 0.4 % under trtol 8. bend_7x7 would have saved 7 points of 56 a table, about 2.8 of today's 31.9 core-minutes and about 6 of the whole first release's.
 
-The grid was also tried on cells to come. A scratch configuration of the kit's `sg13g2_buf_2`, `sg13g2_buf_8`, `sg13g2_nand2_1`, `sg13g2_nor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1`, the neighbours of the buffers and of the gates that the lookahead and XOR cells are made of, and the lookahead case `cla2` (section Budget) have no centre over 5 % on bend_8x7 at either corner. Their worst is 4.3 % (a fall slew of `sg13g2_a21oi_1` from B1 at 29.8 ps and 2.3 fF, typical corner), and that of `cla2` 4.4 % (a rise slew of C2 from G1 at 0.496 ns and 2.3 fF, slow corner).
+The grid was also tried on cells to come. A scratch configuration of the kit's `sg13g2_buf_2`, `sg13g2_buf_8`, `sg13g2_nand2_1`, `sg13g2_nor2_1`, `sg13g2_a21oi_1` and `sg13g2_mux2_1`, the neighbours of the buffers and of the gates that the lookahead and XOR cells are made of, and the lookahead case `cla2` (section Budget) have no centre over 5 % on bend_8x7 at either corner. Their worst is 4.3 % (a fall slew of `sg13g2_a21oi_1` from B1 at 29.8 ps and 2.3 fF, typical corner), and that of `cla2` 4.4 % (a rise slew of C2 from G1 at 0.496 ns and 2.3 fF, slow corner). On bend_7x7 they hold too, at 4.8 % and 4.1 %. No flip-flop could be tried, since the characteriser has no sequential arcs yet.
 
 The 9 by 11 grid before this change came from the centres too. In their first run, on the kit's points with one added load of 8 fF and with the looser simulator settings of that day (reltol 1e-4, a step of 1/20 of the ramp), 12 of the 168 centres of `bl_inv_1` at the typical corner missed 5 %, the worst a rise delay at 1.885 ns and 4.5 fF, 8.3 % (11.3 ps) under ngspice.
 
