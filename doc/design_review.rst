@@ -255,7 +255,7 @@ Before design work began, the bit-loom architecture note went through a design r
    * - L3
      - The Python environment and the build benchmarks add about 3.3 minutes of wall time that no CPU figure counts, and 100 core-minutes at 85 % use on 2 cores is 61.8 minutes in all. By the budget table's figures, with an 8 by 8 grid, everything but the lookahead cell came to about 91 core-minutes.
      - high
-     - ``make test`` is held to 90 core-minutes with the uncounted stages' wall time in the table, every planned cell costed from its deck count, the levers named with their savings, and a shortfall stated in ``signoff/pending``. The table is taken from a run with nothing else on the machine. The levers: the smallest grid that passes the centres study (8 by 7, 56 points where there were 99), one pool over both configurations and corners, no bench run twice, pytest on every core, and the simulator settings study carried on.
+     - ``make test`` is held to 90 core-minutes with the uncounted stages' wall time in the table, every planned cell costed from its deck count, the levers named with their savings, and a shortfall stated in ``signoff/pending``. The table is taken from a run with nothing else on the machine. The levers: the grid of the centres study (8 by 7, 56 points where there were 99, the smallest that keeps a margin to the 5 % bar), one pool over both configurations and corners, no bench run twice, pytest on every core, and the simulator settings study carried on.
      - The budget table in ``doc/characterisation.md`` from the 2-core CI run named there, and ``plan:budget:ci_2core`` in ``signoff/pending``.
    * - L4
      - For G1 to C4 through C2, the 11 held states of P1, G0, P0 and C0 reach C4 only through C2 and would form one class under a rule that merges states by a buffered node's value, but G1 fall to C4 fall is 394.5 ps in the fastest and 499.7 ps in the slowest at tt, so a table taken on one member is about 20 % fast.
