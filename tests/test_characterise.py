@@ -555,3 +555,22 @@ def test_centres_command_fails_on_a_table_past_the_limit(monkeypatch, tmp_path, 
     assert main(["centres", "--pdk-root", str(tmp_path)]) == status
     printed = capsys.readouterr().out
     assert f"{sum(abs(error) > LIMIT for error in errors)} over 5%" in printed
+
+
+def test_library_counts_the_transistors_of_each_extracted_netlist(tmp_path):
+    # two fingers of one device are two lines of the extraction; capacitors and the next
+    # subcircuit are not counted
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "bl_inv_1.spice").write_text(
+        ".subckt bl_inv_1 A Y VDD VSS VDDA VBIAS\n"
+        "X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nX1 Y A VDD VDD sg13_lv_pmos w=0.72u l=0.13u\n"
+        "X2 Y A VDD VDD sg13_lv_pmos w=0.73u l=0.13u\nCw0 A VDD 1e-16\n.ends bl_inv_1\n"
+        ".subckt other A\nX0 A A A A sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    (extracted / "bl_tap.spice").write_text(".subckt bl_tap VDD VSS VDDA VBIAS\nCw0 VDD VSS 1e-15\n.ends\n")
+    config = tmp_path / "lib.toml"
+    config.write_text('name = "small"\n[library]\ncells = ["bl_inv_1", "bl_tap"]\nlef = ["lef/{cell}.lef"]\n'
+                      '[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                      '[library.bias]\nVDDA = "vdd"\nVBIAS = "0.6"\n')
+    library = load_library(config, Path("/kit"), build=tmp_path)
+    assert {cell.name: cell.devices for cell in library.cells} == {"bl_inv_1": 3, "bl_tap": 0}
