@@ -500,7 +500,6 @@ LOADS = "loads_pf = [0.001, 0.01, 0.3]\n"
 def test_committed_grid_spans_the_kit_range():
     grid = load_grid(GRID)
     assert (grid.slews[0], grid.slews[-1], grid.loads[0], grid.loads[-1]) == (0.0186, 2.5074, 0.001, 0.3)
-    assert grid.points == len(grid.slews) * len(grid.loads)
 
 
 def test_grid_file_is_read(tmp_path):

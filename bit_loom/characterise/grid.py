@@ -28,10 +28,6 @@ class Grid:
     loads: tuple  # pF
     source: str = ""
 
-    @property
-    def points(self):
-        return len(self.slews) * len(self.loads)
-
 
 def load_grid(path=GRID):
     """The index points of every table, from a grid file with slews_ns and loads_pf."""

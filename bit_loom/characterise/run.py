@@ -82,10 +82,6 @@ class Run:
     pool: Pool = field(default_factory=Pool)
     cells: dict = field(default_factory=dict)  # cell name: [transient points, CPU seconds], both corners
 
-    @property
-    def points(self):
-        return sum(self.transient_points.values()) + sum(self.operating_points.values())
-
 
 def characterise(library, corners, kit, slews, loads, build=BUILD, jobs=None, cells=None, write=None):
     """Every cell of the library at the given corners, from fresh ngspice runs on one pool."""
