@@ -233,6 +233,10 @@ def _characterise(args):
                   f"{run.transient_points[corner.name]} transient and {run.operating_points[corner.name]} "
                   f"operating points; {made}")
         _cell_figures(f"characterise {library.name}", run)
+    searches = getattr(runs[0].pool, "searches", None)
+    if searches and searches.probes:
+        print(f"characterise constraints: {searches.searches} searches, {searches.probes} probes in {searches.rounds} "
+              f"rounds, {searches.cpu:.1f} s of ngspice CPU, {1000 * searches.cpu / searches.probes:.0f} ms a probe")
     print(f"characterise {', '.join(library.name for library in libraries)}: {_pool_figures(runs[0].pool)}")
     return 0
 

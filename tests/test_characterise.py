@@ -374,8 +374,9 @@ def test_relative_build_folder_gives_netlists_the_workers_can_reach(tmp_path, mo
     # the decks run in folders of their own, so a netlist path relative to the caller breaks them
     extracted = tmp_path / "build" / "extracted"
     extracted.mkdir(parents=True)
-    for cell in ("bl_inv_1", "bl_ha_1", "bl_fa_1", "bl_tap"):
-        ports = {"bl_inv_1": "A Y", "bl_ha_1": "A B CO S", "bl_fa_1": "A B CI S CO", "bl_tap": ""}[cell]
+    for cell in ("bl_inv_1", "bl_ha_1", "bl_fa_1", "bl_tcnt_1", "bl_tap"):
+        ports = {"bl_inv_1": "A Y", "bl_ha_1": "A B CO S", "bl_fa_1": "A B CI S CO", "bl_tcnt_1": "T CLK RESET_B Q Q_N",
+                 "bl_tap": ""}[cell]
         (extracted / f"{cell}.spice").write_text(f".subckt {cell} {ports} VDD VSS VDDA VBIAS\n.ends\n")
     monkeypatch.chdir(tmp_path)
     library = load_library(Path(__file__).parents[1] / "signoff/bitloom.toml", Path("/kit"), build=Path("build"))
@@ -474,7 +475,7 @@ def test_splice_of_a_cell_that_is_not_there_fails(tmp_path):
     with pytest.raises(LibertyError, match="^lib: no cell inv"):
         splice(committed, new, ["inv"], "lib")
     with pytest.raises(LibertyError, match="not closed"):
-        splice(committed[:-40], committed, ["bl_tap"], "lib")
+        splice(committed[:-40], committed, ["bl_tcnt_1"], "lib")  # the last cell of the file
 
 
 def test_interpolation_is_bilinear():

@@ -56,15 +56,20 @@ class Deck:
     cell: object = None
     slews: tuple = ()  # the grid that points index, in an arc deck
     loads: tuple = ()
+    names: list = None  # the fields that each point echoes, where the kind does not give them
+    probes: list = None  # the transients of a sequential deck
+    weight: float = 1.0  # a point's work against that of a combinational point
 
     @property
     def cost(self):
         """The deck's work in transistor points, for taking the longest decks first. A point of
         our cells and the kit's costs close to a fixed part and a part per transistor."""
-        return len(self.points) * ((self.cell.devices if self.cell else 0) + 1)
+        return len(self.points) * ((self.cell.devices if self.cell else 0) + 1) * self.weight
 
     @property
     def fields(self):
+        if self.names is not None:
+            return self.names
         if self.kind != "arc":
             return ["power"]
         return fields([node(output) for output, _ in self.state.outputs])

@@ -11,6 +11,9 @@ CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", re.MULTILIN
 
 TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
+CONSTRAINT_TEMPLATE = "bitloom_constraint_{size}x{size}"
+WIDTH_TEMPLATE = "bitloom_width_{size}"
+PASSIVE_TEMPLATE = "bitloom_passive_{size}"
 
 
 class LibertyError(BitLoomError):
@@ -224,8 +227,32 @@ def write_liberty(path, name, corner, results, slews, loads, source):
         f'    index_2 ("{_index(loads)}");',
         "  }",
     ]
+    registered = [result for result in results if getattr(result, "sequential", None)]
+    if registered:
+        constraint = registered[0].sequential.constraint_slews
+        if any(result.sequential.constraint_slews != constraint for result in registered):
+            raise LibertyError(f"{library}: cells with different constraint slews")
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE.format(size=len(constraint))}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{_index(constraint)}");',
+            f'    index_2 ("{_index(constraint)}");',
+            "  }",
+            f"  lu_table_template ({WIDTH_TEMPLATE.format(size=len(constraint))}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{_index(constraint)}");',
+            "  }",
+            f"  power_lut_template ({PASSIVE_TEMPLATE.format(size=len(slews))}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{_index(slews)}");',
+            "  }",
+        ]
     for result in sorted(results, key=lambda result: result.cell.name):
-        lines += _cell_lines(result, delay_template, power_template, slews, loads)
+        if getattr(result, "sequential", None):
+            lines += _register_lines(result, delay_template, power_template, slews, loads)
+        else:
+            lines += _cell_lines(result, delay_template, power_template, slews, loads)
     lines.append("}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -285,4 +312,114 @@ def _cell_lines(result, delay_template, power_template, slews, loads):
     for port in cell.passive:
         lines += [f"    pin ({port}) {{", "      direction : inout;", "    }"]
     lines.append("  }")
+    return lines
+
+
+def _vector_lines(kind, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_index(index)}");',
+            f'{pad}  values ("{_index(values)}");', f"{pad}}}"]
+
+
+def _pin_lines(pin, capacitance, slews):
+    return [f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
+            f"      rise_capacitance : {_number(capacitance['rise'])};",
+            f"      rise_capacitance_range ({_index(capacitance['rise_range'])});",
+            f"      fall_capacitance : {_number(capacitance['fall'])};",
+            f"      fall_capacitance_range ({_index(capacitance['fall_range'])});",
+            f"      max_transition : {_number(slews[-1])};"]
+
+
+def _register_lines(result, delay_template, power_template, slews, loads):
+    """A flip-flop in the forms of the kit's own: edge and clear arcs on the outputs, constraints
+    on the inputs against the clock, pulse widths, the period on the clock pin and an ff group."""
+    cell = result.cell
+    register = cell.register
+    figures = result.sequential
+    constraint = figures.constraint_slews
+    constraint_template = CONSTRAINT_TEMPLATE.format(size=len(constraint))
+    width_template = WIDTH_TEMPLATE.format(size=len(constraint))
+    passive_template = PASSIVE_TEMPLATE.format(size=len(slews))
+    leakage = [power for _, power in figures.leakage]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};",
+             f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};"]
+    for levels, power in figures.leakage:
+        lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(levels)}";',
+                  "    }"]
+
+    def passive(pin):
+        found = []
+        for when, energy in figures.passive.get(pin, []):
+            found.append("      internal_power () {")
+            if when:
+                found.append(f'        when : "{when}";')
+            for way in ("rise", "fall"):
+                if way in energy:
+                    found += _vector_lines(f"{way}_power", passive_template, slews, energy[way], 8)
+            found.append("      }")
+        return found
+
+    def constraints(pin):
+        found = []
+        for (constrained, kind), ways in sorted(figures.constraints.items()):
+            if constrained != pin:
+                continue
+            found += ["      timing () {", f'        related_pin : "{register.clock}";', f"        timing_type : {kind};"]
+            for way in ("rise", "fall"):
+                if way in ways:
+                    found += _table_lines(f"{way}_constraint", constraint_template, constraint, constraint,
+                                          ways[way], 8)
+            found.append("      }")
+        if pin in figures.widths:
+            found += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+            for way in ("rise", "fall"):
+                if way in figures.widths[pin]:
+                    found += _vector_lines(f"{way}_constraint", width_template, constraint,
+                                           figures.widths[pin][way], 8)
+            found.append("      }")
+        return found
+
+    for pin in cell.inputs:
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == register.clock:
+            lines.append("      clock : true;")
+        elif pin in register.data:
+            lines.append("      nextstate_type : data;")
+        lines += _pin_lines(pin, result.capacitance[pin], slews)
+        if pin == register.clock and figures.period is not None:
+            lines.append(f"      min_period : {_number(figures.period)};")
+        lines += constraints(pin)
+        lines += passive(pin)
+        lines.append("    }")
+
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{cell.functions[output].text}";',
+                  f"      max_capacitance : {_number(loads[-1])};",
+                  f"      min_capacitance : {_number(loads[0])};"]
+        arcs = figures.arcs[output]
+        for arc in arcs:
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
+            for kind, way, measure in TIMING_TABLES:
+                if way in arc.tables:
+                    lines += _table_lines(kind, delay_template, slews, loads, arc.tables[way][measure], 8)
+            lines.append("      }")
+        for arc in arcs:
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            for way in ("rise", "fall"):
+                if way in arc.tables:
+                    lines += _table_lines(f"{way}_power", power_template, slews, loads, arc.tables[way]["energy"], 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    for port in cell.passive:
+        lines += [f"    pin ({port}) {{", "      direction : inout;", "    }"]
+    lines += [f"    ff ({register.state}, {register.inverse}) {{", f'      clocked_on : "{register.clock}";',
+              f'      next_state : "{register.next_state.text}";']
+    if register.clear:
+        lines.append(f'      clear : "{"" if register.clear_level else "!"}{register.clear}";')
+    if register.preset:
+        lines.append(f'      preset : "{"" if register.preset_level else "!"}{register.preset}";')
+    lines += ["    }", "  }"]
     return lines

@@ -32,6 +32,36 @@ class Corner:
     hbt: str = "typ"
 
 
+@dataclass(frozen=True)
+class Register:
+    """A flip-flop's ff group: its state variables, the clock that it takes on the rising edge,
+    its next state, and the pin and level that clear or preset it."""
+
+    state: str
+    inverse: str
+    clock: str
+    next_state: Function
+    clear: str = ""
+    clear_level: int = 0
+    preset: str = ""
+    preset_level: int = 0
+
+    @property
+    def data(self):
+        return [pin for pin in self.next_state.inputs if pin not in (self.state, self.inverse)]
+
+    @property
+    def pins(self):
+        return [self.clock, *self.data, *(pin for pin in (self.clear, self.preset) if pin)]
+
+    def next(self, levels, stored):
+        return self.next_state({**levels, self.state: stored, self.inverse: 1 - stored})
+
+    def level(self, function, stored):
+        """An output's level when the register holds stored."""
+        return function({self.state: stored, self.inverse: 1 - stored})
+
+
 @dataclass
 class CellSpec:
     name: str
@@ -41,9 +71,12 @@ class CellSpec:
     area: float
     bias: dict  # port: expression in vdd, for every port that is no signal
     devices: int = 0  # transistors of the netlist, fingers apart
+    register: Register = None
 
     @property
     def inputs(self):
+        if self.register:
+            return [port for port in self.ports if port in self.register.pins]
         used = {pin for function in self.functions.values() for pin in function.inputs}
         return [port for port in self.ports if port in used]
 
@@ -165,29 +198,44 @@ def load_library(config, kit, root=ROOT, build=BUILD, functions=FUNCTIONS):
         bias = {**SUPPLY_DEFAULTS, **entry.get("bias", {})}
         bias = {port: value for port, value in bias.items() if port in ports}
         if cell in own:
-            outputs = own[cell]
+            outputs = dict(own[cell])
+            ff = outputs.pop("ff", None)
             area = _lef_area(Path(root), entry.get("lef", []), cell)
         else:
-            outputs, area = _kit_cell(kit, library.corners[0], cell)
+            outputs, ff, area = _kit_cell(kit, library.corners[0], cell)
         functions_of = {}
         for output, text in outputs.items():
             try:
                 functions_of[output] = Function(text)
             except FunctionError as error:
                 raise LibraryError(f"{cell}: output {output}: {error}") from None
+        register = register_of(cell, ff) if ff is not None else None
+        known = set(ports) | ({register.state, register.inverse} if register else set())
         for output, function in functions_of.items():
-            unknown = [pin for pin in [output, *function.inputs] if pin not in ports]
+            unknown = [pin for pin in [output, *function.inputs] if pin not in known]
             if unknown:
                 raise LibraryError(f"{cell}: {', '.join(unknown)} not among the netlist's ports {' '.join(ports)}")
-        unset = [port for port in ports
-                 if port not in bias and port not in functions_of
-                 and all(port not in function.inputs for function in functions_of.values())]
+        if register:
+            unknown = [pin for pin in register.pins if pin not in ports]
+            if unknown:
+                raise LibraryError(f"{cell}: ff pins {', '.join(unknown)} not among the netlist's ports "
+                                   f"{' '.join(ports)}")
+            stray = [output for output, function in functions_of.items()
+                     if not set(function.inputs) <= {register.state, register.inverse}]
+            if stray:
+                raise LibraryError(f"{cell}: outputs {', '.join(stray)} are not functions of the stored state alone")
+        used = set(register.pins) if register else {pin for function in functions_of.values()
+                                                    for pin in function.inputs}
+        unset = [port for port in ports if port not in bias and port not in functions_of and port not in used]
         if unset:
             raise LibraryError(f"{config}: {cell} has ports with no signal and no bias: {', '.join(unset)}")
-        library.cells.append(CellSpec(cell, ports, functions_of, netlist, area, bias, devices))
+        library.cells.append(CellSpec(cell, ports, functions_of, netlist, area, bias, devices, register))
     if not library.cells:
         raise LibraryError(f"{config}: [library] lists no cells")
     return library
+
+
+FF_KEYS = {"state", "clocked_on", "next_state", "clear", "preset"}
 
 
 def _own_functions(path):
@@ -198,9 +246,59 @@ def _own_functions(path):
     except tomllib.TOMLDecodeError as error:
         raise LibraryError(f"{path}: {error}") from None
     for cell, outputs in data.items():
-        if not isinstance(outputs, dict) or not all(isinstance(text, str) for text in outputs.values()):
+        if not isinstance(outputs, dict):
             raise LibraryError(f"{path}: {cell} must map each output to a Liberty function")
+        for output, value in outputs.items():
+            if output == "ff":
+                if not isinstance(value, dict) or not all(isinstance(item, str) for item in value.values()):
+                    raise LibraryError(f"{path}: {cell}.ff must hold strings")
+                unknown = sorted(set(value) - FF_KEYS)
+                if unknown:
+                    raise LibraryError(f"{path}: {cell}.ff: unknown key {', '.join(unknown)}")
+            elif not isinstance(value, str):
+                raise LibraryError(f"{path}: {cell} must map each output to a Liberty function")
     return data
+
+
+def _control(cell, role, text):
+    """The pin and active level of a clear or preset function of one pin, such as "!RESET_B"."""
+    try:
+        function = Function(text)
+    except FunctionError as error:
+        raise LibraryError(f"{cell}: ff {role}: {error}") from None
+    if len(function.inputs) != 1:
+        raise LibraryError(f"{cell}: ff {role} '{text}' must be one pin or its complement")
+    (pin,) = function.inputs
+    if function({pin: 0}) == function({pin: 1}):
+        raise LibraryError(f"{cell}: ff {role} '{text}' does not depend on {pin}")
+    return pin, 1 if function({pin: 1}) else 0
+
+
+def register_of(cell, ff):
+    """A Register from an ff group's fields: state ("IQ IQN"), clocked_on, next_state, clear and preset."""
+    missing = [key for key in ("state", "clocked_on", "next_state") if not ff.get(key)]
+    if missing:
+        raise LibraryError(f"{cell}: ff has no {', '.join(missing)}")
+    names = ff["state"].replace(",", " ").split()
+    if len(names) != 2:
+        raise LibraryError(f"{cell}: ff state '{ff['state']}' must name the state and its complement")
+    clock = ff["clocked_on"].strip()
+    if not re.fullmatch(r"[A-Za-z_]\w*", clock):
+        raise LibraryError(f"{cell}: ff clocked_on '{clock}': only a plain pin, taken on its rising edge, is "
+                           "characterised")
+    try:
+        next_state = Function(ff["next_state"])
+    except FunctionError as error:
+        raise LibraryError(f"{cell}: ff next_state: {error}") from None
+    if clock in next_state.inputs:
+        raise LibraryError(f"{cell}: ff next_state reads the clock {clock}")
+    clear, clear_level = _control(cell, "clear", ff["clear"]) if ff.get("clear") else ("", 0)
+    preset, preset_level = _control(cell, "preset", ff["preset"]) if ff.get("preset") else ("", 0)
+    if not clear and not preset:
+        raise LibraryError(f"{cell}: ff has neither clear nor preset, so no deck can set its state")
+    if clear and clear == preset:
+        raise LibraryError(f"{cell}: ff clear and preset are the same pin {clear}")
+    return Register(names[0], names[1], clock, next_state, clear, clear_level, preset, preset_level)
 
 
 def _netlist_ports(path, cell, config):
@@ -239,4 +337,15 @@ def _kit_cell(kit, corner, cell):
     for pin in group.get_groups("pin"):
         if text(pin["direction"]) == "output" and pin["function"] is not None:
             outputs[str(pin.args[0])] = text(pin["function"])
-    return outputs, float(group["area"])
+    ff = None
+    flops = group.get_groups("ff")
+    if len(flops) > 1:
+        raise LibraryError(f"{cell}: {len(flops)} ff groups; one register is characterised")
+    if flops:
+        ff = {"state": " ".join(str(name) for name in flops[0].args)}
+        for key in ("clocked_on", "next_state", "clear", "preset"):
+            if flops[0][key] is not None:
+                ff[key] = text(flops[0][key])
+    if group.get_groups("latch") or group.get_groups("statetable"):
+        raise LibraryError(f"{cell}: latches and state tables are not characterised")
+    return outputs, ff, float(group["area"])

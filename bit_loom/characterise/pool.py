@@ -23,6 +23,10 @@ ERROR = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted|timestep t
                    r"unknown model|no such vector|no such variable|undefined parameter", re.IGNORECASE | re.MULTILINE)
 
 
+# Deck kinds whose points may come back with failed measures, for their readers to judge
+MEASURED = ("arc", "sequential", "probe")
+
+
 class RunError(BitLoomError):
     pass
 
@@ -66,7 +70,7 @@ class Progress:
 def longest_first(decks):
     """Transient decks by falling cost, then the operating-point decks, so that no worker is left
     with a long deck while the others idle."""
-    return sorted(decks, key=lambda deck: (deck.kind != "arc", -deck.cost))
+    return sorted(decks, key=lambda deck: (deck.kind == "leakage", -deck.cost))
 
 
 def run_decks(decks, folder, kit, jobs=None, progress=None):
@@ -159,7 +163,7 @@ def parse(deck, log):
 
     # a failed measure leaves its vector undefined, and the echo that follows complains of it
     failed = {match.group(1) or match.group(2) for match in FAILED.finditer(log)}
-    if failed and deck.kind != "arc":
+    if failed and deck.kind not in MEASURED:
         raise RunError(f"{deck.name}: measure {', '.join(sorted(failed))} failed")
     for error in ERROR.finditer(log):
         start = log.rfind("\n", 0, error.start()) + 1
@@ -184,6 +188,8 @@ def parse(deck, log):
 
     values = {}
     for point in deck.points:
+        if isinstance(deck.fields, dict):
+            expected = deck.fields[point]
         if point not in found:
             raise RunError(f"{deck.name}: no result for point {point}; the output is missing or cut short")
         fields = dict(FIELD.findall(found[point]))
@@ -193,7 +199,7 @@ def parse(deck, log):
             if text is None or (text and not NUMBER.match(text)):
                 raise RunError(f"{deck.name}: point {point}: {name} is '{text or ''}', not a number")
         if empty:
-            if deck.kind != "arc":
+            if deck.kind not in MEASURED:
                 raise RunError(f"{deck.name}: point {point}: no value for {', '.join(empty)}")
             values[point] = {"failed": empty}
         else:

@@ -7,6 +7,7 @@ from .arcs import NEGATIVE, POSITIVE, arcs, pin_states
 from .deck import arc_deck, leakage_deck, node
 from .measure import field as measured
 from .pool import Progress, RunError, run_decks, workers
+from . import sequential
 
 # Pin capacitance is reported at the grid point nearest this one, the kit's second slew and
 # smallest load; its range covers the whole grid.
@@ -44,6 +45,7 @@ class CellResult:
     leakage: list = field(default_factory=list)  # (state as {pin: level}, pW)
     slews: tuple = ()
     loads: tuple = ()
+    sequential: object = None  # SequentialResult of a registered cell
 
 
 @dataclass
@@ -55,6 +57,7 @@ class Part:
     slews: tuple
     loads: tuple
     cells: list = None
+    arcs_only: bool = False  # registers: their delay and slew tables alone, no constraint or energy
 
 
 @dataclass
@@ -66,6 +69,12 @@ class Pool:
     ngspice_cpu: float = 0.0  # CPU time of the decks, summed
     jobs: int = 1
     points: int = 0
+
+    def merge(self, other):
+        self.seconds += other.seconds
+        self.ngspice_seconds += other.ngspice_seconds
+        self.ngspice_cpu += other.ngspice_cpu
+        self.points += other.points
 
     @property
     def busy(self):
@@ -99,17 +108,40 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
     progress lines.
     """
     jobs = jobs or workers()
+    folder = Path(build) / "characterise"
     plans = []
+    registered = []  # (part, corner, cell, GridPlan) of each cell with a register
     swept = {}
     leakages = {}
     owner = {}  # deck stem: the Counts of its part
+    owners = {}  # (cell, corner) name: the Counts of a register's part
     counts = []
+    pool = Pool(jobs=jobs)
+
+    def runner(decks):
+        """Runs register decks outside the main sweep, counting them as the sweep's own."""
+        begun = time.monotonic()
+        values, times = run_decks(decks, folder, kit, jobs)
+        for deck in decks:
+            owners[(deck.cell.name, deck.corner.name)].add(deck, times.cpu[deck.stem])
+        pool.seconds += time.monotonic() - begun
+        pool.ngspice_seconds += sum(times.wall.values())
+        pool.ngspice_cpu += sum(times.cpu.values())
+        pool.points += sum(len(deck.points) for deck in decks)
+        return values, times
+
+    book = sequential.StateBook(kit, runner)
     for part in parts:
         chosen = [cell for cell in part.library.cells if part.cells is None or cell.name in part.cells]
         counted = Counts(part.corners)
         counts.append(counted)
         for corner in part.corners:
             for cell in chosen:
+                if cell.register:
+                    plan = sequential.grid_plan(cell, corner, kit, part.slews, part.loads, part.arcs_only, book)
+                    registered.append((part, corner, cell, plan))
+                    owners[(cell.name, corner.name)] = counted
+                    continue
                 cell_arcs = arcs(cell.name, cell.functions, cell.inputs)
                 of_state = pin_states(cell.name, cell.functions, cell.inputs)
                 plans.append((part, corner, cell, cell_arcs, of_state))
@@ -121,8 +153,14 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
                 owner[deck.stem] = counted
     label = ", ".join(dict.fromkeys(part.library.name for part in parts))
     progress = (lambda every: Progress(f"characterise {label}: decks", every, write)) if write else None
-    values, pool = _run(list(swept.values()) + list(leakages.values()), Path(build) / "characterise", kit, jobs,
-                        owner, progress)
+    book.settle([need for *_, plan in registered for need in plan.needs])
+    registers = [deck for *_, plan in registered for deck in plan.finish()]
+    for deck in registers:
+        owner[deck.stem] = owners[(deck.cell.name, deck.corner.name)]
+    values, swept_pool = _run(list(swept.values()) + registers + list(leakages.values()), folder, kit, jobs, owner,
+                              progress)
+    pool.merge(swept_pool)
+    searched = _constraints(registered, kit, book, runner, pool, write)
 
     runs = {id(part): Run({corner.name: [] for corner in part.corners}, counted.decks, counted.transient,
                           counted.operating, pool, counted.cells) for part, counted in zip(parts, counts)}
@@ -144,7 +182,46 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
                       for position, pin in enumerate(cell.inputs)}
             result.leakage.append((levels, leakage[number]["power"] * 1e12))
         runs[id(part)].results[corner.name].append(result)
+    for part, corner, cell, plan in registered:
+        result = CellResult(cell, corner, slews=part.slews, loads=part.loads)
+        at = (_nearest(part.slews, CAPACITANCE_SLEW_NS), _nearest(part.loads, CAPACITANCE_LOAD_PF))
+        figures = sequential.read_grid(plan, values, part.slews, part.loads, at, part.arcs_only)
+        figures.constraint_slews = sequential.constraint_slews(part.slews)
+        if not part.arcs_only:
+            sequential.take_constraints(figures, searched[(cell.name, corner.name)])
+        result.sequential = figures
+        result.capacitance = figures.capacitance
+        result.leakage = figures.leakage
+        runs[id(part)].results[corner.name].append(result)
     return [runs[id(part)] for part in parts]
+
+
+def _nearest(values, value):
+    return min(range(len(values)), key=lambda index: abs(values[index] - value))
+
+
+def _constraints(registered, kit, book, runner, pool, write=None):
+    """Every constraint search of the registered cells, a round at a time on the pool through
+    runner; the searches of each cell and corner, by (cell, corner) name."""
+    found = {}
+    for part, corner, cell, _ in registered:
+        if part.arcs_only:
+            continue
+        slews = sequential.constraint_slews(part.slews)
+        found[(cell.name, corner.name)] = (sequential.searches_of(cell, corner, slews)
+                                           + sequential.period_searches(cell, corner, sequential.period_slew(part.slews)))
+    every = [search for searches in found.values() for search in searches]
+    if not every:
+        return found
+    start = time.monotonic()
+
+    def progress(record, done, total):
+        if write and record.rounds % 10 == 0:
+            write(f"characterise constraints: round {record.rounds}, {record.probes} probes, {done} of {total} "
+                  f"searches done, {time.monotonic() - start:.0f} s")
+
+    pool.searches = sequential.run_searches(every, kit, None, None, runner, progress, book)
+    return found
 
 
 class Counts:
@@ -158,10 +235,11 @@ class Counts:
 
     def add(self, deck, cpu):
         self.decks[deck.corner.name] += 1
-        kind = self.transient if deck.kind == "arc" else self.operating
+        transient = deck.kind != "leakage"
+        kind = self.transient if transient else self.operating
         kind[deck.corner.name] += len(deck.points)
         cell = self.cells.setdefault(deck.cell.name, [0, 0.0])
-        cell[0] += len(deck.points) if deck.kind == "arc" else 0
+        cell[0] += len(deck.points) if transient else 0
         cell[1] += cpu
 
 
@@ -184,6 +262,10 @@ def _run(decks, folder, kit, jobs, owner, progress=None):
                 if late:
                     again.append((deck, arc_deck(deck.cell, deck.state, deck.corner, kit, deck.slews, deck.loads,
                                                  late, 2 ** attempt)))
+            elif getattr(deck, "late", None):
+                late = deck.late(deck, values[deck.stem])
+                if late:
+                    again.append((deck, deck.retry(deck, late, 2 ** attempt)))
         if not again:
             break
         retried += [retry for _, retry in again]
