@@ -1,8 +1,8 @@
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BITLOOM = $(PYTHON) -m bit_loom.cli
-CELLS = bl_inv_1 bl_ha_1 bl_fa_1 bl_tap
-KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1
+CELLS = bl_inv_1 bl_ha_1 bl_fa_1 bl_tcnt_1 bl_tap
+KIT_CELLS = sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_dfrbp_1
 CASES = nand2 nor2 nand3 nor3 aoi21 oai21 aoi221 nand2_long_gate mirror_adder mux4 tff_nand nand2_2_chain cla2
 # Cases that do not build yet. They are built all the same, past their failure, and each stands in
 # signoff/pending, so that signoff judges every case and fails on one that is not listed.
@@ -121,11 +121,15 @@ pytest:
 signoff: signoff-bitloom signoff-kitref signoff-cases
 
 # The carry chain's Liberty sum is checked against the carry4 logs of this run, so that the bench
-# runs once. The check runs after a failed run too, and the target then fails.
+# runs once, and the counter bit's min_period against its hand sum. Both checks run after a failed
+# run too, and the target then fails.
 signoff-bitloom:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
-	signoff run signoff/bitloom.toml; status=$$?; $(PYTHON) -m bit_loom.carry && exit $$status
+	signoff run signoff/bitloom.toml; status=$$?; \
+		$(PYTHON) -m bit_loom.carry || status=1; \
+		$(PYTHON) -m bit_loom.counter hand || status=1; \
+		exit $$status
 
 signoff-kitref:
 	signoff run signoff/kitref.toml

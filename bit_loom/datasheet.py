@@ -2,9 +2,10 @@ import re
 from pathlib import Path
 
 from .errors import BitLoomError
-from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_library, text,
-                                   timing_tables)
+from .characterise.liberty import LibertyError, cell_group, find, interpolate, read_library, read_table, text
+from .characterise.sequential import SequentialError, toggling_clock_power
 from .paths import shown
+from .specify import along, constraint, read_curve, related_pin, timing_kind
 
 # The tables of a datasheet: one input slew and five loads, read as a timer reads them
 SLEW_NS = 0.0966
@@ -25,6 +26,11 @@ DPI = 100
 LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", re.MULTILINE | re.DOTALL)
 LEF_WORD = re.compile(r"^\s*(DIRECTION|USE)\s+(\w+)\s*;", re.MULTILINE)
 ROLES = {"POWER": "supply", "GROUND": "ground", "ANALOG": "analog", "SIGNAL": "signal"}
+
+# Output edges of each kind of arc
+WAYS = {"combinational": ("rise", "fall"), "rising_edge": ("rise", "fall"), "falling_edge": ("rise", "fall"),
+        "clear": ("fall",), "preset": ("rise",)}
+NAME = re.compile(r"[A-Za-z_]\w*")
 
 
 class DatasheetError(BitLoomError):
@@ -55,6 +61,158 @@ def _groups(libraries, cell):
     return groups
 
 
+def _arc(pin, timing, where):
+    """(label, output edges, delay and slew tables, energy tables) of one timing group of an output."""
+    output = str(pin.args[0])
+    kind = timing_kind(timing)
+    related = related_pin(timing, f"{where} {output} {kind}")
+    when = text(timing["when"] or "")
+    where = f"{where} {related} to {output}"
+    if kind not in WAYS:
+        raise LibertyError(f"{where}: timing_type {kind} is not supported")
+    ways = WAYS[kind]
+    label = f"{related} to {output}"
+    if kind in ("rising_edge", "falling_edge"):
+        label = f"{related} {kind.split('_')[0]} to {output}"
+    elif kind != "combinational":
+        sense = text(timing["timing_sense"] or "")
+        if sense not in ("positive_unate", "negative_unate"):
+            raise LibertyError(f"{where}: a {kind} arc must be positive_unate or negative_unate, not '{sense}'")
+        rising = (ways[0] == "rise") == (sense == "positive_unate")
+        label = f"{related} {'rising' if rising else 'falling'} to {output} ({kind})"
+    label += f" when {when}" if when else ""
+
+    tables = {}
+    for way in ways:
+        for name, figure in ((f"cell_{way}", "delay"), (f"{way}_transition", "slew")):
+            group = find(timing, name)
+            if group is None:
+                raise LibertyError(f"{where}: no {name}")
+            tables[(way, figure)] = read_table(group, f"{where}, {name}")
+    for power in pin.get_groups("internal_power"):
+        if text(power["related_pin"] or "") == related and text(power["when"] or "") == when:
+            energy = {}
+            for way in ways:
+                group = find(power, f"{way}_power")
+                if group is None:
+                    raise LibertyError(f"{where}: no {way}_power")
+                energy[way] = read_table(group, f"{where}, {way}_power")
+            return label, ways, tables, energy
+    raise LibertyError(f"{where}: no internal_power" + (f" when {when}" if when else ""))
+
+
+def _flop(group, where):
+    """The ff group's pins: clock, edge, data pins, (pin, active level, kind) of each asynchronous
+    input, and the outputs of the state and of its inverse."""
+    flops = group.get_groups("ff")
+    if not flops:
+        return None
+    if len(flops) > 1:
+        raise LibertyError(f"{where}: {len(flops)} ff groups where one is expected")
+    flop = flops[0]
+    states = [str(name).strip('"') for name in flop.args]
+    if flop["clocked_on"] is None or flop["next_state"] is None:
+        raise LibertyError(f"{where}: ff needs clocked_on and next_state")
+    inputs = [str(pin.args[0]) for pin in group.get_groups("pin") if text(pin["direction"]) == "input"]
+    clock = text(flop["clocked_on"]).strip()
+    edge = "falling" if clock.startswith("!") else "rising"
+    clock = clock.lstrip("!").strip()
+    if clock not in inputs:
+        raise LibertyError(f"{where}: ff clocked_on {clock} is not an input pin")
+    data = [name for name in dict.fromkeys(NAME.findall(text(flop["next_state"]))) if name in inputs]
+    resets = []
+    for kind in ("clear", "preset"):
+        if flop[kind] is not None:
+            value = text(flop[kind]).strip()
+            pin = value.lstrip("!").strip()
+            if pin not in inputs:
+                raise LibertyError(f"{where}: ff {kind} must be one input pin or its inverse, not '{value}'")
+            resets.append((pin, "low" if value.startswith("!") else "high", kind))
+    outputs = {}
+    for pin in group.get_groups("pin"):
+        function = text(pin["function"] or "")
+        if function in states[:2]:
+            outputs[str(pin.args[0])] = states.index(function)
+    if not outputs:
+        raise LibertyError(f"{where}: no output pin has the function {states[0]}")
+    return {"clock": clock, "edge": edge, "data": data, "resets": resets, "outputs": outputs}
+
+
+def _find_timing(group, pin, kind, related, where):
+    pin_group = find(group, "pin", pin)
+    for timing in pin_group.get_groups("timing") if pin_group is not None else []:
+        if timing_kind(timing) == kind and text(timing["related_pin"] or "") == related:
+            return timing
+    raise LibertyError(f"{where}: no {kind} timing of {pin} from {related}")
+
+
+def _checks(group, flop, where, slew):
+    """[(label, value in ns)] of the flip-flop's timing checks."""
+    clock, edge = flop["clock"], flop["edge"]
+    opposite = {"clear": "preset", "preset": "clear"}
+    for pin, _, kind in flop["resets"]:
+        for output, state in flop["outputs"].items():
+            _find_timing(group, output, kind if state == 0 else opposite[kind], pin, where)
+
+    def read(pin, kind, related, way):
+        timing = _find_timing(group, pin, kind, related, where)
+        return constraint(timing, f"{way}_constraint", f"{where} {pin} {kind} from {related}", slew)
+
+    rows = []
+    for pin in flop["data"]:
+        for check in ("setup", "hold"):
+            for way, word in (("rise", "rising"), ("fall", "falling")):
+                rows.append((f"{check}, {pin} {word} to {clock} {edge}", read(pin, f"{check}_{edge}", clock, way)))
+    for pin, level, _ in flop["resets"]:
+        release, word = ("rise", "rising") if level == "low" else ("fall", "falling")
+        for check in ("recovery", "removal"):
+            rows.append((f"{check}, {pin} {word} to {clock} {edge}", read(pin, f"{check}_{edge}", clock, release)))
+    for way, level in (("rise", "high"), ("fall", "low")):
+        rows.append((f"pulse width, {clock} {level}", read(clock, "min_pulse_width", clock, way)))
+    for pin, level, _ in flop["resets"]:
+        way = "fall" if level == "low" else "rise"
+        rows.append((f"pulse width, {pin} {level}", read(pin, "min_pulse_width", pin, way)))
+    period = find(group, "pin", clock)["min_period"]
+    if period is None:
+        raise LibertyError(f"{where}: {clock} has no min_period")
+    try:
+        rows.append((f"period, {clock}", float(period)))
+    except ValueError:
+        raise LibertyError(f"{where}: {clock} min_period '{period}' is not a number") from None
+    return rows
+
+
+def _toggle_energy(group, flop, where, slew, loads):
+    """Internal energy of a clock cycle in which the outputs change, at each load on every output:
+    the clock pin's own rise and fall energy while the outputs toggle and the mean of the two
+    output edges."""
+    clock = flop["clock"]
+    try:
+        power = toggling_clock_power(group, where)
+    except SequentialError as error:
+        raise LibertyError(str(error)) from None
+    clock_energy = 0.0
+    for way in ("rise", "fall"):
+        table = find(power, f"{way}_power")
+        if table is None:
+            raise LibertyError(f"{where}: {clock} internal_power has no {way}_power")
+        name = f"{where} {clock} internal_power, {way}_power"
+        clock_energy += along(read_curve(table, name), slew, name)
+    energies = []
+    for load in loads:
+        edges = {"rise": 0.0, "fall": 0.0}
+        for output, state in flop["outputs"].items():
+            output_pin = find(group, "pin", output)
+            timing = _find_timing(group, output, f"{flop['edge']}_edge", clock, where)
+            _, _, _, energy = _arc(output_pin, timing, where)
+            # the state rising takes its inverse falling
+            for way in ("rise", "fall"):
+                other = way if state == 0 else {"rise": "fall", "fall": "rise"}[way]
+                edges[way] += interpolate(energy[other], slew, load, where)
+        energies.append(clock_energy + (edges["rise"] + edges["fall"]) / 2)
+    return energies
+
+
 def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
     """A one-page datasheet of a slice, from its Liberty at each corner and its LEF.
 
@@ -64,6 +222,11 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
     """
     groups = _groups(libraries, cell)
     first = next(iter(groups.values()))
+    try:
+        flops = {corner: _flop(group, f"{shown(libraries[corner])}: {cell}") for corner, group in groups.items()}
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    flop = flops[next(iter(groups))]
     pins = _lef_pins(lef)
     width, height, used = size
     lines = [f"# {cell}", "", f"{about[0].upper()}{about[1:]}, one column pitch wide. "
@@ -75,6 +238,12 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
         lines += ["| output | function |", "|---|---|"]
         lines += [f"| {pin.args[0]} | {text(pin['function'])} |" for pin in outputs]
         lines.append("")
+    if flop:
+        state = first.get_groups("ff")[0]
+        lines += ["| flip-flop | clocked on | next state | clear | preset |", "|---|---|---|---|---|",
+                  f"| {', '.join(str(name).strip(chr(34)) for name in state.args)} | " + " | ".join(
+                      text(state[key]) if state[key] is not None else "" for key in
+                      ("clocked_on", "next_state", "clear", "preset")) + " |", ""]
     corners = list(groups)
     lines += ["| pin | direction | use | " + " | ".join(f"capacitance at {corner} (fF)" for corner in corners) + " |",
               "|---|---|---|" + "---|" * len(corners)]
@@ -98,33 +267,49 @@ def write_datasheet(cell, about, libraries, lef, size, out, pictures=None):
             lines += [f"The slice has no devices, and the picture shows the left {window:.2f} um of its frame.", ""]
 
     # TIMING AND ENERGY
+    checks = {}
     for corner, group in groups.items():
+        where = f"{shown(libraries[corner])}: {cell}"
         rows = []
-        for pin in outputs:
-            output = str(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                related = text(timing["related_pin"])
-                when = text(timing["when"] or "")
-                where = f"{shown(libraries[corner])}: {cell} {related} to {output}"
-                try:
-                    tables = timing_tables(group, output, related, where, when)
-                    power = power_tables(group, output, related, where, when)
-                except LibertyError as error:
-                    raise DatasheetError(str(error)) from None
-                arc = f"{related} to {output}" + (f" when {when}" if when else "")
-                for label, key, scale in (("delay, rise (ps)", ("rise", "delay"), 1e3),
-                                          ("delay, fall (ps)", ("fall", "delay"), 1e3),
-                                          ("slew, rise (ps)", ("rise", "slew"), 1e3),
-                                          ("slew, fall (ps)", ("fall", "slew"), 1e3)):
-                    rows.append(f"| {arc} | {label} | " + " | ".join(
-                        f"{interpolate(tables[key], SLEW_NS, load, where) * scale:.1f}" for load in LOADS_PF) + " |")
-                for way in ("rise", "fall"):
-                    rows.append(f"| {arc} | energy, {way} (fJ) | " + " | ".join(
-                        f"{interpolate(power[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
+        try:
+            for output in outputs:
+                pin = find(group, "pin", str(output.args[0]))
+                if pin is None:
+                    raise LibertyError(f"{where}: no pin {output.args[0]}")
+                for timing in pin.get_groups("timing"):
+                    arc, ways, tables, energy = _arc(pin, timing, where)
+                    for figure in ("delay", "slew"):
+                        for way in ways:
+                            rows.append(f"| {arc} | {figure}, {way} (ps) | " + " | ".join(
+                                f"{interpolate(tables[(way, figure)], SLEW_NS, load, where) * 1e3:.1f}"
+                                for load in LOADS_PF) + " |")
+                    for way in ways:
+                        rows.append(f"| {arc} | energy, {way} (fJ) | " + " | ".join(
+                            f"{interpolate(energy[way], SLEW_NS, load, where) * 1e3:.2f}" for load in LOADS_PF) + " |")
+            if flops[corner]:
+                toggle = _toggle_energy(group, flops[corner], where, SLEW_NS, LOADS_PF)
+                rows.append(f"| {flops[corner]['clock']} {flops[corner]['edge']}, outputs toggling | "
+                            "energy per toggle (fJ) | " + " | ".join(f"{value * 1e3:.2f}" for value in toggle) + " |")
+                checks[corner] = _checks(group, flops[corner], where, SLEW_NS)
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
         if rows:
             lines += [f"At {corner}, input slew {SLEW_NS * 1e3:g} ps:", "",
                       "| arc | figure | " + " | ".join(f"{load * 1e3:g} fF" for load in LOADS_PF) + " |",
                       "|---|---|" + "---|" * len(LOADS_PF)] + rows + [""]
+    if checks:
+        labels = [[label for label, _ in rows] for rows in checks.values()]
+        if any(names != labels[0] for names in labels):
+            raise DatasheetError(f"{cell}: the corners' Liberty files have different timing checks")
+        lines += [f"The timing checks at input slew {SLEW_NS * 1e3:g} ps on both pins:", "",
+                  "| check | " + " | ".join(f"{corner} (ps)" for corner in checks) + " |",
+                  "|---|" + "---|" * len(checks)]
+        for number, label in enumerate(labels[0]):
+            values = [f"{rows[number][1] * 1e3:.1f}" for rows in checks.values()]
+            lines.append(f"| {label} | " + " | ".join(values) + " |")
+        lines += ["", "The energy per toggle is the internal energy of one clock cycle in which the outputs "
+                  "change, each output at the column's load. It is the clock pin's own rise and fall energy "
+                  "and the mean of the outputs' energies from the clock edge over the two directions.", ""]
 
     if pictures and outputs:
         lines += [f"![Delay of {cell} against load at input slew {SLEW_NS * 1e3:g} ps]({cell}_delay.png)", "",
@@ -190,23 +375,21 @@ def delay_figure(groups, outputs, cell):
                 palette = [matplotlib.colormaps["tab20"](number) for number in range(20)]
             for column, (corner, group) in enumerate(groups.items()):
                 axis = axes[row][column]
-                for number, timing in enumerate(pin.get_groups("timing")):
-                    related = text(timing["related_pin"])
-                    when = text(timing["when"] or "")
-                    if column == 0:
-                        arcs.append(f"from {related}" + (f" when {when}" if when else ""))
-                    where = f"{corner}: {cell} {related} to {output}"
+                own = find(group, "pin", output)
+                for number, timing in enumerate(own.get_groups("timing") if own is not None else []):
                     try:
-                        tables = timing_tables(group, output, related, where, when)
+                        arc, ways, tables, _ = _arc(own, timing, f"{corner}: {cell}")
                     except LibertyError as error:
                         raise DatasheetError(str(error)) from None
-                    for way, style in (("rise", "-"), ("fall", "--")):
+                    if column == 0:
+                        arcs.append("from " + arc.replace(f" to {output}", "", 1))
+                    for way in ways:
                         table = tables[(way, "delay")]
                         loads = table[1]
-                        delays = [interpolate(table, SLEW_NS, load, where) for load in loads]
+                        delays = [interpolate(table, SLEW_NS, load, corner) for load in loads]
                         axis.plot([load * 1e3 for load in loads], [delay * 1e3 for delay in delays],
-                                  style, color=palette[number % len(palette)], marker=".", markersize=4,
-                                  linewidth=1.2)
+                                  "-" if way == "rise" else "--", color=palette[number % len(palette)], marker=".",
+                                  markersize=4, linewidth=1.2)
                 axis.set_title(f"{output} at {corner}", fontsize=10)
                 axis.grid(True, linewidth=0.3)
                 if column == 0:

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from bit_loom.characterise.liberty import cell_group, interpolate, read_library,
 from bit_loom.datasheet import SLEW_NS, delay_figure
 from bit_loom.paths import MissingInputError, require
 from bit_loom.paths import BUILD, ROOT
+from pathlib import Path
 from test_cli import bit_loom, one_line_error
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -99,3 +101,126 @@ def test_compare_before_the_kit_run_names_make_kitref(tmp_path):
     line = one_line_error(bit_loom("compare", "--build", tmp_path, cwd=ROOT))
     assert f"{tmp_path}/lib/kitref_typ_1p20V_25C.lib is missing" in line
     assert "bit-loom characterise signoff/kitref.toml" in line and "(make kitref for build/)" in line
+
+
+# SEQUENTIAL DATASHEET
+
+from bit_loom.datasheet import DatasheetError, LOADS_PF, write_datasheet
+from test_verilog import CONSTRAINTS, COUNTER, DELAYS, KIT_LIBERTY, WIDTHS, edited, plane, without_group
+
+COUNTER_PINS = (("T", "INPUT"), ("CLK", "INPUT"), ("RESET_B", "INPUT"), ("Q", "OUTPUT"), ("Q_N", "OUTPUT"))
+
+
+def counter_sheet(tmp_path, typical=COUNTER):
+    """The sheet at two corners, the slow one a copy with its own period and leakage."""
+    lef = tmp_path / "bl_tcnt_1.lef"
+    lef.write_text("".join(f"  PIN {pin}\n    DIRECTION {way} ;\n    USE SIGNAL ;\n  END {pin}\n"
+                           for pin, way in COUNTER_PINS))
+    slow = tmp_path / "slow" / "bl_tcnt_1_slow.lib"
+    slow.parent.mkdir(exist_ok=True)
+    slow.write_text(Path(typical).read_text().replace("min_period : 0.55;", "min_period : 0.7;"))
+    libraries = {"typ_1p20V_25C": typical, "slow_1p08V_125C": slow}
+    return write_datasheet("bl_tcnt_1", "toggle flip-flop", libraries, lef, (55.0, 5.04, 9.0),
+                           tmp_path / "bl_tcnt_1.md").read_text()
+
+
+def test_counter_sheet_has_every_sequential_figure(tmp_path):
+    sheet = counter_sheet(tmp_path)
+    x = SLEW_NS
+    load = LOADS_PF[2]
+    assert f"| CLK rising to Q | delay, rise (ps) | " in sheet
+    row = next(line for line in sheet.splitlines() if line.startswith("| CLK rising to Q_N | delay, fall (ps) |"))
+    assert row.split(" | ")[4] == f"{plane(DELAYS[('Q_N', 'fall')], x, load) * 1e3:.1f}"
+    row = next(line for line in sheet.splitlines() if line.startswith("| RESET_B falling to Q (clear) | delay, fall"))
+    assert row.split(" | ")[2] == f"{plane(DELAYS[('Q', 'clear')], x, LOADS_PF[0]) * 1e3:.1f}"
+    assert "RESET_B falling to Q (clear) | delay, rise" not in sheet
+    assert "| RESET_B falling to Q_N (preset) | delay, rise (ps) |" in sheet
+
+    def check(name, way):
+        return f"{plane(CONSTRAINTS[(name, way)], x, x) * 1e3:.1f}"
+
+    for label, value in (("setup, T rising to CLK rising", check("setup", "rise")),
+                         ("setup, T falling to CLK rising", check("setup", "fall")),
+                         ("hold, T rising to CLK rising", check("hold", "rise")),
+                         ("hold, T falling to CLK rising", check("hold", "fall")),
+                         ("recovery, RESET_B rising to CLK rising", check("recovery", "rise")),
+                         ("removal, RESET_B rising to CLK rising", check("removal", "rise"))):
+        assert f"| {label} | {value} | {value} |" in sheet
+    for label, (pin, way) in (("CLK high", ("CLK", "rise")), ("CLK low", ("CLK", "fall")),
+                              ("RESET_B low", ("RESET_B", "fall"))):
+        a, b = WIDTHS[(pin, way)]
+        assert f"| pulse width, {label} | {(a + b * x) * 1e3:.1f} |" in sheet
+    # the corners differ in their period, so the columns cannot be exchanged unseen
+    assert "| period, CLK | 550.0 | 700.0 |" in sheet
+
+
+def test_counter_energy_per_toggle_by_hand(tmp_path):
+    sheet = counter_sheet(tmp_path)
+    x = SLEW_NS
+    # the clock pin's own energy while toggling, a 1-D table a + b x, and each output's energy
+    # a + b x + c y (pJ)
+    # the toggling group's rise is 0, as the characteriser writes it
+    clock = 0.002 + 0.001 * x
+    outputs = {("Q", "rise"): (0.004, 0.002, 0.01), ("Q", "fall"): (0.003, 0.001, 0.008),
+               ("Q_N", "rise"): (0.005, 0.002, 0.012), ("Q_N", "fall"): (0.0035, 0.001, 0.009)}
+    values = []
+    for load in LOADS_PF:
+        energy = {key: a + b * x + c * load for key, (a, b, c) in outputs.items()}
+        values.append(clock + (energy[("Q", "rise")] + energy[("Q_N", "fall")]
+                               + energy[("Q", "fall")] + energy[("Q_N", "rise")]) / 2)
+    assert ("| CLK rising, outputs toggling | energy per toggle (fJ) | "
+            + " | ".join(f"{value * 1e3:.2f}" for value in values) + " |") in sheet
+
+
+@pytest.mark.parametrize("marker, after, message", [
+    (None, "min_period : 0.55;", "CLK has no min_period"),
+    (None, "timing_type : removal_rising;", "no removal_rising timing of RESET_B from CLK"),
+    (None, "timing_type : hold_rising;", "no hold_rising timing of T from CLK"),
+    (None, "timing_type : clear;", "no clear timing of Q from RESET_B"),
+    (None, "timing_type : preset;", "no preset timing of Q_N from RESET_B"),
+    ("fall_constraint (", "timing_type : setup_rising;", "bl_tcnt_1 T setup_rising from CLK: no fall_constraint"),
+    ("fall_constraint (", 'related_pin : "CLK";\n        timing_type : min_pulse_width;',
+     "bl_tcnt_1 CLK min_pulse_width from CLK: no fall_constraint"),
+    ("internal_power (", 'when : "!RESET_B|(RESET_B&!T)";',
+     "0 internal_power groups of CLK hold while it toggles the state"),
+])
+def test_counter_sheet_with_a_figure_missing_fails(tmp_path, marker, after, message):
+    if marker is None and after.startswith("min_period"):
+        path = edited(tmp_path, "      min_period : 0.55;\n", "")
+    else:
+        path = without_group(tmp_path, marker, after=after)
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        counter_sheet(tmp_path, path)
+
+
+def test_counter_sheet_with_a_garbled_clock_energy_fails(tmp_path):
+    path = edited(tmp_path, 'values ("0, 0, 0, 0', 'values ("0, 0, high, 0')
+    with pytest.raises(DatasheetError, match="CLK internal_power, rise_power: cannot read the table"):
+        counter_sheet(tmp_path, path)
+
+
+def test_kit_flip_flop_without_min_period_fails(tmp_path):
+    import os
+    from bit_loom.characterise.liberty import cell_span
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY
+    if not kit.is_file():
+        pytest.fail(f"the kit's Liberty is needed: {kit}")
+    source = kit.read_text()
+    start, end = cell_span(source, "sg13g2_dfrbp_1")
+    path = tmp_path / "dfrbp.lib"
+    path.write_text(f"library (part) {{\n{source[start:end]}\n}}\n")
+    lef = tmp_path / "dfrbp.lef"
+    lef.write_text("  PIN D\n    DIRECTION INPUT ;\n  END D\n")
+    with pytest.raises(DatasheetError, match="sg13g2_dfrbp_1: CLK has no min_period"):
+        write_datasheet("sg13g2_dfrbp_1", "flip-flop", {"typ_1p20V_25C": path}, lef, (1.0, 1.0, 1.0),
+                        tmp_path / "dfrbp.md")
+
+
+def test_counter_delay_plot_draws_one_line_for_a_reset_arc():
+    groups = {"typ_1p20V_25C": cell_group(read_library(COUNTER), "bl_tcnt_1")}
+    outputs = [pin for pin in groups["typ_1p20V_25C"].get_groups("pin") if text(pin["direction"]) == "output"]
+    figure = delay_figure(groups, outputs, "bl_tcnt_1")
+    # a rise and a fall line from CLK, one falling line from RESET_B on Q and one rising on Q_N
+    assert [len(axis.get_lines()) for axis in figure.axes] == [3, 3]
+    assert [line.get_linestyle() for line in figure.axes[0].get_lines()] == ["-", "--", "--"]
+    assert [line.get_linestyle() for line in figure.axes[1].get_lines()] == ["-", "--", "-"]

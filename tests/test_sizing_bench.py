@@ -369,3 +369,141 @@ def test_lookahead_case_is_the_bench_at_the_chosen_widths():
         if fields and fields[0].startswith("M"):
             cell_devices[fields[0]] = ([net.upper() for net in fields[1:5]], fields[5], fields[6][2:], fields[7:])
     assert cell_devices == bench_devices
+
+
+# COUNTER BIT SELECTION
+
+counter = load("run_tcnt_size")
+CHOSEN_COUNTER = ("k1", "g4", "f1", "o2", "y2")
+COUNTER_ARGUMENTS = ["--corners", "tt", "--clock", "k1", "--gate", "g4", "--feedback", "f1", "--output", "o2",
+                     "--y-inverter", "y2", "--jobs", "1"]
+
+
+def counter_measures(**changes):
+    vdd = counter.CORNERS["ss"][0]
+    values = dict.fromkeys(counter.DELAYS, 300e-12)
+    values.update(dict.fromkeys(counter.SLEWS, 100e-12))
+    values.update(cin_clk=3e-15, period=500e-12, vdd=vdd, m1_threshold=0.55, s1_threshold=0.55)
+    values.update(dict.fromkeys(counter.RESET_WINDOWS, vdd))
+    for sample, logic in counter.SAMPLES.items():
+        values[f"q_{sample}"], values[f"qn_{sample}"] = (vdd, 0.0) if logic else (0.0, vdd)
+    for level, logic in counter.LOOP_LEVELS.items():
+        values[level] = vdd if logic else 0.0
+    for write, (_, logic) in counter.WRITES.items():
+        values[write] = 0.75 if logic else 0.35
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("measure, inside, outside, reason", [
+    ("q_rise_slew", 124.9e-12, 125.1e-12, "Q rise/fall"),
+    ("qn_fall_slew", 124.9e-12, 125.1e-12, "Q_N rise/fall"),
+    ("cin_clk", 8.27e-15, 8.29e-15, "Cin CLK"),
+    ("slave_write1", 0.551, 0.549, "write"),
+    ("master_write0", 0.549, 0.551, "write"),
+    ("sloop1_high", 0.973, 0.971, "write"),
+    ("q_rise5", 0.107, 0.109, "function"),
+    ("qn_fall27", 0.107, 0.109, "function"),
+])
+def test_counter_value_past_a_limit_is_refused(measure, inside, outside, reason):
+    assert counter.refusals(counter.figures(counter_measures(**{measure: inside}))) == []
+    assert counter.refusals(counter.figures(counter_measures(**{measure: outside}))) == [reason]
+
+
+@pytest.mark.parametrize("other", [
+    counter_measures(clk_qn_rise=320e-12),
+    counter_measures(clk_q_fall=290e-12, slave_write1=0.50),
+    counter_measures(clk_q_rise=290e-12, q_rise_slew=130e-12),
+], ids=["slower", "faster with a lost write", "faster with unequal slews"])
+@pytest.mark.parametrize("order", [1, -1], ids=["chosen first", "chosen second"])
+def test_counter_selection_takes_the_fastest_within_limits(other, order):
+    chosen = counter_measures(clk_q_fall=310e-12)
+    points = {label: counter.figures(values) for label, values in [("chosen", chosen), ("other", other)][::order]}
+    assert counter.choose(points) == "chosen"
+
+
+def test_counter_selection_without_a_passing_candidate():
+    assert counter.choose({"lost": counter.figures(counter_measures(q_rise19=0.5))}) is None
+
+
+@pytest.mark.parametrize("low", counter.RESET_WINDOWS)
+@pytest.mark.parametrize("others", [(1.07, 1.03), (1.03, 1.07)], ids=["falling", "rising"])
+def test_counter_reset_level_is_the_least_window(low, others):
+    rest = [window for window in counter.RESET_WINDOWS if window != low]
+    values = counter_measures(**{low: 0.92}, **dict(zip(rest, others)))
+    assert counter.figures(values)["qn_reset_min"] == 0.92
+
+
+@pytest.mark.parametrize("limit", [437, 440, 210])
+def test_period_search_finds_the_grid_step_above_the_limit(limit):
+    tried = []
+
+    def passes(period):
+        tried.append(period)
+        return period >= limit
+
+    assert counter.shortest_period(passes) == -(-limit // 10) * 10
+    assert all(period % 10 == 0 for period in tried)
+
+
+def test_period_search_fails_when_the_short_period_passes():
+    with pytest.raises(counter.BenchError):
+        counter.shortest_period(lambda period: True)
+
+
+@pytest.mark.parametrize("text", [
+    "qn_reset1_min = 1.1\n",
+    "".join(f"{level} = 0.5\n" for level in counter.LEVELS).replace("qn_reset3_min = 0.5\n", ""),
+    "".join(f"{level} = 0.5\n" for level in counter.LEVELS).replace("q_rise10 = 0.5", "q_rise10 = failed"),
+], ids=["missing", "missing reset window", "garbled"])
+def test_counter_levels_need_every_sample(text):
+    with pytest.raises(counter.BenchError):
+        counter.read_levels(text, "deck")
+
+
+def test_counter_levels_keep_their_sign():
+    text = "".join(f"{level} = 0.5\n" for level in counter.LEVELS).replace("q_rise3 = 0.5", "q_rise3 = -7.9e-06")
+    assert counter.read_levels(text, "deck")["q_rise3"] == -7.9e-06
+
+
+@pytest.mark.parametrize("measure, damage", [("clk_q_rise", garble), ("q_rise10", remove)])
+def test_broken_counter_measure_fails_the_run(kit, tmp_path, monkeypatch, capsys, measure, damage):
+    deck = (ROOT / counter.DECK).read_text()
+    line = next(line for line in deck.splitlines() if line.startswith(f".meas tran {measure} "))
+    (tmp_path / SIZING).mkdir(parents=True)
+    (tmp_path / counter.DECK).write_text(deck.replace(line, damage(line)))
+
+    monkeypatch.setattr(counter, "ROOT", tmp_path)
+    monkeypatch.setattr(sys, "argv", [Path(counter.__file__).name, *COUNTER_ARGUMENTS])
+    assert counter.main() != 0
+
+    error = capsys.readouterr().err
+    assert str(counter.DECK) in error
+    assert f"measure {measure} " in error
+
+
+def test_every_counter_candidate_fits_the_rows():
+    groups = (counter.CLOCK, counter.GATE, counter.FEEDBACK, counter.OUTPUT, counter.Y_INVERTER)
+    for candidate in itertools.product(*groups):
+        for parameter, width in counter.widths(candidate).items():
+            limit = 1.30 if parameter.startswith("wn") else 1.50
+            assert 0.15 <= width <= limit, f"{counter.name(candidate)} {parameter} {width}"
+
+
+def test_counter_netlist_is_the_bench_at_the_chosen_widths():
+    widths = counter.widths(CHOSEN_COUNTER)
+    deck = (ROOT / counter.DECK).read_text()
+    start = deck.index(".subckt counter_bit")
+    bench_devices = {}
+    for line in deck[start:deck.index(".ends", start)].splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xm"):
+            width = f"{widths[fields[6][3:-1]]:.2f}u"
+            bench_devices[fields[0][1:].upper()] = ([net.upper() for net in fields[1:5]], fields[5], width, fields[7:])
+
+    cell_devices = {}
+    for line in (ROOT / "cells/bl_tcnt_1.cdl").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            cell_devices[fields[0]] = ([net.upper() for net in fields[1:5]], fields[5], fields[6][2:], fields[7:])
+    assert cell_devices == bench_devices

@@ -515,3 +515,166 @@ The runner chooses x1-y9-i2. Its worst C0 or G0 to C2 delay at ss is 326.1 ps, C
 The Y stage's PMOS sets the speed. Y rises through three PMOS in series (G1, G0, then C0 or P0), all at the row's 1.50 um, while it falls through at most three NMOS. Narrowing the Y stage's other devices, its NMOS from 1.30 um (y2) through 1.00 um (y1) to 0.60 um (y9) and its P1 PMOS from 1.00 um to 0.40 um, cut the worst delay from 401.9 ps to 326.1 ps. Less drain and gate capacitance then hangs on Y and on the inputs. At y9 the falling Y through the NMOS stack has become the slow edge of C0 to C2. The X stage is off the C2 path, and its smallest option x1 keeps the inputs lightest at no cost to C2. The inverter i2 is 14 to 15 ps faster than i1 and keeps the slews balanced, where i3 unbalances C1.
 
 The G1 NMOS of y9 is 0.30 um, and G1 to C2 rising (356.3 ps at ss) is the slowest arc of the cell. The option y10 widens that device to 0.60 um, which brings G1 to C2 to 339.2 ps and costs 5.6 ps on C0 to C2. The rule favours C0, which is the late input when two slices are chained, so the runner keeps y9.
+
+## bl_tcnt_1
+
+The counter bit is a toggle flip-flop with an asynchronous clear, built from 40 devices. A local clock pair forms cn = !CLK and cp = !cn. A NOR2 (nr = !(T + s2)) and an AOI21 (D = !(T s2 + nr)) form D = T ^ s2 from the slave node s2, so the toggle loop does not see the load on Q. The master is a transmission gate from D to m1, open while CLK is low, an inverter from m1 to m2 and a clocked NAND2 feedback m1 = !(m2 RESET_B), active while CLK is high. The slave is a transmission gate from m2 to s1, open while CLK is high, a NAND2 s2 = !(s1 RESET_B) and a clocked inverter feedback s1 = !s2, active while CLK is low. Both outputs come from s2. Q = !s2 comes from an output inverter, and Q_N from a second output inverter driven by y = !s2 through a small inverter. Q therefore takes T ^ Q on each rising CLK edge, and RESET_B low forces s2 high, so Q = 0 and Q_N = 1 in either clock phase.
+
+| port | use |
+|------|-----|
+| T | toggle enable |
+| CLK | clock, rising edge |
+| RESET_B | asynchronous clear, active low |
+| Q, Q_N | state and its complement |
+| VDD, VSS | supply |
+| VDDA, VBIAS | carried through the slice, no device connected |
+
+| device | stage | drain | gate | source | W (um) |
+|--------|-------|-------|------|--------|-------:|
+| MN0, MP0 | clock pair | cn | CLK | VSS, VDD | 0.64, 0.84 |
+| MN1, MP1 | clock pair | cp | cn | VSS, VDD | 0.64, 0.84 |
+| MN2, MN3 | NOR2 | nr | T, s2 | VSS | 0.50 |
+| MP2, MP3 | NOR2 | x1, nr | T, s2 | VDD, x1 | 1.00 |
+| MN4, MN5 | AOI21 | D, x2 | T, s2 | x2, VSS | 0.80 |
+| MN6 | AOI21 | D | nr | VSS | 0.50 |
+| MP4, MP5 | AOI21 | x3 | T, s2 | VDD | 1.20 |
+| MP6 | AOI21 | D | nr | x3 | 1.20 |
+| MN7, MP7 | master gate | D | cn, cp | m1 | 0.42, 1.00 |
+| MN8, MP8 | master inverter | m2 | m1 | VSS, VDD | 0.64, 0.84 |
+| MN9, MN10, MN11 | master feedback | m1, a1, a2 | cp, m2, RESET_B | a1, a2, VSS | 0.42 |
+| MP9, MP10, MP11 | master feedback | m1, b1, b1 | cn, m2, RESET_B | b1, VDD, VDD | 0.42 |
+| MN12, MP12 | slave gate | m2 | cp, cn | s1 | 0.42, 1.00 |
+| MN13, MN14 | slave NAND2 | s2, a3 | s1, RESET_B | a3, VSS | 0.64 |
+| MP13, MP14 | slave NAND2 | s2 | s1, RESET_B | VDD | 0.84 |
+| MN15, MN16 | slave feedback | s1, a4 | cn, s2 | a4, VSS | 0.42 |
+| MP15, MP16 | slave feedback | s1, b4 | cp, s2 | b4, VDD | 0.42 |
+| MN17, MP17 | Q inverter | Q | s2 | VSS, VDD | 0.74, 1.45 |
+| MN19, MP19 | y inverter | y | s2 | VSS, VDD | 0.64, 1.20 |
+| MN18, MP18 | Q_N inverter | Q_N | y | VSS, VDD | 0.74, 1.45 |
+
+The MN devices are sg13_lv_nmos with their bulk on VSS, and the MP devices are sg13_lv_pmos with their bulk on VDD. Every device is a single finger (ng=1 m=1). The netlist is `cells/bl_tcnt_1.cdl`. `bit-loom build --build build/tcnt_size2/layout cells/bl_tcnt_1.cdl` orders it in 27 slots with 4 diffusion breaks in the NMOS row and 7 in the PMOS row, 7 of the channel's 7 tracks and one split stack (MP15 and MP16), and routes it in 27.30 um of the slice. The topology is the first that fitted the 7 tracks, with the y inverter added later (see Choice), and the sizing below changes widths only.
+
+### Bench
+
+The deck is `benches/sizing/tcnt_size.sp`. Its counter bit is the netlist above with one width parameter for each device group. CLK, T and RESET_B each come from a ramp through two shaping bl_inv_1 stages at a fanout of four, as in `inv_ratio.sp`, so T and RESET_B keep their place in the clock cycle at the cell. Q and Q_N each drive four bl_inv_1 inputs, 16.6 fF at ss by the input capacitance of bl_inv_1 above. The clock has a 50 % duty cycle, and its period is a parameter.
+
+The run follows one sequence, counted in rising clock edges:
+
+- RESET_B is low from the start and is released in the low phase of cycle 2, with T = 1.
+- Edges 3 to 19 toggle Q.
+- T is 0 for edges 20 and 21, 1 for edge 22 and 0 for edges 23 and 24, so Q holds at 1 and then at 0.
+- RESET_B falls in the high phase of cycle 25 and is released in the low phase of cycle 26, and falls again in the low phase of cycle 27 with Q at 1. It stays low to the end of the run, which covers edge 29.
+
+Q and Q_N are sampled where the clock at the cell crosses half the supply, at the end of each low phase and of the high phases around the resets. A sample passes when it lies within 10 % of the supply from the expected rail, with Q_N the complement of Q. The delays from CLK to Q and to Q_N are taken on edges 3 and 4 from 50 % to 50 %, and the slews from 20 % to 80 %. The input capacitance of CLK is taken from its charge over the rising and falling edge of cycle 1, as in the half adder's bench. The simulator step is held to 10 ps.
+
+The least level of Q_N while RESET_B is low is taken over three windows with the clock running: edges 1 and 2, edge 26, and the falling edge of cycle 28 with edge 29. Edge 28 is left out because at ss Q_N is still rising from the reset of cycle 27 when the window would open. The level is reported and does not refuse a candidate.
+
+The function and all figures are taken at a 1.6 ns period. The shortest period is the shortest on a 10 ps grid at which the 17 samples around the 16 toggles of edges 3 to 18 all pass. The runner finds it by bisection between 200 ps, which must fail, and 1.6 ns, so it assumes that every longer period passes. A run whose clock no longer reaches all its edges counts as a failure at that period.
+
+Write margin is taken on separate copies of the master and the slave, with T and RESET_B high, the transmission gate held open and the clocked feedback held on. In the closed-loop copies one shaped edge writes each value, and the latch node and the output of its next stage must each reach their rail against the feedback. In the held copies the feedback's state input is held at the old value, and the node settles where the driving path and the feedback meet. The margin is the distance of that level past the switching threshold of the next stage, taken on a copy of that stage with its input tied to its output (the master inverter for m1, the slave NAND2 with RESET_B high for s1). The master is driven from the NOR2 and AOI21 with T = 1, where D is pulled through the two-device stacks, and the slave from the master inverter. The held copy gives the worst case, since in the closed loop the feedback weakens as its own input starts to move.
+
+### Candidates
+
+The runner `benches/sizing/run_tcnt_size.py` builds each candidate from one option for the clock pair, the two transmission gates, every feedback device, both output inverters and the y inverter, named as in k1-g4-f1-o2-y1. The NOR2, AOI21, master inverter and slave NAND2 keep the widths of the routing probe in the table above.
+
+| option | group | Wn (um) | Wp (um) |
+|--------|-------|--------:|--------:|
+| k1 | clock pair | 0.64 | 0.84 |
+| g1 | gates | 0.50 | 0.70 |
+| g2 | gates | 0.74 | 1.00 |
+| g4 | gates | 0.42 | 1.00 |
+| f1 | feedback | 0.42 | 0.42 |
+| f3 | feedback | 0.30 | 0.30 |
+| o2 | outputs | 0.74 | 1.45 |
+| y1 | y inverter | 0.42 | 0.84 |
+| y2 | y inverter | 0.64 | 1.20 |
+
+The runner also defines k2, k3, g3, f2, o1 and o3, which were not run. The runner chooses at ss. A candidate is refused when a function sample fails at 1.6 ns, when a closed-loop write does not reach its rail or a held write lies on the wrong side of its threshold, when the rise/fall slew ratio of Q or Q_N lies outside 0.80 to 1.25, or when CLK presents more than 8.28 fF, twice bl_inv_1. Of the candidates that pass, the one with the smallest worst delay from CLK to Q or Q_N is chosen.
+
+Every run below used `taskset -c 2,3` on commit 4afe067, each command running ss and tt with one folder per run. The first sweep was made before the y inverter existed, when Q_N = !s1, with the deck and runner of that time. Its candidates have no y option and are named in four parts.
+
+```
+python3 benches/sizing/run_tcnt_size.py --jobs 2
+python3 benches/sizing/run_tcnt_size.py --gate g1 g2 g4 --feedback f1 f3 --jobs 2
+```
+
+The first ran the probe's widths alone (k1-g1-f1-o2) with the function taken at a 1.2 ns period. It was refused at ss for write and for two function samples, Q 0.805 V at the end of the high phase of cycle 27 and Q_N 0.59 V at the end of the low phase after the second reset. Both were too close to their edge at 1.2 ns, so the period of the figures was raised to 1.6 ns. The second ran the six candidates at 1.6 ns (12 runs, 841 s on two threads) into `build/sizing/tcnt_size/`, and its figures for k1-g1-f1-o2 are those of the first within 0.2 ps.
+
+The second sweep ran the current deck and runner with Q_N from y. The first command ran the chosen gates and feedback with both y options (4 runs, 330 s), and the second ran f3 again because the reason for its earlier refusal lay in the old Q_N path (2 runs).
+
+```
+python3 benches/sizing/run_tcnt_size.py --gate g4 --y-inverter y1 y2 --build build/tcnt_size2/after --jobs 2
+python3 benches/sizing/run_tcnt_size.py --gate g4 --feedback f3 --y-inverter y1 --build build/tcnt_size2/f3 --jobs 2
+```
+
+### Results with Q_N from s1
+
+These tables come from the first sweep's second command. The write levels and thresholds still hold, because the copies that give them contain neither output. The delays, periods and Q_N levels are those of the old netlist. The choice of gates drawn from them rests mainly on the write margins (see Choice). At ss, 1.08 V, 125 C, with the write margin the smallest of the four held writes:
+
+| candidate | worst ps | CLK to Q rise ps | CLK to Q fall ps | CLK to Q_N rise ps | CLK to Q_N fall ps | period ps | Q rise/fall slew | Q_N rise/fall slew | Cin CLK fF | write margin mV | Q_N least in reset V | refused for |
+|-----------|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|-------------|
+| k1-g1-f1-o2 | 523.8 | 523.8 | 462.7 | 316.4 | 353.4 | 650 | 1.07 | 0.87 | 2.85 | -33 | 0.937 | write |
+| k1-g1-f3-o2 | 509.9 | 509.9 | 449.0 | 307.2 | 345.1 | 640 | 1.07 | 0.87 | 2.85 | 228 | 0.724 | function |
+| k1-g2-f1-o2 | 510.0 | 510.0 | 455.3 | 311.6 | 340.8 | 630 | 1.07 | 0.86 | 2.85 | 126 | 0.793 |  |
+| k1-g2-f3-o2 | 496.9 | 496.9 | 442.3 | 302.9 | 333.3 | 620 | 1.07 | 0.86 | 2.85 | 297 | 0.558 | function |
+| **k1-g4-f1-o2** | **509.5** | **509.5** | **472.4** | **324.5** | **340.6** | **630** | **1.06** | **0.93** | **2.85** | **126** | **0.924** |  |
+| k1-g4-f3-o2 | 496.4 | 496.4 | 458.5 | 315.2 | 333.1 | 620 | 1.06 | 0.92 | 2.85 | 297 | 0.721 | function |
+
+At tt, 1.20 V, 25 C, where only the function and write checks are applied:
+
+| candidate | worst ps | CLK to Q rise ps | CLK to Q fall ps | CLK to Q_N rise ps | CLK to Q_N fall ps | period ps | Q rise/fall slew | Q_N rise/fall slew | Cin CLK fF | write margin mV | Q_N least in reset V | refused for |
+|-----------|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|-------------|
+| k1-g1-f1-o2 | 334.2 | 334.2 | 294.4 | 200.7 | 226.5 | 420 | 1.10 | 0.89 | 3.01 | -83 | 1.082 | write |
+| k1-g1-f3-o2 | 325.5 | 325.5 | 285.8 | 195.2 | 221.5 | 410 | 1.10 | 0.89 | 3.01 | 183 | 0.873 |  |
+| k1-g2-f1-o2 | 325.3 | 325.3 | 290.5 | 198.3 | 218.3 | 410 | 1.10 | 0.89 | 3.01 | 59 | 0.942 |  |
+| k1-g2-f3-o2 | 317.1 | 317.1 | 282.5 | 193.1 | 213.9 | 400 | 1.10 | 0.90 | 3.01 | 279 | 0.676 |  |
+| **k1-g4-f1-o2** | **324.9** | **324.9** | **299.6** | **205.3** | **218.1** | **410** | **1.09** | **0.95** | **3.01** | **54** | **1.072** |  |
+| k1-g4-f3-o2 | 316.8 | 316.8 | 291.1 | 199.4 | 213.7 | 400 | 1.10 | 0.95 | 3.01 | 279 | 0.871 |  |
+
+In these tables the least Q_N in reset was taken over edges 1 and 2 only.
+
+The write levels of k1-g4-f1-o2. The threshold of m1 is 0.540 V at ss and 0.599 V at tt, and that of s1 0.545 V and 0.606 V. The second sweep gives the same levels to the millivolt.
+
+| write | held level at ss V | margin at ss mV | held level at tt V | margin at tt mV |
+|-------|---:|---:|---:|---:|
+| master, m1 to 0 | 0.155 | 385 | 0.173 | 426 |
+| master, m1 to 1 | 0.784 | 244 | 0.812 | 213 |
+| slave, s1 to 0 | 0.123 | 422 | 0.137 | 469 |
+| slave, s1 to 1 | 0.670 | 126 | 0.660 | 54 |
+
+### Results with Q_N from y
+
+These come from the second sweep. At ss, 1.08 V, 125 C:
+
+| candidate | worst ps | CLK to Q rise ps | CLK to Q fall ps | CLK to Q_N rise ps | CLK to Q_N fall ps | period ps | Q rise/fall slew | Q_N rise/fall slew | Cin CLK fF | write margin mV | Q_N least in reset V | refused for |
+|-----------|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|-------------|
+| k1-g4-f1-o2-y1 | 518.8 | 462.8 | 444.0 | 501.7 | 518.8 | 630 | 1.06 | 1.00 | 2.85 | 126 | 1.080 |  |
+| **k1-g4-f1-o2-y2** | **513.3** | **476.3** | **455.5** | **488.0** | **513.3** | **620** | **1.07** | **1.00** | **2.85** | **126** | **1.080** |  |
+| k1-g4-f3-o2-y1 | 506.4 | 450.5 | 430.6 | 488.2 | 506.4 | 620 | 1.06 | 1.00 | 2.85 | 297 | 1.080 |  |
+
+At tt, 1.20 V, 25 C:
+
+| candidate | worst ps | CLK to Q rise ps | CLK to Q fall ps | CLK to Q_N rise ps | CLK to Q_N fall ps | period ps | Q rise/fall slew | Q_N rise/fall slew | Cin CLK fF | write margin mV | Q_N least in reset V | refused for |
+|-----------|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|-------------|
+| k1-g4-f1-o2-y1 | 327.9 | 293.5 | 283.9 | 318.8 | 327.9 | 400 | 1.09 | 1.05 | 3.01 | 54 | 1.200 |  |
+| **k1-g4-f1-o2-y2** | **324.2** | **301.9** | **291.4** | **311.3** | **324.2** | **400** | **1.09** | **1.05** | **3.01** | **54** | **1.200** |  |
+| k1-g4-f3-o2-y1 | 320.4 | 285.8 | 275.5 | 310.5 | 320.4 | 390 | 1.09 | 1.05 | 3.01 | 279 | 1.200 |  |
+
+The netlist's widths are shown in bold. The output slews of k1-g4-f1-o2-y1 at ss are 152.9 ps rise and 143.6 ps fall on Q, 121.4 ps and 121.0 ps on Q_N, and the shaped clock at the cell rises in 117.7 ps and falls in 116.8 ps. At tt they are 101.3 ps, 92.9 ps, 81.4 ps, 77.5 ps, 79.2 ps and 75.4 ps. All function samples pass at both corners for every candidate.
+
+### Choice
+
+The netlist is k1-g4-f1-o2-y2, the runner's choice. Its worst delay is CLK to Q_N falling, 513.3 ps at ss and 324.2 ps at tt, 5.5 ps and 3.7 ps less than with the smaller y inverter y1, at a cost of 13.5 ps on CLK to Q rising at ss. It toggles on 16 edges in a row down to 620 ps at ss and 400 ps at tt. CLK presents 2.85 fF at ss, as before the y inverter.
+
+The probe's widths lose the slave's write of a 1. With the feedback held at its old state the slave node s1 settles at 0.511 V at ss and 0.523 V at tt, below the NAND2's threshold at both corners. s1 rises through the master inverter's PMOS in series with a gate whose NMOS passes a weak high, against two 0.42 um NMOS in series. The closed-loop copy still flips at both corners, because the slave NAND2 turns the feedback off as s1 rises, so the cell worked in the transient but without margin. The same weak write sets CLK to Q rising, where s1 must rise for s2 to fall. A 1.00 um PMOS in the gates (g2 and g4) gives the write of a 1 a margin of 126 mV at ss and 54 mV at tt and takes 14 ps off CLK to Q rising at ss. The gate NMOS matters little: g4 with 0.42 um and g2 with 0.74 um give the same margins and lie 0.5 ps apart at ss, and g4 loads cn and cp with less, so the runner's rule kept g4. The tt margin of 54 mV is the smallest in the cell.
+
+The y inverter was added because Q_N dipped while RESET_B was low with the clock running. With T = 1, D is 0 and the master holds m2 = 1 through the low phase. On each rising edge the slave gate passes m2 to s1 before the master's reset feedback forces m1 high, so s1 followed m2 for a moment and Q_N = !s1 fell with it. RESET_B holds s2 high in either phase, so both outputs are now taken from s2. The deck's three windows gave the least Q_N below, from the earlier deck rerun on the old netlist and from the second sweep for the new (y1 and y2 alike). A waveform run of the same decks outside the runner, which is not kept, also looked at edge 28 and found the old netlist's deepest dip there, 0.915 V at ss and 1.072 V at tt, and no dip in the new one.
+
+| netlist | edges 1, 2 at ss V | edge 26 at ss V | edge 29 at ss V | edges 1, 2 at tt V | edge 26 at tt V | edge 29 at tt V |
+|---------|---:|---:|---:|---:|---:|---:|
+| Q_N from s1 | 0.924 | 1.022 | 1.038 | 1.072 | 1.150 | 1.154 |
+| Q_N from y | 1.080 | 1.080 | 1.080 | 1.200 | 1.200 | 1.200 |
+
+Q_N now switches one stage after Q rather than one before it, so CLK to Q_N grows by about 170 ps at ss and sets the worst delay. s1 no longer drives the Q_N inverter, so CLK to Q rising falls from 509.5 ps to 476.3 ps at ss. The worst delay grows by 3.8 ps at ss and falls by 0.7 ps at tt. The shortest period falls from 630 ps to 620 ps at ss and from 410 ps to 400 ps at tt.
+
+The 0.30 um feedback (f3) is no longer refused, because the slow rise of Q_N after a reset in the low phase came from the old path through s1. With Q_N from y, k1-g4-f3-o2-y1 passes every check of this bench and is 12.4 ps faster than k1-g4-f1-o2-y1 at ss, with write margins of 297 mV at ss and 279 mV at tt. A waveform run outside the runner, which is not kept, showed s1 clearing through the feedback after RESET_B falls in the low phase of cycle 27 within 350 ps at ss with f3 and 330 ps with f1, to the 10 ps step. We kept the feedback at 0.42 um, the width of the kit's own flip-flop feedback devices, because f3 with y2 was not run and the shortest RESET_B pulse was not measured for f3. Both y options build in the same 27 slots and 27.30 um. The clock pair and the output inverters were not swept. The output inverters are those of bl_inv_1, and their slews at ss are within 7 % of each other on Q and on Q_N.
