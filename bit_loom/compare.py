@@ -4,8 +4,10 @@ from pathlib import Path
 from .errors import BitLoomError
 from .characterise.arcs import POSITIVE
 from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_cell,
-                                   read_library, text, timing_tables)
+                                   read_library, read_table, text, timing_tables)
+from .characterise.sequential import SequentialError, toggling_clock_power
 from .paths import shown
+from .specify import along, constraint, read_curve
 from .ripple import BEHAVIOURAL, STRUCTURAL, SYNTHESIS, TIMING, synthesise, time_adder
 
 FANOUT = 4
@@ -41,11 +43,29 @@ class Pair:
         return tuple(dict.fromkeys(arc.kit for arc in self.arcs))
 
 
+@dataclass(frozen=True)
+class Register:
+    """A flip-flop slice and its neighbour in the kit, with the data pins that play the same part."""
+
+    slice: str
+    kit: str
+    data: str
+    kit_data: str
+    clock: str = "CLK"
+    output: str = "Q"
+    inverse: str = "Q_N"
+
+    @property
+    def kit_cells(self):
+        return (self.kit,)
+
+
 # The half adder has no single neighbour in the kit: its sum is set against the kit's XOR and its
 # carry against the kit's AND, and its area against the two together.
 PAIRS = (
     Pair("bl_inv_1", (Arc("A", "Y", "sg13g2_inv_1", "A", "Y"),)),
     Pair("bl_ha_1", (Arc("A", "S", "sg13g2_xor2_1", "A", "X"), Arc("A", "CO", "sg13g2_and2_1", "A", "X"))),
+    Register("bl_tcnt_1", "sg13g2_dfrbp_1", "T", "D"),
 )
 
 
@@ -130,6 +150,133 @@ class Row:
         return self.stage.energy_pj / self.kit_stage.energy_pj
 
 
+@dataclass(frozen=True)
+class Flop:
+    """A flip-flop's figures from one Liberty, every pin at START_SLEW_NS."""
+
+    cell: str
+    load_pf: float  # on both outputs
+    rise_ns: float  # output rising from the clock edge
+    fall_ns: float
+    setup_ns: float  # the greater of the rise and fall constraint
+    hold_ns: float
+    energy_pj: float = None  # per toggle, not read from the kit's own Liberty
+
+    @property
+    def delay_ns(self):
+        return (self.rise_ns + self.fall_ns) / 2
+
+
+def _one_timing(group, pin, kind, related, where):
+    pin_group = find(group, "pin", pin)
+    if pin_group is None:
+        raise CompareError(f"{where}: no pin {pin}")
+    found = [timing for timing in pin_group.get_groups("timing")
+             if text(timing["related_pin"] or "") == related and text(timing["timing_type"] or "") == kind]
+    if len(found) != 1:
+        raise CompareError(f"{where}: {len(found)} {kind} timing groups of {pin} from {related} where one is expected")
+    return found[0]
+
+
+def _read(timing, name, where, slew, load):
+    group = find(timing, name)
+    if group is None:
+        raise CompareError(f"{where}: no {name}")
+    return interpolate(read_table(group, f"{where}, {name}"), slew, load, f"{where}, {name}")
+
+
+def _clock_energy(group, clock, way, where, slew):
+    """The clock pin's own energy of one edge while the outputs toggle."""
+    try:
+        power = toggling_clock_power(group, where)
+    except SequentialError as error:
+        raise CompareError(str(error)) from None
+    table = find(power, f"{way}_power")
+    if table is None:
+        raise CompareError(f"{where}: {clock} internal_power has no {way}_power")
+    name = f"{where}: {clock} internal_power, {way}_power"
+    return along(read_curve(table, name), slew, name)
+
+
+def flop_figures(group, clock, data, output, inverse, fanout=FANOUT, slew=START_SLEW_NS, energy=True,
+                 where="Liberty"):
+    """Clock to output delay, setup and hold of data, and the energy per toggle of a flip-flop whose
+    outputs each drive `fanout` clock pins of its own kind."""
+    try:
+        return _flop_figures(group, clock, data, output, inverse, fanout, slew, energy, f"{where}: {group.args[0]}")
+    except LibertyError as error:
+        raise CompareError(str(error)) from None
+
+
+def _flop_figures(group, clock, data, output, inverse, fanout, slew, energy, where):
+    clock_pin = find(group, "pin", clock)
+    if clock_pin is None or clock_pin["capacitance"] is None:
+        raise CompareError(f"{where}: {clock} has no capacitance")
+    try:
+        load = fanout * float(text(clock_pin["capacitance"]))
+    except ValueError:
+        raise CompareError(f"{where}: {clock} capacitance '{text(clock_pin['capacitance'])}' is not a number") from None
+
+    timing = _one_timing(group, output, "rising_edge", clock, where)
+    edge = f"{where}: {output} from {clock}"
+    rise = _read(timing, "cell_rise", edge, slew, load)
+    fall = _read(timing, "cell_fall", edge, slew, load)
+
+    checks = {}
+    for check in ("setup", "hold"):
+        timing = _one_timing(group, data, f"{check}_rising", clock, where)
+        checks[check] = max(constraint(timing, f"{way}_constraint", f"{where}: {data} {check}_rising", slew)
+                            for way in ("rise", "fall"))
+
+    toggle = None
+    if energy:
+        # Each output holds its share of a toggling clock rise, so the two outputs' entries
+        # together are the whole edge. The clock's fall toggles nothing and is the pin's own.
+        shares = {}
+        for pin in (output, inverse):
+            tables = power_tables(group, pin, clock, where)
+            for way in ("rise", "fall"):
+                shares[(pin, way)] = interpolate(tables[way], slew, load, f"{where}: {pin} from {clock}, {way}_power")
+        up = shares[(output, "rise")] + shares[(inverse, "fall")]
+        down = shares[(output, "fall")] + shares[(inverse, "rise")]
+        toggle = (up + down) / 2 + sum(_clock_energy(group, clock, way, where, slew) for way in ("rise", "fall"))
+    return Flop(str(group.args[0]), load, rise, fall, checks["setup"], checks["hold"], toggle)
+
+
+@dataclass
+class RegisterRow:
+    ours: str
+    kit: str
+    corner: str
+    flop: Flop
+    kit_flop: Flop
+    kit_own: Flop  # the kit cell from the kit's own Liberty, without energy
+
+    @property
+    def delay_ratio(self):
+        return self.flop.delay_ns / self.kit_flop.delay_ns
+
+    @property
+    def energy_ratio(self):
+        return self.flop.energy_pj / self.kit_flop.energy_pj
+
+
+def register_row(register, corner, own, reference, paths):
+    """The row of a flip-flop slice at one corner. paths are its Liberty, the kit reference's and the kit's."""
+    ours, kitref, kit_liberty = paths
+    try:
+        flop = flop_figures(cell_group(own, register.slice, ours), register.clock, register.data, register.output,
+                            register.inverse, where=shown(ours))
+        kit_flop = flop_figures(cell_group(reference, register.kit, kitref), register.clock, register.kit_data,
+                                register.output, register.inverse, where=shown(kitref))
+        kit_own = flop_figures(read_cell(kit_liberty, register.kit), register.clock, register.kit_data,
+                               register.output, register.inverse, energy=False, where=shown(kit_liberty))
+    except LibertyError as error:
+        raise CompareError(str(error)) from None
+    return RegisterRow(f"{register.slice} {register.clock} to {register.output}",
+                       f"{register.kit} {register.clock} to {register.output}", corner, flop, kit_flop, kit_own)
+
+
 def compare(corners, ours, kitref, kit_liberty, pairs=PAIRS):
     """Rows of the comparison. ours, kitref and kit_liberty map a corner name to a Liberty path."""
     rows = []
@@ -140,6 +287,10 @@ def compare(corners, ours, kitref, kit_liberty, pairs=PAIRS):
         except LibertyError as error:
             raise CompareError(str(error)) from None
         for pair in pairs:
+            if isinstance(pair, Register):
+                rows.append(register_row(pair, corner, own, reference, (ours[corner], kitref[corner],
+                                                                          kit_liberty[corner])))
+                continue
             for arc in pair.arcs:
                 try:
                     stage = fanout_stage(cell_group(own, pair.slice, ours[corner]), arc.pin, arc.output,
@@ -254,6 +405,53 @@ def adder_lines(mapping, rows):
     return lines
 
 
+def register_lines(rows):
+    lines = [
+        "",
+        "## Counter bit against the kit's flip-flop",
+        "",
+        "The counter bit bl_tcnt_1 is a toggle flip-flop, and it is set against sg13g2_dfrbp_1, the kit's D "
+        "flip-flop with the same clock, active-low reset and outputs, with T in the place of D. The sources "
+        "are those of the table above. A flip-flop does not drive its own data pin, and its figures are read "
+        f"from the cell's Liberty at an input slew of {START_SLEW_NS:g} ns on every pin (the slew of the "
+        "datasheets) instead of the settled slews of a chain.",
+        "",
+        f"- The load is {FANOUT} times the cell's own CLK capacitance on Q and Q_N alike, because in a ripple "
+        "counter Q_N drives the next bit's CLK. The kit's tables are read at the load from the CLK "
+        "capacitance in the kit's Liberty.",
+        "- The clock to Q delay is the mean of Q's rise and fall delay from the rising edge of CLK.",
+        "- Setup and hold are those of the data pin (T or D) against the rising edge of CLK, read bilinearly "
+        f"at {START_SLEW_NS:g} ns on both pins. Each is the greater of the rise and fall constraint. They have "
+        "no ratio, because either can be close to zero or negative.",
+        "- The energy per toggle is the internal energy of a clock cycle that toggles the outputs, averaged "
+        "over the two directions. It is the energy of the clock's rise (Q's rise_power and Q_N's "
+        "fall_power from CLK when Q rises, Q's fall_power and Q_N's rise_power when Q falls) plus the "
+        "fall_power of the CLK pin's own internal_power. The characteriser divides the energy of an edge "
+        "evenly between the outputs that switch, so the two outputs' entries together are the whole edge. "
+        "The energy that charges the loads and that of the data pin's own edges are not included. A D "
+        "flip-flop wired to toggle would add the energy of one D edge per cycle.",
+        "- The kit's own Liberty divides a clock edge's energy between its pins in another way, so its "
+        "energy is not shown.",
+        "",
+        "| slice arc | kit arc | corner | load (fF) | clock to Q (ps) | kit cell (ps) | kit's tables (ps) "
+        "| delay ratio | energy per toggle (fJ) | kit cell (fJ) | energy ratio |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| {row.ours} | {row.kit} | {row.corner} | {row.flop.load_pf * 1e3:.2f} / "
+            f"{row.kit_flop.load_pf * 1e3:.2f} | {row.flop.delay_ns * 1e3:.1f} | {row.kit_flop.delay_ns * 1e3:.1f} "
+            f"| {row.kit_own.delay_ns * 1e3:.1f} | {row.delay_ratio:.2f} | {row.flop.energy_pj * 1e3:.2f} "
+            f"| {row.kit_flop.energy_pj * 1e3:.2f} | {row.energy_ratio:.2f} |")
+    lines += ["", "| slice | kit cell | corner | setup, ours / kit cell / kit's tables (ps) "
+              "| hold, ours / kit cell / kit's tables (ps) |", "|---|---|---|---|---|"]
+    for row in rows:
+        setup = " / ".join(f"{flop.setup_ns * 1e3:.1f}" for flop in (row.flop, row.kit_flop, row.kit_own))
+        hold = " / ".join(f"{flop.hold_ns * 1e3:.1f}" for flop in (row.flop, row.kit_flop, row.kit_own))
+        lines.append(f"| {row.flop.cell} | {row.kit_flop.cell} | {row.corner} | {setup} | {hold} |")
+    return lines
+
+
 def write_report(path, rows, areas, sources, adder=None):
     lines = [
         "# Kit comparison",
@@ -302,12 +500,15 @@ def write_report(path, rows, areas, sources, adder=None):
         "| delay ratio | energy (fJ) | kit cell (fJ) | energy ratio |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for row in rows:
+    for row in [row for row in rows if isinstance(row, Row)]:
         lines.append(
             f"| {row.ours} | {row.kit} | {row.corner} | {row.stage.load_pf * 1e3:.2f} / "
             f"{row.kit_stage.load_pf * 1e3:.2f} | {row.stage.delay_ns * 1e3:.1f} "
             f"| {row.kit_stage.delay_ns * 1e3:.1f} | {row.kit_own.delay_ns * 1e3:.1f} | {row.delay_ratio:.2f} "
             f"| {row.stage.energy_pj * 1e3:.2f} | {row.kit_stage.energy_pj * 1e3:.2f} | {row.energy_ratio:.2f} |")
+    registers = [row for row in rows if isinstance(row, RegisterRow)]
+    if registers:
+        lines += register_lines(registers)
     if adder is not None:
         lines += adder_lines(*adder)
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -17,6 +17,7 @@ The slice area is the full slice (55 um by the slice height). The used area is t
 |---|---|---|---|---|---|---|---|
 | bl_inv_1 | 277.2 | 1.30 | 6.55 | sg13g2_inv_1 | 5.44 | 50.9 | 1.20 |
 | bl_ha_1 | 277.2 | 8.30 | 41.83 | sg13g2_xor2_1 + sg13g2_and2_1 | 23.59 | 11.8 | 1.77 |
+| bl_tcnt_1 | 277.2 | 27.30 | 137.59 | sg13g2_dfrbp_1 | 52.62 | 5.3 | 2.61 |
 
 ## Delay and energy at a fanout of four
 
@@ -30,6 +31,26 @@ Each cell drives 4 copies of its own input capacitance, with the input slews tha
 | bl_inv_1 A to Y | sg13g2_inv_1 A to Y | slow_1p08V_125C | 14.06 / 11.89 | 103.3 | 97.2 | 96.7 | 1.06 | 1.94 | 1.42 | 1.37 |
 | bl_ha_1 A to S | sg13g2_xor2_1 A to X | slow_1p08V_125C | 26.85 / 18.76 | 360.0 | 309.0 | 362.0 | 1.17 | 8.90 | 5.92 | 1.50 |
 | bl_ha_1 A to CO | sg13g2_and2_1 A to X | slow_1p08V_125C | 26.85 / 10.98 | 263.6 | 156.5 | 158.0 | 1.68 | 8.89 | 4.69 | 1.90 |
+
+## Counter bit against the kit's flip-flop
+
+The counter bit bl_tcnt_1 is a toggle flip-flop, and it is set against sg13g2_dfrbp_1, the kit's D flip-flop with the same clock, active-low reset and outputs, with T in the place of D. The sources are those of the table above. A flip-flop does not drive its own data pin, and its figures are read from the cell's Liberty at an input slew of 0.0966 ns on every pin (the slew of the datasheets) instead of the settled slews of a chain.
+
+- The load is 4 times the cell's own CLK capacitance on Q and Q_N alike, because in a ripple counter Q_N drives the next bit's CLK. The kit's tables are read at the load from the CLK capacitance in the kit's Liberty.
+- The clock to Q delay is the mean of Q's rise and fall delay from the rising edge of CLK.
+- Setup and hold are those of the data pin (T or D) against the rising edge of CLK, read bilinearly at 0.0966 ns on both pins. Each is the greater of the rise and fall constraint. They have no ratio, because either can be close to zero or negative.
+- The energy per toggle is the internal energy of a clock cycle that toggles the outputs, averaged over the two directions. It is the energy of the clock's rise (Q's rise_power and Q_N's fall_power from CLK when Q rises, Q's fall_power and Q_N's rise_power when Q falls) plus the fall_power of the CLK pin's own internal_power. The characteriser divides the energy of an edge evenly between the outputs that switch, so the two outputs' entries together are the whole edge. The energy that charges the loads and that of the data pin's own edges are not included. A D flip-flop wired to toggle would add the energy of one D edge per cycle.
+- The kit's own Liberty divides a clock edge's energy between its pins in another way, so its energy is not shown.
+
+| slice arc | kit arc | corner | load (fF) | clock to Q (ps) | kit cell (ps) | kit's tables (ps) | delay ratio | energy per toggle (fJ) | kit cell (fJ) | energy ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bl_tcnt_1 CLK to Q | sg13g2_dfrbp_1 CLK to Q | typ_1p20V_25C | 11.48 / 13.27 | 358.2 | 222.2 | 244.0 | 1.61 | 86.65 | 39.57 | 2.19 |
+| bl_tcnt_1 CLK to Q | sg13g2_dfrbp_1 CLK to Q | slow_1p08V_125C | 11.10 / 12.78 | 558.8 | 335.0 | 362.8 | 1.67 | 70.47 | 31.91 | 2.21 |
+
+| slice | kit cell | corner | setup, ours / kit cell / kit's tables (ps) | hold, ours / kit cell / kit's tables (ps) |
+|---|---|---|---|---|
+| bl_tcnt_1 | sg13g2_dfrbp_1 | typ_1p20V_25C | 178.8 / 169.9 / 125.8 | -27.3 / -44.6 / -40.8 |
+| bl_tcnt_1 | sg13g2_dfrbp_1 | slow_1p08V_125C | 295.8 / 277.8 / 205.2 | -43.2 / -58.5 / -55.3 |
 
 ## 4-bit ripple-carry adder
 
