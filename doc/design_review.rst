@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. F1 came up when the full adder was characterised, and L1 to L7 are from the review after the full adder. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
+Before design work began, the bit-loom architecture note went through a design review by readers who had only the requirements and the plan, and each finding came with a case that fails. Findings R1 to R10 are from that design review of the plan. A second design review, filed as issue 6, added S1 to S5, and R11 and R12 came up while the slice template was built. N1, N2 and N4 are from the review of the next steps. T1 to T5 are from the design review of the template repair that answered N1, C1 onwards from the design review of the characteriser, and G1 onwards from the design review of the ordering, placement and routing that came with ``bl_ha_1``. H1 to H5 are from the review after the half adder, and O1 to O4 from the design review of the two-level ordering that answered them, given the issue, the plan and the ordering note. F1 came up when the full adder was characterised, and L1 to L7 are from the review after the full adder. The table keeps each case with its fix and the test or run that covers it now. A row marked open names the part that is not built yet, and each such row stands in ``signoff/pending`` until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - The layout is generated from the CDL, so swapping CLK and RESET_B (or G3 and G0) in the CDL moves layout and schematic together and LVS passes. A fault build that also re-characterised would fail on the broken circuit, and a failed build catches nothing.
      - medium
      - The builds of these faults regenerate layout and extraction only, and the fault must fail logic against the unchanged Verilog and Liberty function.
-     - Open (``bl_cla4_1`` and ``bl_tcnt_1`` are not built).
+     - ``tests/faults/counter_clock_reset_swap.patch`` swaps CLK and RESET_B inside ``cells/bl_tcnt_1.cdl``, its build (``make cells CELLS=bl_tcnt_1``) remakes that layout alone, and it must fail the logic item of Q at the typical corner in ``signoff run``. The lookahead fault is open with ``bl_cla2_1`` (listed).
    * - R9
      - Inside ThickGateOx the well rules grow to 0.62 um and a 3.3 V well must keep NW.b1 (1.8 um) from a 1.2 V well. The template's merged wells and single VDD rail would tie a 3.3 V slice's well to 1.2 V, and signoff judges each cell of a configuration at all of its corners.
      - medium
@@ -76,7 +76,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - Setup and hold of T depend on the stored state. A search with one value of Q and one T edge can write an optimistic figure to the Liberty.
      - high (optimistic timing)
      - Search setup and hold for Q = 0 and Q = 1 and for both T edges, and write the worst value to the Liberty.
-     - Open (``bl_tcnt_1`` is not built), listed.
+     - ``bit_loom/characterise/sequential.py`` searches every point of both tables in both stored states and writes the greater. ``tests/test_sequential.py`` gives the worse of two states in both orders and fails a search that never passes with its arc's name, and the arcs check of ``signoff run`` simulates the cell at the written setup and hold.
    * - S4
      - At the slow corner the dummy amplifier of the noise bench can settle at a rail with its gain collapsed, and then passes ``quiet_mv`` whatever the coupling.
      - high (false pass)
@@ -102,6 +102,11 @@ Before design work began, the bit-loom architecture note went through a design r
      - high
      - One row of 12 cuts per level along the rail, 0.31 um deep, with a Metal4 landing, inside a 0.62 um rail. Straps at 10.75 and 44.25 (VDD) and 14.25 and 40.75 (VSS). The template publishes keep-outs and device windows (one, 2.00 to 46.80 um), refuses a keep-out in the middle channel and a widest window under 33 um, the placer takes the first window that holds a cell, and the router refuses a shape in a keep-out.
      - ``tests/test_template.py`` (channel limit at and 0.005 um past, deep stacks splitting the windows), ``tests/test_layout.py`` (a cell wider than the first window, a cell wider than every window, a wire 0.005 um inside a keep-out), the cut count per stack in ``tests/test_magic.py``, and drc, abutment and lvs of ``signoff run signoff/bitloom.toml``.
+   * - N2
+     - The toggle loop of the counter bit (clock to Q, the XOR and the master's setup) bounds its clock period, and pulse widths do not. A toggle flip-flop of the kit's cells missed 2 of 9 edges at ss at a 0.60 ns period whose high and low times met the kit's pulse widths, so a Liberty with pulse widths alone lets STA pass too fast a clock.
+     - high
+     - The XOR takes the slave latch node, not the buffered Q. The minimum period is searched over 16 consecutive toggles from Q = 0 and Q = 1 and written as ``min_period`` on CLK, and the datasheet quotes it.
+     - ``tests/test_min_period_sta.py`` shows OpenSTA failing a clock 5 % faster than the written period and passing one 5 % slower at both corners. The period run of ``signoff run`` (``tcnt_min_period``, ``tcnt_short_period``) toggles one extracted bit on all 16 edges at the written period and misses at 0.7 of it, and ``python -m bit_loom.counter hand`` holds it within a factor of 1.5 of clock to Q plus the setup of T. The noise bench's rate is open with that bench.
    * - T1
      - The rail budget checked only points between two straps, fed from both sides. Where the rail ends (a slice alone, the two-neighbour run of the noise bench, the outer columns of a matrix) a point is fed from one side. With the straps first proposed for N1 (VDD 12.00 and 43.00, VSS 15.50 and 39.50) the VSS rail end gave 6.75 mV by the template's own model, worked by hand, and the first template's gave 6.2 mV at the edge of its device area.
      - high
@@ -266,7 +271,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - Transmission-gate latches with one local clock pair, RESET_B on both latches and the XOR on the slave nodes is the shape of ``tests/cases/tff_reset.cdl``, which the channel refuses at 8 tracks; a template of 5.46 um gives 8 tracks but costs 0.42 um of every slice.
      - high
      - Order probes of alternative topologies before the counter bit is built, the first that fits 7 tracks taken; a taller template only after its own review.
-     - Open: the probes and the sign-off of the counter bit (``plan:cell:bl_tcnt_1``); ``tff_reset`` stays a listed case (``cases:drc:tff_reset``).
+     - The first probe, the reset in the feedback NAND of each latch as in ``tests/cases/tff_nand.cdl`` with the XOR taking the slave node, built in 7 of the 7 tracks and became ``bl_tcnt_1`` (``doc/sizing.md``), which passes drc, lvs, pex and lef of ``signoff run``. ``tff_reset`` stays a listed case (``cases:drc:tff_reset``).
    * - L6
      - With C2 a pin that also feeds C3 and C4 inside one slice, C0 to C4 with every P high and every G low, C4 at 5 fF, takes 298 ps with C2 at 5 fF and 382 ps at 30 fF (tt rise, +28 %), while the Liberty table is indexed by C4's load only.
      - medium

@@ -28,14 +28,14 @@ bit-loom template                    # the template's derived values, keep-outs 
 bit-loom rules --extract             # the rule table from the kit's DRC deck files, into build/rules/
 bit-loom rules --check               # the committed rule table against the kit
 bit-loom characterise                # Liberty of signoff/bitloom.toml's cells at both corners, into build/lib/
-bit-loom characterise signoff/bitloom.toml signoff/kitref.toml   # the kit's inv_1, xor2_1 and and2_1 too, on one pool
+bit-loom characterise signoff/bitloom.toml signoff/kitref.toml   # the kit's inv_1, xor2_1, and2_1 and dfrbp_1 too, on one pool
 bit-loom centres signoff/bitloom.toml signoff/kitref.toml        # every table cell's centre simulated and compared
 bit-loom specify bl_inv_1            # the Verilog model with its specify block, into build/verilog/
 bit-loom datasheet bl_inv_1          # datasheet, layout picture and delay plot, into build/datasheets/
 bit-loom compare                     # area, delay and energy against the kit's cells, into build/doc/
 ```
 
-The slices are bl_inv_1, bl_ha_1 (half adder), bl_fa_1 (mirror full adder) and bl_tap. `benches/adders/carry4.sp` times the carry through four extracted bl_fa_1, and `signoff run` holds it to its spec row. Right after that run, `python -m bit_loom.carry` reads the bench's output at both corners from `build/signoff/bitloom/` and holds the Liberty sum along the chain to it, so the bench runs once a corner in a CI run.
+The slices are bl_inv_1, bl_ha_1 (half adder), bl_fa_1 (mirror full adder), bl_tcnt_1 (counter bit, a toggle flip-flop with an active-low clear) and bl_tap. `benches/adders/carry4.sp` times the carry through four extracted bl_fa_1, and `signoff run` holds it to its spec row. Right after that run, `python -m bit_loom.carry` reads the bench's output at both corners from `build/signoff/bitloom/` and holds the Liberty sum along the chain to it, so the bench runs once a corner in a CI run. `benches/counter/ripple4.sp` counts 20 pulses with four extracted counter bits, and the period run of `python -m bit_loom.counter period` clocks one bit at the Liberty's `min_period` and at 0.7 of it; after `signoff run`, `python -m bit_loom.counter hand` holds `min_period` to the sum of clock to Q and the setup of T. `benches/counter/min_period.tcl` shows OpenSTA refusing a clock faster than `min_period`.
 
 `bit-loom build` takes several netlists and goes on past one it refuses. Each refusal is one line on standard error, and the command exits 1 once all are done. An interrupt ends it with exit 130. A build that fails or is interrupted leaves none of that cell's views under `build/`, earlier ones included. The build log gives the state of each ordering step (proven, at its limit, or no order), the split series stacks and the routing tracks against the slice's channel.
 

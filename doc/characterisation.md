@@ -65,6 +65,29 @@ No setting saves much. maxord 3, 4 and 6 gave the same figures and counts as the
 | pin capacitance | the charge drawn from the input source over the edge's window divided by the supply. The value is taken at the grid point nearest 96.6 ps and 1 fF (84.6 ps and 1 fF), the worst held state, and the range covers the whole grid |
 | leakage | the power from all sources, inputs included, at the operating point of every input state. A high input feeds the gate leakage, which is counted as the cell's own |
 
+## Registers
+
+A cell with a register (an `ff` table in `cells/functions.toml`, or the `ff` group of a kit cell's Liberty) is characterised from transients that first set its state. Each transient starts with the clear asserted, releases it, clocks the register once where the state must be 1, raises the clock with data that keeps the state where the clock must end high, and then sets the side state's inputs. These edges are 18.6 ps ramps 0.6 ns plus 25 ns per pF apart, so the outputs have settled before the measured edge. `bl_tcnt_1` and the kit's `sg13g2_dfrbp_1` are characterised this way, on the same grid and settings as every other cell.
+
+| figure | taken as |
+|---|---|
+| clock to Q and Q_N | two rising clock edges at each grid point with data that toggles the register, taking it from 0 to 1 and back, each edge with its window and the falling edge after it. The energy of a toggling edge is shared between the two outputs, as for a combinational pin that switches two outputs |
+| clear to Q and Q_N | RESET_B falling with the register at 1, at both clock levels and both levels of T (four decks a corner). Each delay, slew and energy at each point is the greatest of the four states, because `signoff` holds a delay to the slowest side state that the arc allows. A table of the slowest delay's own slew mixed the states from point to point, and its slew missed 5 % between points (7.7 % on Q at 1.896 ns and 39.6 fF in `bit-loom centres` on the first run) |
+| clock energy | the clock pin's own groups: under the `when` in which a rising edge leaves the state alone, the rise and fall of an idle clock; under the `when` in which it toggles, a rise of 0 (its energy is in the outputs' tables) and the fall after a toggle, at the grid load nearest 23.4 fF |
+| other pin energies | T rising and falling with the clock low and high (`when !CLK` and `when CLK`), and the release of RESET_B, 1-D over the input slew |
+| pin capacitance | charge over swing from all these decks, the worst at the reporting point and the range over the grid |
+| leakage | the power from all sources in every input state with each stored value that it allows (12 states of `bl_tcnt_1`), read 3 us after the last edge. On a first netlist of the counter bit at the slow corner, figures read 0.6 ns after the last edge were up to 27 times those at 3 us, and the two states that were read again at 10 us had moved by 0.5 % and 0.1 % |
+| setup and hold of T | T rising and falling, with Q at 0 and at 1, on 3 by 3 tables of the constrained and the clock pin's slew, with both outputs at 23.4 fF. The Liberty takes the worse of Q = 0 and Q = 1 at each point (second review, S3) |
+| recovery and removal of RESET_B | its release before (recovery) or after (removal) the clock edge, with T high |
+| pulse widths | CLK high and low from both stored values, and RESET_B low at both clock levels, over the 3 constraint slews. A pulse is never shorter than its own full ramp, and a pulse that passes at that length is written as that length |
+| minimum period | 16 rising clock edges at 50 % duty with T high, from Q = 0 and from Q = 1, at the grid slew nearest 96.6 ps (84.6 ps) and 23.4 fF; the worse of the two, as `min_period` on the clock pin, which OpenSTA checks (`benches/counter/min_period.tcl`) |
+
+The constraint slews are the first, middle and last of the delay grid (18.6 ps, 334.9 ps and 2.507 ns), so the tables span the kit's range.
+
+A constraint probe passes when each output that must switch is past half swing by its clock to output delay in the relaxed case plus 10 %, and ends within 2 % of the supply of its rail, and each output that must hold strays no more than 10 % of the supply from its rail. The period probe passes when every output is past half swing the right way at each next clock edge's 50 % point and has settled after the last. These are fixed criteria, and each search narrows to 1 ps. A search simulates the relaxed value first, which must pass and gives the reference delays, and a constraint that fails even relaxed stops the run with its arc's name; nothing is written as a zero. Each probe also gives a margin, the voltage by which it is inside the criterion, which is smooth in the constraint near the edge. The next value is the margin's zero by false position between the least passing and the greatest failing value, with the Illinois rule so that both ends move, or the midpoint where an end has no margin. The first point of a table searches a bracket of its own. The other points start from a bracket about the figure of the point before them, moved along the line through the two points before where there are two, and the second stored value starts from the first's figure at the same point. A bracket whose low end passes moves down at most four times before the search fails. The searches of every cell and corner run as rounds on the pool, one deck for each cell, corner and kind of search.
+
+The ripple4 bench and the period run of `signoff/bitloom.toml` check the registers' figures by second simulations: four extracted counter bits in a ripple counter must count 20 HIT pulses from reset, and one bit must toggle on each of 16 edges at the Liberty's `min_period` and miss at 0.7 of it, on the characteriser's clock ramp and load. `python -m bit_loom.counter hand`, run after `signoff run` by `make signoff-bitloom`, holds `min_period` within a factor of 1.5 of the sum of clock to Q and the setup of T from the same Liberty.
+
 ## Grid
 
 Every table has 8 input slews and 7 loads over the kit's range, 56 points where it had 99 before.
