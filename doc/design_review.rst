@@ -41,7 +41,7 @@ Before design work began, the bit-loom architecture note went through a design r
      - A transient point of the kit's flip-flop takes about 0.5 s, not 0.1 s, and a 1 ps bisection needs about 9 runs. Characterisation then takes about 40 minutes on 2 cores and CI over 80 minutes, and the full adder vectors alone take about 14 minutes per corner. A smaller grid on a slow machine would make the rebuilt Liberty differ from the committed one.
      - high
      - One fixed grid on all machines, bisections seeded from the neighbouring point, a reduced adder vector set spread over the worker pool, stage times in the CI log, and a budget reset from the measured time of the extracted counter bit.
-     - The grid is fixed in ``bit_loom/characterise/grid.py``. The characteriser prints its points and time for each configuration in every CI log, and ``doc/characterisation.md`` gives the measured time per point (63 ms for an inverter deck, 300 ms for small kit gates) and the projection for the whole library (33 to 41 minutes on 2 cores without ``bl_cla4_1``). The bisections, the adder bench and the counter bit's time are open with their cells.
+     - The grid is fixed in ``template/grid.toml``. The characteriser prints its points and time for each configuration and cell, and its constraint searches, probes and time a probe, in every CI log. Each search is seeded from the neighbouring point or the other stored state (``doc/characterisation.md``, Registers). The budget is reset from the measured counter bit and kit flip-flop in the 2-core run of ac50854 (28.7 and 22.1 core-minutes, 426 ms a constraint probe, 12.5 probes a search) and stands at about 139 core-minutes for the first release against 90, listed (``plan:budget:ci_2core``). The adder bench is open with its cells.
    * - R7
      - The 50 fC charge limit is below the kit's ``sg13g2_dfrbp_1`` wired as a counter (43 fC for one bit on its own supply, 138 fC over the worst counter period), so a toggle flip-flop slice with its T logic would fail.
      - high

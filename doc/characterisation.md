@@ -1,6 +1,6 @@
 # Characterisation
 
-The timing and power views of every slice come from our own ngspice runs on the netlist that `signoff extract` writes, with the kit's models loaded the way `signoff` loads them. `bit-loom characterise CONFIG` reads the cells, corners and bias of a signoff configuration and writes one Liberty file per corner into `build/lib/`. `make views` copies the library's files to `lib/`, and the rebuilt check of `signoff run` holds the two equal. The same command on `signoff/kitref.toml` characterises the kit's `sg13g2_inv_1`, `sg13g2_xor2_1` and `sg13g2_and2_1` (the last two the kit's neighbours of `bl_ha_1`), and the reference check of that configuration holds the result to the kit's own tables.
+The timing and power views of every slice come from our own ngspice runs on the netlist that `signoff extract` writes, with the kit's models loaded the way `signoff` loads them. `bit-loom characterise CONFIG` reads the cells, corners and bias of a signoff configuration and writes one Liberty file per corner into `build/lib/`. `make views` copies the library's files to `lib/`, and the rebuilt check of `signoff run` holds the two equal. The same command on `signoff/kitref.toml` characterises the kit's `sg13g2_inv_1`, `sg13g2_xor2_1`, `sg13g2_and2_1` (the kit's neighbours of `bl_ha_1`) and `sg13g2_dfrbp_1` (that of `bl_tcnt_1`), and the reference check of that configuration holds the result to the kit's own tables.
 
 ## Runs
 
@@ -219,23 +219,45 @@ The levers, each against the before run:
 
 A transient point of our cells and the kit's costs about 11 ms of CPU for each transistor of the extracted netlist, fingers counted, plus 14 ms, on two cores in the after run: `bl_inv_1` 36 ms, `sg13g2_and2_1` 72 ms, `sg13g2_xor2_1` 109 ms, `bl_ha_1` 170 ms and `bl_fa_1` 413 ms. The same points cost about 15 % less with four or eight workers on this machine (358 ms for `bl_fa_1` in `make views`), so a figure taken there is scaled by 1.15.
 
+### With the counter bit
+
+The counter bit and the kit's `sg13g2_dfrbp_1` came with the register characterisation. `taskset -c 0,1 bash .ci/run` on a clean clone of ac50854, with an empty HOME and nothing else on this machine, was green in 45.7 minutes, and make test took 43.5 minutes and 83.8 core-minutes. The after run of the section above is given beside it.
+
+| stage | 0cf1548, wall | 0cf1548, CPU | ac50854, wall | ac50854, CPU | busy share of 2 cores | ngspice points |
+|---|---|---|---|---|---|---|
+| python environment | 60 s | | 49 s | | | |
+| build benchmarks | 114 s | | 85 s | | | |
+| build | 74 s | 75 s | 56 s | 56 s | 50 % | |
+| characterise | 390 s | 748 s | 1675 s | 3276 s | 98 % | 9534 |
+| centres | 256 s | 507 s | 374 s | 744 s | 99 % | 2936 |
+| pytest | 131 s | 201 s | 132 s | 236 s | 89 % | |
+| signoff bitloom, with the carry and period checks after it | 182 s | 336 s | 310 s | 604 s | 97 % | |
+| signoff kitref | 8 s | 15 s | 41 s | 80 s | 98 % | |
+| signoff cases | 18 s | 29 s | 19 s | 31 s | 82 % | |
+| whole run | 20.6 min | | 45.7 min | | | |
+| make test | 17.7 min | 31.9 core-minutes | 43.5 min | 83.8 core-minutes | 96 % | |
+
+The two flip-flops take 50.8 core-minutes of it: `bl_tcnt_1` 1568 s of ngspice CPU characterised and 154 s of centres, `sg13g2_dfrbp_1` 1160 s and 166 s. Their 436 constraint searches (109 a cell and corner) took 5470 probes in 112 rounds, 2332 s of CPU, 426 ms a probe and 12.5 probes a search. A grid point of the registers, with its two toggling clock edges, costs 454 ms of `bl_tcnt_1`'s and 349 ms of the kit cell's in all, constraint probes included.
+
+Two changes brought the registers there, each run on the 8-core machine beside other work. Every probe first ran its own prelude from the clear, and the prelude was about 90 % of a probe's CPU (0.51 of 0.57 s for a setup probe of the first netlist of the counter bit at the slow corner). A probe now starts at the operating point of its state, steered by the node voltages at the end of one prelude for each state, cell and corner. That took the kit cell from 2031 s to 1268 s of CPU in a full run on six workers, and the counter bit from 2650 s to 1752 s, whose y inverter also grew between the two runs. The searches first bisected on the pass or fail verdict alone; with false position on each probe's margin, three setup searches of the first netlist at the slow corner took 34 probes where they had taken 43. Starting from the settled state moved the kit cell's hold of D rising by up to 55 ps at the typical corner and 119 ps at the slow one (-22 ps became -57 ps at the smallest slews), and every other constraint table by at most 13 ps. The earlier runs set the state by edges 1.2 ns before the measured one, and a hold search of that state at one point gave -22.3 ps after such a prelude and -56.5 ps from the settled state, with reference delays within 1 % of each other. We keep the settled state, which depends on no prelude timing, and `signoff run` passes the hold of both flip-flops at its grid point.
+
 ### Budget
 
-`make test` is held to 90 core-minutes for the whole first release, so that it ends in about 50 minutes on two cores at the 90 % use of the after run, with 3 minutes of wall time for the Python environment and the build benchmarks on top. Each row is in core-minutes, the CPU time of the work. Measured rows come from the after run above, and each cell's share from the lines that characterise and centres print for it. Estimated rows take each cell's deck and point count on the 8 by 7 grid (7 by 6 centres a table) and the cost a point above.
+`make test` is held to 90 core-minutes for the whole first release, so that it ends in about 50 minutes on two cores at the 90 % use of the after run, with 3 minutes of wall time for the Python environment and the build benchmarks on top. Each row is in core-minutes, the CPU time of the work. Measured rows come from the 2-core run of ac50854 (With the counter bit), and each cell's share from the lines that characterise and centres print for it. Estimated rows take each cell's deck and point count on the 8 by 7 grid (7 by 6 centres a table) and the cost a point above.
 
 | item | core-minutes | basis |
 |---|---|---|
-| build of every slice and case, with the listed misses | 1.3 | measured |
-| `bl_fa_1`, characterise and centres | 15.6 | measured, 1354 and 1012 points |
-| `bl_ha_1`, `bl_inv_1` and `bl_tap`, characterise and centres | 2.4 | measured |
-| the kit's `sg13g2_xor2_1`, `sg13g2_and2_1` and `sg13g2_inv_1` | 2.1 | measured |
-| Liberty, Verilog, datasheets and the kit comparison's Yosys and OpenSTA runs | 0.7 | measured, the characterise and centres stages less their ngspice time |
-| pytest | 3.4 | measured |
-| signoff of the library: four slices, the carry chain bench at both corners, three faults and the carry check | 5.6 | measured |
-| signoff of the kit reference and of the cases | 0.7 | measured |
-| measured, in all | 31.9 | the make test of the after run |
-| `bl_tcnt_1` with the ripple4 bench and the clock and reset fault | 24.7 | estimated: a corner has 3 delay decks (CLK from Q = 0 and Q = 1 with T high, RESET_B from Q = 1, 168 points), the clock's energy with T low (16), setup and hold of T for both edges at Q = 0 and Q = 1 on 3 by 3 tables with 8 runs a search (576), recovery and removal (144), three pulse widths at 3 slews (72) and the period from Q = 0 and Q = 1 (10 runs of 16 toggles each, counted as 4 points a run, 80); 2364 points at both corners with centres, at 498 ms for about 44 transistors, 19.6; signoff 1.1, the bench at both corners 3, the fault 1. A constraint run is counted as a whole point, though it holds one edge pair |
-| `sg13g2_dfrbp_1` in the kit reference | 15.3 | estimated the same way without the period: 2204 points at 410 ms for 36 transistors, 15.1, and its signoff 0.2 |
+| build of every slice and case, with the listed misses | 0.9 | measured |
+| `bl_fa_1`, characterise and centres | 12.0 | measured, 1354 and 1012 points |
+| `bl_ha_1`, `bl_inv_1` and `bl_tap`, characterise and centres | 1.7 | measured |
+| `bl_tcnt_1`, characterise and centres | 28.7 | measured, 3452 points characterised (grid and constraint probes) and 430 centres |
+| the kit's `sg13g2_dfrbp_1`, characterise and centres | 22.1 | measured, 3318 and 430 points |
+| the kit's `sg13g2_xor2_1`, `sg13g2_and2_1` and `sg13g2_inv_1` | 1.6 | measured |
+| Liberty, Verilog, datasheets and the kit comparison's Yosys and OpenSTA runs | 1.0 | measured, the characterise and centres stages less their ngspice time |
+| pytest | 3.9 | measured |
+| signoff of the library: five slices, the carry chain, ripple4 and period benches at both corners, four faults, the carry and period checks | 10.1 | measured |
+| signoff of the kit reference and of the cases | 1.9 | measured |
+| measured, in all | 83.8 | the make test of the 2-core run of ac50854 |
 | `bl_cla2_1` with its G1 and G0 fault | 18.8 | measured on the case `cla2`: 26 decks a corner, 2912 points and 2184 centres, 873 s of CPU with four workers on the busy 8-core machine, 16.7 on two cores; signoff 1.1, the fault 1 |
 | `bl_buf_2` and `bl_buf_8`, and the kit's `sg13g2_buf_2` and `sg13g2_buf_8` | 4.2 | estimated: one deck a corner each, 196 points with centres; ours at 80 and 256 ms for 6 and 22 transistors, the kit's at their 48 s of CPU in the scratch run of the grid study scaled by 1.15, 2.0 in all; signoff 1.1 for each of ours |
 | `bl_xor2_1` | 2.6 | estimated from `sg13g2_xor2_1` measured, 1.5, and signoff 1.1 |
@@ -246,9 +268,9 @@ A transient point of our cells and the kit's costs about 11 ms of CPU for each t
 | the counter_noise bench at both corners | 4 | estimated: extracted counter slices and a dummy amplifier over a span like the adders bench's |
 | the 30 generated cases, built and through signoff's drawn checks | 2.1 | estimated: 2 s a build, and the cases stage's 29 s for 13 built cases |
 | pytest's growth with the cells still to come | 3 | estimated: `bl_fa_1` added 1.5 |
-| estimated, in all | 95.4 | |
-| make test, in all | 127.3 | against 90 |
+| estimated, in all | 55.4 | |
+| make test, in all | 139.2 | against 90 |
 
 The lookahead row comes from the case `cla2` (`tests/cases/cla2.cdl`, the 2-bit group at its own sizing in `doc/sizing.md`), characterised once outside CI in a scratch configuration of kind models with its extracted netlist and a functions file. It has 26 decks a corner, as L2 counts, and a leakage deck of 32 states. On the 9 by 11 grid its 5148 transient points took 1086 s of ngspice CPU (211 ms a point, two workers beside other runs), and on the 8 by 7 grid, in the scratch run of the grid study, its 2912 points and 2184 centres took 873 s (179 and 161 ms a point, four workers). No centre of it missed 5 % on either grid.
 
-The whole first release comes to about 127 core-minutes of `make test`, past the 90 of the plan by 37. At the after run's 90 % use of two cores that is 71 minutes, and 74 with the Python environment and the build benchmarks, past the 60-minute limit. The items that break it are the two flip-flops, `bl_tcnt_1` with its bench and fault (24.7) and the kit's `sg13g2_dfrbp_1` (15.3), and the lookahead cell (18.8), with the full adder measured at 15.6 of characterisation. Their cost is the transient points that their held states and constraint searches need, at 0.4 to 0.5 s a point, where 92 % of the time is in the PSP models. No check, grid point or corner was cut for the budget, and the shortfall stands in `signoff/pending` as `plan:budget:ci_2core`. What can close it is a change of cells or benches in the plan, such as constraint searches that start from a tighter bracket or a flip-flop anchor characterised outside CI, each with its own review.
+The whole first release comes to about 139 core-minutes of `make test`, past the 90 of the plan by 49. At the 96 % use of two cores in the run of ac50854 that is 73 minutes, and 75 with the Python environment and the build benchmarks, past the 60-minute limit. Today's CI of the central slices and four kit cells takes 45.7 minutes on two cores, 14 minutes inside the limit, and the lookahead cell alone (18.8) would take about 10 of those. The two flip-flops are the largest items, 50.8 core-minutes measured against 40.0 estimated: their searches need 12.5 probes on average where the estimate counted 8, at 426 ms a probe. No check, grid point, corner or search resolution was cut for the budget, and the shortfall stands in `signoff/pending` as `plan:budget:ci_2core`. What can close it is a change of cells or benches in the plan, such as the kit's flip-flop anchor characterised outside CI (22.1 core-minutes today), each with its own review.
