@@ -217,7 +217,7 @@ def fake_runner(decks):
 def test_searches_give_the_worse_of_both_stored_states(thresholds):
     cell = counter_bit()
     searches = [fake_search(cell, state, threshold) for state, threshold in enumerate(thresholds)]
-    record = run_searches(searches, Path("nokit"), None, 1, fake_runner)
+    record = run_searches(searches, Path("nokit"), fake_runner)
     (value, state), = constraint_tables(searches)[("T", "setup_rising", "rise")].values()
     assert value == pytest.approx(0.095, abs=0.001)
     assert state == thresholds.index(0.095)
@@ -227,7 +227,7 @@ def test_searches_give_the_worse_of_both_stored_states(thresholds):
 def test_a_search_on_the_pool_that_never_passes_names_its_arc():
     cell = counter_bit()
     with pytest.raises(SequentialError, match="setup of T rise Q = 1: fails even relaxed"):
-        run_searches([fake_search(cell, 0, 0.08), fake_search(cell, 1, 5.0)], Path("nokit"), None, 1, fake_runner)
+        run_searches([fake_search(cell, 0, 0.08), fake_search(cell, 1, 5.0)], Path("nokit"), fake_runner)
 
 
 def test_judge_needs_every_measure():

@@ -17,6 +17,7 @@ MODEL_LIBRARIES = (
 MODEL_INCLUDES = ("sg13g2_bondpad.lib",)
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SEED = 1
+INSTANCE = "xdut"  # the cell's instance in every deck
 
 
 @dataclass(frozen=True)
@@ -58,13 +59,12 @@ class Deck:
     loads: tuple = ()
     names: list = None  # the fields that each point echoes, where the kind does not give them
     probes: list = None  # the transients of a sequential deck
-    weight: float = 1.0  # a point's work against that of a combinational point
 
     @property
     def cost(self):
         """The deck's work in transistor points, for taking the longest decks first. A point of
         our cells and the kit's costs close to a fixed part and a part per transistor."""
-        return len(self.points) * ((self.cell.devices if self.cell else 0) + 1) * self.weight
+        return len(self.points) * ((self.cell.devices if self.cell else 0) + 1)
 
     @property
     def fields(self):
@@ -116,7 +116,7 @@ def _instance(cell):
     nodes = [node(port) for port in cell.ports]
     if len(set(nodes)) != len(nodes):
         raise DeckError(f"{cell.name}: ports differ only in case: {' '.join(cell.ports)}")
-    return f"xdut {' '.join(nodes)} {cell.name}"
+    return f"{INSTANCE} {' '.join(nodes)} {cell.name}"
 
 
 def arc_deck(cell, state, corner, kit, slews, loads, points=None, settle_scale=1, settings=SETTINGS):

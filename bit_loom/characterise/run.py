@@ -220,7 +220,7 @@ def _constraints(registered, kit, book, runner, pool, write=None):
             write(f"characterise constraints: round {record.rounds}, {record.probes} probes, {done} of {total} "
                   f"searches done, {time.monotonic() - start:.0f} s")
 
-    pool.searches = sequential.run_searches(every, kit, None, None, runner, progress, book)
+    pool.searches = sequential.run_searches(every, kit, runner, progress, book)
     return found
 
 

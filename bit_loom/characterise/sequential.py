@@ -2,7 +2,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..errors import BitLoomError
-from .deck import SETTINGS, SETTLE_NS, SETTLE_NS_PER_PF, Deck, _instance, _power, _supplies, header, node
+from .deck import INSTANCE, SETTINGS, SETTLE_NS, SETTLE_NS_PER_PF, Deck, _instance, _power, _supplies, header, node
 from .function import Function, condition
 from .grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, ramp_ns
 
@@ -190,36 +190,36 @@ class Measures:
     def __init__(self, probe, vdd):
         self.probe, self.vdd = probe, vdd
 
-    def _add(self, name, text):
+    def add(self, name, text):
         self.probe.measures.append((name, text))
         return name
 
     def delay(self, name, pin, pin_rises, output, output_rises, after):
         half = DELAY_THRESHOLD * self.vdd
-        return self._add(name, f"trig v({node(pin)}) val={half:g} td={after * 1e-9:.6g} {_way(pin_rises)}=1 "
+        return self.add(name, f"trig v({node(pin)}) val={half:g} td={after * 1e-9:.6g} {_way(pin_rises)}=1 "
                                f"targ v({node(output)}) val={half:g} td={after * 1e-9:.6g} {_way(output_rises)}=1")
 
     def slew(self, name, output, rises, after):
         low, high = SLEW_LOW * self.vdd, SLEW_HIGH * self.vdd
         first, last = (low, high) if rises else (high, low)
-        return self._add(name, f"trig v({node(output)}) val={first:g} td={after * 1e-9:.6g} {_way(rises)}=1 "
+        return self.add(name, f"trig v({node(output)}) val={first:g} td={after * 1e-9:.6g} {_way(rises)}=1 "
                                f"targ v({node(output)}) val={last:g} td={after * 1e-9:.6g} {_way(rises)}=1")
 
     def find(self, name, output, at):
-        return self._add(name, f"find v({node(output)}) at={at * 1e-9:.6g}")
+        return self.add(name, f"find v({node(output)}) at={at * 1e-9:.6g}")
 
     def extreme(self, name, kind, output, start, end):
-        return self._add(name, f"{kind} v({node(output)}) from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
+        return self.add(name, f"{kind} v({node(output)}) from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
 
     def energy(self, tag, pin, start, end):
         """The energy from the supplies, the power at both ends, and the input's charge, over a window."""
-        self._add(f"energy_{tag}", f"integ psup from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
-        self._add(f"leakstart_{tag}", f"find psup at={start * 1e-9:.6g}")
-        self._add(f"leakend_{tag}", f"find psup at={end * 1e-9:.6g}")
-        self._add(f"charge_{tag}", f"integ i(v{node(pin)}) from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
+        self.add(f"energy_{tag}", f"integ psup from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
+        self.add(f"leakstart_{tag}", f"find psup at={start * 1e-9:.6g}")
+        self.add(f"leakend_{tag}", f"find psup at={end * 1e-9:.6g}")
+        self.add(f"charge_{tag}", f"integ i(v{node(pin)}) from={start * 1e-9:.6g} to={end * 1e-9:.6g}")
 
     def power(self, name, at):
-        return self._add(name, f"find pall at={at * 1e-9:.6g}")
+        return self.add(name, f"find pall at={at * 1e-9:.6g}")
 
 
 def _way(rises):
@@ -267,9 +267,6 @@ def probe_deck(cell, corner, kit, probes, name, stem, kind, settings=SETTINGS, k
     deck.names = {key: probe.names for key, probe in zip(keys, probes)}
     deck.probes = probes
     return deck
-
-
-INSTANCE = "xdut"
 
 
 def _stem(corner, cell, what):
@@ -321,7 +318,7 @@ def state_probe(cell, state, vdd, nets):
     probe = Probe(waves, load, now + 0.01)
     measures = Measures(probe, vdd)
     for number, net in enumerate(nets):
-        measures._add(f"net{number}", f"find v({INSTANCE}.{net}) at={now * 1e-9:.6g}")
+        measures.add(f"net{number}", f"find v({INSTANCE}.{net}) at={now * 1e-9:.6g}")
     for output in cell.outputs:
         measures.find(f"settled_{node(output)}", output, now)
     return probe
@@ -1437,7 +1434,7 @@ class SearchRun:
     decks: int = 0
 
 
-def run_searches(searches, kit, folder, jobs, runner, progress=None, book=None):
+def run_searches(searches, kit, runner, progress=None, book=None):
     """Every search to its end, a round at a time: each round runs one deck for each cell, corner,
     family and starting state with the next values of every search that can go on. runner(decks)
     runs decks on the pool and gives (values, times); book holds the settled states, and finds
