@@ -383,3 +383,101 @@ def test_a_deck_needs_one_settled_state():
     book.found[("bl_tcnt_1", CORNER.name, (0, ()))] = [("s2", 1.2), ("s1", 0.0)]
     deck = sequential.probe_deck(cell, CORNER, Path("nokit"), probes[:1], "alone", "alone", "probe", book=book)
     assert ".nodeset v(xdut.s2)=1.2" in deck.text and ".nodeset v(xdut.s1)=0" in deck.text
+
+
+# GRID TABLES
+def fake_grid(plan, cell, delays):
+    """Measures for every probe of a plan: outputs settled where the events leave them, and each
+    switching output's delay from delays(role, tag, output) in ns."""
+    vdd = CORNER.vdd
+    values = {}
+    for role, deck in plan.decks.items():
+        values[deck.stem] = {}
+        for key in deck.points:
+            events = plan.events[deck.stem][key]
+            point = {}
+            if isinstance(events, tuple):
+                for output, level in sequential.levels_of(cell, events[1]).items():
+                    point[f"settled_{output.lower()}"] = level * vdd
+                point["power"] = 1e-9
+            else:
+                for event in events:
+                    tag = event.tag
+                    for output, level in event.after.items():
+                        point[f"settled_{tag}_{output.lower()}"] = level * vdd
+                        if event.before[output] != level:
+                            point[f"delay_{tag}_{output.lower()}"] = delays(role, tag, output) * 1e-9
+                            point[f"slew_{tag}_{output.lower()}"] = 50e-12
+                    point.update({f"energy_{tag}": 1e-14, f"leakstart_{tag}": 0.0, f"leakend_{tag}": 0.0,
+                                  f"charge_{tag}": -3e-15 if event.rises else 3e-15})
+            values[deck.stem][key] = point
+    return values
+
+
+def settled_plan(cell, slews, loads):
+    book = sequential.StateBook(Path("nokit"), None)
+    plan = sequential.grid_plan(cell, CORNER, Path("nokit"), slews, loads, book=book)
+    for _, _, state in plan.needs:
+        if state is not None:
+            book.found[("bl_tcnt_1", CORNER.name, state)] = []
+    plan.finish()
+    return plan
+
+
+@pytest.mark.parametrize("slow", ["RESET_B_CLK0", "RESET_B_CLK1"])
+def test_clear_tables_take_the_slowest_state_in_either_order(slow):
+    cell = counter_bit()
+    slews, loads = (0.02, 0.5), (0.001, 0.2)
+    plan = settled_plan(cell, slews, loads)
+
+    def delays(role, tag, output):
+        return 0.30 if role.startswith(slow) else 0.25
+
+    result = sequential.read_grid(plan, fake_grid(plan, cell, delays), slews, loads, (0, 0))
+    clear = [arc for arc in result.arcs["Q"] if arc.related == "RESET_B"][0]
+    assert (clear.kind, clear.sense) == ("clear", "positive_unate")
+    assert clear.tables["fall"]["delay"] == [[pytest.approx(0.30)] * 2] * 2  # ns
+    preset = [arc for arc in result.arcs["Q_N"] if arc.related == "RESET_B"][0]
+    assert (preset.kind, preset.sense, list(preset.tables)) == ("preset", "negative_unate", ["rise"])
+
+
+def test_an_output_short_of_its_rail_fails_the_grid():
+    cell = counter_bit()
+    slews, loads = (0.02, 0.5), (0.001, 0.2)
+    plan = settled_plan(cell, slews, loads)
+    values = fake_grid(plan, cell, lambda role, tag, output: 0.3)
+    deck = plan.decks["clock"]
+    values[deck.stem][0]["settled_a_q"] = 0.97 * CORNER.vdd  # 3 % short of the rail
+    with pytest.raises(SequentialError, match="Q at 1.164 V at the window's end"):
+        sequential.read_grid(plan, values, slews, loads, (0, 0))
+    values[deck.stem][0] = {"failed": ["delay_a_q"]}
+    with pytest.raises(SequentialError, match="measures delay_a_q failed"):
+        sequential.read_grid(plan, values, slews, loads, (0, 0))
+
+
+def test_a_settled_state_whose_output_is_off_its_rail_is_refused():
+    cell = counter_bit()
+
+    def runner(decks):
+        values, times = {}, Times()
+        for deck in decks:
+            values[deck.stem] = {key: {**{name: 0.5 for name in deck.names[key]}, "settled_q": 0.0,
+                                       "settled_q_n": 1.0} for key in deck.points}
+            times.cpu[deck.stem] = 0.1
+        return values, times
+
+    cell.netlist = Path("tests/cases/bl_tcnt_1_states.spice")
+    book = sequential.StateBook(Path("nokit"), runner)
+    state = (0, (("CLK", 0), ("RESET_B", 1), ("T", 0)))
+    with pytest.raises(SequentialError, match="Q_N at 1 V"):
+        book.settle([(cell, CORNER, state)])
+
+
+def test_a_period_trial_at_exactly_half_swing_fails():
+    expected, final = [("at1_q", 1), ("at2_q", 0)], [("end_q", 0)]
+    good = {"at1_q": 0.61, "at2_q": 0.2, "end_q": 0.01}
+    assert sequential.judge_period(expected, final, good, 1.2) == (True, pytest.approx(0.01))
+    assert sequential.judge_period(expected, final, {**good, "at1_q": 0.6}, 1.2) == (False, 0.0)
+    assert sequential.judge_period(expected, final, {**good, "end_q": 0.03}, 1.2) == (False, None)
+    with pytest.raises(SequentialError, match="failed"):
+        sequential.judge_period(expected, final, {"failed": ["at1_q"]}, 1.2)
