@@ -4,7 +4,7 @@ from pathlib import Path
 from .errors import BitLoomError
 from .characterise.arcs import POSITIVE
 from .characterise.liberty import (LibertyError, cell_group, find, interpolate, power_tables, read_cell,
-                                   read_library, read_table, text, timing_tables)
+                                   read_library, read_table, text, timing_group, timing_tables)
 from .characterise.sequential import SequentialError, toggling_clock_power
 from .paths import shown
 from .specify import along, constraint, read_curve
@@ -168,14 +168,10 @@ class Flop:
 
 
 def _one_timing(group, pin, kind, related, where):
-    pin_group = find(group, "pin", pin)
-    if pin_group is None:
-        raise CompareError(f"{where}: no pin {pin}")
-    found = [timing for timing in pin_group.get_groups("timing")
-             if text(timing["related_pin"] or "") == related and text(timing["timing_type"] or "") == kind]
-    if len(found) != 1:
-        raise CompareError(f"{where}: {len(found)} {kind} timing groups of {pin} from {related} where one is expected")
-    return found[0]
+    try:
+        return timing_group(group, pin, related, kind, where)
+    except LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 def _read(timing, name, where, slew, load):

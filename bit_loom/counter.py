@@ -10,7 +10,7 @@ from pathlib import Path
 from .characterise.deck import spiceinit
 from .characterise.grid import load_grid, ramp_ns
 from .characterise.sequential import CONSTRAINT_LOAD_PF, period_slew
-from .characterise.liberty import LibertyError, find, interpolate, read_cell, read_table, text
+from .characterise.liberty import LibertyError, find, interpolate, read_cell, read_table, text, timing_group
 from .characterise.library import configured_corners
 from .characterise.pool import ERROR, FAILED, NUMBER
 from .errors import BitLoomError
@@ -346,14 +346,10 @@ class HandSum:
 
 
 def _timing(group, pin, related, kind, where):
-    pin_group = find(group, "pin", pin)
-    if pin_group is None:
-        raise CounterError(f"{where}: no pin {pin}")
-    found = [timing for timing in pin_group.get_groups("timing")
-             if text(timing["related_pin"] or "") == related and text(timing["timing_type"] or "") == kind]
-    if len(found) != 1:
-        raise CounterError(f"{where}: {len(found)} {kind} timing groups of {pin} from {related}, where one is expected")
-    return found[0]
+    try:
+        return timing_group(group, pin, related, kind, where)
+    except LibertyError as error:
+        raise CounterError(str(error)) from None
 
 
 def _read(timing, table, slew, load_of, where):

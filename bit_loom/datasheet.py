@@ -2,7 +2,8 @@ import re
 from pathlib import Path
 
 from .errors import BitLoomError
-from .characterise.liberty import LibertyError, cell_group, find, interpolate, read_library, read_table, text
+from .characterise.liberty import (LibertyError, cell_group, find, interpolate, read_library, read_table, text,
+                                   timing_group)
 from .characterise.sequential import SequentialError, toggling_clock_power
 from .paths import shown
 from .specify import along, constraint, read_curve, related_pin, timing_kind
@@ -139,11 +140,7 @@ def _flop(group, where):
 
 
 def _find_timing(group, pin, kind, related, where):
-    pin_group = find(group, "pin", pin)
-    for timing in pin_group.get_groups("timing") if pin_group is not None else []:
-        if timing_kind(timing) == kind and text(timing["related_pin"] or "") == related:
-            return timing
-    raise LibertyError(f"{where}: no {kind} timing of {pin} from {related}")
+    return timing_group(group, pin, related, kind, where)
 
 
 def _checks(group, flop, where, slew):

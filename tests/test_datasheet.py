@@ -174,10 +174,10 @@ def test_counter_energy_per_toggle_by_hand(tmp_path):
 
 @pytest.mark.parametrize("marker, after, message", [
     (None, "min_period : 0.55;", "CLK has no min_period"),
-    (None, "timing_type : removal_rising;", "no removal_rising timing of RESET_B from CLK"),
-    (None, "timing_type : hold_rising;", "no hold_rising timing of T from CLK"),
-    (None, "timing_type : clear;", "no clear timing of Q from RESET_B"),
-    (None, "timing_type : preset;", "no preset timing of Q_N from RESET_B"),
+    (None, "timing_type : removal_rising;", "0 removal_rising timing groups of RESET_B from CLK"),
+    (None, "timing_type : hold_rising;", "0 hold_rising timing groups of T from CLK"),
+    (None, "timing_type : clear;", "0 clear timing groups of Q from RESET_B"),
+    (None, "timing_type : preset;", "0 preset timing groups of Q_N from RESET_B"),
     ("fall_constraint (", "timing_type : setup_rising;", "bl_tcnt_1 T setup_rising from CLK: no fall_constraint"),
     ("fall_constraint (", 'related_pin : "CLK";\n        timing_type : min_pulse_width;',
      "bl_tcnt_1 CLK min_pulse_width from CLK: no fall_constraint"),

@@ -111,6 +111,16 @@ def timing_tables(cell, output, pin, path="Liberty", when=""):
     raise LibertyError(f"{path}: no timing of {output} from {pin}" + (f" when {when}" if when else ""))
 
 
+def timing_group(cell, pin, related, kind, where="Liberty"):
+    """The one timing group of pin from related of a timing type; none or several are an error."""
+    pin_group = find(cell, "pin", pin)
+    found = [timing for timing in (pin_group.get_groups("timing") if pin_group is not None else [])
+             if text(timing["related_pin"] or "") == related and text(timing["timing_type"] or "combinational") == kind]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} {kind} timing groups of {pin} from {related}, where one is expected")
+    return found[0]
+
+
 def power_tables(cell, output, pin, path="Liberty", when=""):
     pin_group = find(cell, "pin", output)
     for power in pin_group.get_groups("internal_power") if pin_group else []:

@@ -462,11 +462,10 @@ def control_probe(cell, pin, clock, data, slew, load, vdd, stored, scale=1):
     return probe, events
 
 
-def input_probe(cell, pin, clock, slew, load, vdd, scale=1):
-    """A data pin rising and falling with the clock held, the register at 0; nothing switches."""
-    register = cell.register
-    data = {name: 0 for name in register.data}
-    waves, now, state = begin(register, 0, clock, data)
+def _quiet_pulse(cell, start, pin, slew, load, vdd, scale):
+    """pin rising and falling from start (waves, their first free time and the state) with the
+    register at 0 and nothing switching."""
+    waves, now, state = start
     probe = Probe(waves, load, 0.0, state=state)
     measures = Measures(probe, vdd)
     window = scale * window_ns(load, slew)
@@ -481,25 +480,20 @@ def input_probe(cell, pin, clock, slew, load, vdd, scale=1):
     return probe, events
 
 
+def input_probe(cell, pin, clock, slew, load, vdd, scale=1):
+    """A data pin rising and falling with the clock held, the register at 0; nothing switches."""
+    register = cell.register
+    start = begin(register, 0, clock, {name: 0 for name in register.data})
+    return _quiet_pulse(cell, start, pin, slew, load, vdd, scale)
+
+
 def idle_clock_probe(cell, slew, load, vdd, scale=1):
     """A clock pulse with data that keeps the register at 0; nothing switches."""
     register = cell.register
     keep = data_for(register, 0, 0)
     if keep is None:
         raise SequentialError(f"{cell.name}: no data keeps the register at 0")
-    waves, now, state = begin(register, 0, 0, keep)
-    probe = Probe(waves, load, 0.0, state=state)
-    measures = Measures(probe, vdd)
-    window = scale * window_ns(load, slew)
-    events = []
-    held = levels_of(cell, 0)
-    for tag, level in (("a", 1), ("b", 0)):
-        end = waves.edge(register.clock, now + ramp_ns(slew) / 2, slew, level) + window
-        events.append(Event(tag, register.clock, bool(level), held, held, (now, end)))
-        _event(measures, tag, cell, register.clock, bool(level), now, end, held, held)
-        now = end
-    probe.stop = now + 0.01
-    return probe, events
+    return _quiet_pulse(cell, begin(register, 0, 0, keep), register.clock, slew, load, vdd, scale)
 
 
 def leakage_probe(cell, levels, stored, vdd):
@@ -1138,29 +1132,37 @@ def _end(load, reference, first, second, relaxed, origin=None):
     return max(first_middle + first_ramp / 2, second_middle + second_ramp / 2, *checks) + window_ns(load, 0.0)
 
 
+def _against_clock(cell, start, stored, after, pin, level, ahead, value, constrained, related, vdd, reference):
+    """A trial of pin's edge to level value ns before the clock's rise (ahead) or after it, from
+    start (waves, their first free time and the state), where the register must end at after."""
+    register = cell.register
+    waves, now, state = start
+    load = CONSTRAINT_LOAD_PF
+    clock_ramp, pin_ramp = ramp_ns(related), ramp_ns(constrained)
+    sign = 1 if ahead else -1
+    clock = now + 0.01 + max(clock_ramp / 2, sign * value + pin_ramp / 2)
+    edge = clock - sign * value
+    for middle, name, slew, to in sorted([(clock, register.clock, related, 1), (edge, pin, constrained, level)]):
+        waves.edge(name, middle, slew, to)
+    end = _end(load, reference, (clock, clock_ramp), (edge, pin_ramp), window_ns(load, max(related, constrained)))
+    switching, holding = _expect(cell, stored, after)
+    test = Trial(Probe(waves, load, end + 0.01, state=state),
+                 {output: (level, clock) for output, level in switching.items()}, holding, reference is None)
+    _observe(cell, test, vdd, min(clock - clock_ramp / 2, edge - pin_ramp / 2), end, reference,
+             (register.clock, True, now))
+    return test
+
+
 def data_test(cell, kind, pin, rises, stored, value, constrained, related, vdd, reference):
     """Setup (the pin's edge value before the clock) or hold (value after it) of a data pin."""
     register = cell.register
     before = 0 if rises else 1
     others = _mattering(register, pin, stored)
-    load = CONSTRAINT_LOAD_PF
-    waves, now, state = begin(register, stored, 0, {**others, pin: before})
-    clock_ramp, data_ramp = ramp_ns(related), ramp_ns(constrained)
-    sign = 1 if kind == "setup" else -1
-    clock = now + 0.01 + max(clock_ramp / 2, sign * value + data_ramp / 2)
-    data = clock - sign * value
     captured = 1 - before if kind == "setup" else before
     after = register.next({**others, pin: captured}, stored)
-    first, second = sorted([(clock, register.clock, related, 1), (data, pin, constrained, 1 - before)])
-    for middle, name, slew, level in (first, second):
-        waves.edge(name, middle, slew, level)
-    end = _end(load, reference, (clock, clock_ramp), (data, data_ramp), window_ns(load, max(related, constrained)))
-    switching, holding = _expect(cell, stored, after)
-    test = Trial(Probe(waves, load, end + 0.01, state=state),
-                 {output: (level, clock) for output, level in switching.items()}, holding, reference is None)
-    _observe(cell, test, vdd, min(clock - clock_ramp / 2, data - data_ramp / 2), end, reference,
-             (register.clock, True, now))
-    return test
+    start = begin(register, stored, 0, {**others, pin: before})
+    return _against_clock(cell, start, stored, after, pin, 1 - before, kind == "setup", value, constrained, related,
+                          vdd, reference)
 
 
 def control_test(cell, kind, pin, value, constrained, related, vdd, reference):
@@ -1172,24 +1174,10 @@ def control_test(cell, kind, pin, value, constrained, related, vdd, reference):
     data = data_for(register, stored, 1 - stored)
     if data is None:
         raise SequentialError(f"{cell.name}: no data changes the state from {stored}")
-    load = CONSTRAINT_LOAD_PF
-    waves, now, state = begin(register, stored, 0, data, {**released(register), pin: active})
-    clock_ramp, pin_ramp = ramp_ns(related), ramp_ns(constrained)
-    sign = 1 if kind == "recovery" else -1
-    clock = now + 0.01 + max(clock_ramp / 2, sign * value + pin_ramp / 2)
-    release = clock - sign * value
     after = 1 - stored if kind == "recovery" else stored
-    for middle, name, slew, level in sorted([(clock, register.clock, related, 1),
-                                             (release, pin, constrained, 1 - active)]):
-        waves.edge(name, middle, slew, level)
-    end = _end(load, reference, (clock, clock_ramp), (release, pin_ramp),
-               window_ns(load, max(related, constrained)))
-    switching, holding = _expect(cell, stored, after)
-    test = Trial(Probe(waves, load, end + 0.01, state=state),
-                 {output: (level, clock) for output, level in switching.items()}, holding, reference is None)
-    _observe(cell, test, vdd, min(clock - clock_ramp / 2, release - pin_ramp / 2), end, reference,
-             (register.clock, True, now))
-    return test
+    start = begin(register, stored, 0, data, {**released(register), pin: active})
+    return _against_clock(cell, start, stored, after, pin, 1 - active, kind == "recovery", value, constrained,
+                          related, vdd, reference)
 
 
 def width_test(cell, pin, way, state, value, slew, vdd, reference):

@@ -72,7 +72,7 @@ A cell with a register (an `ff` table in `cells/functions.toml`, or the `ff` gro
 | figure | taken as |
 |---|---|
 | clock to Q and Q_N | two rising clock edges at each grid point with data that toggles the register, taking it from 0 to 1 and back, each edge with its window and the falling edge after it. The energy of a toggling edge is shared between the two outputs, as for a combinational pin that switches two outputs |
-| clear to Q and Q_N | RESET_B falling with the register at 1, at both clock levels and both levels of T (four decks a corner). Each delay, slew and energy at each point is the greatest of the four states, because `signoff` holds a delay to the slowest side state that the arc allows. A table of the slowest delay's own slew mixed the states from point to point, and its slew missed 5 % between points (7.7 % on Q at 1.896 ns and 39.6 fF in a `bit-loom centres` run of the two flip-flops before this was changed) |
+| clear to Q and Q_N | RESET_B falling with the register at 1, at both clock levels and both levels of T (four decks a corner). Each delay, slew and energy at each point is the greatest of the four states, because `signoff` holds a delay to the slowest side state that the arc allows. A table of the slowest delay's own slew mixed the states from point to point, and its slew missed 5 % between points (7.7 % on Q at 1.896 ns and 39.6 fF in `bit-loom centres signoff/bitloom.toml signoff/kitref.toml --cell bl_tcnt_1 --cell sg13g2_dfrbp_1` on the working tree before d6df2be, before this was changed) |
 | clock energy | the clock pin's own groups: under the `when` in which a rising edge leaves the state alone, the rise and fall of an idle clock; under the `when` in which it toggles, a rise of 0 (its energy is in the outputs' tables) and the fall after a toggle, at the grid load nearest 23.4 fF |
 | other pin energies | T rising and falling with the clock low and high (`when !CLK` and `when CLK`), and the release of RESET_B, 1-D over the input slew |
 | pin capacitance | charge over swing from all these decks, the worst at the reporting point and the range over the grid |
@@ -239,7 +239,7 @@ The counter bit and the kit's `sg13g2_dfrbp_1` came with the register characteri
 
 The two flip-flops take 50.8 core-minutes of it: `bl_tcnt_1` 1568 s of ngspice CPU characterised and 154 s of centres, `sg13g2_dfrbp_1` 1160 s and 166 s. Their 436 constraint searches (109 a cell and corner) took 5470 probes in 112 rounds, 2332 s of CPU, 426 ms a probe and 12.5 probes a search. Over all their transients, grid points and constraint probes together, a transient took 454 ms of CPU for `bl_tcnt_1` and 349 ms for the kit cell.
 
-Two changes brought the registers there, each run on the 8-core machine beside other work. Every probe first ran its own prelude from the clear, and the prelude was about 90 % of a probe's CPU (0.51 of 0.57 s for a setup probe of the first netlist of the counter bit at the slow corner). A probe now starts at the operating point of its state, steered by the node voltages at the end of one prelude for each state, cell and corner. That took the kit cell from 2031 s to 1268 s of CPU in a full run on six workers, and the counter bit from 2650 s to 1752 s, whose y inverter also grew between the two runs. The searches first bisected on the pass or fail verdict alone; with false position on each probe's margin, three setup searches of the first netlist at the slow corner took 34 probes where they had taken 43. Starting from the settled state moved the kit cell's hold of D rising by up to 55 ps at the typical corner and 119 ps at the slow one (-22 ps became -57 ps at the smallest slews), and every other constraint table by at most 13 ps. The earlier runs set the state by edges 1.2 ns before the measured one, and a hold search of that state at one point gave -22.3 ps after such a prelude and -56.5 ps from the settled state, with reference delays within 1 % of each other. We keep the settled state, which depends on no prelude timing, and `signoff run` passes the hold of both flip-flops at its grid point.
+Two changes brought the registers there. Each was measured with `bit-loom characterise signoff/bitloom.toml signoff/kitref.toml --jobs 6` (or a search of its own where named) on the working tree before d6df2be, on the 8-core machine beside other work. Every probe first ran its own prelude from the clear, and the prelude was about 90 % of a probe's CPU (0.51 of 0.57 s for a setup probe of the first netlist of the counter bit at the slow corner). A probe now starts at the operating point of its state, steered by the node voltages at the end of one prelude for each state, cell and corner. That took the kit cell from 2031 s to 1268 s of CPU in a full run on six workers, and the counter bit from 2650 s to 1752 s, whose y inverter also grew between the two runs. The searches first bisected on the pass or fail verdict alone; with false position on each probe's margin, three setup searches of the first netlist at the slow corner took 34 probes where they had taken 43. Starting from the settled state moved the kit cell's hold of D rising by up to 55 ps at the typical corner and 119 ps at the slow one (-22 ps became -57 ps at the smallest slews), and every other constraint table by at most 13 ps. The earlier runs set the state by edges 1.2 ns before the measured one, and a hold search of that state at one point gave -22.3 ps after such a prelude and -56.5 ps from the settled state, with reference delays within 1 % of each other. We keep the settled state, which depends on no prelude timing, and `signoff run` passes the hold of both flip-flops at its grid point.
 
 ### Budget
 
