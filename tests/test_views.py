@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bit_loom.characterise.liberty import cell_group, read_library, timing_tables, write_liberty
+from bit_loom.characterise.liberty import cell_group, read_library, text, timing_tables, write_liberty
 from bit_loom.compare import CompareError, fanout_stage
 from bit_loom.specify import SpecifyError, specify_block, write_verilog
 from test_characterise import TYPICAL, fake_result
@@ -97,6 +97,18 @@ def test_committed_specify_delays_are_the_liberty_read_at_their_point():
     tables = timing_tables(cell_group(read_library(liberty), "bl_inv_1"), "Y", "A")
     rise, fall = (interpolate(tables[(way, "delay")], SLEW_NS, LOAD_PF) for way in ("rise", "fall"))
     assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in Path("verilog/bl_inv_1.v").read_text()
+
+
+# COMMITTED LIBERTY
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_every_inout_pin_of_the_committed_liberty_has_a_capacitance(corner):
+    library = read_library(Path(f"lib/bitloom_{corner}.lib"))
+    inout = [(str(cell.args[0]), pin) for cell in library.get_groups("cell") for pin in cell.get_groups("pin")
+             if text(pin["direction"] or "") == "inout"]
+    assert inout, "no inout pin at all"
+    bare = [f"{cell}/{pin.args[0]}" for cell, pin in inout if pin["capacitance"] is None]
+    assert not bare, f"{len(bare)} of {len(inout)} inout pins without a capacitance: {' '.join(bare)}"
 
 
 # ARCS SPLIT BY WHEN
