@@ -413,7 +413,9 @@ def fake_result(delay=0.05):
     (arc,) = arcs("inv", cell.functions)
     result = CellResult(cell, TYPICAL, [ArcResult(arc, tables(0.0), tables(0.005))],
                         {"A": {"rise": 0.003, "fall": 0.0032, "rise_range": (0.0029, 0.0031),
-                               "fall_range": (0.003, 0.0033)}},
+                               "fall_range": (0.003, 0.0033)},
+                         "VDDA": {"rise": 0.0008, "fall": 0.0008, "rise_range": (0.0008, 0.0008),
+                                  "fall_range": (0.0008, 0.0008)}},
                         [({"A": 0}, 40.0), ({"A": 1}, 90.0)], slews, loads)
     return result, slews, loads
 

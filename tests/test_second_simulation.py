@@ -9,7 +9,9 @@ from bit_loom.characterise.centres import LIMIT, midpoints
 from bit_loom.characterise.arcs import pin_states
 from bit_loom.characterise.deck import REFERENCE, SETTINGS, arc_deck, header, spiceinit
 from bit_loom.characterise.pool import run_decks
-from bit_loom.characterise.liberty import cell_group, interpolate, power_tables, read_library, text, timing_tables
+from bit_loom.characterise.liberty import (cell_group, find, interpolate, power_tables, read_library, text,
+                                           timing_tables)
+from bit_loom.characterise.passive import extracted_capacitance
 from bit_loom.characterise.function import Function
 from bit_loom.characterise.library import CellSpec, Corner, Library, load_library
 from bit_loom.characterise.run import characterise
@@ -161,6 +163,24 @@ def test_pin_capacitance_from_a_slow_ramp(ours, kit, inverter, tmp_path):
     capacitance = -values["charge"] / 1.2
     assert float(cell_group(read_library(LIBERTY), "bl_inv_1").get_groups("pin", "A")[0]["capacitance"]) * 1e-12 \
         == pytest.approx(capacitance, rel=0.10)
+
+
+# No device of a slice touches VDDA or VBIAS, and every net that they couple to is held in the
+# characteriser's runs, so each port's capacitance is the sum of its extracted capacitors.
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_passive_port_capacitance_is_the_sum_of_its_extracted_capacitors(ours, corner):
+    library = read_library(Path(f"lib/bitloom_{corner}.lib"))
+    checked = 0
+    for cell in ours.cells:
+        for port in cell.passive:
+            hand = extracted_capacitance(cell.netlist, cell.name, port)
+            pin = find(cell_group(library, cell.name), "pin", port)
+            assert pin is not None, f"{cell.name}: no pin {port}"
+            for way in ("rise", "fall"):
+                figures = [float(value) for value in (pin[f"{way}_capacitance"], *pin[f"{way}_capacitance_range"])]
+                assert figures == pytest.approx([hand] * 3, rel=0.02), (cell.name, port, way)
+            checked += 1
+    assert checked == 10
 
 
 # SIMULATOR SETTINGS

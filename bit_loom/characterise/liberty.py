@@ -286,14 +286,9 @@ def _cell_lines(result, delay_template, power_template, slews, loads):
                       f'      when : "{_when(levels)}";', "    }"]
 
     for pin in cell.inputs:
-        capacitance = result.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
-                  f"      rise_capacitance : {_number(capacitance['rise'])};",
-                  f"      rise_capacitance_range ({_index(capacitance['rise_range'])});",
-                  f"      fall_capacitance : {_number(capacitance['fall'])};",
-                  f"      fall_capacitance_range ({_index(capacitance['fall_range'])});",
-                  f"      max_transition : {_number(slews[-1])};", "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        lines += _pin_lines(result.capacitance[pin], slews)
+        lines.append("    }")
 
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;",
@@ -319,8 +314,7 @@ def _cell_lines(result, delay_template, power_template, slews, loads):
             lines.append("      }")
         lines.append("    }")
 
-    for port in cell.passive:
-        lines += [f"    pin ({port}) {{", "      direction : inout;", "    }"]
+    lines += _passive_lines(result)
     lines.append("  }")
     return lines
 
@@ -331,13 +325,27 @@ def _vector_lines(kind, template, index, values, indent):
             f'{pad}  values ("{_index(values)}");', f"{pad}}}"]
 
 
-def _pin_lines(pin, capacitance, slews):
+def _capacitance_lines(capacitance):
     return [f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
             f"      rise_capacitance : {_number(capacitance['rise'])};",
             f"      rise_capacitance_range ({_index(capacitance['rise_range'])});",
             f"      fall_capacitance : {_number(capacitance['fall'])};",
-            f"      fall_capacitance_range ({_index(capacitance['fall_range'])});",
-            f"      max_transition : {_number(slews[-1])};"]
+            f"      fall_capacitance_range ({_index(capacitance['fall_range'])});"]
+
+
+def _pin_lines(capacitance, slews):
+    return _capacitance_lines(capacitance) + [f"      max_transition : {_number(slews[-1])};"]
+
+
+def _passive_lines(result):
+    """The ports that cross the slice, as inout pins with the capacitance that they present."""
+    lines = []
+    for port in result.cell.passive:
+        if port not in result.capacitance:
+            raise LibertyError(f"{result.cell.name}: {port} has no measured capacitance")
+        lines += [f"    pin ({port}) {{", "      direction : inout;"]
+        lines += _capacitance_lines(result.capacitance[port]) + ["    }"]
+    return lines
 
 
 def _register_lines(result, delay_template, power_template, slews, loads):
@@ -395,7 +403,7 @@ def _register_lines(result, delay_template, power_template, slews, loads):
             lines.append("      clock : true;")
         elif pin in register.data:
             lines.append("      nextstate_type : data;")
-        lines += _pin_lines(pin, result.capacitance[pin], slews)
+        lines += _pin_lines(result.capacitance[pin], slews)
         if pin == register.clock and figures.period is not None:
             lines.append(f"      min_period : {_number(figures.period)};")
         lines += constraints(pin)
@@ -423,8 +431,7 @@ def _register_lines(result, delay_template, power_template, slews, loads):
             lines.append("      }")
         lines.append("    }")
 
-    for port in cell.passive:
-        lines += [f"    pin ({port}) {{", "      direction : inout;", "    }"]
+    lines += _passive_lines(result)
     lines += [f"    ff ({register.state}, {register.inverse}) {{", f'      clocked_on : "{register.clock}";',
               f'      next_state : "{register.next_state.text}";']
     if register.clear:

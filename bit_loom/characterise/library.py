@@ -86,7 +86,8 @@ class CellSpec:
 
     @property
     def passive(self):
-        """Ports that are neither supply nor signal: they cross the slice and get a direction only."""
+        """Ports that are neither supply nor signal: they cross the slice, and are measured for their
+        capacitance alone."""
         return [port for port in self.ports
                 if port in self.bias and port not in SUPPLY_DEFAULTS]
 

@@ -6,6 +6,7 @@ from ..paths import BUILD
 from .arcs import NEGATIVE, POSITIVE, arcs, pin_states
 from .deck import arc_deck, leakage_deck, node
 from .measure import field as measured
+from .passive import held_states, passive_capacitance, passive_deck
 from .pool import Progress, RunError, run_decks, workers
 from . import sequential
 
@@ -113,6 +114,7 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
     registered = []  # (part, corner, cell, GridPlan) of each cell with a register
     swept = {}
     leakages = {}
+    passives = {}
     owner = {}  # deck stem: the Counts of its part
     owners = {}  # (cell, corner) name: the Counts of a register's part
     counts = []
@@ -137,6 +139,11 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
         counts.append(counted)
         for corner in part.corners:
             for cell in chosen:
+                if cell.passive and not part.arcs_only:
+                    slew = part.slews[_nearest(part.slews, CAPACITANCE_SLEW_NS)]
+                    deck = passives[(corner.name, cell.name)] = passive_deck(
+                        cell, corner, kit, slew, held_states(cell, corner.vdd))
+                    owner[deck.stem] = counted
                 if cell.register:
                     plan = sequential.grid_plan(cell, corner, kit, part.slews, part.loads, part.arcs_only, book)
                     registered.append((part, corner, cell, plan))
@@ -157,8 +164,8 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
     registers = [deck for *_, plan in registered for deck in plan.finish()]
     for deck in registers:
         owner[deck.stem] = owners[(deck.cell.name, deck.corner.name)]
-    values, swept_pool = _run(list(swept.values()) + registers + list(leakages.values()), folder, kit, jobs, owner,
-                              progress)
+    values, swept_pool = _run(list(swept.values()) + registers + list(passives.values()) + list(leakages.values()),
+                              folder, kit, jobs, owner, progress)
     pool.merge(swept_pool)
     searched = _constraints(registered, kit, book, runner, pool, write)
 
@@ -176,6 +183,7 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
             result.arcs.append(ArcResult(arc, Tables(**figures["rise"]), Tables(**figures["fall"])))
         result.capacitance = _capacitance(cell, [swept[key] for key in swept if key[0] == corner.name
                                                  and key[1].cell == cell.name], edges, slews, loads)
+        result.capacitance.update(_passive(passives, values, corner, cell))
         leakage = values[leakages[(corner.name, cell.name)].stem]
         for number in sorted(leakage):
             levels = {pin: (number >> (len(cell.inputs) - 1 - position)) & 1
@@ -190,10 +198,15 @@ def characterise_parts(parts, kit, build=BUILD, jobs=None, write=None):
         if not part.arcs_only:
             sequential.take_constraints(figures, searched[(cell.name, corner.name)])
         result.sequential = figures
-        result.capacitance = figures.capacitance
+        result.capacitance = {**figures.capacitance, **_passive(passives, values, corner, cell)}
         result.leakage = figures.leakage
         runs[id(part)].results[corner.name].append(result)
     return [runs[id(part)] for part in parts]
+
+
+def _passive(passives, values, corner, cell):
+    deck = passives.get((corner.name, cell.name))
+    return passive_capacitance(deck, values[deck.stem]) if deck else {}
 
 
 def _nearest(values, value):

@@ -64,6 +64,9 @@ No setting saves much. maxord 3, 4 and 6 gave the same figures and counts as the
 | internal energy | the energy drawn from all supply and bias sources over the edge's window, less the leakage over the window and, when the output rises, less the load's C V². On a falling output the charge that the input edge couples through the gate returns to VDD, so fall_power can be slightly negative at small loads. The sum of rise_power and fall_power is the energy of a full cycle beyond the load's C V². Where one input edge switches several outputs (S and CO of a half adder), the C V² of every rising output is taken off and the rest is divided equally among them, so that a power tool adding up the outputs counts it once |
 | pin capacitance | the charge drawn from the input source over the edge's window divided by the supply. The value is taken at the grid point nearest 96.6 ps and 1 fF (84.6 ps and 1 fF), the worst held state, and the range covers the whole grid |
 | leakage | the power from all sources, inputs included, at the operating point of every input state. A high input feeds the gate leakage, which is counted as the cell's own |
+| passive pin capacitance | VDDA and VBIAS, inout pins that no device of a slice touches and nothing in the slice drives. Each is ramped from 0 to the supply and back at the grid slew nearest 96.6 ps (84.6 ps), with every other port at its bias and the outputs unloaded, and the charge from its source over each edge is divided by the supply. This is done in every input state, and a register is measured in each of its leakage states once their prelude has settled. The worst state gives each edge's figure, and the range covers the states |
+
+Each passive pin's figure is compared with the sum of that port's capacitors in the extracted netlist, which is what it should be while every net that it couples to is held. The case in `tests/test_second_simulation.py` holds the rise and fall figures and both ends of their ranges within 2 % of that sum, for every slice at both corners.
 
 ## Registers
 
