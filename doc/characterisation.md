@@ -244,9 +244,28 @@ The two flip-flops take 50.8 core-minutes of it: `bl_tcnt_1` 1568 s of ngspice C
 
 Two changes brought the registers there. Each was measured with `bit-loom characterise signoff/bitloom.toml signoff/kitref.toml --jobs 6` (or a search of its own where named) on the working tree before d6df2be, on the 8-core machine beside other work. Every probe first ran its own prelude from the clear, and the prelude was about 90 % of a probe's CPU (0.51 of 0.57 s for a setup probe of the first netlist of the counter bit at the slow corner). A probe now starts at the operating point of its state, steered by the node voltages at the end of one prelude for each state, cell and corner. That took the kit cell from 2031 s to 1268 s of CPU in a full run on six workers, and the counter bit from 2650 s to 1752 s, whose y inverter also grew between the two runs. The searches first bisected on the pass or fail verdict alone; with false position on each probe's margin, three setup searches of the first netlist at the slow corner took 34 probes where they had taken 43. Starting from the settled state moved the kit cell's hold of D rising by up to 55 ps at the typical corner and 119 ps at the slow one (-22 ps became -57 ps at the smallest slews), and every other constraint table by at most 13 ps. The earlier runs set the state by edges 1.2 ns before the measured one, and a hold search of that state at one point gave -22.3 ps after such a prelude and -56.5 ps from the settled state, with reference delays within 1 % of each other. We keep the settled state, which depends on no prelude timing, and `signoff run` passes the hold of both flip-flops at its grid point.
 
+### With the passive pin capacitance
+
+The capacitance of VDDA and VBIAS added one deck for each slice and corner, 108 transient points in all. These ten decks alone, run on the characteriser's pool with two workers under `taskset -c 0,1` on the tree of 0efed46, took 24.8 s of ngspice CPU, 20.0 s of it the counter bit's, whose 12 states each run their prelude again. `taskset -c 0,1 bash .ci/run` on a clean clone of 0efed46, with an empty HOME and nothing else running, was green in 66.4 minutes, and make test took 62.9 minutes and 119.7 core-minutes.
+
+| stage | ac50854, wall | ac50854, CPU | 0efed46, wall | 0efed46, CPU | CPU, 0efed46 over ac50854 |
+|---|---|---|---|---|---|
+| python environment | 49 s | | 83 s | | |
+| build benchmarks | 85 s | | 129 s | | |
+| build | 56 s | 56 s | 101 s | 100 s | 1.79 |
+| characterise | 1675 s | 3276 s | 2477 s | 4805 s | 1.47 |
+| centres | 374 s | 744 s | 493 s | 978 s | 1.31 |
+| pytest | 132 s | 236 s | 198 s | 341 s | 1.44 |
+| signoff bitloom, with the carry and period checks after it | 310 s | 604 s | 413 s | 798 s | 1.32 |
+| signoff kitref | 41 s | 80 s | 58 s | 109 s | 1.36 |
+| signoff cases | 19 s | 31 s | 32 s | 52 s | 1.68 |
+| whole run | 45.7 min | | 66.4 min | | |
+
+Every stage took 1.3 to 1.8 times the CPU of the run of ac50854, those that run no passive deck too, and the kit's `sg13g2_dfrbp_1` took 1700 s of ngspice CPU against 1160 s for the same 3318 points. The passive decks are under 1 % of make test, so the rise is the machine's, and the budget below keeps the measured rows of ac50854. On the machine of this run, today's CI passes the 60-minute limit by 6.4 minutes.
+
 ### Budget
 
-`make test` is held to 90 core-minutes for the whole first release, so that it ends in about 50 minutes on two cores at the 90 % use of the after run, with 3 minutes of wall time for the Python environment and the build benchmarks on top. Each row is in core-minutes, the CPU time of the work. Measured rows come from the 2-core run of ac50854 (With the counter bit), and each cell's share from the lines that characterise and centres print for it. Estimated rows take each cell's deck and point count on the 8 by 7 grid (7 by 6 centres a table) and the cost a point above.
+`make test` is held to 90 core-minutes for the whole first release, so that it ends in about 50 minutes on two cores at the 90 % use of the after run, with 3 minutes of wall time for the Python environment and the build benchmarks on top. Each row is in core-minutes, the CPU time of the work. Measured rows come from the 2-core run of ac50854 (With the counter bit) unless the row names another run, and each cell's share from the lines that characterise and centres print for it. Estimated rows take each cell's deck and point count on the 8 by 7 grid (7 by 6 centres a table) and the cost a point above.
 
 | item | core-minutes | basis |
 |---|---|---|
@@ -260,7 +279,8 @@ Two changes brought the registers there. Each was measured with `bit-loom charac
 | pytest | 3.9 | measured |
 | signoff of the library: five slices, the carry chain, ripple4 and period benches at both corners, four faults, the carry and period checks | 10.1 | measured |
 | signoff of the kit reference and of the cases | 1.9 | measured |
-| measured, in all | 83.8 | the make test of the 2-core run of ac50854 |
+| VDDA and VBIAS capacitance of the five slices | 0.4 | measured: 108 points and 24.8 s of ngspice CPU, the ten decks alone on the slower machine of the run of 0efed46 (With the passive pin capacitance) |
+| measured, in all | 84.2 | the make test of the 2-core run of ac50854, and the row above |
 | `bl_cla2_1` with its G1 and G0 fault | 18.8 | measured on the case `cla2`: 26 decks a corner, 2912 points and 2184 centres, 873 s of CPU with four workers on the busy 8-core machine, 16.7 on two cores; signoff 1.1, the fault 1 |
 | `bl_buf_2` and `bl_buf_8`, and the kit's `sg13g2_buf_2` and `sg13g2_buf_8` | 4.2 | estimated: one deck a corner each, 196 points with centres; ours at 80 and 256 ms for 6 and 22 transistors, the kit's at their 48 s of CPU in the scratch run of the grid study scaled by 1.15, 2.0 in all; signoff 1.1 for each of ours |
 | `bl_xor2_1` | 2.6 | estimated from `sg13g2_xor2_1` measured, 1.5, and signoff 1.1 |
@@ -272,8 +292,8 @@ Two changes brought the registers there. Each was measured with `bit-loom charac
 | the 30 generated cases, built and through signoff's drawn checks | 2.1 | estimated: 2 s a build, and the cases stage's 29 s for 13 built cases |
 | pytest's growth with the cells still to come | 3 | estimated: `bl_fa_1` added 1.5 |
 | estimated, in all | 55.4 | |
-| make test, in all | 139.2 | against 90 |
+| make test, in all | 139.6 | against 90 |
 
 The lookahead row comes from the case `cla2` (`tests/cases/cla2.cdl`, the 2-bit group at its own sizing in `doc/sizing.md`), characterised once outside CI in a scratch configuration of kind models with its extracted netlist and a functions file. It has 26 decks a corner, as L2 counts, and a leakage deck of 32 states. On the 9 by 11 grid its 5148 transient points took 1086 s of ngspice CPU (211 ms a point, two workers beside other runs), and on the 8 by 7 grid, in the scratch run of the grid study, its 2912 points and 2184 centres took 873 s (179 and 161 ms a point, four workers). No centre of it missed 5 % on either grid.
 
-The whole first release comes to about 139 core-minutes of `make test`, past the 90 of the plan by 49. At the 96 % use of two cores in the run of ac50854 that is 73 minutes, and 75 with the Python environment and the build benchmarks, past the 60-minute limit. Today's CI of the central slices and four kit cells takes 45.7 minutes on two cores, 14 minutes inside the limit, and the lookahead cell alone (18.8) would take about 10 of those. The two flip-flops are the largest items, 50.8 core-minutes measured against 40.0 estimated: their searches need 12.5 probes on average where the estimate counted 8, at 426 ms a probe. No check, grid point, corner or search resolution was cut for the budget, and the shortfall stands in `signoff/pending` as `plan:budget:ci_2core`. What can close it is a change of cells or benches in the plan, such as the kit's flip-flop anchor characterised outside CI (22.1 core-minutes today), each with its own review.
+The whole first release comes to about 140 core-minutes of `make test`, past the 90 of the plan by 50. At the 96 % use of two cores in the run of ac50854 that is 73 minutes, and 75 with the Python environment and the build benchmarks, past the 60-minute limit. Today's CI of the central slices and four kit cells took 45.7 minutes on two cores in the run of ac50854, 14 minutes inside the limit, and 66.4 minutes on the slower machine of the run of 0efed46, and the lookahead cell alone (18.8) would take about 10 of those. The two flip-flops are the largest items, 50.8 core-minutes measured against 40.0 estimated: their searches need 12.5 probes on average where the estimate counted 8, at 426 ms a probe. No check, grid point, corner or search resolution was cut for the budget, and the shortfall stands in `signoff/pending` as `plan:budget:ci_2core`. What can close it is a change of cells or benches in the plan, such as the kit's flip-flop anchor characterised outside CI (22.1 core-minutes today), each with its own review.
