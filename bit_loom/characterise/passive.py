@@ -3,10 +3,9 @@ import re
 
 from .deck import SETTINGS, SETTLE_NS, START_NS, Deck, _instance, header, node
 from .grid import ramp_ns
-from .pool import RunError
+from .pool import NUMBER, RunError
 from . import sequential
 
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
@@ -20,10 +19,7 @@ def held_states(cell, vdd):
     if cell.register:
         states = []
         for levels, stored in sequential.leakage_states(cell):
-            register = cell.register
-            data = {pin: levels[pin] for pin in register.data}
-            control = {pin: levels[pin] for pin in sequential.released(register)}
-            waves, start = sequential.prelude(register, stored, levels[register.clock], data, 0.0, control)
+            waves, start = sequential.prelude_to(cell.register, levels, stored, 0.0)
             label = " ".join(f"{pin}={level}" for pin, level in levels.items()) + f" holding {stored}"
             states.append((label, {pin: waves.pwl(pin, vdd) for pin in cell.inputs}, start))
         return states

@@ -159,6 +159,13 @@ def prelude(register, stored, clock, data, load, control=None):
     return waves, now + gap
 
 
+def prelude_to(register, levels, stored, load):
+    """The prelude that leaves the register holding stored with every input at its level in levels."""
+    data = {pin: levels[pin] for pin in register.data}
+    control = {pin: levels[pin] for pin in released(register)}
+    return prelude(register, stored, levels[register.clock], data, load, control)
+
+
 def begin(register, stored, clock, data, control=None):
     """Waves that hold every input at its level from the start, the time from which the deck's
     own events may start, and the state key whose settled node voltages the deck's operating
@@ -309,12 +316,8 @@ def inner_nets(cell):
 def state_probe(cell, state, vdd, nets):
     """The prelude that leaves the cell in state, and the voltage of each inner net at its end."""
     stored, levels = state
-    levels = dict(levels)
-    register = cell.register
-    data = {pin: levels[pin] for pin in register.data}
-    control = {pin: levels[pin] for pin in released(register)}
     load = CONSTRAINT_LOAD_PF
-    waves, now = prelude(register, stored, levels[register.clock], data, load, control)
+    waves, now = prelude_to(cell.register, dict(levels), stored, load)
     probe = Probe(waves, load, now + 0.01)
     measures = Measures(probe, vdd)
     for number, net in enumerate(nets):
@@ -498,11 +501,8 @@ def idle_clock_probe(cell, slew, load, vdd, scale=1):
 
 def leakage_probe(cell, levels, stored, vdd):
     """The register at stored with every input at levels, settled; the power drawn at the end."""
-    register = cell.register
-    data = {pin: levels[pin] for pin in register.data}
-    control = {pin: levels[pin] for pin in released(register)}
     load = CONSTRAINT_LOAD_PF
-    waves, now = prelude(register, stored, levels[register.clock], data, load, control)
+    waves, now = prelude_to(cell.register, levels, stored, load)
     end = now + LEAKAGE_SETTLE_NS
     probe = Probe(waves, load, end + 0.01)
     Measures(probe, vdd).power("power", end)
